@@ -1,0 +1,191 @@
+* gc_refarray: 2.8 pF fixed plus 5-bit binary array of 50 fF cap_cmim units, and the EXC driver
+* written by tools/gen_refarray.py, edit that script instead
+.subckt gc_refarray VDD VSS AGND CODE0 CODE1 CODE2 CODE3 CODE4 RSTD RSTDB INT INTB TOP EXC
+
+* fixed part, switched every conversion
+xc0 TOP PF cap_cmim w=5.72u l=5.72u
+xc1 TOP PF cap_cmim w=5.72u l=5.72u
+xc2 TOP PF cap_cmim w=5.72u l=5.72u
+xc3 TOP PF cap_cmim w=5.72u l=5.72u
+xc4 TOP PF cap_cmim w=5.72u l=5.72u
+xc5 TOP PF cap_cmim w=5.72u l=5.72u
+xc6 TOP PF cap_cmim w=5.72u l=5.72u
+xc7 TOP PF cap_cmim w=5.72u l=5.72u
+xc8 TOP PF cap_cmim w=5.72u l=5.72u
+xc9 TOP PF cap_cmim w=5.72u l=5.72u
+xc10 TOP PF cap_cmim w=5.72u l=5.72u
+xc11 TOP PF cap_cmim w=5.72u l=5.72u
+xc12 TOP PF cap_cmim w=5.72u l=5.72u
+xc13 TOP PF cap_cmim w=5.72u l=5.72u
+xc14 TOP PF cap_cmim w=5.72u l=5.72u
+xc15 TOP PF cap_cmim w=5.72u l=5.72u
+xc16 TOP PF cap_cmim w=5.72u l=5.72u
+xc17 TOP PF cap_cmim w=5.72u l=5.72u
+xc18 TOP PF cap_cmim w=5.72u l=5.72u
+xc19 TOP PF cap_cmim w=5.72u l=5.72u
+xc20 TOP PF cap_cmim w=5.72u l=5.72u
+xc21 TOP PF cap_cmim w=5.72u l=5.72u
+xc22 TOP PF cap_cmim w=5.72u l=5.72u
+xc23 TOP PF cap_cmim w=5.72u l=5.72u
+xc24 TOP PF cap_cmim w=5.72u l=5.72u
+xc25 TOP PF cap_cmim w=5.72u l=5.72u
+xc26 TOP PF cap_cmim w=5.72u l=5.72u
+xc27 TOP PF cap_cmim w=5.72u l=5.72u
+xc28 TOP PF cap_cmim w=5.72u l=5.72u
+xc29 TOP PF cap_cmim w=5.72u l=5.72u
+xc30 TOP PF cap_cmim w=5.72u l=5.72u
+xc31 TOP PF cap_cmim w=5.72u l=5.72u
+xc32 TOP PF cap_cmim w=5.72u l=5.72u
+xc33 TOP PF cap_cmim w=5.72u l=5.72u
+xc34 TOP PF cap_cmim w=5.72u l=5.72u
+xc35 TOP PF cap_cmim w=5.72u l=5.72u
+xc36 TOP PF cap_cmim w=5.72u l=5.72u
+xc37 TOP PF cap_cmim w=5.72u l=5.72u
+xc38 TOP PF cap_cmim w=5.72u l=5.72u
+xc39 TOP PF cap_cmim w=5.72u l=5.72u
+xc40 TOP PF cap_cmim w=5.72u l=5.72u
+xc41 TOP PF cap_cmim w=5.72u l=5.72u
+xc42 TOP PF cap_cmim w=5.72u l=5.72u
+xc43 TOP PF cap_cmim w=5.72u l=5.72u
+xc44 TOP PF cap_cmim w=5.72u l=5.72u
+xc45 TOP PF cap_cmim w=5.72u l=5.72u
+xc46 TOP PF cap_cmim w=5.72u l=5.72u
+xc47 TOP PF cap_cmim w=5.72u l=5.72u
+xc48 TOP PF cap_cmim w=5.72u l=5.72u
+xc49 TOP PF cap_cmim w=5.72u l=5.72u
+xc50 TOP PF cap_cmim w=5.72u l=5.72u
+xc51 TOP PF cap_cmim w=5.72u l=5.72u
+xc52 TOP PF cap_cmim w=5.72u l=5.72u
+xc53 TOP PF cap_cmim w=5.72u l=5.72u
+xc54 TOP PF cap_cmim w=5.72u l=5.72u
+xc55 TOP PF cap_cmim w=5.72u l=5.72u
+xsPF_an PF RSTD AGND VSS sg13_lv_nmos w=4.0u l=0.13u
+xsPF_ap PF RSTDB AGND VDD sg13_lv_pmos w=8.0u l=0.13u
+xsPF_v PF INT VSS VSS sg13_lv_nmos w=2.5u l=0.13u
+
+* bit 0, 1 unit
+xc56 TOP PB0 cap_cmim w=5.72u l=5.72u
+xl0_ip CODEB0 CODE0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xl0_in CODEB0 CODE0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xl0_ap1 AON0 RSTDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xl0_ap2 AON0 CODE0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xl0_an1 AON0 RSTDB AMID0 VSS sg13_lv_nmos w=0.3u l=0.13u
+xl0_an2 AMID0 CODE0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xl0_bp AOFF0 AON0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xl0_bn AOFF0 AON0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xl0_vp1 VMID0 INTB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xl0_vp2 VON0 CODEB0 VMID0 VDD sg13_lv_pmos w=0.6u l=0.13u
+xl0_vn1 VON0 INTB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xl0_vn2 VON0 CODEB0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xsPB0_an PB0 AON0 AGND VSS sg13_lv_nmos w=0.3u l=0.13u
+xsPB0_ap PB0 AOFF0 AGND VDD sg13_lv_pmos w=0.6u l=0.13u
+xsPB0_v PB0 VON0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* bit 1, 2 units
+xc57 TOP PB1 cap_cmim w=5.72u l=5.72u
+xc58 TOP PB1 cap_cmim w=5.72u l=5.72u
+xl1_ip CODEB1 CODE1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xl1_in CODEB1 CODE1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xl1_ap1 AON1 RSTDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xl1_ap2 AON1 CODE1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xl1_an1 AON1 RSTDB AMID1 VSS sg13_lv_nmos w=0.3u l=0.13u
+xl1_an2 AMID1 CODE1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xl1_bp AOFF1 AON1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xl1_bn AOFF1 AON1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xl1_vp1 VMID1 INTB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xl1_vp2 VON1 CODEB1 VMID1 VDD sg13_lv_pmos w=0.6u l=0.13u
+xl1_vn1 VON1 INTB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xl1_vn2 VON1 CODEB1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xsPB1_an PB1 AON1 AGND VSS sg13_lv_nmos w=0.3u l=0.13u
+xsPB1_ap PB1 AOFF1 AGND VDD sg13_lv_pmos w=0.6u l=0.13u
+xsPB1_v PB1 VON1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* bit 2, 4 units
+xc59 TOP PB2 cap_cmim w=5.72u l=5.72u
+xc60 TOP PB2 cap_cmim w=5.72u l=5.72u
+xc61 TOP PB2 cap_cmim w=5.72u l=5.72u
+xc62 TOP PB2 cap_cmim w=5.72u l=5.72u
+xl2_ip CODEB2 CODE2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xl2_in CODEB2 CODE2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xl2_ap1 AON2 RSTDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xl2_ap2 AON2 CODE2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xl2_an1 AON2 RSTDB AMID2 VSS sg13_lv_nmos w=0.3u l=0.13u
+xl2_an2 AMID2 CODE2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xl2_bp AOFF2 AON2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xl2_bn AOFF2 AON2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xl2_vp1 VMID2 INTB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xl2_vp2 VON2 CODEB2 VMID2 VDD sg13_lv_pmos w=0.6u l=0.13u
+xl2_vn1 VON2 INTB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xl2_vn2 VON2 CODEB2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xsPB2_an PB2 AON2 AGND VSS sg13_lv_nmos w=0.3u l=0.13u
+xsPB2_ap PB2 AOFF2 AGND VDD sg13_lv_pmos w=0.6u l=0.13u
+xsPB2_v PB2 VON2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* bit 3, 8 units
+xc63 TOP PB3 cap_cmim w=5.72u l=5.72u
+xc64 TOP PB3 cap_cmim w=5.72u l=5.72u
+xc65 TOP PB3 cap_cmim w=5.72u l=5.72u
+xc66 TOP PB3 cap_cmim w=5.72u l=5.72u
+xc67 TOP PB3 cap_cmim w=5.72u l=5.72u
+xc68 TOP PB3 cap_cmim w=5.72u l=5.72u
+xc69 TOP PB3 cap_cmim w=5.72u l=5.72u
+xc70 TOP PB3 cap_cmim w=5.72u l=5.72u
+xl3_ip CODEB3 CODE3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xl3_in CODEB3 CODE3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xl3_ap1 AON3 RSTDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xl3_ap2 AON3 CODE3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xl3_an1 AON3 RSTDB AMID3 VSS sg13_lv_nmos w=0.3u l=0.13u
+xl3_an2 AMID3 CODE3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xl3_bp AOFF3 AON3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xl3_bn AOFF3 AON3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xl3_vp1 VMID3 INTB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xl3_vp2 VON3 CODEB3 VMID3 VDD sg13_lv_pmos w=0.6u l=0.13u
+xl3_vn1 VON3 INTB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xl3_vn2 VON3 CODEB3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xsPB3_an PB3 AON3 AGND VSS sg13_lv_nmos w=0.6u l=0.13u
+xsPB3_ap PB3 AOFF3 AGND VDD sg13_lv_pmos w=1.2u l=0.13u
+xsPB3_v PB3 VON3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+
+* bit 4, 16 units
+xc71 TOP PB4 cap_cmim w=5.72u l=5.72u
+xc72 TOP PB4 cap_cmim w=5.72u l=5.72u
+xc73 TOP PB4 cap_cmim w=5.72u l=5.72u
+xc74 TOP PB4 cap_cmim w=5.72u l=5.72u
+xc75 TOP PB4 cap_cmim w=5.72u l=5.72u
+xc76 TOP PB4 cap_cmim w=5.72u l=5.72u
+xc77 TOP PB4 cap_cmim w=5.72u l=5.72u
+xc78 TOP PB4 cap_cmim w=5.72u l=5.72u
+xc79 TOP PB4 cap_cmim w=5.72u l=5.72u
+xc80 TOP PB4 cap_cmim w=5.72u l=5.72u
+xc81 TOP PB4 cap_cmim w=5.72u l=5.72u
+xc82 TOP PB4 cap_cmim w=5.72u l=5.72u
+xc83 TOP PB4 cap_cmim w=5.72u l=5.72u
+xc84 TOP PB4 cap_cmim w=5.72u l=5.72u
+xc85 TOP PB4 cap_cmim w=5.72u l=5.72u
+xc86 TOP PB4 cap_cmim w=5.72u l=5.72u
+xl4_ip CODEB4 CODE4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xl4_in CODEB4 CODE4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xl4_ap1 AON4 RSTDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xl4_ap2 AON4 CODE4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xl4_an1 AON4 RSTDB AMID4 VSS sg13_lv_nmos w=0.3u l=0.13u
+xl4_an2 AMID4 CODE4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xl4_bp AOFF4 AON4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xl4_bn AOFF4 AON4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xl4_vp1 VMID4 INTB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xl4_vp2 VON4 CODEB4 VMID4 VDD sg13_lv_pmos w=0.6u l=0.13u
+xl4_vn1 VON4 INTB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xl4_vn2 VON4 CODEB4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xsPB4_an PB4 AON4 AGND VSS sg13_lv_nmos w=1.2u l=0.13u
+xsPB4_ap PB4 AOFF4 AGND VDD sg13_lv_pmos w=2.4u l=0.13u
+xsPB4_v PB4 VON4 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+
+* sensor excitation: AGND in reset, VDD in integrate
+* 3.2 pF settles in a few ns through about 1 kohm
+xexc_p EXC INTB VDD VDD sg13_lv_pmos w=4u l=0.13u
+xexc_agn EXC RSTD AGND VSS sg13_lv_nmos w=4u l=0.13u
+xexc_agp EXC RSTDB AGND VDD sg13_lv_pmos w=8u l=0.13u
+
+* wire loads of the array
+xwtop TOP VSS cparasitic c=30f
+xwexc EXC VSS cparasitic c=20f
+.ends gc_refarray
