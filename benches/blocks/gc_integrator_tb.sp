@@ -116,6 +116,7 @@ let gain = abs(deriv(v(outo)))
 let lo = 0.17
 let hi = v(vddo)[0] - 0.20
 let gmin = 1e9
+let gsig = 1e9
 let gmid = 0
 let k = 1
 let n = length(gain)
@@ -124,6 +125,13 @@ while k < n
     if v(outo)[k] le hi
       if gain[k] lt gmin
         let gmin = gain[k]
+      end
+    end
+  end
+  if v(outo)[k] ge 0.21
+    if v(outo)[k] le 0.90
+      if gain[k] lt gsig
+        let gsig = gain[k]
       end
     end
   end
@@ -136,7 +144,8 @@ while k < n
 end
 let ota_gain_min_db = db(gmin)
 let ota_gain_mid_db = db(gmid)
-print ota_gain_min_db ota_gain_mid_db
+let ota_gain_signal_db = db(gsig)
+print ota_gain_min_db ota_gain_signal_db ota_gain_mid_db
 
 * loop gain, voltage then current injection
 alter vprobr acmag=1

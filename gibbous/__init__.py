@@ -1,0 +1,1 @@
+"""Measurements of gibbous-cap benches."""
