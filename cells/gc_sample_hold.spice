@@ -20,24 +20,24 @@ xmbc NC NC TAIL VSS sg13_lv_nmos w=0.5u l=2u
 * tail 15 uA, of which 5 uA is the cascode bias current
 xmtail TAIL NB VSS VSS sg13_lv_nmos w=18u l=4u
 * pair at gm/ID about 15 with 5 uA each, L=1u against offset and for gain
-xm1a CASA AGNDQ TAIL VSS sg13_lv_nmos w=8u l=1u
-xm1b CASB X TAIL VSS sg13_lv_nmos w=8u l=1u
+xm1a CASA AGNDQ TAIL VSS sg13_lv_nmos w=4u l=1u
+xm1b CASB X TAIL VSS sg13_lv_nmos w=4u l=1u
 * cascodes lift the NMOS output resistance, which is poor in this kit
-xm3a N1 NC CASA VSS sg13_lv_nmos w=2u l=1u
-xm3b DIODE NC CASB VSS sg13_lv_nmos w=2u l=1u
+xm3a N1 NC CASA VSS sg13_lv_nmos w=4u l=1u
+xm3b DIODE NC CASB VSS sg13_lv_nmos w=4u l=1u
 * mirror at gm/ID about 12, L=1u for PMOS ro
 xm5a DIODE DIODE VDD VDD sg13_lv_pmos w=8u l=2u
 xm5b N1 DIODE VDD VDD sg13_lv_pmos w=8u l=2u
 
 * second stage: 20 uA, PMOS gm/ID about 17 sets the output pole
-xm6 VOUT N1 VDD VDD sg13_lv_pmos w=16u l=1u
+xm6 VOUT N1 VDD VDD sg13_lv_pmos w=32u l=0.5u
 * sink twice the NMOS diode, low density so VOUT reaches 0.17 V
 xm7a VOUT NB VSS VSS sg13_lv_nmos w=12u l=4u
 xm7b VOUT NB VSS VSS sg13_lv_nmos w=12u l=4u
 
 * Miller compensation, 2 pF with a nulling resistor near 1/gm6
-xrz N1 NZ VSS rppd w=0.5u l=8u b=0
-xcc NZ VOUT cap_cmim w=36.46u l=36.46u
+xrz N1 NZ VSS rppd w=0.5u l=14u b=0
+xcc NZ VOUT cap_cmim w=44.67u l=44.67u
 
 * hold capacitor, top plate on X so the bottom plate parasitic is driven
 xch X P cap_cmim w=25.77u l=25.77u
