@@ -8,17 +8,17 @@ xinvn ENB BIAS_EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * bias: 10 uA in at IB_SH, gm/ID about 10 so IB_SH sits near VDD - 0.5 V
 xmpb0 IB_SH IB_SH VDD VDD sg13_lv_pmos w=6u l=1u
-xmpb1 NB IB_SH VDD VDD sg13_lv_pmos w=6u l=1u
-xmpb2 NC IB_SH VDD VDD sg13_lv_pmos w=3u l=1u
+xmpb1 NB IB_SH VDD VDD sg13_lv_pmos w=3u l=1u
+xmpb2 NC IB_SH VDD VDD sg13_lv_pmos w=1.5u l=1u
 * unit 10 uA NMOS diode, gm/ID about 16, L=2u for gds
-xmnb NB NB VSS VSS sg13_lv_nmos w=12u l=4u
+xmnb NB NB VSS VSS sg13_lv_nmos w=6u l=4u
 * The cascode bias diode returns its 5 uA into TAIL, so NC tracks the pair's
 * source over corners and AGNDQ. It is narrow and long to sit well above VGS3.
-xmbc NC NC TAIL VSS sg13_lv_nmos w=0.5u l=2u
+xmbc NC NC TAIL VSS sg13_lv_nmos w=0.5u l=4u
 
 * first stage: NMOS pair with NMOS cascodes and PMOS mirror load
 * tail 15 uA, of which 5 uA is the cascode bias current
-xmtail TAIL NB VSS VSS sg13_lv_nmos w=18u l=4u
+xmtail TAIL NB VSS VSS sg13_lv_nmos w=15u l=4u
 * pair at gm/ID about 15 with 5 uA each, L=1u against offset and for gain
 xm1a CASA AGNDQ TAIL VSS sg13_lv_nmos w=4u l=1u
 xm1b CASB X TAIL VSS sg13_lv_nmos w=4u l=1u
