@@ -9,7 +9,7 @@ xmenbn ENB AGND_EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * precharge one-shot
 * about 0.2 uA from a starved long PMOS into 0.49 pF crosses the inverter after 1.5 us
-xmtmrp TMR ENB VDD VDD sg13_lv_pmos w=0.15u l=30u ng=1
+xmtmrp TMR ENB VDD VDD sg13_lv_pmos w=0.15u l=36u ng=1
 xmtmrn TMR ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xctmr TMR VSS cap_cmim w=18u l=18u
 * long channels keep the crowbar current low while TMR ramps slowly through the threshold
@@ -69,7 +69,7 @@ xmldd MIR MIR VDD VDD sg13_lv_pmos w=4u l=2u ng=1
 xmldo O1 MIR VDD VDD sg13_lv_pmos w=4u l=2u ng=1
 
 * output stage, 35 uA
-xmoutp AGND O1 VDD VDD sg13_lv_pmos w=18u l=1u ng=6
+xmoutp AGND O1 VDD VDD sg13_lv_pmos w=22u l=1u ng=11
 xmoutn AGND NBIAS VSS VSS sg13_lv_nmos w=14u l=1u ng=14
 
 * compensation, Rz puts the zero near the output pole

@@ -7,18 +7,19 @@ xminvp enb BIAS_EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 xminvn enb BIAS_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * bias input, 10 uA diode at IB_OTA
-* 2 x 10u fingers at L=1u keep Vsg near 0.6 V at ss, so IB_OTA stays above 0.5 V
-xmpib IB_OTA IB_OTA VDD VDD sg13_lv_pmos w=20u l=1u ng=2
+* PMOS mirrors run at 2.5 uA per 10u finger (weak inversion), so the fold sources
+* keep a low Vdsat and IB_OTA sits well above 0.4 V
+xmpib IB_OTA IB_OTA VDD VDD sg13_lv_pmos w=40u l=1u ng=4
 
 * bias branches
 * 10 uA into the tail reference, 5 uA into each cascode bias diode
-xmptail vbn IB_OTA VDD VDD sg13_lv_pmos w=20u l=1u ng=2
+xmptail vbn IB_OTA VDD VDD sg13_lv_pmos w=40u l=1u ng=4
 xmnbias vbn vbn VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-xmpbnc vbnc IB_OTA VDD VDD sg13_lv_pmos w=10u l=1u
-* weak diode (density 1/25 of the cascode) sets about 0.1 V across the mirror
+xmpbnc vbnc IB_OTA VDD VDD sg13_lv_pmos w=20u l=1u ng=2
+* sized in simulation so n3 and n4 sit near 0.1 V at ss
 xmnbnc vbnc vbnc VSS VSS sg13_lv_nmos w=4u l=1u
 xmnbpc vbpc vbn VSS VSS sg13_lv_nmos w=4u l=1u
-* weak diode (density 1/40 of the cascode) sets about 0.12 V across the fold sources
+* weak diode sets about 0.115 V across the fold sources at ss, the most the top of the range allows
 xmpbpc vbpc vbpc VDD VDD sg13_lv_pmos w=4u l=1u
 
 * tail, 40 uA as 4x the bias diode
@@ -30,19 +31,19 @@ xmin1 fold1 INM tail VSS sg13_lv_nmos w=40u l=1u ng=4
 xmin2 fold2 AGNDQ tail VSS sg13_lv_nmos w=40u l=1u ng=4
 
 * fold sources, 25 uA each as 2.5x the bias diode
-xmfold1 fold1 IB_OTA VDD VDD sg13_lv_pmos w=50u l=1u ng=5
-xmfold2 fold2 IB_OTA VDD VDD sg13_lv_pmos w=50u l=1u ng=5
+xmfold1 fold1 IB_OTA VDD VDD sg13_lv_pmos w=100u l=1u ng=10
+xmfold2 fold2 IB_OTA VDD VDD sg13_lv_pmos w=100u l=1u ng=10
 
-* PMOS cascodes, 5 uA in weak inversion for a small Vdsat at the top of the range
-xmpc1 OUT vbpc fold1 VDD sg13_lv_pmos w=20u l=1u ng=2
-xmpc2 mirror vbpc fold2 VDD sg13_lv_pmos w=20u l=1u ng=2
+* PMOS cascodes, 5 uA deep in weak inversion for a small Vdsat, L=2u for gm/gds near 300
+xmpc1 OUT vbpc fold1 VDD sg13_lv_pmos w=40u l=2u ng=4
+xmpc2 mirror vbpc fold2 VDD sg13_lv_pmos w=40u l=2u ng=4
 
 * low-voltage cascode mirror
 * L=2u on the mirror and cascode, because the NMOS intrinsic gain is only about 35 here
-xmnc3 mirror vbnc n3 VSS sg13_lv_nmos w=20u l=2u ng=2
-xmnc4 OUT vbnc n4 VSS sg13_lv_nmos w=20u l=2u ng=2
-xmn3 n3 mirror VSS VSS sg13_lv_nmos w=10u l=2u
-xmn4 n4 mirror VSS VSS sg13_lv_nmos w=10u l=2u
+xmnc3 mirror vbnc n3 VSS sg13_lv_nmos w=40u l=2u ng=4
+xmnc4 OUT vbnc n4 VSS sg13_lv_nmos w=40u l=2u ng=4
+xmn3 n3 mirror VSS VSS sg13_lv_nmos w=20u l=2u ng=2
+xmn4 n4 mirror VSS VSS sg13_lv_nmos w=20u l=2u ng=2
 
 * power-down clamps
 xmpdib IB_OTA BIAS_EN VDD VDD sg13_lv_pmos w=1u l=0.13u
@@ -55,16 +56,18 @@ xmpdout OUT enb VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 
 * reset T-switch
 * the NMOS sets Ron at slow_cold (about 1.2 kohm each at mid-rail), the PMOS mainly cancels charge
-xms1n INM RST mid VSS sg13_lv_nmos w=8u l=0.5u
-xms1p INM RSTB mid VDD sg13_lv_pmos w=8u l=0.5u
-xms2n mid RST FB VSS sg13_lv_nmos w=8u l=0.5u
-xms2p mid RSTB FB VDD sg13_lv_pmos w=8u l=0.5u
+* L=0.35u rather than longer, because the closed dummies' gate leakage into INM grows with W*L
+* and dominates at fast_hot, while the T-switch already keeps channel leakage off INM
+xms1n INM RST mid VSS sg13_lv_nmos w=4u l=0.35u
+xms1p INM RSTB mid VDD sg13_lv_pmos w=4u l=0.35u
+xms2n mid RST FB VSS sg13_lv_nmos w=4u l=0.35u
+xms2p mid RSTB FB VDD sg13_lv_pmos w=4u l=0.35u
 * middle node to AGNDQ while open, so the INM-side switch holds no voltage and leaks nothing
 xms3n mid RSTB AGNDQ VSS sg13_lv_nmos w=1u l=0.5u
 xms3p mid RST AGNDQ VDD sg13_lv_pmos w=1u l=0.5u
 * half-size dummies on the opposite phase take back the INM share of the channel charge
-xmdumn INM RSTB INM VSS sg13_lv_nmos w=4u l=0.5u
-xmdump INM RST INM VDD sg13_lv_pmos w=4u l=0.5u
+xmdumn INM RSTB INM VSS sg13_lv_nmos w=2u l=0.35u
+xmdump INM RST INM VDD sg13_lv_pmos w=2u l=0.35u
 
 * feedback capacitor, 24 x 50 fF
 xcf1 INM FB cap_cmim w=5.72u l=5.72u

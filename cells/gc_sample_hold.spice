@@ -18,7 +18,7 @@ xmbc NC NC TAIL VSS sg13_lv_nmos w=0.5u l=4u
 
 * first stage: NMOS pair with NMOS cascodes and PMOS mirror load
 * tail 15 uA, of which 5 uA is the cascode bias current
-xmtail TAIL NB VSS VSS sg13_lv_nmos w=15u l=4u
+xmtail TAIL NB VSS VSS sg13_lv_nmos w=12u l=4u
 * pair at gm/ID about 15 with 5 uA each, L=1u against offset and for gain
 xm1a CASA AGNDQ TAIL VSS sg13_lv_nmos w=4u l=1u
 xm1b CASB X TAIL VSS sg13_lv_nmos w=4u l=1u
@@ -32,8 +32,8 @@ xm5b N1 DIODE VDD VDD sg13_lv_pmos w=8u l=2u
 * second stage: 20 uA, PMOS gm/ID about 17 sets the output pole
 xm6 VOUT N1 VDD VDD sg13_lv_pmos w=32u l=0.5u
 * sink twice the NMOS diode, low density so VOUT reaches 0.17 V
-xm7a VOUT NB VSS VSS sg13_lv_nmos w=12u l=4u
-xm7b VOUT NB VSS VSS sg13_lv_nmos w=12u l=4u
+xm7a VOUT NB VSS VSS sg13_lv_nmos w=9u l=4u
+xm7b VOUT NB VSS VSS sg13_lv_nmos w=9u l=4u
 
 * Miller compensation, 2 pF with a nulling resistor near 1/gm6
 xrz N1 NZ VSS rppd w=0.5u l=14u b=0
@@ -55,7 +55,7 @@ xsrp P RSTB VOUT_FB VDD sg13_lv_pmos w=4u l=0.5u
 xst1n MID SHE VOUT_FB VSS sg13_lv_nmos w=3u l=0.3u
 xst1p MID SHEB VOUT_FB VDD sg13_lv_pmos w=6u l=0.3u
 xst2n X SHE MID VSS sg13_lv_nmos w=3u l=0.3u
-xst2p X SHEB MID VDD sg13_lv_pmos w=6u l=0.3u
+xst2p X SHEB MID VDD sg13_lv_pmos w=3.6u l=0.3u
 * middle node to AGNDQ while open, so the X side sees no drain-source voltage
 xst3n MID SHEB AGNDQ VSS sg13_lv_nmos w=0.5u l=0.3u
 xst3p MID SHE AGNDQ VDD sg13_lv_pmos w=1u l=0.3u

@@ -14,7 +14,7 @@
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vdd}
 vvg vg 0 {vdd/2}
-ven agnd_en 0 dc {vdd} pulse(0 {vdd} 1u 2n 2n 14u 40u)
+ven agnd_en 0 dc {vdd} ac 0 pulse(0 {vdd} 1u 2n 2n 14u 40u)
 
 * bias sink, worst case: reaches 10 uA 1 us after the enable
 iib ib_agnd 0 dc 10u pwl(0 0 1u 0 2u 10u 15u 10u 15.002u 0)
@@ -43,7 +43,7 @@ xmpln plt rst agnd 0 sg13_lv_nmos w=4u l=0.13u ng=1
 xmplp plt rstb agnd vddl sg13_lv_pmos w=8u l=0.13u ng=2
 xmpll plt int 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 
-.save v(agnd) v(agndq) v(agnd_fb) i(vvdd)
+.save v(agnd) v(agndq) v(agnd_fb) v(vdd) i(vvdd)
 
 .control
 set noaskquit
@@ -101,11 +101,13 @@ let agnd_pm_deg = 180 + ph_ugf
 print loop_dc_db ugf_hz agnd_pm_deg
 
 * noise, 1 Hz to 100 MHz
-noise v(agndq) vvdd dec 20 1 100meg
+* The .save list would leave the noise plots empty, so it is dropped here.
+delete all
+noise v(agndq) ven dec 20 1 100meg
 setplot noise2
 let noise_agndq_uv = onoise_total*1e6
 print noise_agndq_uv
-noise v(agnd) vvdd dec 20 1 100meg
+noise v(agnd) ven dec 20 1 100meg
 setplot noise4
 let noise_agnd_uv = onoise_total*1e6
 print noise_agnd_uv

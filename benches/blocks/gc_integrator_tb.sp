@@ -13,10 +13,12 @@ gc_integrator one-block testbench
 .param unit={50f*cap_cpara}
 .param cref={(56+code)*unit}
 .param crest={(31-code)*unit}
+.param vint_ideal={vdd/2 - (3.2p - cref)*vdd/2/(24*unit)}
 
 * shared references
 vag agndq 0 {vdd/2}
 vhalf half 0 {vdd/2}
+videal ideal 0 {vint_ideal}
 
 * conversion: reset 0-1u, integrate 1-2u, reset 2-3u, integrate 3-8u (lengthened for the settled value)
 vddt vddt 0 {vdd}
@@ -82,7 +84,7 @@ cloadp outp 0 1p
 .control
 set num_threads=1
 set wr_singlescale
-save vint inm outo ibt inmr fbr outr fbi outi vddo xdut.tail i(vddt) i(vddp) i(vinml) i(vprobr) i(vprobi)
+save vint inm agndq ideal outo ibt inmr fbr outr fbi outi vddo xdut.tail i(vddt) i(vddp) i(vinml) i(vprobr) i(vprobi)
 
 * operating point
 op
@@ -196,9 +198,11 @@ foreach c 0 8 16
   let supply_ua_code$c = -1e6*i_avg
   let pd_na_code$c = abs(1e9*i_pd)
   print vint_code$c error_uv_code$c inject_mv_code$c repeat_mv_code$c supply_ua_code$c pd_na_code$c
+  if $c eq 8
+    let offset_mv_code8 = 1000*(v_end - v(ideal)[0])
+    print offset_mv_code8
+  end
 end
-let offset_mv_code8 = 1000*(vint_code8 - v(agndq)[0])
-print offset_mv_code8
 .endc
 
 .end
