@@ -10,7 +10,7 @@
 
 * phase levels: 1 clocked, or static (she, int, rst as fractions of VDD)
 .param clocked=1 kshe=1 kint=1 krst=0 ken=1 kag=0.5 acv=0 aci=0 vshift=0
-.param agnd={vdd/2} ch=1p
+.param agnd={vdd/2}
 
 * supplies and references
 vdd VDD 0 {vdd}
@@ -151,12 +151,10 @@ let tl_db = db(tl)
 let tl_deg = 180/pi*cph(tl)
 meas ac ugf when tl_db=0
 meas ac ph_ugf find tl_deg at=ugf
-meas ac dc_db find tl_db at=10
 let pm = ph_ugf+180
 let ugf_mhz = ugf/1e6
 echo pm_hold_deg = $&pm
 echo ugf_hold_mhz = $&ugf_mhz
-echo loop_dc_hold_db = $&dc_db
 
 * power-down: clock generator resting in reset, AGNDQ at VSS
 alterparam kshe=0
