@@ -32,12 +32,20 @@ The cells are hand-written SPICE under cells/ (gc_refarray.spice is written by t
 
 ## Results
 
-No figure of the whole macro has been measured yet. The blocks are first cuts, and the macro benches (sweep, offset, settle, startup, noise, supply, loop) are not written yet, so every binding row stands open in signoff/pending with its reason. The block figures below come from the schematic, in one-block decks run outside signoff.
+Every figure below comes from the schematic (no layout is drawn yet). The sweep figures come from `signoff run signoff/gibbous_cap.toml`, whose sweep bench reads the 3.2 pF sensor against codes 0 to 16 at 500 kS/s.
 
-| block | figure | tt | slow_cold | fast_hot | run |
+| row | figure | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|---|
-| gc_clockgen | td and tn (both edges) | 8.0 ns | 8.9 ns | 8.4 ns | a stand-alone transient of gc_clockgen.spice, CLK through 1 kohm |
-| gc_bias | sink current, each client | 10.0 uA | 9.97 to 10.04 uA | not printed | an .op of gc_bias.spice with 0.4 to 0.8 V on the sinks |
+| code_step | sweep.step_error_pct | -0.21 % | -0.46 % | -0.11 % | within 3 % |
+| read_typ | sweep.dnl_lsb | 0.0009 LSB | 0.005 LSB | 0.013 LSB | 0.5 LSB at tt |
+| read_corners | sweep.min_step_lsb | 0.997 LSB | 0.990 LSB | 0.997 LSB | at least 0.5 LSB |
+| inl (stretch) | sweep.inl_pct | 0.004 % | 0.056 % | 0.064 % | 0.5 % at tt |
+| | held output, code 0 to code 16 | 0.400 to 0.799 V | 0.514 to 0.892 V | 0.237 to 0.656 V | |
+| | AGNDQ movement from auto-zero to sampling, code 0 / code 16 | 41 / 46 uV | 22 / 36 uV | 64 / 58 uV | |
+
+The offset, settling, startup, noise, supply and loop benches are not written yet, so those rows stand open in signoff/pending. Figures from one-block schematic benches (benches/blocks/, run outside signoff at each corner) are kept in doc/design_notes.rst.
+
+The whole macro simulates at about 4.6 s of CPU per simulated microsecond at tt (the sweep, 39 us, took 178 s). The longest deck is the sweep, at about 3 minutes a corner, and the whole `signoff run` with its planted fault took 5.5 minutes of wall time on 8 cores.
 
 ## Sign-off
 
