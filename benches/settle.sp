@@ -29,15 +29,15 @@ cadc vout 0 2p
 xdut vdd 0 iref clk en code0 code1 code2 code3 code4 exc sns vout gibbous_cap
 
 .tran 2n 20.1u
-.save v(xdut.xcore.vint)
+.save v(xdut.vint)
 
 .control
 run
 * VINT at the CLK rise that ends each integrate half
-meas tran short0 find v(xdut.xcore.vint) at=6u
-meas tran long0 find v(xdut.xcore.vint) at=12u
-meas tran short16 find v(xdut.xcore.vint) at=14u
-meas tran long16 find v(xdut.xcore.vint) at=20u
+meas tran short0 find v(xdut.vint) at=6u
+meas tran long0 find v(xdut.vint) at=12u
+meas tran short16 find v(xdut.vint) at=14u
+meas tran long16 find v(xdut.vint) at=20u
 let error0_uv = abs(short0 - long0) * 1e6
 let error16_uv = abs(short16 - long16) * 1e6
 let both = vector(2)
