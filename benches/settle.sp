@@ -13,7 +13,7 @@ vclk clks 0 pwl(0 0 2n {vdd} 1u {vdd} 1.002u 0 2u 0 2.002u {vdd} 3u {vdd} 3.002u
 + 12u 0 12.002u {vdd} 13u {vdd} 13.002u 0 14u 0 14.002u {vdd} 15u {vdd} 15.002u 0
 + 20u 0 20.002u {vdd})
 rclk clks clk 1k
-ven ens 0 {vdd}
+ven ens 0 pulse(0 {vdd} 0 2n 2n 1 2)
 ren ens en 1k
 vcode4 c4s 0 pwl(0 0 12.2u 0 12.202u {vdd})
 rc4 c4s code4 1k

@@ -1,0 +1,40 @@
+* gibbous_cap offset: held output against VDD/2 with the 3.2 pF sensor at code 8
+.include ../cells/gibbous_cap.spice
+
+* supplies and bias
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+biref vbench irefm i=10u*tanh(max(v(vbench)-v(irefm),0)/0.05)
+viref irefm iref 0
+
+* a 4 us wake, then the conversion that starts at 4 us; its result is held from 6 us
+vclk clks 0 pulse(0 {vdd} 0 2n 2n 998n 2u)
+rclk clks clk 1k
+ven ens 0 pulse(0 {vdd} 0 2n 2n 1 2)
+ren ens en 1k
+
+* code 8 (3.2 pF reference)
+vhigh high 0 {vdd}
+rc3 high code3 1k
+rc0 code0 0 1k
+rc1 code1 0 1k
+rc2 code2 0 1k
+rc4 code4 0 1k
+
+csensor exc sns 3.2p
+cpar sns 0 1p
+cadc vout 0 2p
+
+xdut vdd 0 iref clk en code0 code1 code2 code3 code4 exc sns vout gibbous_cap
+
+.tran 2n 7u
+.save v(vout) v(vdd)
+
+.control
+run
+meas tran held find v(vout) at=6.98u
+meas tran supply find v(vdd) at=6.98u
+let offset_mv = (held - supply / 2) * 1e3
+print offset_mv
+.endc
+.end
