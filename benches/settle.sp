@@ -4,7 +4,7 @@
 * supplies and bias
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
-biref vbench irefm i=10u*tanh(max(v(vbench)-v(irefm),0)/0.05)
+biref vbench irefm i=10u*tanh((v(vbench)-v(irefm))/0.05)
 viref irefm iref 0
 
 * two wake conversions, then code 0 at 500 kHz, code 0 lengthened, code 16, code 16 lengthened

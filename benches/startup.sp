@@ -5,7 +5,7 @@
 * supplies and bias
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
-biref vbench irefm i=10u*tanh(max(v(vbench)-v(irefm),0)/0.05)
+biref vbench irefm i=10u*tanh((v(vbench)-v(irefm))/0.05)
 viref irefm iref 0
 
 * CLK rises every 2 us from 0; EN rises 10 ns after a CLK fall (early) or a CLK rise (late)

@@ -5,7 +5,7 @@
 * supplies and bias
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vbench vbench 0 {vdd}
-biref vbench irefm i=10u*tanh(max(v(vbench)-v(irefm),0)/0.05)
+biref vbench irefm i=10u*tanh((v(vbench)-v(irefm))/0.05)
 viref irefm iref 0
 
 * CLK rises every 2 us; clk_stop holds it low from that time on

@@ -4,7 +4,7 @@
 * supplies and bias
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
-biref vbench irefm i=10u*tanh(max(v(vbench)-v(irefm),0)/0.05)
+biref vbench irefm i=10u*tanh((v(vbench)-v(irefm))/0.05)
 viref irefm iref 0
 
 * CLK high is reset and hold, low is integrate; rises every 2 us from 0

@@ -11,3 +11,5 @@ Failures met while bringing up the blocks, with cause and fix.
 * gc_agnd power-down leakage: the wide divider switches leaked 820 nA at fast_hot. Lengthening the PMOS switches to 0.3 um brought it to 218 nA.
 * gc_sample_hold gain: without cascodes on the input pair the buffer reached only 63 to 70 dB, because the NMOS gm/gds is about 30 even at 4 um. NMOS cascodes biased from the tail node fixed it. At fast_hot it still has 61 dB at VOUT = 0.17 V.
 * gc_sample_hold hold-loop probe: in hold the X node has no DC path, so the loop's operating point is undefined in an .ac run. The one-block bench sets SHE and SHEB to VDD/2 for that run only, so the T-switch conducts in the gigaohm range.
+* Bench IREF source: the first bench current source limited its compliance with max(), whose kink stopped one of the 30 offset mismatch samples with 'timestep too small' at the source node. A plain tanh of the headroom is smooth, and the 30 samples then ran.
+* Benches that started with EN high at t = 0 made ngspice find an operating point with every block awake, which failed at slow_cold. Every bench that begins awake now raises EN over 2 ns from a power-down operating point instead.
