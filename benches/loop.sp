@@ -1,0 +1,179 @@
+* gibbous_cap loop: Tian probe at each loop-break port, CLK held high (reset and hold) and low (integrate and sample)
+.include ../cells/gibbous_cap.spice
+.param clk_level=1 ota=0 agnd=0 buffer=0 vmode=0 imode=0
+
+* supplies and bias
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+biref vbench irefm i=10u*tanh((v(vbench)-v(irefm))/0.05)
+viref irefm iref 0
+
+* static phases and enables
+vclk clk 0 {clk_level*vdd}
+ven en 0 {vdd}
+vhigh high 0 {vdd}
+rc3 high code3 1k
+rc0 code0 0 1k
+rc1 code1 0 1k
+rc2 code2 0 1k
+rc4 code4 0 1k
+
+csensor exc sns 3.2p
+cpar sns 0 1p
+cadc vout 0 2p
+
+* Probes: each voltage source joins its port pair at DC, and only the probe
+* under test is excited. A noiseless 1 Gohm path from VINT_FB to SNS sets the
+* integrator's DC point while its reset switch is open; it is a bench part.
+viota vint vint_fb dc 0 ac {ota*vmode}
+iiota 0 vint dc 0 ac {ota*imode}
+viagnd agnd agnd_fb dc 0 ac {agnd*vmode}
+iiagnd 0 agnd dc 0 ac {agnd*imode}
+vibuf vout vout_fb dc 0 ac {buffer*vmode}
+iibuf 0 vout dc 0 ac {buffer*imode}
+rdc vint_fb sns 1g noisy=0
+
+xdut vdd 0 iref clk en en 0 code0 code1 code2 code3 code4 exc sns vout vout_fb vint vint_fb agnd agnd_fb
++ gibbous_cap_core
+
+.control
+* Tian: T = -1/(1 - 1/(2 (I1 V2 - V1 I2) + V1 + I2)), run 1 voltage injection, run 2 current injection.
+* The phase margin is 180 degrees plus the phase of T where |T| falls through 1.
+
+* ota, integrate
+alterparam clk_level=0
+alterparam ota=1
+alterparam agnd=0
+alterparam buffer=0
+alterparam vmode=1
+alterparam imode=0
+reset
+ac dec 20 10 1g
+let v1 = v(vint)
+let i1 = i(viota)
+alterparam vmode=0
+alterparam imode=1
+reset
+ac dec 20 10 1g
+let t = -1/(1 - 1/(2*(ac1.i1*v(vint) - ac1.v1*i(viota)) + ac1.v1 + i(viota)))
+let tmag = abs(t)
+let tph = 180/pi*cph(t)
+meas ac ota_integrate_fc when tmag=1 fall=1
+meas ac ota_integrate_phase find tph when tmag=1 fall=1
+let ota_integrate_dc_db = db(tmag[0])
+let ota_integrate_pm_deg = 180 + ota_integrate_phase
+print ota_integrate_dc_db ota_integrate_pm_deg
+set ota_integrate = "$&ota_integrate_pm_deg"
+
+* ota, reset
+alterparam clk_level=1
+alterparam ota=1
+alterparam agnd=0
+alterparam buffer=0
+alterparam vmode=1
+alterparam imode=0
+reset
+ac dec 20 10 1g
+let v1 = v(vint)
+let i1 = i(viota)
+alterparam vmode=0
+alterparam imode=1
+reset
+ac dec 20 10 1g
+let t = -1/(1 - 1/(2*(ac3.i1*v(vint) - ac3.v1*i(viota)) + ac3.v1 + i(viota)))
+let tmag = abs(t)
+let tph = 180/pi*cph(t)
+meas ac ota_reset_fc when tmag=1 fall=1
+meas ac ota_reset_phase find tph when tmag=1 fall=1
+let ota_reset_dc_db = db(tmag[0])
+let ota_reset_pm_deg = 180 + ota_reset_phase
+print ota_reset_dc_db ota_reset_pm_deg
+set ota_reset = "$&ota_reset_pm_deg"
+
+* agnd, integrate
+alterparam clk_level=0
+alterparam ota=0
+alterparam agnd=1
+alterparam buffer=0
+alterparam vmode=1
+alterparam imode=0
+reset
+ac dec 20 10 1g
+let v1 = v(agnd)
+let i1 = i(viagnd)
+alterparam vmode=0
+alterparam imode=1
+reset
+ac dec 20 10 1g
+let t = -1/(1 - 1/(2*(ac5.i1*v(agnd) - ac5.v1*i(viagnd)) + ac5.v1 + i(viagnd)))
+let tmag = abs(t)
+let tph = 180/pi*cph(t)
+meas ac agnd_integrate_fc when tmag=1 fall=1
+meas ac agnd_integrate_phase find tph when tmag=1 fall=1
+let agnd_integrate_dc_db = db(tmag[0])
+let agnd_integrate_pm_deg = 180 + agnd_integrate_phase
+print agnd_integrate_dc_db agnd_integrate_pm_deg
+set agnd_integrate = "$&agnd_integrate_pm_deg"
+
+* agnd, reset
+alterparam clk_level=1
+alterparam ota=0
+alterparam agnd=1
+alterparam buffer=0
+alterparam vmode=1
+alterparam imode=0
+reset
+ac dec 20 10 1g
+let v1 = v(agnd)
+let i1 = i(viagnd)
+alterparam vmode=0
+alterparam imode=1
+reset
+ac dec 20 10 1g
+let t = -1/(1 - 1/(2*(ac7.i1*v(agnd) - ac7.v1*i(viagnd)) + ac7.v1 + i(viagnd)))
+let tmag = abs(t)
+let tph = 180/pi*cph(t)
+meas ac agnd_reset_fc when tmag=1 fall=1
+meas ac agnd_reset_phase find tph when tmag=1 fall=1
+let agnd_reset_dc_db = db(tmag[0])
+let agnd_reset_pm_deg = 180 + agnd_reset_phase
+print agnd_reset_dc_db agnd_reset_pm_deg
+set agnd_reset = "$&agnd_reset_pm_deg"
+
+* buffer, sample
+alterparam clk_level=0
+alterparam ota=0
+alterparam agnd=0
+alterparam buffer=1
+alterparam vmode=1
+alterparam imode=0
+reset
+ac dec 20 10 1g
+let v1 = v(vout)
+let i1 = i(vibuf)
+alterparam vmode=0
+alterparam imode=1
+reset
+ac dec 20 10 1g
+let t = -1/(1 - 1/(2*(ac9.i1*v(vout) - ac9.v1*i(vibuf)) + ac9.v1 + i(vibuf)))
+let tmag = abs(t)
+let tph = 180/pi*cph(t)
+meas ac buffer_sample_fc when tmag=1 fall=1
+meas ac buffer_sample_phase find tph when tmag=1 fall=1
+let buffer_sample_dc_db = db(tmag[0])
+let buffer_sample_pm_deg = 180 + buffer_sample_phase
+print buffer_sample_dc_db buffer_sample_pm_deg
+set buffer_sample = "$&buffer_sample_pm_deg"
+
+* worst of each loop's configurations
+let pm = vector(2)
+let pm[0] = $ota_integrate
+let pm[1] = $ota_reset
+let ota_pm_deg = vecmin(pm)
+let pm[0] = $agnd_integrate
+let pm[1] = $agnd_reset
+let agnd_pm_deg = vecmin(pm)
+let buffer_pm_deg = $buffer_sample
+print ota_pm_deg agnd_pm_deg buffer_pm_deg
+.endc
+.end
