@@ -13,3 +13,4 @@ Failures met while bringing up the blocks, with cause and fix.
 * gc_sample_hold hold-loop probe: in hold the X node has no DC path, so the loop's operating point is undefined in an .ac run. The one-block bench sets SHE and SHEB to VDD/2 for that run only, so the T-switch conducts in the gigaohm range.
 * Bench IREF source: the first bench current source limited its compliance with max(), whose kink stopped one of the 30 offset mismatch samples with 'timestep too small' at the source node. A plain tanh of the headroom is smooth, and the 30 samples then ran.
 * Benches that started with EN high at t = 0 made ngspice find an operating point with every block awake, which failed at slow_cold. Every bench that begins awake now raises EN over 2 ns from a power-down operating point instead.
+* Noise (open): the noise bench estimates 1.45 fF rms at tt against 1 fF. The reset-phase term dominates: 93 uV rms of SNS against AGND (integrated from 100 kHz) is frozen when RST opens and reaches VOUT multiplied by Cin/Cf, about 7.1. Measuring SNS against ground instead gave 86 uV, so the OTA in its reset loop sets this term and AGND does not. The next step is lower OTA input noise (more input-pair gm, quieter fold and mirror devices) or a narrower reset-loop bandwidth.
