@@ -1,8 +1,9 @@
 * gc_refarray: 2.8 pF fixed plus 5-bit binary array of 50 fF cap_cmim units, and the EXC driver
-* written by tools/gen_refarray.py, edit that script instead
 .subckt gc_refarray VDD VSS AGND CODE0 CODE1 CODE2 CODE3 CODE4 RSTD RSTDB INT INTB TOP EXC
 
-* fixed part, switched every conversion
+* unit capacitor, 50 fF: 1.5 fF/um2 area plus 0.04 fF/um edge
+
+* fixed part, 56 units, switched every conversion
 xc0 TOP PF cap_cmim w=5.72u l=5.72u
 xc1 TOP PF cap_cmim w=5.72u l=5.72u
 xc2 TOP PF cap_cmim w=5.72u l=5.72u
@@ -59,12 +60,17 @@ xc52 TOP PF cap_cmim w=5.72u l=5.72u
 xc53 TOP PF cap_cmim w=5.72u l=5.72u
 xc54 TOP PF cap_cmim w=5.72u l=5.72u
 xc55 TOP PF cap_cmim w=5.72u l=5.72u
+* plate switches: AGND through a CMOS pair, VSS through an NMOS, widths scaled with
+* the units that each switch carries
 xsPF_an PF RSTD AGND VSS sg13_lv_nmos w=4.0u l=0.13u
 xsPF_ap PF RSTDB AGND VDD sg13_lv_pmos w=8.0u l=0.13u
 xsPF_v PF INT VSS VSS sg13_lv_nmos w=2.5u l=0.13u
 
 * bit 0, 1 unit
 xc56 TOP PB0 cap_cmim w=5.72u l=5.72u
+* The AGND switch is closed in reset or while the bit is clear, and the VSS switch
+* only in integrate with the bit set, so a CODE change in reset moves no charge.
+* bit 0 gating
 xl0_ip CODEB0 CODE0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xl0_in CODEB0 CODE0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xl0_ap1 AON0 RSTDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -77,6 +83,7 @@ xl0_vp1 VMID0 INTB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xl0_vp2 VON0 CODEB0 VMID0 VDD sg13_lv_pmos w=0.6u l=0.13u
 xl0_vn1 VON0 INTB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xl0_vn2 VON0 CODEB0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* bit 0 plate switches, minimum size
 xsPB0_an PB0 AON0 AGND VSS sg13_lv_nmos w=0.3u l=0.13u
 xsPB0_ap PB0 AOFF0 AGND VDD sg13_lv_pmos w=0.6u l=0.13u
 xsPB0_v PB0 VON0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -84,6 +91,7 @@ xsPB0_v PB0 VON0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * bit 1, 2 units
 xc57 TOP PB1 cap_cmim w=5.72u l=5.72u
 xc58 TOP PB1 cap_cmim w=5.72u l=5.72u
+* bit 1 gating
 xl1_ip CODEB1 CODE1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xl1_in CODEB1 CODE1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xl1_ap1 AON1 RSTDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -96,6 +104,7 @@ xl1_vp1 VMID1 INTB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xl1_vp2 VON1 CODEB1 VMID1 VDD sg13_lv_pmos w=0.6u l=0.13u
 xl1_vn1 VON1 INTB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xl1_vn2 VON1 CODEB1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* bit 1 plate switches, minimum size
 xsPB1_an PB1 AON1 AGND VSS sg13_lv_nmos w=0.3u l=0.13u
 xsPB1_ap PB1 AOFF1 AGND VDD sg13_lv_pmos w=0.6u l=0.13u
 xsPB1_v PB1 VON1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -105,6 +114,7 @@ xc59 TOP PB2 cap_cmim w=5.72u l=5.72u
 xc60 TOP PB2 cap_cmim w=5.72u l=5.72u
 xc61 TOP PB2 cap_cmim w=5.72u l=5.72u
 xc62 TOP PB2 cap_cmim w=5.72u l=5.72u
+* bit 2 gating
 xl2_ip CODEB2 CODE2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xl2_in CODEB2 CODE2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xl2_ap1 AON2 RSTDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -117,6 +127,7 @@ xl2_vp1 VMID2 INTB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xl2_vp2 VON2 CODEB2 VMID2 VDD sg13_lv_pmos w=0.6u l=0.13u
 xl2_vn1 VON2 INTB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xl2_vn2 VON2 CODEB2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* bit 2 plate switches, minimum size
 xsPB2_an PB2 AON2 AGND VSS sg13_lv_nmos w=0.3u l=0.13u
 xsPB2_ap PB2 AOFF2 AGND VDD sg13_lv_pmos w=0.6u l=0.13u
 xsPB2_v PB2 VON2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -130,6 +141,7 @@ xc67 TOP PB3 cap_cmim w=5.72u l=5.72u
 xc68 TOP PB3 cap_cmim w=5.72u l=5.72u
 xc69 TOP PB3 cap_cmim w=5.72u l=5.72u
 xc70 TOP PB3 cap_cmim w=5.72u l=5.72u
+* bit 3 gating
 xl3_ip CODEB3 CODE3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xl3_in CODEB3 CODE3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xl3_ap1 AON3 RSTDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -142,6 +154,7 @@ xl3_vp1 VMID3 INTB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xl3_vp2 VON3 CODEB3 VMID3 VDD sg13_lv_pmos w=0.6u l=0.13u
 xl3_vn1 VON3 INTB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xl3_vn2 VON3 CODEB3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* bit 3 plate switches
 xsPB3_an PB3 AON3 AGND VSS sg13_lv_nmos w=0.6u l=0.13u
 xsPB3_ap PB3 AOFF3 AGND VDD sg13_lv_pmos w=1.2u l=0.13u
 xsPB3_v PB3 VON3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
@@ -163,6 +176,7 @@ xc83 TOP PB4 cap_cmim w=5.72u l=5.72u
 xc84 TOP PB4 cap_cmim w=5.72u l=5.72u
 xc85 TOP PB4 cap_cmim w=5.72u l=5.72u
 xc86 TOP PB4 cap_cmim w=5.72u l=5.72u
+* bit 4 gating
 xl4_ip CODEB4 CODE4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xl4_in CODEB4 CODE4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xl4_ap1 AON4 RSTDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -175,6 +189,7 @@ xl4_vp1 VMID4 INTB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xl4_vp2 VON4 CODEB4 VMID4 VDD sg13_lv_pmos w=0.6u l=0.13u
 xl4_vn1 VON4 INTB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xl4_vn2 VON4 CODEB4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* bit 4 plate switches
 xsPB4_an PB4 AON4 AGND VSS sg13_lv_nmos w=1.2u l=0.13u
 xsPB4_ap PB4 AOFF4 AGND VDD sg13_lv_pmos w=2.4u l=0.13u
 xsPB4_v PB4 VON4 VSS VSS sg13_lv_nmos w=0.8u l=0.13u

@@ -1,0 +1,56 @@
+* gibbous_cap code timing: a CODE change 100 ns after the CLK rise must leave the held sample alone
+.include ../cells/gibbous_cap.spice
+.param code_at=1
+
+* supplies and bias
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+biref vbench irefm i=10u*tanh((v(vbench)-v(irefm))/0.05)
+viref irefm iref 0
+
+* a 4 us wake, then a code 0 conversion from 4 us whose result is held from 6 us
+vclk clks 0 pulse(0 {vdd} 0 2n 2n 998n 2u)
+rclk clks clk 1k
+ven ens 0 pulse(0 {vdd} 0 2n 2n 1 2)
+ren ens en 1k
+
+* CODE goes from 0 to 16 at code_at, during the hold
+vcode4 c4s 0 pwl(0 0 {code_at} 0 {code_at+2n} {vdd})
+rc4 c4s code4 1k
+rc0 code0 0 1k
+rc1 code1 0 1k
+rc2 code2 0 1k
+rc3 code3 0 1k
+
+csensor exc sns 3.2p
+cpar sns 0 1p
+cadc vout 0 2p
+
+xdut vdd 0 iref clk en code0 code1 code2 code3 code4 exc sns vout gibbous_cap
+
+.tran 2n 7u
+.save v(vout)
+
+.control
+* held sample 20 ns before the CLK fall, with CODE steady
+run
+meas tran steady find v(vout) at=6.98u
+set steady = "$&steady"
+
+* the earliest change allowed, 100 ns after the CLK rise
+alterparam code_at=6.1u
+reset
+run
+meas tran allowed find v(vout) at=6.98u
+let change_error_uv = abs(allowed - $steady) * 1e6
+print change_error_uv
+
+* a change at the CLK rise itself, which the timing rule forbids, for comparison
+alterparam code_at=6.0u
+reset
+run
+meas tran at_rise find v(vout) at=6.98u
+let at_rise_error_uv = abs(at_rise - $steady) * 1e6
+print at_rise_error_uv
+.endc
+.end
