@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/gibbous_cap.toml
 
-.PHONY: signoff test refarray
+.PHONY: signoff test gmid
 
 signoff:
 	signoff run $(CONFIG)
@@ -10,5 +10,5 @@ test:
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
 
-refarray:
-	$(PYTHON) tools/gen_refarray.py
+gmid:
+	$(PYTHON) -m gibbous.gmid
