@@ -24,7 +24,9 @@ cadc vout 0 2p
 
 * Probes: each voltage source joins its port pair at DC, and only the probe
 * under test is excited. A noiseless 1 Gohm path from VINT_FB to SNS sets the
-* integrator's DC point while its reset switch is open; it is a bench part.
+* integrator's DC point while its reset switch is open, and another from VOUT_FB
+* to X sets the buffer input while the hold loop runs through Ch alone; both are
+* bench parts.
 viota vint vint_fb dc 0 ac {ota*vmode}
 iiota 0 vint dc 0 ac {ota*imode}
 viagnd agnd agnd_fb dc 0 ac {agnd*vmode}
@@ -32,8 +34,9 @@ iiagnd 0 agnd dc 0 ac {agnd*imode}
 vibuf vout vout_fb dc 0 ac {buffer*vmode}
 iibuf 0 vout dc 0 ac {buffer*imode}
 rdc vint_fb sns 1g noisy=0
+rdcx vout_fb x 1g noisy=0
 
-xdut vdd 0 iref clk en en 0 code0 code1 code2 code3 code4 exc sns vout vout_fb vint vint_fb agnd agnd_fb
+xdut vdd 0 iref clk en en 0 code0 code1 code2 code3 code4 exc sns vout vout_fb vint vint_fb agnd agnd_fb x
 + gibbous_cap_core
 
 .control
@@ -165,6 +168,31 @@ let buffer_sample_pm_deg = 180 + buffer_sample_phase
 print buffer_sample_dc_db buffer_sample_pm_deg
 set buffer_sample = "$&buffer_sample_pm_deg"
 
+* buffer, hold
+alterparam clk_level=1
+alterparam ota=0
+alterparam agnd=0
+alterparam buffer=1
+alterparam vmode=1
+alterparam imode=0
+reset
+ac dec 20 10 1g
+let v1 = v(vout)
+let i1 = i(vibuf)
+alterparam vmode=0
+alterparam imode=1
+reset
+ac dec 20 10 1g
+let t = -1/(1 - 1/(2*(ac11.i1*v(vout) - ac11.v1*i(vibuf)) + ac11.v1 + i(vibuf)))
+let tmag = abs(t)
+let tph = 180/pi*cph(t)
+meas ac buffer_hold_fc when tmag=1 fall=1
+meas ac buffer_hold_phase find tph when tmag=1 fall=1
+let buffer_hold_dc_db = db(tmag[0])
+let buffer_hold_pm_deg = 180 + buffer_hold_phase
+print buffer_hold_dc_db buffer_hold_pm_deg
+set buffer_hold = "$&buffer_hold_pm_deg"
+
 * worst of each loop's configurations
 let pm = vector(2)
 let pm[0] = $ota_integrate
@@ -173,7 +201,19 @@ let ota_pm_deg = vecmin(pm)
 let pm[0] = $agnd_integrate
 let pm[1] = $agnd_reset
 let agnd_pm_deg = vecmin(pm)
-let buffer_pm_deg = $buffer_sample
+let pm[0] = $buffer_sample
+let pm[1] = $buffer_hold
+let buffer_pm_deg = vecmin(pm)
 print ota_pm_deg agnd_pm_deg buffer_pm_deg
+
+* operating points of both phase configurations, for comparison with a transient
+alterparam clk_level=0
+reset
+op
+print v(agnd) v(xdut.xpath.agndq) v(vint) v(vout) v(x)
+alterparam clk_level=1
+reset
+op
+print v(agnd) v(xdut.xpath.agndq) v(vint) v(vout) v(x)
 .endc
 .end

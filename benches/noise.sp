@@ -1,16 +1,29 @@
-* gibbous_cap noise: .noise in each phase configuration, combined in gibbous/noise.py (an estimate)
+* gibbous_cap noise: .noise of each frozen state, combined into one held sample in gibbous/noise.py (an estimate)
 .include ../cells/gibbous_cap.spice
-.param clk_level=1
+.param rst_on=1 rstd_on=1 int_on=0 she_on=0
 
 * supplies and bias
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 biref vbench irefm i=10u*tanh((v(vbench)-v(irefm))/0.05)
 viref irefm iref 0
-
-* static phases, code 8
-vclk clk 0 dc {clk_level*vdd} ac 1
 ven en 0 {vdd}
+
+* reference input for the noise runs, which only need a source with an AC value
+vref ref 0 dc 0 ac 1
+rref ref 0 1k noisy=0
+
+* static phases
+vrst rst 0 {rst_on*vdd}
+vrstb rstb 0 {(1-rst_on)*vdd}
+vrstd rstd 0 {rstd_on*vdd}
+vrstdb rstdb 0 {(1-rstd_on)*vdd}
+vint int 0 {int_on*vdd}
+vintb intb 0 {(1-int_on)*vdd}
+vshe she 0 {she_on*vdd}
+vsheb sheb 0 {(1-she_on)*vdd}
+
+* code 8
 vhigh high 0 {vdd}
 rc3 high code3 1k
 rc0 code0 0 1k
@@ -22,39 +35,70 @@ csensor exc sns 3.2p
 cpar sns 0 1p
 cadc vout 0 2p
 
-* noiseless 1 Gohm DC path for the integrator while its reset switch is open (bench part)
+* Noiseless 1 Gohm DC paths, bench parts: across Cf while the reset switch is open,
+* and across Ch while the hold loop is open.
 rdc vint sns 1g noisy=0
+rdcx vout x 1g noisy=0
 
-xdut vdd 0 iref clk en en 0 code0 code1 code2 code3 code4 exc sns vout vout vint vint agnd agnd
-+ gibbous_cap_core
+xdut vdd 0 iref en en code0 code1 code2 code3 code4 rst rstb rstd rstdb int intb she sheb
++ exc sns vout vout vint vint agnd agnd x gibbous_cap_path
+
+* Charge on the integrator input node over Cf, in volts at the output. The node is
+* isolated from the RST fall on, so its charge freezes then, with every plate still
+* on AGND. The bottom plates are later driven from the rails, which makes their noise
+* after that instant irrelevant (bottom-plate sampling).
+.param cunit={50f*cap_cpara}
+.param cfb={24*cunit}
+bcharge charge 0 v={3.2p/cfb}*(v(sns)-v(exc)) + {1p/cfb}*v(sns)
++ + {cunit/cfb}*(56*(v(sns)-v(xdut.xref.pf)) + 1*(v(sns)-v(xdut.xref.pb0)) + 2*(v(sns)-v(xdut.xref.pb1))
++ + 4*(v(sns)-v(xdut.xref.pb2)) + 8*(v(sns)-v(xdut.xref.pb3)) + 16*(v(sns)-v(xdut.xref.pb4)))
++ + v(sns) - v(vint)
+
+* analog-ground error as the held output sees it at balance: AGNDQ once, AGND times (Cs + Cref)/Cf
+bground ground 0 v=v(xdut.agndq) + {(3.2p + 64*cunit)/cfb}*v(agnd)
 
 .control
-* Noise is integrated from 100 kHz, because the auto-zero removes slower noise.
+set filetype=ascii
+* The OTA and hold-buffer terms start at 100 kHz, because the auto-zero and the
+* flip-around hold difference their slower noise. Nothing differences the frozen
+* switch charge or analog ground, so those terms start at 1 Hz.
 
-* reset: the noise of SNS against AGND that is frozen when RST opens; the sensor
-* and all plates rest on AGND then, so this voltage sets the charge error
-noise v(sns,agnd) vclk dec 10 100k 10g
+* reset and hold: RST, RSTD high
+noise v(charge) vref dec 10 100k 10g 1
 setplot noise2
-let reset_sns = onoise_total
-
-* integrate: noise on VINT at the sampling instant, and on the hold buffer input
-alterparam clk_level=0
+write noise_reset_ota.raw
 reset
-noise v(vint) vclk dec 10 100k 10g
+noise v(charge) vref dec 10 1 10g 1
 setplot noise4
-let integrate_vint = onoise_total
+write noise_reset_switches.raw
 reset
-noise v(vout) vclk dec 10 100k 10g
+noise v(ground) vref dec 10 1 10g 1
 setplot noise6
-let sample_vout = onoise_total
+write noise_ground.raw
+reset
+noise v(vout) vref dec 10 100k 10g 1
+setplot noise8
+write noise_hold_vout.raw
 
-let sigmas = vector(3)
-let sigmas[0] = noise2.reset_sns
-let sigmas[1] = noise4.integrate_vint
-let sigmas[2] = sample_vout
-print sigmas
-setplot new
-let data = noise6.sigmas
-wrdata noise_sigmas.txt data
+* integrate and sample: the hold capacitor freezes P against X at the SHE fall
+alterparam rst_on=0
+alterparam rstd_on=0
+alterparam int_on=1
+alterparam she_on=1
+reset
+noise v(xdut.xhold.p,x) vref dec 10 100k 10g 1
+setplot noise10
+write noise_sample_ch.raw
+
+* operating points of both states, for comparison with a transient
+op
+print v(agnd) v(xdut.agndq) v(vint) v(vout) v(x)
+alterparam rst_on=1
+alterparam rstd_on=1
+alterparam int_on=0
+alterparam she_on=0
+reset
+op
+print v(agnd) v(xdut.agndq) v(vint) v(vout) v(x)
 .endc
 .end

@@ -1,4 +1,4 @@
-* gibbous_cap settle: integrator output at the end of a 1 us integrate half against a 5 us one
+* gibbous_cap settle: integrator output after a 1 us integrate half, and VOUT after a 1 us hold, against 5 us ones
 .include ../cells/gibbous_cap.spice
 
 * supplies and bias
@@ -7,11 +7,12 @@ vbench vbench 0 {vdd}
 biref vbench irefm i=10u*tanh((v(vbench)-v(irefm))/0.05)
 viref irefm iref 0
 
-* two wake conversions, then code 0 at 500 kHz, code 0 lengthened, code 16, code 16 lengthened
+* two wake conversions, then code 0 at 500 kHz, code 0 with its integrate half and its
+* hold lengthened to 5 us, code 16 the same way
 vclk clks 0 pwl(0 0 2n {vdd} 1u {vdd} 1.002u 0 2u 0 2.002u {vdd} 3u {vdd} 3.002u 0
 + 4u 0 4.002u {vdd} 5u {vdd} 5.002u 0 6u 0 6.002u {vdd} 7u {vdd} 7.002u 0
-+ 12u 0 12.002u {vdd} 13u {vdd} 13.002u 0 14u 0 14.002u {vdd} 15u {vdd} 15.002u 0
-+ 20u 0 20.002u {vdd})
++ 12u 0 12.002u {vdd} 17u {vdd} 17.002u 0 18u 0 18.002u {vdd} 19u {vdd} 19.002u 0
++ 24u 0 24.002u {vdd} 29u {vdd} 29.002u 0)
 rclk clks clk 1k
 ven ens 0 pulse(0 {vdd} 0 2n 2n 1 2)
 ren ens en 1k
@@ -28,16 +29,16 @@ cadc vout 0 2p
 
 xdut vdd 0 iref clk en code0 code1 code2 code3 code4 exc sns vout gibbous_cap
 
-.tran 2n 20.1u
-.save v(xdut.vint)
+.tran 2n 29u
+.save v(xdut.vint) v(vout)
 
 .control
 run
 * VINT at the CLK rise that ends each integrate half
 meas tran short0 find v(xdut.vint) at=6u
 meas tran long0 find v(xdut.vint) at=12u
-meas tran short16 find v(xdut.vint) at=14u
-meas tran long16 find v(xdut.vint) at=20u
+meas tran short16 find v(xdut.vint) at=18u
+meas tran long16 find v(xdut.vint) at=24u
 let error0_uv = abs(short0 - long0) * 1e6
 let error16_uv = abs(short16 - long16) * 1e6
 let both = vector(2)
@@ -45,5 +46,17 @@ let both[0] = error0_uv
 let both[1] = error16_uv
 let error_uv = vecmax(both)
 print error0_uv error16_uv error_uv
+
+* VOUT into the ADC load, 20 ns before the CLK fall, against the end of a 5 us hold
+meas tran hold0 find v(vout) at=12.98u
+meas tran hold0_long find v(vout) at=16.98u
+meas tran hold16 find v(vout) at=24.98u
+meas tran hold16_long find v(vout) at=28.98u
+let hold_error0_uv = abs(hold0 - hold0_long) * 1e6
+let hold_error16_uv = abs(hold16 - hold16_long) * 1e6
+let both[0] = hold_error0_uv
+let both[1] = hold_error16_uv
+let hold_error_uv = vecmax(both)
+print hold_error0_uv hold_error16_uv hold_error_uv
 .endc
 .end

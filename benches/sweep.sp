@@ -33,7 +33,7 @@ cadc vout 0 2p
 xdut vdd 0 iref clk en code0 code1 code2 code3 code4 exc sns vout gibbous_cap
 
 .tran 2n 39u
-.save v(vout) v(xdut.xcore.agndq)
+.save v(vout) v(xdut.xcore.xpath.agndq)
 
 .control
 run
@@ -49,10 +49,10 @@ while k < 17
   let k = k + 1
 end
 * AGNDQ at the auto-zero instant (CLK fall) and at sampling (CLK rise), codes 0 and 16
-meas tran az0 find v(xdut.xcore.agndq) at=5.0e-6
-meas tran sm0 find v(xdut.xcore.agndq) at=6.0e-6
-meas tran az16 find v(xdut.xcore.agndq) at=37.0e-6
-meas tran sm16 find v(xdut.xcore.agndq) at=38.0e-6
+meas tran az0 find v(xdut.xcore.xpath.agndq) at=5.0e-6
+meas tran sm0 find v(xdut.xcore.xpath.agndq) at=6.0e-6
+meas tran az16 find v(xdut.xcore.xpath.agndq) at=37.0e-6
+meas tran sm16 find v(xdut.xcore.xpath.agndq) at=38.0e-6
 let agndq_move_code0_uv = abs(sm0 - az0) * 1e6
 let agndq_move_code16_uv = abs(sm16 - az16) * 1e6
 print agndq_move_code0_uv agndq_move_code16_uv

@@ -1,6 +1,6 @@
 * gc_sample_hold: flip-around sample-and-hold with a two-stage Miller buffer
 
-.subckt gc_sample_hold VDD VSS BIAS_EN IB_SH AGNDQ VIN SHE SHEB INT INTB RST RSTB VOUT VOUT_FB
+.subckt gc_sample_hold VDD VSS BIAS_EN IB_SH AGNDQ VIN SHE SHEB INT INTB RST RSTB VOUT VOUT_FB X
 
 * enable inverter
 xinvp ENB BIAS_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u

@@ -6,31 +6,40 @@
 .include gc_sample_hold.spice
 .include gc_clockgen.spice
 
-* The core keeps each feedback loop open at a port pair (OUT/VINT_FB, AGND/AGND_FB,
-* VOUT/VOUT_FB), so the loop bench can put a probe there. gibbous_cap joins them.
-.subckt gibbous_cap_core VDD VSS IREF CLK BIAS_EN AGND_EN HOLD CODE0 CODE1 CODE2 CODE3 CODE4
-+ EXC SNS VOUT VOUT_FB VINT VINT_FB AGND AGND_FB
+* analog path: every block but the clock generator, with the phases as ports
+* The noise bench drives the phases from static levels, because the state between
+* the RST and RSTD falls exists only for td and no static CLK level reaches it.
+.subckt gibbous_cap_path VDD VSS IREF BIAS_EN AGND_EN CODE0 CODE1 CODE2 CODE3 CODE4
++ RST RSTB RSTD RSTDB INT INTB SHE SHEB EXC SNS VOUT VOUT_FB VINT VINT_FB AGND AGND_FB X
 
 * bias and analog ground
 xbias VDD VSS IREF BIAS_EN IB_OTA IB_AGND IB_SH gc_bias
 xagnd VDD VSS AGND_EN IB_AGND AGND AGND_FB AGNDQ gc_agnd
 
-* phases
-xclock VDD VSS CLK BIAS_EN HOLD RST RSTB RSTD RSTDB INT INTB SHE SHEB gc_clockgen
-
 * charge path: the sensor sits between EXC and SNS, and SNS is the integrator input
 xref VDD VSS AGND CODE0 CODE1 CODE2 CODE3 CODE4 RSTD RSTDB INT INTB SNS EXC gc_refarray
 xint VDD VSS BIAS_EN IB_OTA AGNDQ SNS RST RSTB VINT VINT_FB gc_integrator
-xhold VDD VSS BIAS_EN IB_SH AGNDQ VINT SHE SHEB INT INTB RST RSTB VOUT VOUT_FB gc_sample_hold
+xhold VDD VSS BIAS_EN IB_SH AGNDQ VINT SHE SHEB INT INTB RST RSTB VOUT VOUT_FB X gc_sample_hold
 
 * wires between blocks
 xwvint VINT VSS cparasitic c=25f
 xwagndq AGNDQ VSS cparasitic c=30f
 xwvout VOUT VSS cparasitic c=30f
+.ends gibbous_cap_path
+
+* The core keeps each feedback loop open at a port pair (OUT/VINT_FB, AGND/AGND_FB,
+* VOUT/VOUT_FB), so the loop bench can put a probe there. gibbous_cap joins them.
+* X, the hold capacitor's buffer side, is a test port for a bench's DC path in hold.
+.subckt gibbous_cap_core VDD VSS IREF CLK BIAS_EN AGND_EN HOLD CODE0 CODE1 CODE2 CODE3 CODE4
++ EXC SNS VOUT VOUT_FB VINT VINT_FB AGND AGND_FB X
+xclock VDD VSS CLK BIAS_EN HOLD RST RSTB RSTD RSTDB INT INTB SHE SHEB gc_clockgen
+xpath VDD VSS IREF BIAS_EN AGND_EN CODE0 CODE1 CODE2 CODE3 CODE4
++ RST RSTB RSTD RSTDB INT INTB SHE SHEB EXC SNS VOUT VOUT_FB VINT VINT_FB AGND AGND_FB X
++ gibbous_cap_path
 .ends gibbous_cap_core
 
 * EN drives both enables until the wake-up sequencer is in place, and HOLD stays low
 .subckt gibbous_cap VDD VSS IREF CLK EN CODE0 CODE1 CODE2 CODE3 CODE4 EXC SNS VOUT
-xcore VDD VSS IREF CLK EN EN VSS CODE0 CODE1 CODE2 CODE3 CODE4 EXC SNS VOUT VOUT VINT VINT AGND AGND
+xcore VDD VSS IREF CLK EN EN VSS CODE0 CODE1 CODE2 CODE3 CODE4 EXC SNS VOUT VOUT VINT VINT AGND AGND X
 + gibbous_cap_core
 .ends gibbous_cap

@@ -1,31 +1,115 @@
-"""Input-referred noise of one held sample, estimated from .noise runs of each phase."""
+"""Input-referred noise of one held sample, estimated from .noise runs of each frozen state."""
 
+import math
 import os
+import re
 import sys
 
-import numpy as np
-
-SENSOR = 3.2e-12
-SENSOR_PARASITIC = 1e-12
-ARRAY = 87 * 50e-15
-FEEDBACK = 1.2e-12
+UNIT = 50e-15
+FEEDBACK_UNITS = 24
 CAP_SCALE = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
+BOLTZMANN = 1.380649e-23
+COMPLETENESS = 0.01
+
+# Each term: the integrated-noise file of the bench, already in volts at the output,
+# and the blocks whose devices count in it.
+TERMS = {
+    "reset_ota": ("noise_reset_ota.raw", ("xint",)),
+    "reset_switches": ("noise_reset_switches.raw", ("xref",)),
+    "ground": ("noise_ground.raw", ("xagnd", "xbias")),
+    "sample": ("noise_sample_ch.raw", ("xint", "xref", "xhold")),
+    "hold": ("noise_hold_vout.raw", ("xhold",)),
+}
+BENCH_INSTANCE = "xdut"
 
 
-def input_noise_ff(reset_sns, integrate_vint, sample_vout, vdd, cap_scale=1.0):
-    """rms input noise in fF from the three rms voltages in V.
+def read_integrated(path):
+    """Output-noise entries (name without the onoise_total prefix, rms volts) of an ASCII raw file."""
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError) as error:
+        raise ValueError(f"{path}: not an ASCII raw file") from error
+    names = []
+    for line in lines[start:start + count]:
+        fields = line.split("\t")
+        if len(fields) != 4:
+            raise ValueError(f"{path}: unparsed variable line {line!r}")
+        names.append(fields[2])
+    values = []
+    for line in lines[values_at:values_at + count]:
+        fields = line.split()
+        try:
+            values.append(float(fields[-1]))
+        except (IndexError, ValueError) as error:
+            raise ValueError(f"{path}: unparsed value line {line!r}") from error
+    if len(values) != count:
+        raise ValueError(f"{path}: {len(values)} values for {count} variables")
+    entries = []
+    for name, value in zip(names, values):
+        name = re.sub(r"^v\((.*)\)$", r"\1", name)
+        if name == "onoise_total":
+            entries.append(("", value))
+        elif name.startswith("onoise_total_"):
+            entries.append((name[len("onoise_total_"):], value))
+    if not any(name == "" for name, _ in entries):
+        raise ValueError(f"{path}: no onoise_total")
+    for name, value in entries:
+        if not math.isfinite(value) or value < 0:
+            raise ValueError(f"{path}: {name or 'onoise_total'} is {value}")
+    return entries
 
-    The noise frozen on SNS when RST opens reaches VINT times Cin/Cf; the integrate-phase
-    noise on VINT and the noise sampled onto the hold capacitor add at VOUT unchanged.
-    """
-    values = np.array([reset_sns, integrate_vint, sample_vout, vdd, cap_scale], dtype=float)
-    if not np.all(np.isfinite(values)) or np.any(values[:3] < 0) or vdd <= 0 or cap_scale <= 0:
-        raise ValueError(f"bad noise inputs {values}")
-    feedback = FEEDBACK * cap_scale
-    input_cap = SENSOR + SENSOR_PARASITIC + ARRAY * cap_scale
-    output = np.sqrt((reset_sns * input_cap / feedback) ** 2 + integrate_vint ** 2 + sample_vout ** 2)
-    gain = (vdd / 2) / feedback
-    return float(output / gain * 1e15)
+
+def noise_parts(entries):
+    """Per-source parts and the total, dropping device totals that only repeat their parts."""
+    total = next(value for name, value in entries if name == "")
+    names = [name for name, _ in entries if name]
+    parts = []
+    for name, value in entries:
+        if not name or any(other.startswith(name + "_") for other in names):
+            continue
+        parts.append((re.sub(r"^[a-z]\.", "", name), value))
+    summed = math.sqrt(sum(value ** 2 for _, value in parts))
+    if total > 0 and abs(summed - total) > COMPLETENESS * total:
+        raise ValueError(f"parts add up to {summed:.4g} V against onoise_total {total:.4g} V")
+    return total, parts
+
+
+def block_noise(parts, blocks, instance=BENCH_INSTANCE):
+    """rms of the parts whose device sits in one of the named blocks."""
+    prefixes = tuple(f"{instance}.{block}." for block in blocks)
+    chosen = [value for name, value in parts if name.startswith(prefixes)]
+    if not chosen:
+        raise ValueError(f"no noise source in {', '.join(prefixes)}")
+    return math.sqrt(sum(value ** 2 for value in chosen))
+
+
+def device_noise(parts, instance=BENCH_INSTANCE):
+    """rms of each device, named by its path below the bench instance."""
+    devices = {}
+    for name, value in parts:
+        if not name.startswith(instance + "."):
+            continue
+        device = name[len(instance) + 1:].rsplit(".", 1)[0]
+        devices[device] = devices.get(device, 0.0) + value ** 2
+    return {device: math.sqrt(power) for device, power in devices.items()}
+
+
+def output_per_ff(vdd, cap_scale=1.0):
+    """Held output per fF of sensor change, in V."""
+    return (vdd / 2) / (FEEDBACK_UNITS * UNIT * cap_scale) * 1e-15
+
+
+def combine(terms_at_vout, vdd, cap_scale=1.0):
+    """Total rms at VOUT and its input-referred value in fF."""
+    values = list(terms_at_vout.values())
+    if vdd <= 0 or cap_scale <= 0 or not all(math.isfinite(v) and v >= 0 for v in values):
+        raise ValueError(f"bad noise inputs {terms_at_vout}, vdd {vdd}, cap scale {cap_scale}")
+    total = math.sqrt(sum(v ** 2 for v in values))
+    return total, total / output_per_ff(vdd, cap_scale)
 
 
 def cap_scale_from_environment(environment):
@@ -39,24 +123,57 @@ def cap_scale_from_environment(environment):
     return CAP_SCALE[cap]
 
 
-def read_sigmas(path):
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[0] != 3:
-        raise ValueError(f"{path}: expected 3 rows, found {data.shape[0]}")
-    return data[:, -1]
+def ktc_error_pct(noise_rms, capacitance, temperature_c):
+    """Sampled noise against sqrt(kT/C), in percent."""
+    if capacitance <= 0 or noise_rms <= 0 or not math.isfinite(noise_rms):
+        raise ValueError(f"bad kT/C inputs {noise_rms}, {capacitance}")
+    expected = math.sqrt(BOLTZMANN * (temperature_c + 273.15) / capacitance)
+    return 100.0 * (noise_rms / expected - 1.0)
 
 
-def main():
+def macro(folder, environment):
+    vdd = float(environment["SIGNOFF_VDD"])
+    scale = cap_scale_from_environment(environment)
+    terms = {}
+    devices = {}
+    for term, (filename, blocks) in TERMS.items():
+        _, parts = noise_parts(read_integrated(os.path.join(folder, filename)))
+        terms[term] = block_noise(parts, blocks)
+        for device, value in device_noise(parts).items():
+            if device.split(".")[0] in blocks:
+                devices[f"{term} {device}"] = value
+    total, input_ff = combine(terms, vdd, scale)
+    with open(os.path.join(folder, "noise_breakdown.txt"), "w") as handle:
+        for name, value in sorted(devices.items(), key=lambda item: -item[1])[:20]:
+            handle.write(f"{name} {value * 1e6:.2f} uV at VOUT\n")
+    for term, value in terms.items():
+        print(f"{term}_uv = {value * 1e6:.4g}")
+    print(f"total_uv = {total * 1e6:.4g}")
+    print(f"input_ff = {input_ff:.4g}")
+
+
+def ktc(folder, environment):
+    entries = read_integrated(os.path.join(folder, "ktc_noise.raw"))
+    total, _ = noise_parts(entries)
+    with open(os.path.join(folder, "ktc_cap.txt")) as handle:
+        capacitance = float(handle.read().split()[-1])
+    print(f"noise_uv = {total * 1e6:.4g}")
+    print(f"error_pct = {ktc_error_pct(total, capacitance, float(environment['SIGNOFF_TEMP'])):.4g}")
+
+
+def main(arguments):
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    reset_sns, integrate_vint, sample_vout = read_sigmas(os.path.join(folder, "noise_sigmas.txt"))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    scale = cap_scale_from_environment(os.environ)
-    print(f"input_ff = {input_noise_ff(reset_sns, integrate_vint, sample_vout, vdd, scale):.4g}")
+    if arguments == ["ktc"]:
+        ktc(folder, os.environ)
+    elif not arguments:
+        macro(folder, os.environ)
+    else:
+        raise ValueError(f"unknown arguments {arguments}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (OSError, ValueError, KeyError) as error:
         print(f"noise: {error}", file=sys.stderr)
         sys.exit(1)

@@ -33,7 +33,7 @@ vintb INTB 0 PULSE({vdd*(1-kint)} {vdd*(1-kint*(1-clocked))} 1005n 1n 1n 999n 2u
 vrst RST 0 PULSE({vdd*krst} {vdd*(krst+clocked*(1-krst))} 1010n 1n 1n 989n 2u)
 vrstb RSTB 0 PULSE({vdd*(1-krst)} {vdd*(1-krst-clocked*(1-krst))} 1010n 1n 1n 989n 2u)
 
-xdut VDD VSS BIAS_EN IB_SH AGNDQ VIN SHE SHEB INT INTB RST RSTB VOUT VOUT_FB gc_sample_hold
+xdut VDD VSS BIAS_EN IB_SH AGNDQ VIN SHE SHEB INT INTB RST RSTB VOUT VOUT_FB X gc_sample_hold
 
 * ADC load and the Tian probe that joins VOUT to VOUT_FB
 cload VOUT 0 2p
@@ -44,7 +44,7 @@ iinj 0 VOUT dc 0 ac {aci}
 
 .control
 set num_threads=1
-save v(vout) v(vin) v(xdut.x) v(ib_sh) i(vdd)
+save v(vout) v(vin) v(x) v(ib_sh) i(vdd)
 
 * three conversions
 tran 1n 6u
@@ -55,8 +55,8 @@ meas tran vo1 find v(vout) at=1911n
 meas tran vo2 find v(vout) at=3911n
 meas tran vo3 find v(vout) at=5911n
 meas tran vend2 find v(vout) at=3990n
-meas tran xbefore find v(xdut.x) at=2999n
-meas tran xafter find v(xdut.x) at=3004n
+meas tran xbefore find v(x) at=2999n
+meas tran xafter find v(x) at=3004n
 meas tran va1 find v(vout) at=1500n
 meas tran vb1 find v(vout) at=1990n
 meas tran va3 find v(vout) at=5500n
