@@ -1,14 +1,17 @@
 PYTHON ?= python3
-CONFIG := signoff/gibbous_cap.toml
+CONFIGS := signoff/gibbous_cap.toml signoff/gc_integrator.toml
 
-.PHONY: signoff test gmid
+.PHONY: signoff test layout gmid
 
-signoff:
-	signoff run $(CONFIG)
+layout:
+	$(PYTHON) layout/gc_integrator.py
+
+signoff: layout
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test:
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	$(MAKE) signoff
 
 gmid:
 	$(PYTHON) -m gibbous.gmid

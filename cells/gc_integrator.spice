@@ -60,8 +60,10 @@ xmpdout OUT enb VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 * and dominates at fast_hot, while the T-switch already keeps channel leakage off INM
 xms1n INM RST mid VSS sg13_lv_nmos w=4u l=0.35u
 xms1p INM RSTB mid VDD sg13_lv_pmos w=4u l=0.35u
-xms2n mid RST FB VSS sg13_lv_nmos w=4u l=0.35u
-xms2p mid RSTB FB VDD sg13_lv_pmos w=4u l=0.35u
+* The FB-side half is three times wider, because its injection and leakage land on
+* the driven output; that lowers the reset loop's switch pole resistance.
+xms2n mid RST FB VSS sg13_lv_nmos w=12u l=0.35u
+xms2p mid RSTB FB VDD sg13_lv_pmos w=12u l=0.35u
 * middle node to AGNDQ while open, so the INM-side switch holds no voltage and leaks nothing
 xms3n mid RSTB AGNDQ VSS sg13_lv_nmos w=1u l=0.5u
 xms3p mid RST AGNDQ VDD sg13_lv_pmos w=1u l=0.5u
@@ -94,9 +96,4 @@ xcf21 INM FB cap_cmim w=5.72u l=5.72u
 xcf22 INM FB cap_cmim w=5.72u l=5.72u
 xcf23 INM FB cap_cmim w=5.72u l=5.72u
 xcf24 INM FB cap_cmim w=5.72u l=5.72u
-
-* wire load estimates
-xwinm INM VSS cparasitic c=20f
-xwout OUT VSS cparasitic c=20f
-
 .ends gc_integrator

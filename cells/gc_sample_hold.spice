@@ -44,8 +44,10 @@ xm7b VOUT NB VSS VSS sg13_lv_nmos w=9u l=4u
 xrz N1 NZ VSS rppd w=0.5u l=14u b=0
 xcc NZ VOUT cap_cmim w=44.67u l=44.67u
 
-* hold capacitor, 1 pF, bottom plate on the driven node P
-xch X P cap_cmim w=25.77u l=25.77u
+* hold capacitor, 3 pF, bottom plate on the driven node P
+* It loads the integrator only in integrate, where the extra load lowers the noise
+* sampled at the SHE fall without touching the reset loop's phase margin.
+xch X P cap_cmim w=44.7u l=44.7u
 
 * input switch VIN to P
 xsin P INT VIN VSS sg13_lv_nmos w=2u l=0.5u

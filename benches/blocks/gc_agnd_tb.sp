@@ -21,6 +21,13 @@ iib ib_agnd 0 dc 10u pwl(0 0 1u 0 2u 10u 15u 10u 15.002u 0)
 
 xdut vdd 0 agnd_en ib_agnd agnd agnd_fb agndq gc_agnd
 
+* enabled operating point guesses
+* Without them Newton fails from the starved one-shot node TMR and the follower loop, and
+* the .ac and .noise operating point needs gmin stepping. With them it converges directly.
+.nodeset v(xdut.tmr)={vdd} v(xdut.predb)={vdd} v(ib_agnd)={vdd-0.6}
+.nodeset v(agnd)={vdd/2} v(agnd_fb)={vdd/2} v(agndq)={vdd/2}
+.nodeset v(xdut.o1)={vdd-0.62} v(xdut.mir)={vdd-0.62} v(xdut.tail)=0.3 v(xdut.nbias)=0.45 v(xdut.nbf)=0.45
+
 * loop closed through a 0 V source, which also injects the .ac loop-break signal
 vinj agnd_fb agnd dc 0 ac 1
 
@@ -47,6 +54,12 @@ xmpll plt int 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 
 .control
 set noaskquit
+
+* enabled operating point, the reference for the settled values
+op
+let agndq_dc = v(agndq)
+let agnd_dc = v(agnd)
+
 tran 2n 20u
 
 * settled values, before the load starts switching
@@ -55,7 +68,9 @@ meas tran af find v(agnd) at=6.9u
 let half = v(vdd)[0]/2
 let agndq_err_mv = (qf - half)*1e3
 let agnd_err_mv = (af - half)*1e3
-print agndq_err_mv agnd_err_mv
+let agndq_drift_uv = (qf - op1.agndq_dc)*1e6
+let agnd_drift_uv = (af - op1.agnd_dc)*1e6
+print agndq_err_mv agnd_err_mv agndq_drift_uv agnd_drift_uv
 
 * wake-up, last exit from a 0.3 mV band
 let dq = abs(v(agndq) - qf)
@@ -100,17 +115,32 @@ meas ac ph_ugf find loop_ph when loop_db=0
 let agnd_pm_deg = 180 + ph_ugf
 print loop_dc_db ugf_hz agnd_pm_deg
 
-* noise, 1 Hz to 100 MHz
+* noise, 1 Hz to 1 GHz
 * The .save list would leave the noise plots empty, so it is dropped here.
 delete all
-noise v(agndq) ven dec 20 1 100meg
+noise v(agndq) ven dec 20 1 1g
 setplot noise2
 let noise_agndq_uv = onoise_total*1e6
 print noise_agndq_uv
-noise v(agnd) ven dec 20 1 100meg
+
+* AGND, with each device's integrated part kept
+* The OSDI device totals read wrong, so the divider resistors are shown by their body thermal part.
+noise v(agnd) ven dec 20 1 1g 1
 setplot noise4
 let noise_agnd_uv = onoise_total*1e6
-print noise_agnd_uv
+let rdivt_uv = "onoise_total_n.xdut.xrdivt.nr1_body thermal noise"*1e6
+let rdivb_uv = "onoise_total_n.xdut.xrdivb.nr1_body thermal noise"*1e6
+let rflt_uv = "onoise_total_n.xdut.xrflt.nr1_body thermal noise"*1e6
+print noise_agnd_uv rdivt_uv rdivb_uv rflt_uv
+
+* power-down leakage, DC
+alter ven dc = 0
+alter iib dc = 0
+op
+let idd_powerdown_dc_na = abs(i(vvdd))*1e9
+let agnd_powerdown_uv = v(agnd)*1e6
+let agndq_powerdown_uv = v(agndq)*1e6
+print idd_powerdown_dc_na agnd_powerdown_uv agndq_powerdown_uv
 .endc
 
 .end

@@ -1,0 +1,95 @@
+* gc_integrator core loop: Tian probe between OUT and FB, in reset (RST high) and integrate (RST low)
+.include ../cells/gc_integrator.spice
+.param rst_level=1 vmode=0 imode=0
+
+* supplies and bias
+vdd vdd 0 {vdd}
+ven bias_en 0 {vdd}
+vagndq agndq 0 {vdd/2}
+vagnd agnd 0 {vdd/2}
+iib ib_ota 0 10u
+
+* phases
+vrst rst 0 {rst_level*vdd}
+vrstb rstb 0 {(1-rst_level)*vdd}
+vexc exc 0 {vdd - rst_level*vdd/2}
+vplate plate 0 {rst_level*vdd/2}
+
+* sensor, its parasitic, and the whole reference array (56 fixed and 31 binary units)
+csensor exc inm 3.2p
+cpar inm 0 1p
+xfixed inm plate cap_cmim w=5.72u l=5.72u m=56
+xbinary inm agnd cap_cmim w=5.72u l=5.72u m=31
+
+* hold input: the 3 pF hold capacitor through its input switch, closed in integrate only
+vint int 0 {(1-rst_level)*vdd}
+vintb intb 0 {rst_level*vdd}
+xholdn hp int out 0 sg13_lv_nmos w=2u l=0.5u
+xholdp hp intb out vdd sg13_lv_pmos w=4u l=0.5u
+xhold hp agndq cap_cmim w=44.7u l=44.7u
+rhold hp agndq 1g noisy=0
+
+* Probe: the 0 V source closes OUT to FB at DC. A noiseless 1 Gohm path from FB to INM sets
+* the DC point while the reset switch is open; it is a bench part.
+vprobe out fb dc 0 ac {vmode}
+iprobe 0 out dc 0 ac {imode}
+rdc fb inm 1g noisy=0
+
+xdut vdd 0 bias_en ib_ota agndq inm rst rstb out fb gc_integrator
+
+.control
+* Tian: T = -1/(1 - 1/(2 (I1 V2 - V1 I2) + V1 + I2)), run 1 voltage injection, run 2 current injection.
+* The phase margin is 180 degrees plus the phase of T where |T| falls through 1.
+
+* reset
+alterparam rst_level=1
+alterparam vmode=1
+alterparam imode=0
+reset
+ac dec 20 10 1g
+let v1 = v(out)
+let i1 = i(vprobe)
+alterparam vmode=0
+alterparam imode=1
+reset
+ac dec 20 10 1g
+let t = -1/(1 - 1/(2*(ac1.i1*v(out) - ac1.v1*i(vprobe)) + ac1.v1 + i(vprobe)))
+let tmag = abs(t)
+let tph = 180/pi*cph(t)
+meas ac reset_fc when tmag=1 fall=1
+meas ac reset_phase find tph when tmag=1 fall=1
+let reset_dc_db = db(tmag[0])
+let pm_reset_deg = 180 + reset_phase
+print reset_dc_db pm_reset_deg
+set pm_reset = "$&pm_reset_deg"
+
+* integrate
+alterparam rst_level=0
+alterparam vmode=1
+alterparam imode=0
+reset
+ac dec 20 10 1g
+let v1 = v(out)
+let i1 = i(vprobe)
+alterparam vmode=0
+alterparam imode=1
+reset
+ac dec 20 10 1g
+let t = -1/(1 - 1/(2*(ac3.i1*v(out) - ac3.v1*i(vprobe)) + ac3.v1 + i(vprobe)))
+let tmag = abs(t)
+let tph = 180/pi*cph(t)
+meas ac integrate_fc when tmag=1 fall=1
+meas ac integrate_phase find tph when tmag=1 fall=1
+let integrate_dc_db = db(tmag[0])
+let pm_integrate_deg = 180 + integrate_phase
+print integrate_dc_db pm_integrate_deg
+set pm_integrate = "$&pm_integrate_deg"
+
+* worst of the two
+let pm = vector(2)
+let pm[0] = $pm_reset
+let pm[1] = $pm_integrate
+let pm_deg = vecmin(pm)
+print pm_deg
+.endc
+.end
