@@ -410,7 +410,14 @@ def main():
         y_unit = array_y + (k // CF_COLUMNS) * pitch_y
         top.add(gdstk.Reference(library_cell(library, cell_names[(name,)]), (x, y_unit)))
     last_x = array_x + (min(len(units), CF_COLUMNS) - 1) * pitch_x
-    drawing.box("m5", array_x - 0.6, array_y - 0.6, last_x + unit_w + 0.6, array_y + (rows_cf - 1) * pitch_y + unit_l + 0.6)
+    # Bottom plates joined by narrow Metal5 straps along each row's lower edge and one
+    # column on the left, not by a full plane, so the TopMetal1 straps of INM cross no
+    # FB metal between the units (a plane added about 2% of Cf from INM to FB).
+    for r in range(rows_cf):
+        in_row = min(CF_COLUMNS, len(units) - r * CF_COLUMNS)
+        y_row = array_y + r * pitch_y
+        drawing.box("m5", array_x - 0.6, y_row - 0.6, array_x + (in_row - 1) * pitch_x + unit_w + 0.6, y_row + 0.4)
+    drawing.box("m5", array_x - 0.6, array_y - 0.6, array_x + 0.4, array_y + (rows_cf - 1) * pitch_y + 0.4)
 
     spine_x = array_x - 2.5
     drawing.box("tm1", spine_x - 1.0, array_y + unit_l / 2 - 1.0, spine_x + 1.0, array_y + (rows_cf - 1) * pitch_y + unit_l / 2 + 1.0)
