@@ -6,11 +6,87 @@ Failures met while bringing up the blocks, with cause and fix.
 * gc_clockgen delay cell: the first cut had three inverting stages, so the delayed copy of a phase came out inverted. Four stages (two slow, two fast) fixed it.
 * gc_integrator open-loop gain: the single-stage folded cascode gives 66.5 dB at mid-rail at slow_cold. At the ends of the 0.17 V to VDD - 0.20 V range it falls to 43 dB at slow_cold and 28 dB at fast_hot, because the stacked output devices have about 0.1 V each there. These figures come from the one-block schematic bench benches/blocks/gc_integrator_tb.sp. The fix is still open: gain boosting or a second stage.
 * gc_integrator reset switch: with 8 um / 0.5 um switches the gate leakage of the closed dummies put 0.32 nA into INM at fast_hot. Shorter 0.35 um switches brought it to 0.13 nA, with 3.7 kohm at slow_cold.
-* gc_agnd noise: the follower, not the divider, sets the noise on AGND (53 to 69 uV rms, mostly between 1 and 10 MHz, one-block schematic bench). At VOUT that is about 0.3 mV against 0.15 mV for all of analog ground. The fix is still open: more first-stage gm, or a lower loop bandwidth, which the kick recovery has room for.
+* gc_agnd noise: the follower, not the divider, set the noise on AGND (53 to 69 uV rms, mostly between 1 and 10 MHz, one-block schematic bench). At VOUT that was about 0.3 mV against 0.15 mV for all of analog ground. Fixed as described under "Analog-ground noise" below.
 * gc_agnd precharge: switching the precharge divider at its ends alone kicked AGNDQ by about 2 mV at release, through the skew between the two end switches. One transmission gate at the mid node, opening about 1 ns before the end switches, removed the kick. With its far side resting on VSS that gate leaked 1.3 mV into AGNDQ at fast_hot, so it now rests on AGND.
 * gc_agnd power-down leakage: the wide divider switches leaked 820 nA at fast_hot. Lengthening the PMOS switches to 0.3 um brought it to 218 nA.
 * gc_sample_hold gain: without cascodes on the input pair the buffer reached only 63 to 70 dB, because the NMOS gm/gds is about 30 even at 4 um. NMOS cascodes biased from the tail node fixed it. At fast_hot it still has 61 dB at VOUT = 0.17 V.
 * gc_sample_hold hold-loop probe: in hold the X node has no DC path, so the loop's operating point is undefined in an .ac run. The one-block bench sets SHE and SHEB to VDD/2 for that run only, so the T-switch conducts in the gigaohm range.
 * Bench IREF source: the first bench current source limited its compliance with max(), whose kink stopped one of the 30 offset mismatch samples with 'timestep too small' at the source node. A plain tanh of the headroom is smooth, and the 30 samples then ran.
 * Benches that started with EN high at t = 0 made ngspice find an operating point with every block awake, which failed at slow_cold. Every bench that begins awake now raises EN over 2 ns from a power-down operating point instead.
-* Noise (open): the noise bench estimates 1.45 fF rms at tt against 1 fF. The reset-phase term dominates: 93 uV rms of SNS against AGND (integrated from 100 kHz) is frozen when RST opens and reaches VOUT multiplied by Cin/Cf, about 7.1. Measuring SNS against ground instead gave 86 uV, so the OTA in its reset loop sets this term and AGND does not. The next step is lower OTA input noise (more input-pair gm, quieter fold and mirror devices) or a narrower reset-loop bandwidth.
+* Noise, first estimate: the first noise bench gave 1.45 fF rms at tt. It froze the noise of SNS against AGND at the RST fall and multiplied it by Cin/Cf, so it counted the plate switches and analog ground with the OTA's gain and cut analog ground's slow noise at 100 kHz. The estimate was rebuilt as described below.
+
+Noise estimate
+--------------
+
+SNS is isolated from the RST fall on, because every other connection to it is a capacitor. The charge on that node therefore freezes at the RST fall, with the plates still on AGND, and the held output is that charge over Cf plus the voltages that the rails and analog ground later force on the plates. The plates' noise after the RST fall does not count, because the plates are then driven from VSS, VDD or AGND (this is the usual bottom-plate sampling argument). The plan froze each plate's noise at the RSTD fall instead; a .noise of that state (RST open, RSTD closed) gave 83 uV at VOUT for the plates against 59 uV for the frozen charge, so the plan's reading is the more pessimistic of the two.
+
+benches/noise.sp drives the phases of gibbous_cap_path from static levels and computes five terms, each in volts at VOUT, from each device's integrated contribution:
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - state
+     - output of the .noise
+     - devices
+     - from
+   * - reset_ota
+     - reset
+     - charge on SNS over Cf (a noiseless B source)
+     - gc_integrator
+     - 100 kHz
+   * - reset_switches
+     - reset
+     - the same charge
+     - gc_refarray
+     - 1 Hz
+   * - ground
+     - reset
+     - AGNDQ plus (Cs + Cref)/Cf times AGND
+     - gc_agnd, gc_bias
+     - 1 Hz
+   * - sample
+     - integrate
+     - hold capacitor, P against X
+     - gc_integrator, gc_refarray, gc_sample_hold
+     - 100 kHz
+   * - hold
+     - reset
+     - VOUT
+     - gc_sample_hold
+     - 100 kHz
+
+The OTA and hold-buffer terms start at 100 kHz because the auto-zero and the flip-around hold difference their slower noise. Analog ground and the switch charge are differenced by nothing, so they start at 1 Hz (the slowest sample interval is 1 s). The analog-ground term treats its noise as frozen once with the gains of a slow error, which is an approximation above the sampling rate. The method was checked on a kit rppd resistor sampling onto a 1 pF cap_cmim through a kit switch (benches/ktc.sp, row noise_method): 65.6 uV at tt against 64.4 uV of kT/C, +1.9 %, and +1.6 % and +1.7 % at slow_cold and fast_hot (`signoff sim ... ktc`, schematic).
+
+With the old blocks and the new estimate, `signoff sim ... noise --corner tt` gave 0.85 fF (reset_ota 301, sample 253, hold 121, ground 88, reset_switches 59 uV at VOUT; gc_agnd already partly reworked). The ten largest devices at tt were the OTA fold sources xmfold1 and xmfold2 (153 and 147 uV in reset_ota, 125 and 125 uV in sample), the input pair xmin1 and xmin2 (112 and 111 uV in reset_ota, 95 and 94 uV in sample), the tail bias xmptail (69 uV), the hold buffer's zero resistor xrz (58 uV), the NMOS mirror xmn4 and xmn3 (54 and 53 uV). The OTA's excess noise, set by the fold sources in weak inversion, dominates both OTA terms. Those sources cannot move to strong inversion, because the output range leaves them about 0.115 V at slow_cold.
+
+Noise attempts
+--------------
+
+Each attempt was run with `signoff sim signoff/gibbous_cap.toml BENCH --corner C` on the schematic (the core was not yet extracted), with the reworked gc_agnd.
+
+1. Twice the OTA current (every OTA branch doubled in width) and 2.5 pF of cap_cmim on the OTA output: 0.77 fF at tt, 0.74 fF at slow_cold, 0.94 fF at fast_hot. The reset term barely moved (290 uV), and the OTA's reset-loop phase margin fell to 57.2 deg at tt, because the load and the doubled drains put a pole with the reset switch's resistance close to the faster crossover. Rejected.
+2. As 1, with the output-side half of the reset T-switch three times wider (its injection and leakage land on the driven output, so it costs no accuracy): 60.4 deg at tt but 58.9 deg at fast_hot in the macro loop bench, and about 55 deg in the core's own bench. Rejected.
+3. Twice the OTA current without the output load, and a 3 pF hold capacitor, which loads the OTA only in integrate: 0.82 fF at tt and 1.00 fF at fast_hot; the reset term rose to 503 uV at fast_hot, and the core's bench gave 54.3 deg. Rejected.
+4. The OTA at its first-cut current, the wider output-side switch half from 2, and the 3 pF hold capacitor from 3: 0.771 fF at tt, 0.755 fF at slow_cold, 0.860 fF at fast_hot; OTA loop 77.3 deg at tt and 67.2 deg at fast_hot in the macro, 70.6 deg in the core's bench at tt; settling 173 uV at slow_cold. Kept. It meets the 1 fF row at every corner but not the aim of 0.8 fF on the schematic at fast_hot, where the OTA's reset term (420 uV) leaves the margin that the layout needs thin. That miss is listed in signoff/pending.
+
+Analog-ground noise
+-------------------
+
+gc_agnd was reworked for noise. On its one-block bench (benches/blocks/gc_agnd_tb.sp, .noise from 1 Hz to 1 GHz, schematic) AGND went from 58.0 to 16.0 uV at tt (52.8 to 14.6 at slow_cold, 69.3 to 18.7 at fast_hot) and AGNDQ from 12.6 to 7.3 uV at tt. Below the loop bandwidth the follower's noise goes as kT over its compensation capacitor, and above it as kT over the decoupling, so both grew: compensation 5 to 120 pF, decoupling 20 to 101 pF, and the AGNDQ filter 26 to 80 pF. The block now draws about 362 uA at tt and adds about 0.17 mm2 of cap_cmim. Failures met on the way:
+
+* A larger compensation capacitor alone stalled at 34 uV, because the output PMOS, the zero resistor and the NMOS sink set the noise above the loop bandwidth against the load. The sink became a 2.5 kohm rppd, the zero resistor fell to 0.4 kohm, and the decoupling grew.
+* The NMOS sink carried the bias filter's noise onto AGND (19 uV from its 100 kohm resistor). The resistor sink removed that path.
+* Wake-up took 4.5 to 5.4 us, because the first stage slewed 1.2 V across 120 pF from power-down. A transmission gate now shorts O1 to AGND during the precharge.
+* A slower bias filter (200 kohm, 5 pF) made the tail current creep after wake-up, which moved AGNDQ through the input gates for microseconds. It went back to 100 kohm and 2 pF.
+* 80 pF on AGNDQ was too slow for 4 us behind 2 x 100 kohm. The divider became 2 x 25 kohm (24 uA) and the precharge divider 2 x 5 kohm.
+* The precharge release left about 0.8 mV on AGNDQ through unbalanced end switches. The NMOS end switches of both dividers were resized.
+* The tail NMOS leaked 262 nA at fast_hot with TAIL clamped to VDD in power-down. A short stack switch under the tail fixed it. The new O1 gate leaked 63 nA until it was made 0.5 um long, and its clamp was widened to 4 um so that 120 pF recharges before the sleep current is measured at slow_cold.
+* The plate kick reached AGNDQ through the larger input-pair gates (64 uV). A 12 pF capacitor on TAIL and a smaller 144u/3u pair brought it to 14 to 20 uV.
+* The .ac and .noise operating points needed gmin stepping, through the starved one-shot node TMR and the follower loop. The one-block bench now gives .nodeset values for them.
+
+Other failures
+--------------
+
+* Code step with the extracted core: Magic extracts about 29 fF from INM to FB in the drawn core, 2.4 % of Cf, while the reference array is still schematic. The code step fell from -0.11 % to -2.94 % at fast_hot (`signoff sim ... sweep --corner fast_hot`, extracted core). A Metal5 plane under the whole Cf array put the TopMetal1 straps of INM over FB metal between the units. Narrow straps along the units' edges replaced it, which brought the coupling to 21.5 fF (`signoff extract`). What is left is mostly the fringe of each unit's top plate to its own bottom plate, which a reference array drawn the same way would carry too.
+* Code change at the CLK rise: with CODE going from 0 to 16 at the CLK rise itself, the held sample moved by 3.1 mV at tt on the first whole-macro schematic (1.0 mV after the hold capacitor grew to 3 pF). A change 100 ns after the rise moved it by 0.3 uV (0.1 uV), so the timing rule in the README stands and benches/code_timing.sp keeps the allowed case as a row.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before circuit work by reading only. The table keeps each finding, its severity, the fix taken into the plan, and the test or run that covers it. A run named here that is not written yet is listed in signoff/pending.
+The plan was reviewed before circuit work by reading only. The table keeps each finding, its severity, the fix taken into the plan, and the test or run that covers it. A part named here that is not built yet is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -15,46 +15,71 @@ The plan was reviewed before circuit work by reading only. The table keeps each 
      - wake-up misses 10 us when the bias and analog ground wait for a 2 us clock
      - serious
      - BIAS_EN and AGND_EN follow EN with no clock edge, HOLD input on gc_clockgen
-     - startup bench, time_us, at the worst and best EN phase (not written yet); the sequencer adds its own run
+     - startup bench, time_us, at the early and late EN phase; the sequencer, not built yet, adds its own run
    * - 2
      - power-down needs clock edges and IREF keeps flowing
      - serious
      - IREF opened by a transmission gate in gc_bias, clock gated at the first gate of gc_clockgen
-     - supply bench, sleep_na, CLK running and stopped (not written yet); the sequencer adds its reset test
+     - supply bench, sleep_na, CLK running and stopped, and a VDD ramp with EN low; the sequencer's reset test is not built yet
    * - 3
      - mid-rail switches have no drive at slow_cold and leak at fast_hot
      - serious
      - T-switches with long channels for the reset and hold-loop switches
-     - sweep at fast_hot and the loop bench at slow_cold (not written yet)
+     - sweep and loop benches at every corner; the crossing run at ff, 100 C, 1.14 V is not run yet
    * - 4
      - plate kicks on AGND reach the OTA reference
      - serious
      - AGNDQ is the only reference of the OTA and S/H, AGND drives only plates and EXC (in gibbous_cap_core)
-     - sweep prints the AGNDQ movement at codes 0 and 16 (not written yet)
+     - sweep prints the AGNDQ movement from auto-zero to sampling at codes 0 and 16 (27 and 18 uV at tt), code_step row
    * - 5
      - no output range at the 1.14 V corners
      - serious
      - OTA and S/H linear from 0.17 V to VDD - 0.20 V
-     - codes 0 and 16 at both 1.14 V crossings, read_corners and code_step (not run yet)
+     - read_corners and code_step at every corner; the 1.14 V crossing runs are not run yet
    * - 6
      - CI time not budgeted from simulated time
      - serious
      - benches begin awake, short offset and settle runs
-     - the measured rate and CI wall time in the README (no macro bench yet)
+     - the measured rate and CI wall time in the README
    * - 7
      - analog-ground noise share too small for a filter that settles in time
      - moderate
      - 25 pF filter with precharge, noise booked at 0.15 mV
-     - noise bench with a check that rppd makes noise (not written yet)
+     - noise bench at every corner, its kT/C method check (noise_method row), and the rppd contributions on gc_agnd's one-block bench
    * - 8
      - feedback factor leaves out unselected reference units
      - moderate
      - all 87 units hang on SNS in every bench
-     - settle bench at codes 0 and 16, OTA loop with the whole array (not written yet)
+     - settle bench at codes 0 and 16, OTA loop with the whole array on SNS in the macro and in the core's own bench
 
 Cases from the second review
 ----------------------------
 
-* READY can mark a VOUT that holds no conversion. The rule is that READY rises at the CLK rise that starts the first valid hold and the ADC samples VOUT just before the next CLK fall. It goes into the sequencer, which is not built yet.
+* READY can mark a VOUT that holds no conversion. The rule is that READY rises at the CLK rise that starts the first valid hold, and the ADC samples VOUT just before the next CLK fall. It belongs to the sequencer, which is not built yet.
 * The startup row can pass while the first sample that READY marks is wrong. The startup bench must time the first sample that READY marks, at both EN phases. It goes with the sequencer.
-* A CODE change at the CLK rise can corrupt the held sample. CODE may change only while CLK is high, at least 100 ns after its rise. In gc_refarray a bit's plate switches follow CODE only through gates that RSTD and INT hold in reset, so a change in reset moves no charge.
+* A CODE change at the CLK rise can corrupt the held sample. CODE may change only while CLK is high, at least 100 ns after its rise. In gc_refarray a bit's plate switches follow CODE only through gates that RSTD and INT hold, so a change in reset moves no charge. benches/code_timing.sp showed the case: a change at the rise moved the held sample by 3.1 mV at tt, and a change 100 ns later by 0.3 uV; the row code_change_hold keeps the allowed case.
+
+Review of the first whole-macro netlists
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - fix
+     - run
+   * - buffer_stability named the worse of the sample and hold configurations, but the loop bench probed only the sample one, because X has no DC path in hold
+     - X is a test port of gibbous_cap_core, and the loop bench puts a noiseless 1 Gohm from VOUT_FB to X
+     - loop bench, buffer_hold_pm_deg (90.6 deg at tt, 83.3 deg at fast_hot)
+   * - the noise and loop benches reached their operating point through ngspice's transient fallback, and a second .noise failed
+     - every floating node has a bench DC path, and the noise bench drives static phases into gibbous_cap_path
+     - noise and loop benches print AGND, AGNDQ, VINT, VOUT and X from each operating point; at tt AGND 0.59986 V, AGNDQ 0.59992 V, VOUT 0.5996 V in hold, against a held code-8 output of 0.59889 V in the offset bench's transient
+   * - the held output's settling into the 2 pF ADC load was timed nowhere
+     - none needed in the circuit
+     - settle bench, hold_error_uv against a 5 us hold at codes 0 and 16, row hold_settling at 1 mV (6 uV at tt, 4.3 uV at slow_cold)
+   * - gc_refarray.spice was written by a generator
+     - the cell is now the hand-written source, and the generator is gone
+     - code sweep and the planted bit-0 fault
+   * - the noise estimate froze SNS against AGND at the RST fall with the OTA's gain for every device, and cut analog ground at 100 kHz
+     - the estimate follows the circuit, term by term (doc/design_notes.rst)
+     - noise bench at every corner and the noise_method row
