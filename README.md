@@ -52,10 +52,11 @@ Each figure names its run: a `signoff sim signoff/gibbous_cap.toml BENCH --corne
 | ota_stability | loop.ota_pm_deg | 77.3 deg (schematic) | | 66.4 deg | 60 deg |
 | agnd_stability | loop.agnd_pm_deg | 63.7 deg (schematic) | | 65.3 deg | 60 deg |
 | buffer_stability | loop.buffer_pm_deg | 84.3 deg (schematic) | | 79.5 deg | 60 deg |
+| code_step_mismatch (own) | gain_mc.step_error_pct | -2.23 % worst of 30 samples (-1.88 % best, sigma 0.10 %) | | | within 3 % in every sample at tt |
 | code_change_hold (own) | code_timing.change_error_uv | 0.1 uV | | | 100 uV |
 | noise_method (own) | ktc.error_pct | 1.9 % | 1.6 % | 1.7 % | within 10 % |
 
-The code step carries about -2 % from the extracted core alone: Magic finds 21.5 fF from INM to FB in the drawn Cf array (the fringe of each unit's top plate), which the schematic reference array does not carry. The tt and slow_cold sweep figures were taken before the Cf array's Metal5 plane became straps, which moved fast_hot from -2.94 % to -2.29 %. Empty cells were not run at that corner while designing; `signoff run` runs every row at every corner that the lock names.
+The same mismatch run puts the follower's offset (AGND against AGNDQ) at 0.27 mV sigma, 1.42 mV sigma at VOUT. The code step carries about -2 % from the extracted core alone: Magic finds 21.5 fF from INM to FB in the drawn Cf array (the fringe of each unit's top plate), which the schematic reference array does not carry. The tt and slow_cold sweep figures were taken before the Cf array's Metal5 plane became straps, which moved fast_hot from -2.94 % to -2.29 %. Empty cells were not run at that corner while designing; `signoff run` runs every row at every corner that the lock names.
 
 The drawn core (`signoff run signoff/gc_integrator.toml`): 0 DRC errors, LVS match, 14,036 um2, 457 fF of extracted wiring, and a loop phase margin of at least 63.9 deg over the three corners in its own bench (core_stability).
 
