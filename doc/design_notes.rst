@@ -69,6 +69,7 @@ Each attempt was run with `signoff sim signoff/gibbous_cap.toml BENCH --corner C
 2. As 1, with the output-side half of the reset T-switch three times wider (its injection and leakage land on the driven output, so it costs no accuracy): 60.4 deg at tt but 58.9 deg at fast_hot in the macro loop bench, and about 55 deg in the core's own bench. Rejected.
 3. Twice the OTA current without the output load, and a 3 pF hold capacitor, which loads the OTA only in integrate: 0.82 fF at tt and 1.00 fF at fast_hot; the reset term rose to 503 uV at fast_hot, and the core's bench gave 54.3 deg. Rejected.
 4. The OTA at its first-cut current, the wider output-side switch half from 2, and the 3 pF hold capacitor from 3: 0.771 fF at tt, 0.755 fF at slow_cold, 0.860 fF at fast_hot; OTA loop 77.3 deg at tt and 67.2 deg at fast_hot in the macro, 70.6 deg in the core's bench at tt; settling 173 uV at slow_cold. Kept. It meets the 1 fF row at every corner but not the aim of 0.8 fF on the schematic at fast_hot, where the OTA's reset term (420 uV) leaves the margin that the layout needs thin. That miss is listed in signoff/pending.
+5. The input pair four times wider (160u/1u, gm/ID nearer 25): 0.698 fF at tt but 0.883 fF at fast_hot, where the larger gate capacitance on SNS raised the reset term to 440 uV; OTA reset loop 70.8 deg at tt and 68.2 deg at fast_hot, settling 138 uV at slow_cold (schematic). Rejected, because it is worse at the binding corner.
 
 After attempt 4, `signoff sim ... noise --corner tt --schematic` gives 0.772 fF (reset_ota 304, sample 175, hold 120, ground 88, reset_switches 59 uV at VOUT), and 0.770 fF with the core extracted. The ten largest devices are now xmfold1 and xmfold2 in reset_ota (155 and 148 uV), xmin1 and xmin2 in reset_ota (113 and 112 uV), xmfold2 and xmfold1 in sample (89 and 88 uV), the tail bias xmptail (72 uV), xmin1 and xmin2 in sample (68 and 68 uV), and the hold buffer's zero resistor xrz (57 uV). With the core extracted the breakdown file lists the core's transistors finger by finger, as Magic names them, so the schematic run is the one to read for names.
 
