@@ -25,7 +25,7 @@ The plan was reviewed before circuit work by reading only. The table keeps each 
      - mid-rail switches have no drive at slow_cold and leak at fast_hot
      - serious
      - T-switches with long channels for the reset and hold-loop switches
-     - sweep and loop benches at every corner; the crossing run at ff, 100 C, 1.14 V is not run yet
+     - sweep and loop benches at every corner, and the sweep at ff, 100 C, 1.14 V in the crossing run (doc/crossings.rst)
    * - 4
      - plate kicks on AGND reach the OTA reference
      - serious
@@ -35,7 +35,7 @@ The plan was reviewed before circuit work by reading only. The table keeps each 
      - no output range at the 1.14 V corners
      - serious
      - OTA and S/H linear from 0.17 V to VDD - 0.20 V
-     - read_corners and code_step at every corner; the 1.14 V crossing runs are not run yet
+     - read_corners and code_step at every corner, and both 1.14 V crossings in the crossing run (doc/crossings.rst), where code 0 sits at 0.221 V with a 0.975 LSB smallest step
    * - 6
      - CI time not budgeted from simulated time
      - serious

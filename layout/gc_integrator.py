@@ -19,7 +19,9 @@ CELL = "gc_integrator"
 PORTS = ["VDD", "VSS", "BIAS_EN", "IB_OTA", "AGNDQ", "INM", "RST", "RSTB", "OUT", "FB"]
 
 # Device rows, bottom to top. A pair in parentheses shares its source strips in one PCell, with
-# the drains in ABBA order, so long as both have the same source, L and finger width.
+# the drains in ABBA order, so long as both have the same source, L and finger width. Such a
+# PCell gets one more finger at each end, a dummy with gate and both sides on the source net,
+# which LVS drops as a shorted device.
 ROWS = [
     ("nmos", ["xmnc3", ("xmn3", "xmn4"), "xmnc4", "xmpdmir", "xmpdout", "xminvn"]),
     ("nmos", ["xmnbias", "xmnbnc", "xmnbpc", "xmpdbn", "xmpdbnc", "xmtail", ("xmin1", "xmin2"),
@@ -120,6 +122,8 @@ def elements(devices):
         for group in row:
             parts = [devices[name] for name in group]
             w, l, ng = sum(p["w"] for p in parts), parts[0]["l"], sum(p["ng"] for p in parts)
+            if len(group) == 2:
+                w, ng = w + 2 * w / ng, ng + 2
             finger_nm = w * 1000 / ng
             if abs(finger_nm - round(finger_nm / 10) * 10) > 1e-6:
                 raise SystemExit(f"{group}: finger width {finger_nm:g} nm is no multiple of 10 nm, so the PCell would draw no contacts")
@@ -224,6 +228,12 @@ class Placer:
         right = left + active[2]
         draw = self.drawing
 
+        # end fingers beyond the parts' own are the dummies
+        dummies = len(fingers) - sum(p["ng"] for p in parts) == 2
+        if dummies:
+            end_fingers, fingers = [fingers[0], fingers[-1]], fingers[1:-1]
+            end_strips, strips = [strips[0], strips[-1]], strips[1:-1]
+
         # strips: sources even, drains odd and shared out between the parts
         sources = [left + s for s in strips[0::2]]
         drains = [left + s for s in strips[1::2]]
@@ -246,6 +256,19 @@ class Placer:
             draw.via(1, stub_x, gate_y)
             self.pins.append((net, stub_x, gate_y, row, "up"))
             stub_x += 0.6
+
+        # Dummy gates are contacted below the active and strapped in Metal1 to the outer
+        # strip and the first source strip, so the dummy's three terminals are one net.
+        if dummies:
+            if len(strips) % 2 == 0:
+                raise SystemExit(f"{cell_name}: no source strip next to the dummy fingers")
+            for (x0, y0, x1, _), outer, inner in zip(end_fingers, end_strips, (strips[0], strips[-1])):
+                middle = left + (x0 + x1) / 2
+                half = max(x1 - x0, 0.3) / 2
+                draw.box("poly", middle - half, -0.72, middle + half, y0)
+                draw.square("cont", middle, -0.45, 0.16)
+                draw.box("m1", left + min(outer, inner) - 0.08, -0.59, left + max(outer, inner) + 0.08, -0.31)
+            sources = sorted(sources + [left + s for s in end_strips])
 
         # shared source below the active
         for s in sources:
@@ -353,7 +376,6 @@ def main():
         for k, net in enumerate(upper["nets"]):
             track_y[(number + 1, net)] = y + 0.6 + k * TRACK_PITCH
         y += 0.6 + max(len(upper["nets"]) - 1, 0) * TRACK_PITCH + 0.6
-    layout_top = y
 
     for index, (row, _) in enumerate(row_cells):
         top.add(gdstk.Reference(row, (0, row_origin[index])))
@@ -395,60 +417,104 @@ def main():
         if net in column_x:
             drawing.square("via3", column_x[net], track_y[(number, net)], VIA)
 
-    # feedback capacitor array, top plates (INM) on TopMetal1, bottom plates (FB) on one Metal5 plane
+    # feedback capacitor array, top plates (INM) on TopMetal1, bottom plates (FB) on Metal5
     caps = [name for name, device in devices.items() if device["kind"] == "cmim"]
     units = [name for name in caps if (devices[name]["top"], devices[name]["bottom"]) == ("INM", "FB")]
     others = [name for name in caps if name not in units]
     unit_w = max(devices[name]["w"] for name in units)
     unit_l = max(devices[name]["l"] for name in units)
     pitch_x, pitch_y = unit_w + 2.28, unit_l + 2.28
-    array_x = column_x["FB"] + 5.0
     rows_cf = math.ceil(len(units) / CF_COLUMNS)
-    array_y = 0.0
-    for k, name in enumerate(units):
-        x = array_x + (k % CF_COLUMNS) * pitch_x
-        y_unit = array_y + (k // CF_COLUMNS) * pitch_y
-        top.add(gdstk.Reference(library_cell(library, cell_names[(name,)]), (x, y_unit)))
-    last_x = array_x + (min(len(units), CF_COLUMNS) - 1) * pitch_x
+    in_row = [min(CF_COLUMNS, len(units) - r * CF_COLUMNS) for r in range(rows_cf)]
+    if in_row[0] < 2:
+        raise SystemExit("INM leaves the Cf array between its first two units, so it needs at least two")
+
+    # The array is ringed by dummy units of the same size with both plates on VSS, so every
+    # unit sees the same neighbours. LVS drops them as shorted capacitors.
+    array_x = column_x["FB"] + 5.0 + pitch_x
+    array_y = pitch_y
+    left, right = array_x - pitch_x, array_x + CF_COLUMNS * pitch_x
+    bottom, ceiling = array_y - pitch_y, array_y + rows_cf * pitch_y
+    dummy_cell = library_cell(library, cell_names[(max(units, key=lambda name: devices[name]["w"] * devices[name]["l"]),)])
+    for r in range(-1, rows_cf + 1):
+        for c in range(-1, CF_COLUMNS + 1):
+            if 0 <= r < rows_cf and 0 <= c < in_row[r]:
+                cell = library_cell(library, cell_names[(units[r * CF_COLUMNS + c],)])
+            else:
+                cell = dummy_cell
+            top.add(gdstk.Reference(cell, (array_x + c * pitch_x, array_y + r * pitch_y)))
+
+    # dummies joined along the outer rows, the outer columns and any short row
+    for y_row in (bottom, ceiling):
+        drawing.box("m5", left - 0.6, y_row - 0.6, right + unit_w + 0.6, y_row + 0.4)
+        drawing.box("tm1", left + unit_w / 2 - 1.0, y_row + unit_l / 2 - 1.0, right + unit_w / 2 + 1.0, y_row + unit_l / 2 + 1.0)
+    for x in (left, right):
+        drawing.box("m5", x - 0.6, bottom - 0.6, x + 0.4, ceiling + 0.4)
+        drawing.box("tm1", x + unit_w / 2 - 1.0, bottom + unit_l / 2, x + unit_w / 2 + 1.0, ceiling + unit_l / 2)
+    for r, count in enumerate(in_row):
+        if count < CF_COLUMNS:
+            x0, y_row = array_x + count * pitch_x, array_y + r * pitch_y
+            drawing.box("m5", x0 - 0.6, y_row - 0.6, right + 0.4, y_row + 0.4)
+            drawing.box("tm1", x0 + unit_w / 2 - 1.0, y_row + unit_l / 2 - 1.0, right + unit_w / 2, y_row + unit_l / 2 + 1.0)
+
     # Bottom plates joined by narrow Metal5 straps along each row's lower edge and one
     # column on the left, not by a full plane, so the TopMetal1 straps of INM cross no
     # FB metal between the units (a plane added about 2% of Cf from INM to FB).
-    for r in range(rows_cf):
-        in_row = min(CF_COLUMNS, len(units) - r * CF_COLUMNS)
+    for r, count in enumerate(in_row):
         y_row = array_y + r * pitch_y
-        drawing.box("m5", array_x - 0.6, y_row - 0.6, array_x + (in_row - 1) * pitch_x + unit_w + 0.6, y_row + 0.4)
+        drawing.box("m5", array_x - 0.6, y_row - 0.6, array_x + (count - 1) * pitch_x + unit_w + 0.6, y_row + 0.4)
+        drawing.box("tm1", array_x + unit_w / 2 - 1.0, y_row + unit_l / 2 - 1.0, array_x + (count - 1) * pitch_x + unit_w / 2 + 1.0, y_row + unit_l / 2 + 1.0)
     drawing.box("m5", array_x - 0.6, array_y - 0.6, array_x + 0.4, array_y + (rows_cf - 1) * pitch_y + 0.4)
+    drawing.box("tm1", array_x + unit_w / 2 - 1.0, array_y + unit_l / 2, array_x + unit_w / 2 + 1.0, array_y + (rows_cf - 1) * pitch_y + unit_l / 2)
 
-    spine_x = array_x - 2.5
-    drawing.box("tm1", spine_x - 1.0, array_y + unit_l / 2 - 1.0, spine_x + 1.0, array_y + (rows_cf - 1) * pitch_y + unit_l / 2 + 1.0)
-    for r in range(rows_cf):
-        y_strap = array_y + r * pitch_y + unit_l / 2
-        in_row = min(CF_COLUMNS, len(units) - r * CF_COLUMNS)
-        drawing.box("tm1", spine_x, y_strap - 1.0, array_x + (in_row - 1) * pitch_x + unit_w / 2, y_strap + 1.0)
+    # heights for the Metal3 and Metal4 wires that leave the array to the left
+    quiet_tracks = [track_y[key] for key in track_y if key[1] in ("INM", "FB")]
 
-    # INM down the spine: TopVia1, Metal5 pad, Via4, then Metal3 across the FB column
-    fb_tracks = [track_y[key] for key in track_y if key[1] == "FB"]
-    y_inm = next(y_try / 10 for y_try in range(int((array_y + unit_l / 2) * 10), int(layout_top * 10 + 400))
-                 if all(abs(y_try / 10 - t) > 1.2 for t in fb_tracks))
-    if y_inm > array_y + (rows_cf - 1) * pitch_y + unit_l / 2:
-        raise SystemExit("no room for the INM tap on the spine")
-    drawing.square("m5", spine_x, y_inm, 1.64)
-    drawing.square("topvia1", spine_x, y_inm, 0.42)
-    drawing.via(4, spine_x, y_inm)
-    drawing.via(3, spine_x, y_inm)
-    drawing.box("m3", column_x["INM"] - 0.25, y_inm - WIRE / 2, spine_x, y_inm + WIRE / 2)
+    def free_height(candidates, taken, distance=1.2):
+        found = next((y for y in candidates if all(abs(y - t) > distance for t in taken)), None)
+        if found is None:
+            raise SystemExit("no free height for a wire out of the Cf array")
+        return found
+
+    def heights(y_low, y_high):
+        return [round(y_low + 0.1 * k, 2) for k in range(int(round((y_high - y_low) * 10)) + 1)]
+
+    # INM leaves through the gap between the first two units of the lowest row: TopVia1 on a Metal5
+    # island there, Metal4 down the gap, and Metal3 under the dummy row to the INM column.
+    gap_x = array_x + (unit_w + pitch_x) / 2
+    island_y = array_y + unit_l / 2
+    y_inm = free_height(heights(bottom + 1.0, bottom + unit_l - 1.0) + heights(bottom - 1.5, bottom - 1.5), quiet_tracks)
+    drawing.square("m5", gap_x, island_y, 0.62)
+    drawing.square("topvia1", gap_x, island_y, 0.42)
+    drawing.via(4, gap_x, island_y)
+    drawing.box("m4", gap_x - WIRE / 2, y_inm, gap_x + WIRE / 2, island_y)
+    drawing.via(3, gap_x, y_inm)
+    drawing.box("m3", column_x["INM"] - 0.25, y_inm - WIRE / 2, gap_x, y_inm + WIRE / 2)
     drawing.square("via3", column_x["INM"], y_inm, VIA)
 
-    # FB under the plane on Metal4
-    y_fb = y_inm + 3.0 if y_inm + 3.0 < array_y + rows_cf * pitch_y - 1.0 else y_inm - 3.0
+    # dummy ring to VSS through a tab on the left, with both its metals on one via stack
+    plates = [y for r in range(-1, rows_cf + 1) for y in heights(array_y + r * pitch_y + 1.4, array_y + r * pitch_y + unit_l - 1.4)]
+    y_vss = free_height(plates, quiet_tracks + [y_inm])
+    tab_x = left - 2.0
+    drawing.box("m5", tab_x - 0.5, y_vss - 0.5, left, y_vss + 0.5)
+    drawing.box("tm1", tab_x - 1.0, y_vss - 1.0, left + unit_w / 2, y_vss + 1.0)
+    drawing.square("topvia1", tab_x, y_vss, 0.42)
+    drawing.via(4, tab_x, y_vss)
+    drawing.via(3, tab_x, y_vss)
+    drawing.box("m3", column_x["VSS"] - 0.25, y_vss - WIRE / 2, tab_x, y_vss + WIRE / 2)
+    drawing.square("via3", column_x["VSS"], y_vss, VIA)
+
+    # FB on Metal4 under the dummy column, into the first unit's bottom plate, well away from INM
+    rows_y = [y for r in range(rows_cf) for y in heights(array_y + r * pitch_y + 1.0, array_y + r * pitch_y + unit_l - 1.0)]
+    y_fb = free_height([y for y in rows_y if abs(y - y_inm) > 3.0], [y_vss])
     drawing.box("m4", column_x["FB"] - WIRE / 2, y_fb - 0.4, array_x + 2.0, y_fb + 0.4)
     for dx in (0.0, 0.41, 0.82):
         drawing.square("via4", array_x + 0.8 + dx, y_fb, VIA)
 
     # other capacitors stacked above the array, each plate reached by Metal3 from its net's column
-    straps = {"INM": [y_inm], "FB": [y_fb]}
-    busy = [track_y[key] for key in track_y if key[1] in column_x] + [y_inm]
-    cap_y = array_y + rows_cf * pitch_y + 3.0
+    straps = {"INM": [y_inm], "FB": [y_fb], "VSS": [y_vss]}
+    busy = [track_y[key] for key in track_y if key[1] in column_x] + [y_inm, y_vss, y_fb]
+    cap_y = ceiling + pitch_y + 3.0
     for name in others:
         device = devices[name]
         for net in (device["top"], device["bottom"]):
