@@ -483,7 +483,7 @@ def main():
     # island there, Metal4 down the gap, and Metal3 under the dummy row to the INM column.
     gap_x = array_x + (unit_w + pitch_x) / 2
     island_y = array_y + unit_l / 2
-    y_inm = free_height(heights(bottom + 1.0, bottom + unit_l - 1.0) + heights(bottom - 1.5, bottom - 1.5), quiet_tracks)
+    y_inm = free_height(heights(bottom + 1.0, bottom + unit_l - 1.0) + [bottom - 1.5], quiet_tracks)
     drawing.square("m5", gap_x, island_y, 0.62)
     drawing.square("topvia1", gap_x, island_y, 0.42)
     drawing.via(4, gap_x, island_y)

@@ -58,7 +58,9 @@ Each figure names its run: a `signoff sim signoff/gibbous_cap.toml BENCH --corne
 
 The same mismatch run puts the follower's offset (AGND against AGNDQ) at 0.27 mV sigma, 1.42 mV sigma at VOUT. The code step carries about -2 % from the extracted core alone: Magic finds 21.5 fF from INM to FB in the drawn Cf array (the fringe of each unit's top plate), which the schematic reference array does not carry. The tt and slow_cold sweep figures were taken before the Cf array's Metal5 plane became straps, which moved fast_hot from -2.94 % to -2.29 %. Empty cells were not run at that corner while designing; `signoff run` runs every row at every corner that the lock names.
 
-The drawn core (`signoff run signoff/gc_integrator.toml`): 0 DRC errors, LVS match, 14,036 um2, 457 fF of extracted wiring, and a loop phase margin of at least 63.9 deg over the three corners in its own bench (core_stability).
+The drawn core (`signoff run signoff/gc_integrator.toml`, extracted): 0 DRC errors, LVS match, and a loop phase margin of 70.7 deg at tt, 74.5 deg at slow_cold and 64.0 deg at fast_hot in its own bench (core_stability). It is 151.9 x 105.4 um. The input pair, the NMOS mirror and the fold sources are interdigitated with a dummy finger at each end, and the 24 Cf units sit in a ring of 24 dummy units with both plates on VSS. The planted layout fault (tests/faults/cf_unit_open.patch, four Cf units left off INM) is caught by LVS. `python3 layout/picture.py` draws doc/gc_integrator_layout.png.
+
+![gc_integrator layout](doc/gc_integrator_layout.png)
 
 The whole macro simulates at about 5 s of CPU per simulated microsecond at tt (the sweep, 39 us, about 3 minutes a corner).
 
