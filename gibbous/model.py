@@ -1,0 +1,572 @@
+"""Real-number model built from block runs at a corner, and its code step against the macro's."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL_SOURCE = ROOT / "rtl" / "gibbous_cap_model.sv"
+TOP_CELL = ROOT / "cells" / "gibbous_cap.spice"
+
+SENSOR_PF = 3.2
+SNS_PARASITIC_PF = 1.0
+PROBE_HZ = 100e3
+STEP_CODES = 16
+IDEAL_STEP_AT_1V2 = 0.025
+HALF_PERIOD_NS = 1000.0
+RESIDUE_FLOOR = 1e-6
+RINGING_LIMIT = -1e-4
+NGSPICE_SECONDS = 600
+ICARUS_SECONDS = 120
+
+# model parameter names, in the order of the model's parameter list
+PARAMETERS = (
+    "CF_FF",
+    "UNIT_FF",
+    "FIXED_FF",
+    "ARRAY_FF",
+    "OTA_INPUT_FF",
+    "SNS_PARASITIC_FF",
+    "OTA_GAIN",
+    "AGNDQ_RATIO",
+    "FOLLOWER_OFFSET_V",
+    "OFFSET_V",
+    "TAU_NS",
+)
+
+ERROR = re.compile(r"^\s*(Error|Fatal)\b", re.IGNORECASE)
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+# result parsing
+
+def read_figures(path, names):
+    """The last value printed as 'name = number' for each name, all finite."""
+    found = {}
+    with open(path, encoding="utf-8", errors="replace") as log:
+        for line in log:
+            match = FIGURE.match(line)
+            if match and match.group(1).lower() in names:
+                found[match.group(1).lower()] = match.group(2)
+    values = {}
+    for name in names:
+        if name not in found:
+            raise ValueError(f"{path}: no value for {name}")
+        try:
+            values[name] = float(found[name])
+        except ValueError:
+            raise ValueError(f"{path}: {name} = {found[name]} is not a number") from None
+        if not math.isfinite(values[name]):
+            raise ValueError(f"{path}: {name} is not finite")
+    return values
+
+
+def capacitance_ff(current_imag, frequency=PROBE_HZ, drive=1.0):
+    """Capacitance from the imaginary part of an .ac current at a 1 V drive."""
+    return 1e15 * abs(current_imag) / (2 * math.pi * frequency * drive)
+
+
+# parameters from the block figures
+
+def chord_gain(first_out, second_out, first_diff, second_diff):
+    """Open-loop gain between two output levels, from the input differences that hold them."""
+    span = abs(first_diff - second_diff)
+    if span <= 0:
+        raise ValueError("the open-loop runs give no input change over the output range")
+    return abs(second_out - first_out) / span
+
+
+def settle_tau_ns(fraction, window_ns=HALF_PERIOD_NS):
+    """Time constant whose exponential leaves this fraction of the step after the window."""
+    if not 0 < fraction < 1:
+        raise ValueError(f"settling residue {fraction:.3g} of the step does not fit an exponential")
+    return window_ns / math.log(1 / fraction)
+
+
+def settle_residue(residue0, residue16):
+    """Share of the step left at the sample, averaged over codes 0 and 16 as the code step sees it."""
+    residue = (residue0 + residue16) / 2
+    if residue < RINGING_LIMIT:
+        raise ValueError(f"the integrator overshoots by {-residue:.3g} of its step at the sample")
+    # An exponential cannot overshoot, so a small overshoot or a residue under 1 ppm is taken
+    # as 1 ppm, which moves the code step by no more than that.
+    return max(residue, RESIDUE_FLOOR)
+
+
+def model_parameters(integrator, refarray, agnd, settle, vdd):
+    """Model parameters from the figures of the four block runs."""
+    unit = (refarray["agnd_code0_ff"] - refarray["agnd_code16_ff"]) / STEP_CODES
+    if unit <= 0:
+        raise ValueError("bit 4 adds no capacitance")
+    cf = integrator["cf_ff"]
+    gain = chord_gain(integrator["out0"], integrator["out16"], integrator["diff0"], integrator["diff16"])
+    residue = settle_residue(settle["residue0"], settle["residue16"])
+    return {
+        "CF_FF": cf,
+        "UNIT_FF": unit,
+        "FIXED_FF": refarray["agnd_reset_ff"] - refarray["agnd_code0_ff"],
+        "ARRAY_FF": refarray["top_ff"],
+        "OTA_INPUT_FF": integrator["inm_ff"] - cf,
+        "SNS_PARASITIC_FF": 1000 * SNS_PARASITIC_PF,
+        "OTA_GAIN": gain,
+        "AGNDQ_RATIO": agnd["agndq_v"] / vdd,
+        "FOLLOWER_OFFSET_V": agnd["agnd_v"] - agnd["agndq_v"],
+        "OFFSET_V": (settle["offset0"] + settle["offset16"]) / 2,
+        "TAU_NS": settle_tau_ns(residue),
+    }
+
+
+def gain_error_pct(model_step, transistor_step):
+    if transistor_step == 0 or not (math.isfinite(model_step) and math.isfinite(transistor_step)):
+        raise ValueError("the transistor-level code step is zero or not a number")
+    return 100.0 * (model_step / transistor_step - 1)
+
+
+def code_step(held):
+    """Output change per code from the held samples of codes 0 and 16."""
+    return (held[16] - held[0]) / STEP_CODES
+
+
+# parameter file
+
+def write_parameters(parameters, path):
+    lines = [f"localparam real {name} = {parameters[name]:.9g};" for name in PARAMETERS]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_parameters(path):
+    pattern = re.compile(r"^localparam real (\w+) = (\S+);$")
+    parameters = {}
+    for line in Path(path).read_text().splitlines():
+        match = pattern.match(line.strip())
+        if not match:
+            raise ValueError(f"{path}: unreadable line {line!r}")
+        parameters[match.group(1)] = float(match.group(2))
+    missing = [name for name in PARAMETERS if name not in parameters]
+    if missing:
+        raise ValueError(f"{path}: missing {', '.join(missing)}")
+    return parameters
+
+
+# decks
+
+def deck_head(title, header, netlist):
+    return f"* {title}\n.include {header}\n.include {netlist}\n"
+
+
+def integrator_deck(header, netlist, vdd, agndq, charge0, charge16):
+    """Cf, the INM load and the open-loop gain between the outputs that two signal charges give."""
+    return deck_head("gibbous-cap model: gc_integrator Cf, INM load and open-loop gain", header, netlist) + f"""
+vdd vdd 0 {vdd}
+vagndq agndq 0 {agndq}
+
+* The open-loop input is tens of microvolts, far below the benches' reltol=1e-4 of a node.
+.options reltol=1e-7 vntol=1e-10
+
+* Cf from FB into INM, reset switch open
+iibc ibc 0 10u
+vinmc inmc 0 dc {agndq} ac 0
+vfbc fbc 0 dc {agndq} ac 0
+xcf vdd 0 vdd ibc agndq inmc 0 vdd outc fbc gc_integrator
+
+* open loop, OUT led back to INM through a level shift, so OUT sits near the level asked for
+iibo ibo 0 10u
+vshift inmo outo 0
+xol vdd 0 vdd ibo agndq inmo 0 vdd outo outo gc_integrator
+
+.control
+set num_threads=1
+alter vfbc acmag=1
+ac lin 1 {PROBE_HZ} {PROBE_HZ}
+let cf_current = imag(i(vinmc))
+let cf = abs(cf_current) / (2 * pi * {PROBE_HZ})
+print cf_current
+alter vfbc acmag=0
+alter vinmc acmag=1
+ac lin 1 {PROBE_HZ} {PROBE_HZ}
+let inm_current = imag(i(vinmc))
+print inm_current
+
+* auto-zero, then the outputs of codes 0 and 16 with the 3.2 pF sensor
+op
+let diff_autozero = v(inmo) - v(agndq)
+print diff_autozero
+foreach c 0 16
+  if $c eq 0
+    let shift = {charge0} / ac1.cf
+  else
+    let shift = {charge16} / ac1.cf
+  end
+  alter vshift dc=$&shift
+  op
+  let out$c = v(outo)
+  let diff$c = v(inmo) - v(agndq)
+  print out$c diff$c
+end
+.endc
+.end
+"""
+
+
+def refarray_deck(header, netlist, vdd):
+    return deck_head("gibbous-cap model: gc_refarray plate capacitances", header, netlist) + f"""
+vdd vdd 0 {vdd}
+vagnd agnd 0 dc {vdd / 2} ac 0
+vtop top 0 dc {vdd / 2} ac 0
+
+* integrate phase
+vrstd rstd 0 0
+vrstdb rstdb 0 {vdd}
+vint int 0 {vdd}
+vintb intb 0 0
+vcode0 code0 0 0
+vcode1 code1 0 0
+vcode2 code2 0 0
+vcode3 code3 0 0
+vcode4 code4 0 0
+xref vdd 0 agnd code0 code1 code2 code3 code4 rstd rstdb int intb top exc gc_refarray
+
+.control
+set num_threads=1
+
+* plates left on AGND at codes 0 and 16
+alter vagnd acmag=1
+ac lin 1 {PROBE_HZ} {PROBE_HZ}
+let agnd_code0_current = imag(i(vtop))
+print agnd_code0_current
+alter vcode4 dc={vdd}
+ac lin 1 {PROBE_HZ} {PROBE_HZ}
+let agnd_code16_current = imag(i(vtop))
+print agnd_code16_current
+alter vcode4 dc=0
+
+* reset phase, every plate on AGND
+alter vrstd dc={vdd}
+alter vrstdb dc=0
+alter vint dc=0
+alter vintb dc={vdd}
+ac lin 1 {PROBE_HZ} {PROBE_HZ}
+let agnd_reset_current = imag(i(vtop))
+print agnd_reset_current
+
+* whole load on TOP
+alter vagnd acmag=0
+alter vtop acmag=1
+ac lin 1 {PROBE_HZ} {PROBE_HZ}
+let top_current = imag(i(vtop))
+print top_current
+.endc
+.end
+"""
+
+
+def agnd_deck(header, netlist, vdd):
+    return deck_head("gibbous-cap model: gc_agnd and gc_bias operating point", header, netlist) + f"""
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vbench vbench 0 {vdd}
+biref vbench irefm i=10u*tanh((v(vbench)-v(irefm))/0.05)
+viref irefm iref 0
+xbias vdd 0 iref en ib_ota ib_agnd ib_sh gc_bias
+xagnd vdd 0 en ib_agnd agnd agnd agndq gc_agnd
+
+* stand-ins for the OTA and buffer bias diodes
+rota vdd ib_ota 60k
+rsh vdd ib_sh 60k
+
+* The starved one-shot and the follower loop need these guesses to converge directly.
+.nodeset v(xagnd.tmr)={vdd} v(xagnd.predb)={vdd} v(ib_agnd)={vdd - 0.6}
+.nodeset v(agnd)={vdd / 2} v(agndq)={vdd / 2}
+.nodeset v(xagnd.o1)={vdd - 0.62} v(xagnd.mir)={vdd - 0.62} v(xagnd.tail)=0.3
+.nodeset v(xagnd.nbias)=0.45 v(xagnd.nbf)=0.45
+
+.control
+set num_threads=1
+op
+let agnd_v = v(agnd)
+let agndq_v = v(agndq)
+print agnd_v agndq_v
+.endc
+.end
+"""
+
+
+def settle_deck(header, netlist, vdd, agnd, agndq, unit_ff, fixed_ff, array_ff):
+    # RST falls at 1 us and the plates step 15 ns later, as INT rises in the macro.
+    # The held sample is taken at 2 us, one integrate half after the RST fall.
+    return deck_head("gibbous-cap model: gc_integrator settling with its loads", header, netlist) + f"""
+.param code=0
+.param unit={unit_ff}f fixed={fixed_ff}f array={array_ff}f
+.param selected={{fixed + code*unit}}
+
+vdd vdd 0 {vdd}
+vagndq agndq 0 {agndq}
+vagnd agnd 0 {agnd}
+iib ib 0 10u
+vrst rst 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
+vrstb rstb 0 pwl(0 0 1u 0 1.002u {vdd})
+vexc exc 0 pwl(0 {agnd} 1.015u {agnd} 1.017u {vdd})
+vplate plate 0 pwl(0 {agnd} 1.015u {agnd} 1.017u 0)
+xint vdd 0 vdd ib agndq inm rst rstb vint vint gc_integrator
+
+* sensor, pin parasitic, reference array, hold capacitor and wire
+csensor inm exc {SENSOR_PF}p
+cpar inm 0 {SNS_PARASITIC_PF}p
+cselected inm plate {{selected}}
+crest inm agnd {{array - selected}}
+chold vint 0 3p
+cwire vint 0 25f
+
+.control
+set num_threads=1
+foreach c 0 16
+  alterparam code=$c
+  reset
+  tran 2n 4u
+  meas tran autozero find v(vint) at=1.014u
+  meas tran sampled find v(vint) at=2u
+  meas tran late find v(vint) at=3u
+  meas tran last find v(vint) at=4u
+  * INM leakage ramps VINT by up to 0.5 mV/us when hot, so the settled value at the
+  * sample is taken back along the ramp from 3 and 4 us.
+  let settled = 2 * late - last
+  let offset$c = autozero - {agndq}
+  let residue$c = (settled - sampled) / (settled - autozero)
+  print offset$c residue$c
+end
+.endc
+.end
+"""
+
+
+def macro_deck(header, netlist, vdd):
+    top = "".join(line for line in TOP_CELL.read_text().splitlines(keepends=True)
+                  if not line.lower().startswith(".include"))
+    return deck_head("gibbous-cap model: macro at codes 0, 8 and 16 after a wake", header, netlist) + top + f"""
+* supplies and bias
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+biref vbench irefm i=10u*tanh((v(vbench)-v(irefm))/0.05)
+viref irefm iref 0
+
+* a 4 us wake, then conversions at code 0 (from 4 us), 8 (from 6 us) and 16 (from 8 us)
+vclk clks 0 pulse(0 {vdd} 0 2n 2n 998n 2u)
+rclk clks clk 1k
+ven ens 0 pulse(0 {vdd} 0 2n 2n 1 2)
+ren ens en 1k
+
+* CODE moves 200 ns into the reset halves that start at 6 and 8 us
+vcode3 c3s 0 pwl(0 0 6.2u 0 6.202u {vdd} 8.2u {vdd} 8.202u 0)
+vcode4 c4s 0 pwl(0 0 8.2u 0 8.202u {vdd})
+rc3 c3s code3 1k
+rc4 c4s code4 1k
+rc0 code0 0 1k
+rc1 code1 0 1k
+rc2 code2 0 1k
+
+csensor exc sns {SENSOR_PF}p
+cpar sns 0 {SNS_PARASITIC_PF}p
+cadc vout 0 2p
+
+xdut vdd 0 iref clk en code0 code1 code2 code3 code4 exc sns vout gibbous_cap
+
+.tran 2n 11u
+.save v(vout)
+
+.control
+set num_threads=1
+run
+* held samples 20 ns before the CLK fall that ends each hold
+meas tran held0 find v(vout) at=6.98u
+meas tran held8 find v(vout) at=8.98u
+meas tran held16 find v(vout) at=10.98u
+.endc
+.end
+"""
+
+
+# simulators
+
+def run_ngspice(name, text, folder, names):
+    deck = Path(folder) / f"{name}.sp"
+    log = Path(folder) / f"{name}.log"
+    deck.write_text(text)
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT, timeout=NGSPICE_SECONDS)
+    check_log(log, result.returncode)
+    return read_figures(log, names)
+
+
+def check_log(log, returncode):
+    """A deck fails on a non-zero exit or on any error that ngspice reports and carries on past."""
+    if returncode != 0:
+        raise RuntimeError(f"ngspice exited with {returncode}, see {log}")
+    for line in Path(log).read_text(errors="replace").splitlines():
+        if ERROR.match(line):
+            raise RuntimeError(f"{log}: {line.strip()}")
+
+
+def model_testbench(points):
+    """Icarus bench that holds one conversion per (vdd, code, sensor pF) point."""
+    connections = ", ".join(f".{name}({name})" for name in PARAMETERS)
+    steps = []
+    for index, (vdd, code, sensor_pf) in enumerate(points):
+        steps.append("\n".join([
+            f"    vdd = {float(vdd):.9g};",
+            f"    code = 5'd{int(code)};",
+            f"    cs = {float(sensor_pf):.9g}e-12;",
+            "    @(posedge clk);",
+            "    #980;",
+            f"    $display(\"held %0d %.9e\", {index}, vout);",
+        ]))
+    body = "\n".join(steps)
+    return f"""`timescale 1ns / 1ps
+
+module model_tb;
+  `include "model_parameters.svh"
+
+  logic clk = 1'b1;
+  logic en = 1'b1;
+  logic [4:0] code = 5'd0;
+  real vdd = 1.2;
+  real cs = 3.2e-12;
+  real vout;
+
+  gibbous_cap_model #({connections}) dut (
+      .CLK(clk), .EN(en), .CODE(code), .VDD(vdd), .CS(cs), .VOUT(vout));
+
+  always #{HALF_PERIOD_NS:g} clk = ~clk;
+
+  // each point is set in the reset half and read 20 ns before the CLK fall that ends its hold
+  initial begin
+    #200;
+{body}
+    $finish;
+  end
+endmodule
+"""
+
+
+def parse_held(text, count):
+    held = {}
+    for line in text.splitlines():
+        parts = line.split()
+        if parts and parts[0] == "held":
+            if len(parts) != 3:
+                raise ValueError(f"unreadable model output {line!r}")
+            held[int(parts[1])] = float(parts[2])
+    if sorted(held) != list(range(count)) or not all(math.isfinite(v) for v in held.values()):
+        raise ValueError(f"expected {count} finite held samples from the model, got {len(held)}")
+    return [held[index] for index in range(count)]
+
+
+def run_model(parameters, points, folder):
+    folder = Path(folder)
+    write_parameters(parameters, folder / "model_parameters.svh")
+    (folder / "model_tb.sv").write_text(model_testbench(points))
+    build = ["iverilog", "-g2012", "-I", str(folder), "-o", str(folder / "model_tb.vvp"),
+             str(folder / "model_tb.sv"), str(MODEL_SOURCE)]
+    for command in (build, ["vvp", "-n", str(folder / "model_tb.vvp")]):
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True,
+                                timeout=ICARUS_SECONDS)
+        with open(folder / "model_tb.log", "a") as log:
+            log.write(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise RuntimeError(f"{command[0]} exited with {result.returncode}: {result.stderr.strip()}")
+    return parse_held(result.stdout, len(points))
+
+
+# bench
+
+def signal_charges(vdd, agnd, unit_ff, fixed_ff):
+    """Charge onto Cf at codes 0 and 16 with the 3.2 pF sensor, in coulombs."""
+    sensor = SENSOR_PF * 1e-12 * (vdd - agnd)
+    return tuple(sensor - (fixed_ff + code * unit_ff) * 1e-15 * agnd for code in (0, STEP_CODES))
+
+
+def block_parameters(header, netlist, vdd, folder):
+    refarray = run_ngspice("refarray", refarray_deck(header, netlist, vdd), folder,
+                           ["agnd_code0_current", "agnd_code16_current", "agnd_reset_current", "top_current"])
+    for name in ("agnd_code0", "agnd_code16", "agnd_reset", "top"):
+        refarray[f"{name}_ff"] = capacitance_ff(refarray[f"{name}_current"])
+    unit = (refarray["agnd_code0_ff"] - refarray["agnd_code16_ff"]) / STEP_CODES
+    fixed = refarray["agnd_reset_ff"] - refarray["agnd_code0_ff"]
+
+    agnd = run_ngspice("agnd", agnd_deck(header, netlist, vdd), folder, ["agnd_v", "agndq_v"])
+
+    # the open-loop gain is taken over the outputs that codes 0 and 16 reach at this corner
+    charges = signal_charges(vdd, agnd["agnd_v"], unit, fixed)
+    integrator = run_ngspice("integrator", integrator_deck(header, netlist, vdd, agnd["agndq_v"], *charges),
+                             folder, ["cf_current", "inm_current", "diff_autozero", "out0", "diff0",
+                                      "out16", "diff16"])
+    integrator["cf_ff"] = capacitance_ff(integrator["cf_current"])
+    integrator["inm_ff"] = capacitance_ff(integrator["inm_current"])
+
+    settle = run_ngspice("settle", settle_deck(header, netlist, vdd, agnd["agnd_v"], agnd["agndq_v"],
+                                               unit, fixed, refarray["top_ff"]),
+                         folder, ["offset0", "offset16", "residue0", "residue16"])
+
+    return model_parameters(integrator, refarray, agnd, settle, vdd), integrator
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # the whole macro runs alongside the block decks
+    macro_log = folder / "macro.log"
+    (folder / "macro.sp").write_text(macro_deck(header, netlist, vdd))
+    with open(macro_log, "w") as output:
+        macro = subprocess.Popen(["ngspice", "-b", "macro.sp"], cwd=folder, stdout=output,
+                                 stderr=subprocess.STDOUT)
+    try:
+        parameters, integrator = block_parameters(header, netlist, vdd, folder)
+        model_held = run_model(parameters, [(vdd, code, SENSOR_PF) for code in (0, 8, 16)], folder)
+        code_returned = macro.wait(timeout=NGSPICE_SECONDS)
+    finally:
+        if macro.poll() is None:
+            macro.kill()
+            macro.wait()
+    check_log(macro_log, code_returned)
+    transistor = read_figures(macro_log, ["held0", "held8", "held16"])
+
+    model_outputs = dict(zip((0, 8, 16), model_held))
+    transistor_outputs = {0: transistor["held0"], 8: transistor["held8"], 16: transistor["held16"]}
+    model_step = code_step(model_outputs)
+    transistor_step = code_step(transistor_outputs)
+
+    figures = {
+        "gain_error_pct": gain_error_pct(model_step, transistor_step),
+        "model_step_error_pct": gain_error_pct(model_step, IDEAL_STEP_AT_1V2 * vdd / 1.2),
+        "model_step_mv": 1e3 * model_step,
+        "transistor_step_mv": 1e3 * transistor_step,
+        "model_code8_offset_mv": 1e3 * (model_outputs[8] - vdd / 2),
+        "transistor_code8_offset_mv": 1e3 * (transistor_outputs[8] - vdd / 2),
+        "cf_ff": parameters["CF_FF"],
+        "unit_ff": parameters["UNIT_FF"],
+        "fixed_ff": parameters["FIXED_FF"],
+        "array_ff": parameters["ARRAY_FF"],
+        "ota_input_ff": parameters["OTA_INPUT_FF"],
+        "ota_gain_db": 20 * math.log10(parameters["OTA_GAIN"]),
+        "ota_offset_mv": 1e3 * integrator["diff_autozero"],
+        "agnd_v": vdd * parameters["AGNDQ_RATIO"] + parameters["FOLLOWER_OFFSET_V"],
+        "agndq_v": vdd * parameters["AGNDQ_RATIO"],
+        "offset_mv": 1e3 * parameters["OFFSET_V"],
+        "tau_ns": parameters["TAU_NS"],
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError, KeyError, RuntimeError, subprocess.SubprocessError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
