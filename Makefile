@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := signoff/gibbous_cap.toml signoff/gc_integrator.toml
 
-.PHONY: signoff test layout gmid crossings model-records
+.PHONY: signoff test layout gmid crossings model-records datasheet
 
 layout:
 	$(PYTHON) layout/gc_integrator.py
@@ -22,3 +22,6 @@ gmid:
 model-records: layout
 	signoff sim signoff/gibbous_cap.toml model --corner tt,slow_cold,fast_hot -j 1 --out build/model/signoff
 	$(PYTHON) -m gibbous.model_records build/model/signoff
+
+datasheet:
+	$(PYTHON) -m gibbous.datasheet

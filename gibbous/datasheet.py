@@ -1,0 +1,104 @@
+"""Datasheet plots from the last signoff run: held output against code, and supply current against sample interval."""
+
+import os
+import re
+import sys
+
+import numpy as np
+
+RUN = os.path.join("build", "signoff", "gibbous_cap", "spec")
+CORNERS = ("tt", "slow_cold", "fast_hot")
+CURRENT_CORNERS = ("tt", "fast_hot")
+
+# From EN to the first sample that READY marks, at the worst phase of EN against CLK
+WAKE_SECONDS = 8e-6
+
+# The AGND precharge divider draws about 240 uA for 1.5 us at each wake-up
+# (gc_agnd one-block bench, schematic), on top of the converting current.
+PRECHARGE_COULOMBS = 240e-6 * 1.5e-6
+
+INTERVALS = np.logspace(np.log10(20e-6), 0, 61)
+
+
+def average_current(active, sleep, interval, wake=WAKE_SECONDS, precharge=PRECHARGE_COULOMBS):
+    """Average supply current in A when the macro wakes, takes one sample and sleeps again every interval."""
+    interval = np.asarray(interval, dtype=float)
+    if active <= 0 or sleep < 0 or np.any(interval < wake):
+        raise ValueError(f"bad current inputs: active {active}, sleep {sleep}, shortest interval {interval.min()}")
+    on_charge = active * wake + precharge
+    return sleep + (on_charge - sleep * wake) / interval
+
+
+def read_figure(log, name):
+    with open(log) as handle:
+        found = re.findall(rf"^{re.escape(name)} = ([-+0-9.eE]+)\s*$", handle.read(), re.MULTILINE)
+    if not found:
+        raise ValueError(f"{log}: no {name}")
+    return float(found[-1])
+
+
+def read_samples(path):
+    values = np.loadtxt(path, ndmin=2)[:, -1]
+    if values.shape != (17,) or not np.all(np.isfinite(values)):
+        raise ValueError(f"{path}: expected 17 held samples")
+    return values
+
+
+def plot_held_output(run, target):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+    for corner in CORNERS:
+        held = read_samples(os.path.join(run, "sweep", corner, "sweep_samples.txt"))
+        axes.plot(np.arange(17), held, marker="o", markersize=3, label=corner)
+    axes.set_xlabel("CODE (reference 2.8 pF + CODE x 50 fF)")
+    axes.set_ylabel("held VOUT (V)")
+    axes.set_title("3.2 pF sensor, extracted core")
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(target)
+    plt.close(figure)
+
+
+def plot_supply_current(run, target):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+    rows = []
+    for corner in CURRENT_CORNERS:
+        log = os.path.join(run, "supply", corner, "run.log")
+        active = read_figure(log, "active_ua") * 1e-6
+        sleep = read_figure(log, "sleep_na") * 1e-9
+        current = average_current(active, sleep, INTERVALS)
+        axes.loglog(INTERVALS, current * 1e6, label=corner)
+        rows.append((corner, active, sleep, average_current(active, sleep, [20e-6, 1e-3, 1.0])))
+    axes.set_xlabel("sample interval (s)")
+    axes.set_ylabel("average supply current (uA)")
+    axes.set_title("one sample per wake-up")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(target)
+    plt.close(figure)
+    return rows
+
+
+def main():
+    run = sys.argv[1] if len(sys.argv) > 1 else RUN
+    plot_held_output(run, os.path.join("doc", "held_output.png"))
+    for corner, active, sleep, points in plot_supply_current(run, os.path.join("doc", "supply_current.png")):
+        print(f"{corner}: active {active * 1e6:.1f} uA, sleep {sleep * 1e9:.1f} nA, average at 20 us, 1 ms, 1 s: "
+              + ", ".join(f"{value * 1e6:.4g} uA" for value in points))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -34,29 +34,30 @@ The integrator core (gc_integrator: OTA, Cf and reset switch) is drawn by layout
 
 ## Results
 
-Each figure names its run: a `signoff sim signoff/gibbous_cap.toml BENCH --corner C` run of one bench at one corner, with the integrator core extracted and every other block as schematic, unless it says schematic. The noise figures are estimates from .noise analyses of each frozen state (doc/design_notes.rst), because ngspice has no periodic noise analysis.
+The figures come from the `signoff run` of `.ci/run` on a clean clone of the commit that drew the core's dummy ring, which took 15 minutes of wall time on 8 cores with other jobs running (the spec check 12 minutes, the planted faults 3). The integrator core is simulated as its Magic extraction and every other block as its schematic; signoff labels such figures "on the schematic" because the other blocks are schematic. The noise figures are estimates from .noise analyses of each frozen state (doc/design_notes.rst), because ngspice has no periodic noise analysis. The longest deck is the sweep, about 3 minutes a corner, and the whole macro simulates at about 5 s of CPU per simulated microsecond.
 
 | row | figure | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|---|
-| code_step | sweep.step_error_pct | -2.62 % (Cf plane) | -2.56 % (Cf plane) | -2.29 % | within 3 % |
-| read_typ | sweep.dnl_lsb | 0.0009 LSB | 0.0044 LSB | 0.0014 LSB | 0.5 LSB at tt |
-| read_corners | sweep.min_step_lsb | 0.973 LSB | 0.970 LSB | 0.976 LSB | at least 0.5 LSB |
-| inl (stretch) | sweep.inl_pct | 0.005 % | 0.046 % | 0.014 % | 0.5 % at tt |
-| offset | offset.offset_mv | 7.0 mV, mean magnitude plus 3 sigma of 30 samples (sigma 1.97 mV) | | | 70 mV, mean plus 3 sigma at tt |
-| settling | settle.error_uv | | 184 uV | | 1000 uV |
-| hold_settling | settle.hold_error_uv | | 4.3 uV | | 1000 uV |
-| startup | startup.time_us | 4.97 us (schematic) | 5.97 us | | 10 us |
-| noise | noise.input_ff | 0.771 fF (schematic) | 0.755 fF (schematic) | 0.863 fF | 1 fF |
+| code_step | sweep.step_error_pct | -1.99 % | -1.99 % | -2.24 % | within 3 % |
+| read_typ | sweep.dnl_lsb | 0.0004 LSB | | | 0.5 LSB at tt |
+| read_corners | sweep.min_step_lsb | 0.980 LSB | 0.975 LSB | 0.976 LSB | at least 0.5 LSB |
+| inl (stretch) | sweep.inl_pct | 0.005 % | | | 0.5 % at tt |
+| offset | offset.offset_mv | 8.0 mV, mean magnitude plus 3 sigma of 30 samples | | | 70 mV at tt |
+| settling | settle.error_uv | 224 uV | 179 uV | 247 uV | 1000 uV |
+| startup | startup.time_us | 4.97 us | 5.97 us | 5.97 us | 10 us |
+| noise | noise.input_ff | 0.770 fF | 0.753 fF | 0.862 fF | 1 fF |
 | active_current | supply.active_ua | 490 uA | | | 1000 uA at tt |
 | sleep_current | supply.sleep_na | 28 nA | | | 1000 nA at tt |
-| ota_stability | loop.ota_pm_deg | 77.3 deg (schematic) | | 66.4 deg | 60 deg |
-| agnd_stability | loop.agnd_pm_deg | 63.7 deg (schematic) | | 65.3 deg | 60 deg |
-| buffer_stability | loop.buffer_pm_deg | 84.3 deg (schematic) | | 79.5 deg | 60 deg |
-| code_step_mismatch (own) | gain_mc.step_error_pct | -2.23 % worst of 30 samples (-1.88 % best, sigma 0.10 %) | | | within 3 % in every sample at tt |
-| code_change_hold (own) | code_timing.change_error_uv | 0.1 uV | | | 100 uV |
+| sleep_current_hot (stretch) | supply.sleep_na | | | 894 nA | 10000 nA |
+| ota_stability | loop.ota_pm_deg | 76.4 deg | 95.6 deg | 66.5 deg | 60 deg |
+| agnd_stability | loop.agnd_pm_deg | 63.7 deg | 63.5 deg | 65.3 deg | 60 deg |
+| buffer_stability | loop.buffer_pm_deg | 84.2 deg | 86.7 deg | 79.5 deg | 60 deg |
+| hold_settling (own) | settle.hold_error_uv | 9.6 uV | 4.3 uV | 85 uV | 1000 uV |
+| code_step_mismatch (own) | gain_mc.step_error_pct | -2.15 % worst of 30 samples | | | within 3 % at tt |
+| code_change_hold (own) | code_timing.change_error_uv | 0.2 uV | 0.3 uV | 0.1 uV | 100 uV |
 | noise_method (own) | ktc.error_pct | 1.9 % | 1.6 % | 1.7 % | within 10 % |
 
-The same mismatch run puts the follower's offset (AGND against AGNDQ) at 0.27 mV sigma, 1.42 mV sigma at VOUT. The code step carries about -2 % from the extracted core alone: Magic finds 21.5 fF from INM to FB in the drawn Cf array (the fringe of each unit's top plate), which the schematic reference array does not carry. The tt and slow_cold sweep figures were taken before the Cf array's Metal5 plane became straps, which moved fast_hot from -2.94 % to -2.29 %. Empty cells were not run at that corner while designing; `signoff run` runs every row at every corner that the lock names.
+The rows added after that run come from `signoff sim signoff/gibbous_cap.toml BENCH --corner tt` on the commit that added them: model_gain 0.011 % (model.gain_error_pct, model against extracted core; 0.0005 % at slow_cold and -0.19 % at fast_hot), model_code_step -1.99 % (own row, the code step read on the model), sequencer_bench 0 failures, sequencer_reset 0 unknown outputs, sequencer_route 0 violations and sequencer_slack 0.123 ns (seq_flow, worst of setup and hold at the slow and fast corners with a 5 % derate). The earlier gain_mc mismatch run put the follower's offset (AGND against AGNDQ) at 0.27 mV sigma, 1.42 mV sigma at VOUT. The code step carries about -2 % from the extracted core alone: Magic finds 21 fF from INM to FB in the drawn Cf array (the fringe of each unit's top plate), which the schematic reference array does not carry. The crossing corners, run outside CI, are recorded in doc/crossings.rst, and doc/datasheet.rst gives the datasheet.
 
 The drawn core (`signoff run signoff/gc_integrator.toml`, extracted): 0 DRC errors, LVS match, and a loop phase margin of 70.7 deg at tt, 74.5 deg at slow_cold and 64.0 deg at fast_hot in its own bench (core_stability). It is 151.9 x 105.4 um. The input pair, the NMOS mirror and the fold sources are interdigitated with a dummy finger at each end, and the 24 Cf units sit in a ring of 24 dummy units with both plates on VSS. The planted layout fault (tests/faults/cf_unit_open.patch, four Cf units left off INM) is caught by LVS. `python3 layout/picture.py` draws doc/gc_integrator_layout.png.
 
@@ -74,5 +75,7 @@ On a fresh machine with the kit, ngspice, KLayout, Magic, netgen and signoff ins
 
     make signoff    # the main job: the core's layout, then signoff run on each configuration
     make test       # the tests: pytest, then the whole signoff run
+
+Other targets: `make gmid` (gm/ID tables), `make crossings` (the crossing corners), `make model-records` (the model's 17-code transfer and supply ratio at each corner, into build/model/) and `make datasheet` (the datasheet's plots from the last signoff run; it needs matplotlib).
 
 .ci/run installs numpy, scipy, pytest and gdstk and runs `make test`.
