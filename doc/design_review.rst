@@ -15,12 +15,12 @@ The plan was reviewed before circuit work by reading only. The table keeps each 
      - wake-up misses 10 us when the bias and analog ground wait for a 2 us clock
      - serious
      - BIAS_EN and AGND_EN follow EN with no clock edge, HOLD input on gc_clockgen
-     - startup bench, time_us, at the early and late EN phase; the sequencer, not built yet, adds its own run
+     - startup bench, time_us, at the early and late EN phase; the sequencer's bench around the model checks the release and READY against the hold
    * - 2
      - power-down needs clock edges and IREF keeps flowing
      - serious
      - IREF opened by a transmission gate in gc_bias, clock gated at the first gate of gc_clockgen
-     - supply bench, sleep_na, CLK running and stopped, and a VDD ramp with EN low; the sequencer's reset test is not built yet
+     - supply bench, sleep_na, CLK running and stopped, and a VDD ramp with EN low; the sequencer's reset test (seq_reset) and its power-down order with CLK running and stopped in seq_bench
    * - 3
      - mid-rail switches have no drive at slow_cold and leak at fast_hot
      - serious
@@ -55,8 +55,8 @@ The plan was reviewed before circuit work by reading only. The table keeps each 
 Cases from the second review
 ----------------------------
 
-* READY can mark a VOUT that holds no conversion. The rule is that READY rises at the CLK rise that starts the first valid hold, and the ADC samples VOUT just before the next CLK fall. It belongs to the sequencer, which is not built yet.
-* The startup row can pass while the first sample that READY marks is wrong. The startup bench must time the first sample that READY marks, at both EN phases. It goes with the sequencer.
+* READY can mark a VOUT that holds no conversion. The rule is that READY rises at the CLK rise that starts the first valid hold, and the ADC samples VOUT just before the next CLK fall. rtl/gc_sequencer.sv follows it, and its bench around the real-number model (seq_bench, row sequencer_bench) fails when READY rises away from that rise or when VOUT is more than 2 mV from a settled conversion at any ADC sample with READY high; the planted fault seq_ready_early (READY one edge early) gives 27 failures there.
+* The startup row can pass while the first sample that READY marks is wrong. The startup bench must time the first sample that READY marks, at both EN phases. The sequencer is built, but it is not yet in the transistor-level macro, so the startup bench still times the first sample within 2 mV; the case stays listed in signoff/pending.
 * A CODE change at the CLK rise can corrupt the held sample. CODE may change only while CLK is high, at least 100 ns after its rise. In gc_refarray a bit's plate switches follow CODE only through gates that RSTD and INT hold, so a change in reset moves no charge. benches/code_timing.sp showed the case: a change at the rise moved the held sample by 3.1 mV at tt, and a change 100 ns later by 0.3 uV; the row code_change_hold keeps the allowed case.
 
 Review of the first whole-macro netlists
