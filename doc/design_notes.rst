@@ -93,3 +93,16 @@ Other failures
 
 * Code step with the extracted core: Magic extracts about 29 fF from INM to FB in the drawn core, 2.4 % of Cf, while the reference array is still schematic. The code step fell from -0.11 % to -2.94 % at fast_hot (`signoff sim ... sweep --corner fast_hot`, extracted core). A Metal5 plane under the whole Cf array put the TopMetal1 straps of INM over FB metal between the units. Narrow straps along the units' edges replaced it, which brought the coupling to 21.5 fF (`signoff extract`). What is left is mostly the fringe of each unit's top plate to its own bottom plate, which a reference array drawn the same way would carry too.
 * Code change at the CLK rise: with CODE going from 0 to 16 at the CLK rise itself, the held sample moved by 3.1 mV at tt on the first whole-macro schematic (1.0 mV after the hold capacitor grew to 3 pF). A change 100 ns after the rise moved it by 0.3 uV (0.1 uV), so the timing rule in the README stands and benches/code_timing.sp keeps the allowed case as a row.
+
+Sequencer and model
+-------------------
+
+* The delay cells were first instantiated as `cell`, which Icarus takes as a keyword. They are called `stage`.
+* Icarus's `$isunknown` reported known outputs as unknown, so the testbenches test the reduction XOR against `1'bx` instead.
+* EN set low in its declaration is no event at time 0, so flops that wait on its edge stayed unknown. The testbenches drive EN low with a nonblocking assignment at time 0.
+* The kit's model of the delay cell has no delay, so the testbenches annotate each of the eight stages from an SDF file with the Liberty figures.
+* OpenROAD's Verilog reader stopped on `dont_touch = "true"`. The attribute is now given without a value.
+* The power grid skips cells marked do-not-touch, which left the delay cells unpowered. The flow clears the mark before the grid and sets it again after, checking that each stage has VDD and VSS.
+* A 40 um core left no room for the TopMetal1 straps (PDN-0185). The core is 60 um.
+* The model's first settling fit at fast_hot compared the sample with the value 4 us later, which includes INM leakage, and found no exponential. The settled value is now taken back along the leakage ramp.
+* ngspice exits 0 after an error in a control block, so the model bench fails on any `Error` line in a log.
