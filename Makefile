@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := signoff/gibbous_cap.toml signoff/gc_integrator.toml
 
-.PHONY: signoff test layout gmid crossings model-records datasheet
+.PHONY: signoff test layout gmid crossings model-records datasheet sequencer-netlist
 
 layout:
 	$(PYTHON) layout/gc_integrator.py
@@ -25,3 +25,6 @@ model-records: layout
 
 datasheet:
 	$(PYTHON) -m gibbous.datasheet
+
+sequencer-netlist:
+	$(PYTHON) rtl/seq/netlist.py

@@ -7,6 +7,9 @@ vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 biref vbench irefm i=10u*tanh((v(vbench)-v(irefm))/0.05)
 viref irefm iref 0
+* IREF floats in power-down, because gc_bias opens its entry switch. The 1 Gohm path holds
+* it at the source's rail, without which the operating point can fail to converge.
+rbench vbench irefm 1g
 
 * a 4 us wake, then a code 0 conversion from 4 us whose result is held from 6 us
 vclk clks 0 pulse(0 {vdd} 0 2n 2n 998n 2u)
@@ -25,17 +28,25 @@ rc3 code3 0 1k
 csensor exc sns 3.2p
 cpar sns 0 1p
 cadc vout 0 2p
+cready ready 0 50f
 
-xdut vdd 0 iref clk en code0 code1 code2 code3 code4 exc sns vout gibbous_cap
+xdut vdd 0 iref clk en code0 code1 code2 code3 code4 exc sns vout ready gibbous_cap
 
 .tran 2n 7u
-.save v(vout)
+.save v(vout) v(ready) v(vdd)
 
 .control
 * held sample 20 ns before the CLK fall, with CODE steady
 run
 meas tran steady find v(vout) at=6.98u
 set steady = "$&steady"
+
+* READY must rise before the first sample is read
+meas tran vdd_ready find v(vdd) at=1u
+let half = vdd_ready / 2
+meas tran ready_rise when v(ready)=$&half rise=1
+let ready_us = ready_rise * 1e6
+print ready_us
 
 * the earliest change allowed, 100 ns after the CLK rise
 alterparam code_at=6.1u

@@ -6,6 +6,9 @@ vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 biref vbench irefm i=10u*tanh((v(vbench)-v(irefm))/0.05)
 viref irefm iref 0
+* IREF floats in power-down, because gc_bias opens its entry switch. The 1 Gohm path holds
+* it at the source's rail, without which the operating point can fail to converge.
+rbench vbench irefm 1g
 
 * a 4 us wake, then conversions at code 0 (from 4 us), 8 (from 6 us) and 16 (from 8 us)
 vclk clks 0 pulse(0 {vdd} 0 2n 2n 998n 2u)
@@ -25,11 +28,12 @@ rc2 code2 0 1k
 csensor exc sns 3.2p
 cpar sns 0 1p
 cadc vout 0 2p
+cready ready 0 50f
 
-xdut vdd 0 iref clk en code0 code1 code2 code3 code4 exc sns vout gibbous_cap
+xdut vdd 0 iref clk en code0 code1 code2 code3 code4 exc sns vout ready gibbous_cap
 
 .tran 2n 11u
-.save v(vout) v(vdd) v(xdut.agnd) v(xdut.xcore.xpath.agndq)
+.save v(vout) v(vdd) v(ready) v(xdut.agnd) v(xdut.xcore.xpath.agndq)
 
 .control
 run
@@ -48,5 +52,12 @@ meas tran agndq_hold avg v(xdut.xcore.xpath.agndq) from=6u to=7u
 let follower_offset_mv = (agnd_hold - agndq_hold) * 1e3
 let follower_vout_mv = follower_offset_mv * 16 / 3
 print step_error_pct balance_mv follower_offset_mv follower_vout_mv
+
+* READY must rise before the first sample is read
+meas tran vdd_ready find v(vdd) at=1u
+let half = vdd_ready / 2
+meas tran ready_rise when v(ready)=$&half rise=1
+let ready_us = ready_rise * 1e6
+print ready_us
 .endc
 .end

@@ -6,9 +6,12 @@ vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 biref vbench irefm i=10u*tanh((v(vbench)-v(irefm))/0.05)
 viref irefm iref 0
+* IREF floats in power-down, because gc_bias opens its entry switch. The 1 Gohm path holds
+* it at the source's rail, without which the operating point can fail to converge.
+rbench vbench irefm 1g
 
-* two wake conversions, then code 0 at 500 kHz, code 0 with its integrate half and its
-* hold lengthened to 5 us, code 16 the same way
+* the sequencer holds the clock generator until the CLK rise at 4 us, then code 0 at 500 kHz,
+* code 0 with its integrate half and its hold lengthened to 5 us, code 16 the same way
 vclk clks 0 pwl(0 0 2n {vdd} 1u {vdd} 1.002u 0 2u 0 2.002u {vdd} 3u {vdd} 3.002u 0
 + 4u 0 4.002u {vdd} 5u {vdd} 5.002u 0 6u 0 6.002u {vdd} 7u {vdd} 7.002u 0
 + 12u 0 12.002u {vdd} 17u {vdd} 17.002u 0 18u 0 18.002u {vdd} 19u {vdd} 19.002u 0
@@ -26,11 +29,12 @@ rc3 code3 0 1k
 csensor exc sns 3.2p
 cpar sns 0 1p
 cadc vout 0 2p
+cready ready 0 50f
 
-xdut vdd 0 iref clk en code0 code1 code2 code3 code4 exc sns vout gibbous_cap
+xdut vdd 0 iref clk en code0 code1 code2 code3 code4 exc sns vout ready gibbous_cap
 
 .tran 2n 29u
-.save v(xdut.vint) v(vout)
+.save v(xdut.vint) v(vout) v(ready) v(vdd)
 
 .control
 run
@@ -58,5 +62,12 @@ let both[0] = hold_error0_uv
 let both[1] = hold_error16_uv
 let hold_error_uv = vecmax(both)
 print hold_error0_uv hold_error16_uv hold_error_uv
+
+* READY rises with the end of the first integrate half read above, at 6 us
+meas tran vdd_ready find v(vdd) at=1u
+let half = vdd_ready / 2
+meas tran ready_rise when v(ready)=$&half rise=1
+let ready_us = ready_rise * 1e6
+print ready_us
 .endc
 .end

@@ -7,6 +7,9 @@ vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 biref vbench irefm i=10u*tanh((v(vbench)-v(irefm))/0.05)
 viref irefm iref 0
+* IREF floats in power-down, because gc_bias opens its entry switch. The 1 Gohm path holds
+* it at the source's rail, without which the operating point can fail to converge.
+rbench vbench irefm 1g
 
 * CLK rises every 2 us from 0; EN rises 10 ns after a CLK fall (early) or a CLK rise (late)
 vclk clks 0 pulse(0 {vdd} 0 2n 2n 998n 2u)
@@ -24,26 +27,31 @@ rc4 code4 0 1k
 csensor exc sns 3.2p
 cpar sns 0 1p
 cadc vout 0 2p
+cready ready 0 50f
 
-xdut vdd 0 iref clk en code0 code1 code2 code3 code4 exc sns vout gibbous_cap
+xdut vdd 0 iref clk en code0 code1 code2 code3 code4 exc sns vout ready gibbous_cap
 
 .tran 5n 19u
-.save v(vout)
+.save v(vout) v(ready) v(vdd)
 
 .control
-* Each held sample is read 20 ns before the CLK fall that ends its hold.
-* A file holds EN's time, then the time and value of each sample.
+* Each held sample is read 20 ns before the CLK fall that ends its hold, with READY at that
+* instant. A file holds EN's time and VDD, then the time, value and READY level of each sample.
 
 * EN 10 ns after a CLK fall
 run
-let record = vector(17)
+meas tran supply find v(vdd) at=1u
+let record = vector(26)
 let record[0] = 1.01e-6
+let record[1] = supply
 let k = 0
 while k < 8
   let t = 4.98e-6 + 2e-6 * k
   meas tran sample find v(vout) at=$&t
-  let record[1 + 2 * k] = t
-  let record[2 + 2 * k] = sample
+  meas tran level find v(ready) at=$&t
+  let record[2 + 3 * k] = t
+  let record[3 + 3 * k] = sample
+  let record[4 + 3 * k] = level
   let k = k + 1
 end
 setplot new
@@ -54,14 +62,18 @@ wrdata startup_early.txt data
 alterparam en_rise=2.01u
 reset
 run
-let record = vector(17)
+meas tran supply find v(vdd) at=1u
+let record = vector(26)
 let record[0] = 2.01e-6
+let record[1] = supply
 let k = 0
 while k < 8
   let t = 4.98e-6 + 2e-6 * k
   meas tran sample find v(vout) at=$&t
-  let record[1 + 2 * k] = t
-  let record[2 + 2 * k] = sample
+  meas tran level find v(ready) at=$&t
+  let record[2 + 3 * k] = t
+  let record[3 + 3 * k] = sample
+  let record[4 + 3 * k] = level
   let k = k + 1
 end
 setplot new

@@ -7,6 +7,9 @@ vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vbench vbench 0 {vdd}
 biref vbench irefm i=10u*tanh((v(vbench)-v(irefm))/0.05)
 viref irefm iref 0
+* IREF floats in power-down, because gc_bias opens its entry switch. The 1 Gohm path holds
+* it at the source's rail, without which the operating point can fail to converge.
+rbench vbench irefm 1g
 
 * CLK rises every 2 us; clk_stop holds it low from that time on
 vclkraw clkraw 0 pulse(0 {vdd} 0 2n 2n 998n 2u)
@@ -26,8 +29,9 @@ rc4 code4 0 1k
 csensor exc sns 3.2p
 cpar sns 0 1p
 cadc vout 0 2p
+cready ready 0 50f
 
-xdut vdd 0 iref clk en code0 code1 code2 code3 code4 exc sns vout gibbous_cap
+xdut vdd 0 iref clk en code0 code1 code2 code3 code4 exc sns vout ready gibbous_cap
 
 .tran 5n 30u
 .save i(vdd) i(viref)

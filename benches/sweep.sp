@@ -6,6 +6,9 @@ vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 biref vbench irefm i=10u*tanh((v(vbench)-v(irefm))/0.05)
 viref irefm iref 0
+* IREF floats in power-down, because gc_bias opens its entry switch. The 1 Gohm path holds
+* it at the source's rail, without which the operating point can fail to converge.
+rbench vbench irefm 1g
 
 * CLK high is reset and hold, low is integrate; rises every 2 us from 0
 vclk clks 0 pulse(0 {vdd} 0 2n 2n 998n 2u)
@@ -29,11 +32,12 @@ rc4 c4s code4 1k
 csensor exc sns 3.2p
 cpar sns 0 1p
 cadc vout 0 2p
+cready ready 0 50f
 
-xdut vdd 0 iref clk en code0 code1 code2 code3 code4 exc sns vout gibbous_cap
+xdut vdd 0 iref clk en code0 code1 code2 code3 code4 exc sns vout ready gibbous_cap
 
 .tran 2n 39u
-.save v(vout) v(xdut.xcore.xpath.agndq)
+.save v(vout) v(ready) v(vdd) v(xdut.xcore.xpath.agndq)
 
 .control
 run
@@ -56,6 +60,14 @@ meas tran sm16 find v(xdut.xcore.xpath.agndq) at=38.0e-6
 let agndq_move_code0_uv = abs(sm0 - az0) * 1e6
 let agndq_move_code16_uv = abs(sm16 - az16) * 1e6
 print agndq_move_code0_uv agndq_move_code16_uv
+
+* READY must rise before the first sample is read
+meas tran vdd_ready find v(vdd) at=1u
+let half = vdd_ready / 2
+meas tran ready_rise when v(ready)=$&half rise=1
+let ready_us = ready_rise * 1e6
+print ready_us
+
 * a plot of its own, so wrdata writes 17 rows and not the time axis
 setplot new
 let held = tran1.vheld

@@ -5,6 +5,7 @@
 .include gc_refarray.spice
 .include gc_sample_hold.spice
 .include gc_clockgen.spice
+.include gc_sequencer.spice
 
 * analog path: every block but the clock generator, with the phases as ports
 * The noise bench drives the phases from static levels, because the state between
@@ -38,8 +39,10 @@ xpath VDD VSS IREF BIAS_EN AGND_EN CODE0 CODE1 CODE2 CODE3 CODE4
 + gibbous_cap_path
 .ends gibbous_cap_core
 
-* EN drives both enables until the wake-up sequencer is in place, and HOLD stays low
-.subckt gibbous_cap VDD VSS IREF CLK EN CODE0 CODE1 CODE2 CODE3 CODE4 EXC SNS VOUT
-xcore VDD VSS IREF CLK EN EN VSS CODE0 CODE1 CODE2 CODE3 CODE4 EXC SNS VOUT VOUT VINT VINT AGND AGND X
+* The sequencer turns the enables on with EN and holds the clock generator in reset until
+* analog ground has settled. READY marks the first held sample of a whole conversion.
+.subckt gibbous_cap VDD VSS IREF CLK EN CODE0 CODE1 CODE2 CODE3 CODE4 EXC SNS VOUT READY
+xseq CLK EN BIAS_EN AGND_EN HOLD READY VDD VSS gc_sequencer
+xcore VDD VSS IREF CLK BIAS_EN AGND_EN HOLD CODE0 CODE1 CODE2 CODE3 CODE4 EXC SNS VOUT VOUT VINT VINT AGND AGND X
 + gibbous_cap_core
 .ends gibbous_cap

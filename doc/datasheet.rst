@@ -20,8 +20,9 @@ Block diagram
      CODE -> gc_refarray (56 + 31 units of 50 fF on SNS, EXC driver)
      SNS  -> gc_integrator (folded-cascode OTA, Cf, reset T-switch) -> VINT
      VINT -> gc_sample_hold (flip-around on 3 pF, two-stage buffer) -> VOUT -> ADC 2 pF
+     EN, CLK -> gc_sequencer -> BIAS_EN, AGND_EN, HOLD, READY
 
-The wake-up sequencer gc_sequencer (rtl/gc_sequencer.sv) is built and checked in logic simulation and in the kit's stock flow, but is not yet part of the top cell. Until it is, EN drives the bias and analog-ground enables directly and the macro has no READY pin.
+The wake-up sequencer gc_sequencer (rtl/gc_sequencer.sv) is synthesised onto the kit's standard cells and runs at transistor level in the macro.
 
 Pins
 ----
@@ -43,7 +44,7 @@ Pins
      - 500 kHz; high is reset and hold, low is integrate
    * - EN
      - input
-     - enable; low is power-down
+     - enable; low is power-down and resets the sequencer
    * - CODE0..CODE4
      - input
      - reference code 0 to 16; may change only while CLK is high, at least 100 ns after its rise
@@ -56,6 +57,9 @@ Pins
    * - VOUT
      - output
      - held result, valid while CLK is high; sample it just before the CLK fall
+   * - READY
+     - output
+     - high from the CLK rise that starts the first valid hold after EN; low in power-down
 
 Operating conditions
 --------------------
@@ -167,7 +171,7 @@ The figures below come from the `signoff run signoff/gibbous_cap.toml` of .ci/ru
      - 64.0 deg
      - 60 deg
 
-The wake-up time is measured with EN driving the enables directly, as the first held sample within 2 mV of settled at the worse of two EN phases. The active current at fast_hot and the power-down current at slow_cold come from `signoff sim ... supply` runs of the same commit. The real-number model's code step agrees with the transistors within 0.011 % at tt, 0.0005 % at slow_cold and 0.19 % at fast_hot (`signoff sim ... model`, model against extracted core).
+The wake-up time and power-down currents in this table were measured before the sequencer joined the macro, with EN driving the enables directly and the first held sample within 2 mV of settled at the worse of two EN phases. With the sequencer in the macro, the first sample that READY marks comes 7.97 us after EN at tt and slow_cold, within 0.02 mV of settled, and the power-down current at tt is 84 nA with CLK running (52 nA of it from clocking the sequencer's flip-flops) and 32 nA with CLK stopped (`signoff sim ... startup` and `... supply`, extracted core). The CI run of the final commit gives every figure again. The active current at fast_hot and the power-down current at slow_cold come from `signoff sim ... supply` runs of the same commit. The real-number model's code step agrees with the transistors within 0.011 % at tt, 0.0005 % at slow_cold and 0.19 % at fast_hot (`signoff sim ... model`, model against extracted core).
 
 .. image:: held_output.png
 

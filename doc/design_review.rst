@@ -56,7 +56,7 @@ Cases from the second review
 ----------------------------
 
 * READY can mark a VOUT that holds no conversion. The rule is that READY rises at the CLK rise that starts the first valid hold, and the ADC samples VOUT just before the next CLK fall. rtl/gc_sequencer.sv follows it, and its bench around the real-number model (seq_bench, row sequencer_bench) fails when READY rises away from that rise or when VOUT is more than 2 mV from a settled conversion at any ADC sample with READY high; the planted fault seq_ready_early (READY one edge early) gives 27 failures there.
-* The startup row can pass while the first sample that READY marks is wrong. The startup bench must time the first sample that READY marks, at both EN phases. The sequencer is built, but it is not yet in the transistor-level macro, so the startup bench still times the first sample within 2 mV; the case stays listed in signoff/pending.
+* The startup row can pass while the first sample that READY marks is wrong. The startup bench must time the first sample that READY marks, at both EN phases. The sequencer now runs at transistor level in the macro, and the startup bench times the first sample that READY marks at both phases and fails if it is more than 2 mV from settled or if READY never rises: 7.97 us at tt and slow_cold (`signoff sim ... startup`), with that sample within 0.02 mV.
 * A CODE change at the CLK rise can corrupt the held sample. CODE may change only while CLK is high, at least 100 ns after its rise. In gc_refarray a bit's plate switches follow CODE only through gates that RSTD and INT hold, so a change in reset moves no charge. benches/code_timing.sp showed the case: a change at the rise moved the held sample by 3.1 mV at tt, and a change 100 ns later by 0.3 uV; the row code_change_hold keeps the allowed case.
 
 Review of the first whole-macro netlists

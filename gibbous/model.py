@@ -351,6 +351,9 @@ vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 biref vbench irefm i=10u*tanh((v(vbench)-v(irefm))/0.05)
 viref irefm iref 0
+* IREF floats in power-down, because gc_bias opens its entry switch. The 1 Gohm path holds
+* it at the source's rail, without which the operating point can fail to converge.
+rbench vbench irefm 1g
 
 * a 4 us wake, then conversions at code 0 (from 4 us), 8 (from 6 us) and 16 (from 8 us)
 vclk clks 0 pulse(0 {vdd} 0 2n 2n 998n 2u)
@@ -370,8 +373,9 @@ rc2 code2 0 1k
 csensor exc sns {SENSOR_PF}p
 cpar sns 0 {SNS_PARASITIC_PF}p
 cadc vout 0 2p
+cready ready 0 50f
 
-xdut vdd 0 iref clk en code0 code1 code2 code3 code4 exc sns vout gibbous_cap
+xdut vdd 0 iref clk en code0 code1 code2 code3 code4 exc sns vout ready gibbous_cap
 
 .tran 2n 11u
 .save v(vout)

@@ -15,6 +15,7 @@ and one code step moves the output by 25 mV at 1.2 V. Because both excitations a
  CODE -> gc_refarray (56 + 31 units of 50 fF on SNS, EXC driver)
  SNS  -> gc_integrator (folded-cascode OTA, Cf, reset T-switch) -> VINT
  VINT -> gc_sample_hold (flip-around on 3 pF, two-stage buffer) -> VOUT -> ADC 2 pF
+ EN, CLK -> gc_sequencer -> BIAS_EN, AGND_EN, HOLD, READY
 ```
 
 | pin | direction | function |
@@ -22,13 +23,14 @@ and one code step moves the output by 25 mV at 1.2 V. Because both excitations a
 | VDD, VSS | supply | 1.14 to 1.26 V |
 | IREF | input | 10 uA reference current, opened in power-down |
 | CLK | input | 500 kHz, high is reset and hold, low is integrate |
-| EN | input | enable; drives the bias and analog-ground enables directly for now |
+| EN | input | enable; low is power-down and resets the wake-up sequencer |
 | CODE0..CODE4 | input | reference code 0 to 16; may change only while CLK is high, at least 100 ns after its rise |
 | EXC | output | sensor excitation, to one side of the sensor |
 | SNS | input | the other side of the sensor, the integrator's virtual ground |
 | VOUT | output | held result, valid while CLK is high; the ADC samples it just before the CLK fall |
+| READY | output | high from the CLK rise that starts the first valid hold after EN, 5 to 7 us after EN; low in power-down |
 
-The cells are hand-written SPICE under cells/. gibbous_cap_path holds every block but the clock generator, with the phases as ports, so that the noise bench can set each phase state statically. One-block testbenches are under benches/blocks/. `make gmid` writes gm/ID, gm/gds, fT and Vdsat tables of sg13_lv_nmos and sg13_lv_pmos at tt 27 C, ss 0 C and ff 100 C into build/gmid/.
+The cells are hand-written SPICE under cells/, except cells/gc_sequencer.spice, which `make sequencer-netlist` (rtl/seq/netlist.py) writes from rtl/gc_sequencer.sv synthesised onto the kit's standard cells, so the sequencer runs at transistor level in every macro bench. gibbous_cap_path holds every block but the clock generator, with the phases as ports, so that the noise bench can set each phase state statically. One-block testbenches are under benches/blocks/. `make gmid` writes gm/ID, gm/gds, fT and Vdsat tables of sg13_lv_nmos and sg13_lv_pmos at tt 27 C, ss 0 C and ff 100 C into build/gmid/.
 
 The integrator core (gc_integrator: OTA, Cf and reset switch) is drawn by layout/gc_integrator.py with gdstk and the kit's KLayout PCells, sized from cells/gc_integrator.spice. `make layout` writes build/gds/gc_integrator.gds, which is never committed. signoff/gc_integrator.toml checks it with the kit's KLayout DRC, Magic and netgen LVS, and its own loop bench on the extracted netlist, and the macro's benches simulate that extracted netlist.
 
@@ -57,7 +59,7 @@ The figures come from the `signoff run` of `.ci/run` on a clean clone of the com
 | code_change_hold (own) | code_timing.change_error_uv | 0.2 uV | 0.3 uV | 0.1 uV | 100 uV |
 | noise_method (own) | ktc.error_pct | 1.9 % | 1.6 % | 1.7 % | within 10 % |
 
-The rows added after that run come from `signoff sim signoff/gibbous_cap.toml BENCH --corner tt` on the commit that added them: model_gain 0.011 % (model.gain_error_pct, model against extracted core; 0.0005 % at slow_cold and -0.19 % at fast_hot), model_code_step -1.99 % (own row, the code step read on the model), sequencer_bench 0 failures, sequencer_reset 0 unknown outputs, sequencer_route 0 violations and sequencer_slack 0.123 ns (seq_flow, worst of setup and hold at the slow and fast corners with a 5 % derate). The earlier gain_mc mismatch run put the follower's offset (AGND against AGNDQ) at 0.27 mV sigma, 1.42 mV sigma at VOUT. The code step carries about -2 % from the extracted core alone: Magic finds 21 fF from INM to FB in the drawn Cf array (the fringe of each unit's top plate), which the schematic reference array does not carry. The crossing corners, run outside CI, are recorded in doc/crossings.rst, and doc/datasheet.rst gives the datasheet.
+The rows added after that run come from `signoff sim signoff/gibbous_cap.toml BENCH --corner tt` on the commit that added them: model_gain 0.011 % (model.gain_error_pct, model against extracted core; 0.0005 % at slow_cold and -0.19 % at fast_hot), model_code_step -1.99 % (own row, the code step read on the model), sequencer_bench 0 failures, sequencer_reset 0 unknown outputs, sequencer_route 0 violations and sequencer_slack 0.123 ns (seq_flow, worst of setup and hold at the slow and fast corners with a 5 % derate). Since that run the sequencer runs at transistor level in the macro: the startup bench now times the first sample that READY marks, 7.97 us after EN at tt and slow_cold at the worse EN phase, and the power-down current at tt is 84 nA with CLK running (52 nA of it from the sequencer's clocked flip-flops) and 32 nA with CLK stopped (`signoff sim ... --corner tt`, and slow_cold for startup). The earlier gain_mc mismatch run put the follower's offset (AGND against AGNDQ) at 0.27 mV sigma, 1.42 mV sigma at VOUT. The code step carries about -2 % from the extracted core alone: Magic finds 21 fF from INM to FB in the drawn Cf array (the fringe of each unit's top plate), which the schematic reference array does not carry. The crossing corners, run outside CI, are recorded in doc/crossings.rst, and doc/datasheet.rst gives the datasheet.
 
 The drawn core (`signoff run signoff/gc_integrator.toml`, extracted): 0 DRC errors, LVS match, and a loop phase margin of 70.7 deg at tt, 74.5 deg at slow_cold and 64.0 deg at fast_hot in its own bench (core_stability). It is 151.9 x 105.4 um. The input pair, the NMOS mirror and the fold sources are interdigitated with a dummy finger at each end, and the 24 Cf units sit in a ring of 24 dummy units with both plates on VSS. The planted layout fault (tests/faults/cf_unit_open.patch, four Cf units left off INM) is caught by LVS. `python3 layout/picture.py` draws doc/gc_integrator_layout.png.
 
