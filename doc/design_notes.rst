@@ -106,3 +106,5 @@ Sequencer and model
 * A 40 um core left no room for the TopMetal1 straps (PDN-0185). The core is 60 um.
 * The model's first settling fit at fast_hot compared the sample with the value 4 us later, which includes INM leakage, and found no exponential. The settled value is now taken back along the leakage ramp.
 * ngspice exits 0 after an error in a control block, so the model bench fails on any `Error` line in a log.
+* With the sequencer in the macro, the startup bench's operating point failed at slow_cold ('timestep too small', trouble with node irefm). In power-down gc_bias opens the IREF path, which left the bench's tanh-limited current source almost floating. The benches now put a 1 Gohm bench resistor beside that source.
+* With the sequencer in the macro, the power-down current at tt with CLK running rose from 28 to 84 nA, 52 nA of it from the sequencer's flip-flops, which keep clocking while EN is low. It is far under the 1000 nA row, so CLK is not gated ahead of the sequencer.
