@@ -30,7 +30,7 @@ and one code step moves the output by 25 mV at 1.2 V. Because both excitations a
 | VOUT | output | held result, valid while CLK is high; the ADC samples it just before the CLK fall |
 | READY | output | high from the CLK rise that starts the first valid hold after EN, 5 to 7 us after EN; low in power-down |
 
-The cells are hand-written SPICE under cells/, except cells/gc_sequencer.spice, which `make sequencer-netlist` (rtl/seq/netlist.py) writes from rtl/gc_sequencer.sv synthesised onto the kit's standard cells, so the sequencer runs at transistor level in every macro bench. It is about 25 cells, a small part of the macro's devices, so d_cosim is not needed for CPU time, and the transistor-level cells also show its power-down leakage and its drive into the analog enables. gibbous_cap_path holds every block but the clock generator, with the phases as ports, so that the noise bench can set each phase state statically. One-block testbenches are under benches/blocks/. `make gmid` writes gm/ID, gm/gds, fT and Vdsat tables of sg13_lv_nmos and sg13_lv_pmos at tt 27 C, ss 0 C and ff 100 C into build/gmid/.
+The cells are hand-written SPICE under cells/, except cells/gc_sequencer.spice, which `make sequencer-netlist` (rtl/seq/netlist.py) writes from rtl/gc_sequencer.sv synthesised onto the kit's standard cells, so the sequencer runs at transistor level in every macro bench. It is 16 kit cells, a small part of the macro's devices, so d_cosim is not needed for CPU time, and the transistor-level cells also show its power-down leakage and its drive into the analog enables. gibbous_cap_path holds every block but the clock generator, with the phases as ports, so that the noise bench can set each phase state statically. One-block testbenches are under benches/blocks/. `make gmid` writes gm/ID, gm/gds, fT and Vdsat tables of sg13_lv_nmos and sg13_lv_pmos at tt 27 C, ss 0 C and ff 100 C into build/gmid/.
 
 The integrator core (gc_integrator: OTA, Cf and reset switch) is drawn by layout/gc_integrator.py with gdstk and the kit's KLayout PCells, sized from cells/gc_integrator.spice. `make layout` writes build/gds/gc_integrator.gds, which is never committed. signoff/gc_integrator.toml checks it with the kit's KLayout DRC, Magic and netgen LVS, and its own loop bench on the extracted netlist, and the macro's benches simulate that extracted netlist.
 
