@@ -108,4 +108,4 @@ Sequencer and model
 * ngspice exits 0 after an error in a control block, so the model bench fails on any `Error` line in a log.
 * With the sequencer in the macro, the startup bench's operating point failed at slow_cold ('timestep too small', trouble with node irefm). In power-down gc_bias opens the IREF path, which left the bench's tanh-limited current source almost floating. The benches now put a 1 Gohm bench resistor beside that source.
 * With the sequencer in the macro, the power-down current at tt with CLK running rose from 28 to 84 nA, 52 nA of it from the sequencer's flip-flops, which keep clocking while EN is low. It is far under the 1000 nA row, so CLK is not gated ahead of the sequencer.
-* The planted fault bit4_extra_unit crashed the model bench's macro deck at slow_cold: the power-down operating point failed at the IREF node although the clean circuit converged. The deck now gives that node a .nodeset at VDD, and the faulted run then reads a model code step of +4.05 %, which the model_code_step row catches.
+* The planted fault bit4_extra_unit crashed the model bench's macro deck at slow_cold: the power-down operating point failed at the IREF node although the clean circuit converged. A .nodeset at VDD on that node let the faulted run finish (model code step +4.05 %, caught by model_code_step), but the clean run then failed at slow_cold in the same way. The .nodeset was taken out again, and the fault stays listed in signoff/pending until the deck's power-down operating point is robust (open).

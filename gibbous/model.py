@@ -354,9 +354,6 @@ viref irefm iref 0
 * IREF floats in power-down, because gc_bias opens its entry switch. The 1 Gohm path holds
 * it at the source's rail, without which the operating point can fail to converge.
 rbench vbench irefm 1g
-* With a planted fault in the array the power-down operating point at slow_cold still
-* failed at that node, so it also gets a starting value.
-.nodeset v(irefm)={vdd}
 
 * a 4 us wake, then conversions at code 0 (from 4 us), 8 (from 6 us) and 16 (from 8 us)
 vclk clks 0 pulse(0 {vdd} 0 2n 2n 998n 2u)
