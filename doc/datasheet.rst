@@ -85,7 +85,7 @@ Operating conditions
 Results
 -------
 
-The figures below come from the `signoff run signoff/gibbous_cap.toml` of .ci/run on a clean clone of the commit that drew the core's dummy ring. The integrator core is simulated as its Magic extraction and every other block as its schematic. The noise is an estimate from .noise analyses of each frozen state, because ngspice has no periodic noise analysis. Rows marked tt are set at typical by the specification.
+The figures below come from the `signoff run signoff/gibbous_cap.toml` of .ci/run on a clean clone of commit 3f390d8, the first with the sequencer at transistor level in the macro. The integrator core is simulated as its Magic extraction and every other block as its schematic. The noise is an estimate from .noise analyses of each frozen state, because ngspice has no periodic noise analysis. Rows marked tt are set at typical by the specification.
 
 .. list-table::
    :header-rows: 1
@@ -98,42 +98,42 @@ The figures below come from the `signoff run signoff/gibbous_cap.toml` of .ci/ru
    * - code step error
      - -1.99 %
      - -1.99 %
-     - -2.24 %
+     - -2.29 %
      - within 3 %
    * - smallest code step
-     - 0.980 LSB
+     - 0.979 LSB
      - 0.975 LSB
-     - 0.976 LSB
+     - 0.955 LSB
      - at least 0.5 LSB
    * - largest step deviation
-     - 0.0004 LSB
+     - 0.0009 LSB
      -
      -
      - 0.5 LSB at tt
    * - integral nonlinearity
-     - 0.005 %
+     - 0.003 %
      -
      -
      - 0.5 % at tt (stretch)
    * - offset at balance, mean magnitude plus 3 sigma (30 samples)
-     - 8.0 mV
+     - 7.8 mV
      -
      -
      - 70 mV at tt
    * - settling at the end of integrate
-     - 224 uV
-     - 179 uV
-     - 247 uV
+     - 227 uV
+     - 177 uV
+     - 842 uV
      - 1000 uV
    * - held output settling into 2 pF
      - 9.6 uV
-     - 4.3 uV
+     - 4.2 uV
      - 85 uV
      - 1000 uV
    * - wake-up to the first sample within 2 mV
-     - 4.97 us
-     - 5.97 us
-     - 5.97 us
+     - 7.97 us
+     - 7.97 us
+     - 7.97 us
      - 10 us
    * - input-referred noise per sample
      - 0.770 fF
@@ -141,14 +141,14 @@ The figures below come from the `signoff run signoff/gibbous_cap.toml` of .ci/ru
      - 0.862 fF
      - 1 fF
    * - active supply current
-     - 490 uA
+     - 491 uA
      -
-     - 537 uA
+     - 538 uA
      - 1000 uA at tt
    * - power-down current, VDD plus IREF
-     - 28 nA
-     - 3.6 nA
-     - 894 nA
+     - 84 nA
+     -
+     - 1315 nA
      - 1000 nA at tt, 10000 nA at fast_hot (stretch)
    * - OTA loop phase margin
      - 76.4 deg
@@ -171,7 +171,7 @@ The figures below come from the `signoff run signoff/gibbous_cap.toml` of .ci/ru
      - 64.0 deg
      - 60 deg
 
-The wake-up time and power-down currents in this table were measured before the sequencer joined the macro, with EN driving the enables directly and the first held sample within 2 mV of settled at the worse of two EN phases. With the sequencer in the macro, the first sample that READY marks comes 7.97 us after EN at tt and slow_cold, within 0.02 mV of settled, and the power-down current at tt is 84 nA with CLK running (52 nA of it from clocking the sequencer's flip-flops) and 32 nA with CLK stopped (`signoff sim ... startup` and `... supply`, extracted core). The CI run of the final commit gives every figure again. The active current at fast_hot and the power-down current at slow_cold come from `signoff sim ... supply` runs of the same commit. The real-number model's code step agrees with the transistors within 0.011 % at tt, 0.0005 % at slow_cold and 0.19 % at fast_hot (`signoff sim ... model`, model against extracted core).
+The wake-up time is from EN to the first sample that READY marks, at the worse of two EN phases against CLK; that sample is within 0.02 mV of settled. The power-down current is the worse of CLK running and CLK stopped; at tt it is 84 nA with CLK running, 52 nA of it from clocking the sequencer's flip-flops, and 32 nA with CLK stopped (`signoff sim ... supply --corner tt`, extracted core, before this run). The settling figure at fast_hot is set by the first conversion after a wake: its hold capacitor starts from the analog-ground level, so the OTA slews it down to 0.24 V, where its gain falls, and the 1 us integrate ends 0.6 mV short of the next conversion at the same code; the 5 us reference integrate adds about 0.29 mV of INM leakage ramp at 100 C (the run's fast_hot settle deck, run again with more nodes saved). A code change from 16 to 0 between conversions starts from a similar state. The real-number model's code step agrees with the transistors within 0.006 % at tt, 0.001 % at slow_cold and 0.05 % at fast_hot (`signoff sim ... model` at each corner on the commit that made the model deck start unpowered, model against extracted core).
 
 .. image:: held_output.png
 
@@ -226,15 +226,15 @@ For one sample per wake-up, the macro draws its active current from EN to the fi
      - 214 uA
      - 234 uA
    * - 1 ms
-     - 4.31 uA
-     - 5.55 uA
+     - 4.37 uA
+     - 5.97 uA
    * - 1 s
-     - 0.033 uA
-     - 0.899 uA
+     - 0.088 uA
+     - 1.32 uA
 
 .. image:: supply_current.png
 
-`make datasheet` draws both plots from the last `signoff run` in build/signoff/gibbous_cap.
+`make datasheet` draws both plots from the last `signoff run` in build/signoff/gibbous_cap; the committed plots and this table come from the 3f390d8 run.
 
 Layout
 ------

@@ -107,5 +107,6 @@ Sequencer and model
 * The model's first settling fit at fast_hot compared the sample with the value 4 us later, which includes INM leakage, and found no exponential. The settled value is now taken back along the leakage ramp.
 * ngspice exits 0 after an error in a control block, so the model bench fails on any `Error` line in a log.
 * With the sequencer in the macro, the startup bench's operating point failed at slow_cold ('timestep too small', trouble with node irefm). In power-down gc_bias opens the IREF path, which left the bench's tanh-limited current source almost floating. The benches now put a 1 Gohm bench resistor beside that source.
+* With the sequencer in the macro, the settling row at fast_hot rose from 247 to 842 uV (CI run of 3f390d8), still under 1000 uV. Cause, read from the waveform of that run's fast_hot settle deck run again with more nodes saved: the bench's first short code-0 conversion used to follow two wake conversions at code 0 and is now the first after HOLD is released. Its 3 pF hold capacitor, which joins VINT in integrate, still holds the analog-ground level, so the OTA slews it from 0.63 V down to 0.24 V, where its gain falls (integrator_gain_range), instead of starting from the last sample. One microsecond into integrate, the first conversion is 0.61 mV short of the second at the same code; the 5 us reference integrate adds about 0.29 mV of INM leakage ramp (about 80 uV/us at 100 C). A code change from 16 to 0 between conversions starts from a similar state, so the bench's figure stands as the row's worst case. No fix is made; the margin of 158 uV is the reason the OTA's gain range stays listed.
 * With the sequencer in the macro, the power-down current at tt with CLK running rose from 28 to 84 nA, 52 nA of it from the sequencer's flip-flops, which keep clocking while EN is low. It is far under the 1000 nA row, so CLK is not gated ahead of the sequencer.
-* The planted fault bit4_extra_unit crashed the model bench's macro deck at slow_cold: the power-down operating point failed at the IREF node although the clean circuit converged. A .nodeset at VDD on that node let the faulted run finish (model code step +4.05 %, caught by model_code_step), but the clean run then failed at slow_cold in the same way. The .nodeset was taken out again, and the fault stays listed in signoff/pending until the deck's power-down operating point is robust (open).
+* The planted fault bit4_extra_unit crashed the model bench's macro deck at slow_cold: the power-down operating point failed at the IREF node although the clean circuit converged. A .nodeset at VDD on that node let the faulted run finish (model code step +4.05 %, caught by model_code_step), but the clean run then failed at slow_cold in the same way. The .nodeset was taken out again. The cause: the extra unit is a capacitor and changes nothing at DC, but it reorders the matrix, and the power-down operating point, where most nodes are held only by off devices, converged or failed on such small changes (the clean run needed dynamic gmin stepping). Fix: the macro deck now starts unpowered, with VDD and the bench's IREF supply ramping from 0 V in the first microsecond and EN low, and CLK, EN and CODE start one CLK period later. Its operating point is all zeros. `signoff sim signoff/gibbous_cap.toml model` then converged without gmin or source stepping at all three corners, with and without the fault. Clean: model code step -1.99 % at tt, -2.00 % at slow_cold and -2.44 % at fast_hot. With the patch applied to a copy: +4.14 %, +4.05 % and +3.66 %, so model_code_step catches the fault.
