@@ -77,6 +77,15 @@ The whole macro simulates at about 5 s of CPU per simulated microsecond at tt (t
 
 The project needs the `signoff` command, which judges every row of signoff/gibbous_cap.limits.toml and signoff/gc_integrator.limits.toml (the locked copies of the specification's corners and limits) through signoff/gibbous_cap.toml and signoff/gc_integrator.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which .ci/run prints.
 
+Each configuration also applies its planted faults, patches under tests/faults/ that signoff applies to a copy of the tree, and passes only if the named check catches each one:
+
+| fault | patch | caught by |
+|---|---|---|
+| bit0_extra_unit | a second 50 fF unit on bit 0 of the reference array | read_typ (the 17-code read at tt) |
+| bit4_extra_unit | a seventeenth unit on bit 4 of the reference array | model_code_step (the real-number model's code step) |
+| seq_ready_early | READY clocked on the CLK fall in rtl/gc_sequencer.sv, one edge early | sequencer_bench |
+| cf_unit_open | the TopMetal1 strap of each Cf row one pitch short, so 4 of the 24 drawn units are off INM | LVS of gc_integrator |
+
 ## Set-up and use
 
 On a fresh machine with the kit, ngspice, KLayout, Magic, netgen and signoff installed:
