@@ -13,12 +13,16 @@ xmpb0 IB_SH IB_SH VDD VDD sg13_lv_pmos w=6u l=1u
 xmpb1 NB IB_SH VDD VDD sg13_lv_pmos w=3u l=1u
 * 2.5 uA into the cascode bias diode
 xmpb2 NC IB_SH VDD VDD sg13_lv_pmos w=1.5u l=1u
+* 2.5 uA into the sink's own diode
+xmpb3 NS IB_SH VDD VDD sg13_lv_pmos w=1.5u l=1u
 * NMOS diode, L=4u because short NMOS have poor output resistance here
 xmnb NB NB VSS VSS sg13_lv_nmos w=6u l=4u
 * The cascode bias diode returns its current into TAIL, so NC tracks the
 * pair's source over corners and AGNDQ. Narrow and long to sit about 0.2 V
 * above VGS of the cascodes, which keeps the pair in saturation.
 xmbc NC NC TAIL VSS sg13_lv_nmos w=0.5u l=4u
+* sink diode, one 9 um finger of the sink at the same current density
+xmns NS NS VSS VSS sg13_lv_nmos w=9u l=4u
 
 * first stage
 * tail 12.5 uA, of which 2.5 uA is the cascode bias current
@@ -29,19 +33,23 @@ xm1b CASB X TAIL VSS sg13_lv_nmos w=4u l=1u
 * cascodes at gm/ID about 15, needed for 66 dB with NMOS gm/gds near 30
 xm3a N1 NC CASA VSS sg13_lv_nmos w=4u l=1u
 xm3b DIODE NC CASB VSS sg13_lv_nmos w=4u l=1u
-* mirror at gm/ID about 9, L=2u for output resistance
-xm5a DIODE DIODE VDD VDD sg13_lv_pmos w=8u l=2u
-xm5b N1 DIODE VDD VDD sg13_lv_pmos w=8u l=2u
+* mirror at gm/ID about 9, L=3u because its output resistance sets the
+* first-stage gain once the cascodes have headroom
+xm5a DIODE DIODE VDD VDD sg13_lv_pmos w=12u l=3u
+xm5b N1 DIODE VDD VDD sg13_lv_pmos w=12u l=3u
 
 * second stage
-* 20 uA at gm/ID about 16, short for a high output pole into 2 pF
-xm6 VOUT N1 VDD VDD sg13_lv_pmos w=32u l=0.5u
-* sink at gm/ID about 11 so VOUT reaches 0.17 V with gain left
-xm7a VOUT NB VSS VSS sg13_lv_nmos w=9u l=4u
-xm7b VOUT NB VSS VSS sg13_lv_nmos w=9u l=4u
+* 20 uA at gm/ID about 18, short for a high output pole into 2 pF
+* Drawn as 8 um fingers. The kit's model gives a single 32 um finger at
+* L=0.5u about 0.14 V more VSG, which pushed N1 down onto the cascodes.
+xm6 VOUT N1 VDD VDD sg13_lv_pmos w=32u l=0.5u ng=4
+* sink at gm/ID about 17, each half 3x the NS diode, so it keeps some
+* output resistance at VOUT = 0.17 V at fast_hot
+xm7a VOUT NS VSS VSS sg13_lv_nmos w=27u l=4u ng=3
+xm7b VOUT NS VSS VSS sg13_lv_nmos w=27u l=4u ng=3
 
-* Miller compensation, 3 pF with about 7 kohm to put the zero in the LHP
-xrz N1 NZ VSS rppd w=0.5u l=14u b=0
+* Miller compensation, 3 pF with about 9 kohm to put the zero in the LHP
+xrz N1 NZ VSS rppd w=0.5u l=17u b=0
 xcc NZ VOUT cap_cmim w=44.67u l=44.67u
 
 * hold capacitor, 3 pF, bottom plate on the driven node P
@@ -73,6 +81,7 @@ xst3p MID SHE AGNDQ VDD sg13_lv_pmos w=1u l=0.3u
 xpdpb IB_SH BIAS_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 xpdnb NB ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xpdnc NC ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xpdns NS ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xpddi DIODE BIAS_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 xpdn1 N1 BIAS_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 xpdout VOUT ENB VSS VSS sg13_lv_nmos w=1u l=0.13u

@@ -9,7 +9,7 @@ Failures met while bringing up the blocks, with cause and fix.
 * gc_agnd noise: the follower, not the divider, set the noise on AGND (53 to 69 uV rms, mostly between 1 and 10 MHz, one-block schematic bench). At VOUT that was about 0.3 mV against 0.15 mV for all of analog ground. Fixed as described under "Analog-ground noise" below.
 * gc_agnd precharge: switching the precharge divider at its ends alone kicked AGNDQ by about 2 mV at release, through the skew between the two end switches. One transmission gate at the mid node, opening about 1 ns before the end switches, removed the kick. With its far side resting on VSS that gate leaked 1.3 mV into AGNDQ at fast_hot, so it now rests on AGND.
 * gc_agnd power-down leakage: the wide divider switches leaked 820 nA at fast_hot. Lengthening the PMOS switches to 0.3 um brought it to 218 nA.
-* gc_sample_hold gain: without cascodes on the input pair the buffer reached only 63 to 70 dB, because the NMOS gm/gds is about 30 even at 4 um. NMOS cascodes biased from the tail node fixed it. At fast_hot it still has 61 dB at VOUT = 0.17 V.
+* gc_sample_hold gain: without cascodes on the input pair the buffer reached only 63 to 70 dB, because the NMOS gm/gds is about 30 even at 4 um. NMOS cascodes biased from the tail node fixed it. At fast_hot it still has 61 dB at VOUT = 0.17 V. Two attempts followed, on the one-block schematic bench at the three corners. Doubling the width of the NB diode, the tail and the sink at the same current gave 65.3 dB, short of 66 dB. The second found that the kit's model gives the 32 um output PMOS as one finger at L = 0.5 um about 0.14 V more VSG than the same device in 8 um fingers, which pushed N1 down onto the cascodes. With that device in four fingers, the sink mirrored from its own diode at three times the width (gm/ID about 17), the mirror at 12/3 um and the zero resistor at about 8.9 kohm, the buffer has 67.4 dB at 0.17 V and 68.9 dB at VDD - 0.2 V at fast_hot, at least 73 dB at tt and slow_cold, and 72 deg or more in the block bench's loops, for 3 uA more. That is the design now. In the macro (`signoff sim` at fast_hot, extracted core) the buffer loop has 82.3 deg, the noise rose from 0.862 to 0.867 fF (hold term 133 to 142 uV, mostly the larger zero resistor), settling from 842 to 862 uV and the power-down current from 1315 to 1329 nA; at slow_cold the buffer loop has 90.1 deg, and at tt the active current is 494 uA and the power-down current 84 nA.
 * gc_sample_hold hold-loop probe: in hold the X node has no DC path, so the loop's operating point is undefined in an .ac run. The one-block bench sets SHE and SHEB to VDD/2 for that run only, so the T-switch conducts in the gigaohm range.
 * Bench IREF source: the first bench current source limited its compliance with max(), whose kink stopped one of the 30 offset mismatch samples with 'timestep too small' at the source node. A plain tanh of the headroom is smooth, and the 30 samples then ran.
 * Benches that started with EN high at t = 0 made ngspice find an operating point with every block awake, which failed at slow_cold. Every bench that begins awake now raises EN over 2 ns from a power-down operating point instead.
