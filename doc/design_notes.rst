@@ -4,7 +4,7 @@ Design notes
 Failures met while bringing up the blocks, with cause and fix.
 
 * gc_clockgen delay cell: the first cut had three inverting stages, so the delayed copy of a phase came out inverted. Four stages (two slow, two fast) fixed it.
-* gc_integrator open-loop gain: the single-stage folded cascode gives 66.5 dB at mid-rail at slow_cold. At the ends of the 0.17 V to VDD - 0.20 V range it falls to 43 dB at slow_cold and 28 dB at fast_hot, because the stacked output devices have about 0.1 V each there. These figures come from the one-block schematic bench benches/blocks/gc_integrator_tb.sp. The fix is still open: gain boosting or a second stage.
+* gc_integrator open-loop gain: the single-stage folded cascode gives 66.5 dB at mid-rail at slow_cold. At the ends of the 0.17 V to VDD - 0.20 V range it falls to 43 dB at slow_cold and 28 dB at fast_hot, because the stacked output devices have about 0.1 V each there. These figures come from the one-block schematic bench benches/blocks/gc_integrator_tb.sp. Three attempts to fix it failed (see OTA gain over the output range below).
 * gc_integrator reset switch: with 8 um / 0.5 um switches the gate leakage of the closed dummies put 0.32 nA into INM at fast_hot. Shorter 0.35 um switches brought it to 0.13 nA, with 3.7 kohm at slow_cold.
 * gc_agnd noise: the follower, not the divider, set the noise on AGND (53 to 69 uV rms, mostly between 1 and 10 MHz, one-block schematic bench). At VOUT that was about 0.3 mV against 0.15 mV for all of analog ground. Fixed as described under "Analog-ground noise" below.
 * gc_agnd precharge: switching the precharge divider at its ends alone kicked AGNDQ by about 2 mV at release, through the skew between the two end switches. One transmission gate at the mid node, opening about 1 ns before the end switches, removed the kick. With its far side resting on VSS that gate leaked 1.3 mV into AGNDQ at fast_hot, so it now rests on AGND.
@@ -72,6 +72,17 @@ Each attempt was run with `signoff sim signoff/gibbous_cap.toml BENCH --corner C
 5. The input pair four times wider (160u/1u, gm/ID nearer 25): 0.698 fF at tt but 0.883 fF at fast_hot, where the larger gate capacitance on SNS raised the reset term to 440 uV; OTA reset loop 70.8 deg at tt and 68.2 deg at fast_hot, settling 138 uV at slow_cold (schematic). Rejected, because it is worse at the binding corner.
 
 After attempt 4, `signoff sim ... noise --corner tt --schematic` gives 0.772 fF (reset_ota 304, sample 175, hold 120, ground 88, reset_switches 59 uV at VOUT), and 0.770 fF with the core extracted. The ten largest devices are now xmfold1 and xmfold2 in reset_ota (155 and 148 uV), xmin1 and xmin2 in reset_ota (113 and 112 uV), xmfold2 and xmfold1 in sample (89 and 88 uV), the tail bias xmptail (72 uV), xmin1 and xmin2 in sample (68 and 68 uV), and the hold buffer's zero resistor xrz (57 uV). With the core extracted the breakdown file lists the core's transistors finger by finger, as Magic names them, so the schematic run is the one to read for names.
+
+OTA gain over the output range
+------------------------------
+
+Each attempt was run in a scratch copy on the one-block schematic bench benches/blocks/gc_integrator_tb.sp at tt and on copies of it set to slow_cold and fast_hot, with a block-level stand-in for the macro's reset_ota noise term (the reset state, INM charge over Cf, 100 kHz to 10 GHz), which gives 314 uV at tt and 417 uV at fast_hot on today's cell against 304 and 420 uV in the macro. Neither those benches nor the attempts' cells are kept. Gains below are the worst over 0.17 V to VDD - 0.2 V at tt, slow_cold and fast_hot; today's cell has 37.7, 43.3 and 28.4 dB, reset-loop margins of 70.9, 72.9 and 64.8 deg, and about 80 uA.
+
+1. Resizing and re-biasing: the fold sources biased from a cascoded replica at their own drain voltage, the tail at L = 2 um, the folds at 200/2 um and the NMOS mirror at 40/4 um. It brought the current left in the output stack nearer its 5 uA (today 1.1 uA at fast_hot), but gave 38.9, 42.1 and 31.2 dB, lost 4 dB at mid-rail, and the reset loop fell to 60.6 deg at fast_hot. With about 0.2 V for two weak-inversion devices at 100 C, no sizing of this stack reaches 66 dB. Rejected.
+2. Gain-boosted cascodes: a PMOS-pair booster on the NMOS cascode and a small folded booster on the PMOS cascode, the PMOS cascode at 80/1 um, and the folds biased from a reference that copies half the tail current plus a fixed share. It gave 78.1, 82.0 and 66.3 dB with unchanged conversion errors, but the reset loop had 59.2, 58.8 and 52.7 deg, the reset noise rose by about 70 % (546 and 706 uV at tt and fast_hot, mostly the new fold reference and the NMOS booster), which would take the 1 fF noise row over its limit at fast_hot, and it added 21 transistors and 13 to 20 uA. Rejected.
+3. Two stages: a five-transistor first stage, a 20 uA class-A PMOS output stage and 3 pF of Miller capacitance with a zero resistor. It gave only 50.1, 52.2 and 44.3 dB, and the reset loop had 2 to 10 deg, because the low-impedance output makes the switch resistance into the 8.5 pF on INM a separate pole. Rejected.
+
+The fast_hot conversion error of about 0.5 mV on the block bench was the same for every version. It is INM leakage integrating over the bench's 4 us window, not gain. The gain at the range ends stays listed in signoff/pending with today's figures. A booster with slower, quieter loops is the route left open.
 
 Analog-ground noise
 -------------------
