@@ -154,6 +154,11 @@ The rows repeat the specification's limits on the figures that the benches print
 
 Every bench ran at every corner. The one miss is settling at ff_passive_slow, and it is at code 16 alone. There the integrator output ends the 1 us integrate half at 0.98177 V against 0.98323 V after 5 us, while code 0 (0.572 V) comes within 96 uV. The sweep shows the same shortfall at the top of the range, where the last three code steps shrink to 25.61, 25.33 and 24.75 mV against 25.8 mV in mid-range (INL 0.29 % against 0.01 to 0.05 % at the other corners). The loop bench gives this corner the slowest integrate loop of the four (0.98 MHz crossover, against 1.20 to 1.64 MHz), but it probes the loop at VINT = 0.50 V. The settle deck keeps no waveform beyond its measured points, so this run does not tell slewing from a loss of OTA gain near 0.98 V.
 
+Later runs of the settle bench
+------------------------------
+
+After the sequencer joined the macro, `signoff sim crossings/gibbous_cap.toml settle --corner ff_passive_slow` gave 1512.2 uV, and 1535.0 uV after the buffer's gain fix (commit 7088a94), against 1000 uV. Code 16 still sets it: the integrator output ends the 1 us integrate half at 0.98185 V against 0.98338 V after 5 us, while code 0 comes within 82 uV. The three attempts at the OTA's gain near the ends of the output range are in doc/design_notes.rst, and the miss stays in signoff/pending.
+
 Rows left out
 -------------
 
