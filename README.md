@@ -65,7 +65,7 @@ The figures come from the `.ci/run` of commit 3f390d8 on a clean clone with an e
 | noise_method (own) | ktc.error_pct | 1.9 % | 1.6 % | 1.7 % | within 10 % |
 | model_code_step (own) | model.model_step_error_pct | -1.99 % | -2.00 % | -2.44 % | within 3 % |
 
-In that run every spec row passed, and so did the planted faults bit0_extra_unit and seq_ready_early, but the model bench's macro deck crashed at slow_cold under the planted fault bit4_extra_unit, so it was listed as open. The next commit starts that deck unpowered (doc/design_notes.rst). Its `signoff sim signoff/gibbous_cap.toml model` runs give model_gain 0.006 %, 0.001 % and -0.050 % at tt, slow_cold and fast_hot, and with the fault's patch applied to a copy the model code step reads +4.14 %, +4.05 % and +3.66 %, outside the 3 % row. The sequencer's flip-flops clock while EN is low: the power-down current at tt is 84 nA with CLK running (52 nA of it from those flip-flops) and 32 nA with CLK stopped. The settling figure at fast_hot comes from the first conversion after the wake, whose hold capacitor starts at the analog-ground level (doc/datasheet.rst). The earlier gain_mc mismatch run put the follower's offset (AGND against AGNDQ) at 0.27 mV sigma, 1.42 mV sigma at VOUT. The code step carries about -2 % from the extracted core alone: Magic finds 21 fF from INM to FB in the drawn Cf array (the fringe of each unit's top plate), which the schematic reference array does not carry. The crossing corners, run outside CI, are recorded in doc/crossings.rst, and doc/datasheet.rst gives the datasheet.
+In that run every spec row passed, and so did the planted faults bit0_extra_unit and seq_ready_early, but the model bench's macro deck crashed at slow_cold under the planted fault bit4_extra_unit, so it was listed as open. The next commit starts that deck unpowered (doc/design_notes.rst). Its `signoff sim signoff/gibbous_cap.toml model` runs give model_gain 0.006 %, 0.001 % and -0.050 % at tt, slow_cold and fast_hot, and with the fault's patch applied to a copy the model code step reads +4.14 %, +4.05 % and +3.66 %, outside the 3 % row. A later commit gave the sample-and-hold buffer 66 dB over the whole output range at every corner (doc/design_notes.rst); `signoff sim` at fast_hot then gave a buffer loop margin of 82.3 deg, noise of 0.867 fF and settling of 862 uV, and at tt 494 uA active and 84 nA in power-down. The sequencer's flip-flops clock while EN is low: the power-down current at tt is 84 nA with CLK running (52 nA of it from those flip-flops) and 32 nA with CLK stopped. The settling figure at fast_hot comes from the first conversion after the wake, whose hold capacitor starts at the analog-ground level (doc/datasheet.rst). The earlier gain_mc mismatch run put the follower's offset (AGND against AGNDQ) at 0.27 mV sigma, 1.42 mV sigma at VOUT. The code step carries about -2 % from the extracted core alone: Magic finds 21 fF from INM to FB in the drawn Cf array (the fringe of each unit's top plate), which the schematic reference array does not carry. The crossing corners, run outside CI, are recorded in doc/crossings.rst, and doc/datasheet.rst gives the datasheet.
 
 The drawn core (`signoff run signoff/gc_integrator.toml`, extracted): 0 DRC errors, LVS match, and a loop phase margin of 70.7 deg at tt, 74.5 deg at slow_cold and 64.0 deg at fast_hot in its own bench (core_stability). It is 151.9 x 105.4 um. The input pair, the NMOS mirror and the fold sources are interdigitated with a dummy finger at each end, and the 24 Cf units sit in a ring of 24 dummy units with both plates on VSS. The planted layout fault (tests/faults/cf_unit_open.patch, four Cf units left off INM) is caught by LVS. `python3 layout/picture.py` draws doc/gc_integrator_layout.png.
 
