@@ -1,9 +1,11 @@
 * gibbous_cap offset: held output against VDD/2 with the 3.2 pF sensor at code 8
 .include ../cells/gibbous_cap.spice
 
-* supplies and bias
-vdd vdd 0 {vdd}
-vbench vbench 0 {vdd}
+* Supplies and bias. VDD comes up from 0 V in 1 ns, so the operating point is the unpowered
+* macro: the power-down operating point, held mostly by off devices, converged or failed on
+* small changes to the circuit.
+vdd vdd 0 pwl(0 0 1n {vdd})
+vbench vbench 0 pwl(0 0 1n {vdd})
 biref vbench irefm i=10u*tanh((v(vbench)-v(irefm))/0.05)
 viref irefm iref 0
 * IREF floats in power-down, because gc_bias opens its entry switch. The 1 Gohm path holds
@@ -13,7 +15,8 @@ rbench vbench irefm 1g
 * a 4 us wake, then the conversion that starts at 4 us; its result is held from 6 us
 vclk clks 0 pulse(0 {vdd} 0 2n 2n 998n 2u)
 rclk clks clk 1k
-ven ens 0 pulse(0 {vdd} 0 2n 2n 1 2)
+* EN rises 20 ns in, once VDD is up with the sequencer in reset; the CLK fall at 1 us samples it
+ven ens 0 pulse(0 {vdd} 20n 2n 2n 1 2)
 ren ens en 1k
 
 * code 8 (3.2 pF reference)

@@ -2,9 +2,11 @@
 .include ../cells/gibbous_cap.spice
 .param en_rise=1.01u
 
-* supplies and bias
-vdd vdd 0 {vdd}
-vbench vbench 0 {vdd}
+* Supplies and bias. VDD comes up from 0 V in 1 ns, so the operating point is the unpowered
+* macro: the power-down operating point, held mostly by off devices, converged or failed on
+* small changes to the circuit.
+vdd vdd 0 pwl(0 0 1n {vdd})
+vbench vbench 0 pwl(0 0 1n {vdd})
 biref vbench irefm i=10u*tanh((v(vbench)-v(irefm))/0.05)
 viref irefm iref 0
 * IREF floats in power-down, because gc_bias opens its entry switch. The 1 Gohm path holds
