@@ -157,7 +157,7 @@ Every bench ran at every corner. The one miss is settling at ff_passive_slow, an
 Later runs of the settle bench
 ------------------------------
 
-After the sequencer joined the macro, `signoff sim crossings/gibbous_cap.toml settle --corner ff_passive_slow` gave 1512.2 uV, and 1535.0 uV after the buffer's gain fix (commit 7088a94), against 1000 uV. Code 16 still sets it: the integrator output ends the 1 us integrate half at 0.98185 V against 0.98338 V after 5 us, while code 0 comes within 82 uV. The three attempts at the OTA's gain near the ends of the output range are in doc/design_notes.rst, and the miss stays in signoff/pending.
+After the sequencer joined the macro, `signoff sim crossings/gibbous_cap.toml settle --corner ff_passive_slow` gave 1512.2 uV, and 1535.0 uV after the buffer's gain fix (commit 7088a94), against 1000 uV. Code 16 still sets it: the integrator output ends the 1 us integrate half at 0.98185 V against 0.98338 V after 5 us, while code 0 comes within 82 uV. On fb71e4c, whose settle bench also reads code 0 right after code 16 and starts the macro unpowered, the same run gave 1534.7 uV: code 16 after code 0 as before, and 957.8 uV for code 0 after code 16. The three attempts at the OTA's gain near the ends of the output range are in doc/design_notes.rst, and the miss stays in signoff/pending.
 
 Rows left out
 -------------

@@ -85,7 +85,7 @@ Operating conditions
 Results
 -------
 
-The figures below come from the `signoff run signoff/gibbous_cap.toml` of .ci/run on a clean clone of commit 3f390d8, the first with the sequencer at transistor level in the macro. The integrator core is simulated as its Magic extraction and every other block as its schematic. The noise is an estimate from .noise analyses of each frozen state, because ngspice has no periodic noise analysis. Rows marked tt are set at typical by the specification.
+The figures below come from the `signoff run signoff/gibbous_cap.toml` of .ci/run on a clean clone of commit fb71e4c, with the sequencer at transistor level in the macro. It ended SIGNOFF PASS for both configurations. The integrator core is simulated as its Magic extraction and every other block as its schematic. The noise is an estimate from .noise analyses of each frozen state, because ngspice has no periodic noise analysis. Rows marked tt are set at typical by the specification.
 
 .. list-table::
    :header-rows: 1
@@ -98,36 +98,36 @@ The figures below come from the `signoff run signoff/gibbous_cap.toml` of .ci/ru
    * - code step error
      - -1.99 %
      - -1.99 %
-     - -2.29 %
+     - -2.26 %
      - within 3 %
    * - smallest code step
      - 0.979 LSB
      - 0.975 LSB
-     - 0.955 LSB
+     - 0.970 LSB
      - at least 0.5 LSB
    * - largest step deviation
-     - 0.0009 LSB
+     - 0.0014 LSB
      -
      -
      - 0.5 LSB at tt
    * - integral nonlinearity
-     - 0.003 %
+     - 0.007 %
      -
      -
      - 0.5 % at tt (stretch)
    * - offset at balance, mean magnitude plus 3 sigma (30 samples)
-     - 7.8 mV
+     - 7.9 mV
      -
      -
      - 70 mV at tt
    * - settling at the end of integrate
-     - 227 uV
-     - 177 uV
-     - 842 uV
+     - 255 uV
+     - 164 uV
+     - 956 uV
      - 1000 uV
    * - held output settling into 2 pF
-     - 9.6 uV
-     - 4.2 uV
+     - 9.7 uV
+     - 4.4 uV
      - 85 uV
      - 1000 uV
    * - wake-up to the first sample within 2 mV
@@ -136,19 +136,19 @@ The figures below come from the `signoff run signoff/gibbous_cap.toml` of .ci/ru
      - 7.97 us
      - 10 us
    * - input-referred noise per sample
-     - 0.770 fF
-     - 0.753 fF
-     - 0.862 fF
+     - 0.778 fF
+     - 0.765 fF
+     - 0.867 fF
      - 1 fF
    * - active supply current
-     - 491 uA
+     - 494 uA
      -
-     - 538 uA
+     - 542 uA
      - 1000 uA at tt
    * - power-down current, VDD plus IREF
      - 84 nA
      -
-     - 1315 nA
+     - 1329 nA
      - 1000 nA at tt, 10000 nA at fast_hot (stretch)
    * - OTA loop phase margin
      - 76.4 deg
@@ -161,9 +161,9 @@ The figures below come from the `signoff run signoff/gibbous_cap.toml` of .ci/ru
      - 65.3 deg
      - 60 deg
    * - hold buffer loop phase margin
-     - 84.2 deg
-     - 86.7 deg
-     - 79.5 deg
+     - 87.5 deg
+     - 90.1 deg
+     - 82.3 deg
      - 60 deg
    * - drawn core loop phase margin (core alone)
      - 70.7 deg
@@ -171,7 +171,7 @@ The figures below come from the `signoff run signoff/gibbous_cap.toml` of .ci/ru
      - 64.0 deg
      - 60 deg
 
-The wake-up time is from EN to the first sample that READY marks, at the worse of two EN phases against CLK; that sample is within 0.02 mV of settled. The power-down current is the worse of CLK running and CLK stopped; at tt it is 84 nA with CLK running, 52 nA of it from clocking the sequencer's flip-flops, and 32 nA with CLK stopped (`signoff sim ... supply --corner tt`, extracted core, before this run). The settling figure at fast_hot is set by the first conversion after a wake: its hold capacitor starts from the analog-ground level, so the OTA slews it down to 0.24 V, where its gain falls, and the 1 us integrate ends 0.6 mV short of the next conversion at the same code; the 5 us reference integrate adds about 0.29 mV of INM leakage ramp at 100 C (the run's fast_hot settle deck, run again with more nodes saved). A code change from 16 to 0 between conversions starts from a similar state. The real-number model's code step agrees with the transistors within 0.006 % at tt, 0.001 % at slow_cold and 0.05 % at fast_hot (`signoff sim ... model` at each corner on the commit that made the model deck start unpowered, model against extracted core).
+The wake-up time is from EN to the first sample that READY marks, at the worse of two EN phases against CLK. The power-down current is the worse of CLK running and CLK stopped. At tt it is 84 nA with CLK running, 52 nA of it from clocking the sequencer's flip-flops, and 32 nA with CLK stopped (`signoff sim ... supply --corner tt` before the buffer's gain fix). The settling figure is the worst of three conversions: code 0 right after the wake, code 16 right after code 0, and code 0 right after code 16. The last sets it at fast_hot, because the 3 pF hold capacitor joins VINT in integrate still holding the code-16 level, and the OTA must then pull it down to 0.24 V, where its gain is low. About 0.3 mV of the 956 uV is INM leakage in the bench's 5 us reference integrate at 100 C. The real-number model's code step agrees with the transistors within 0.009 % at tt, 0.003 % at slow_cold and 0.041 % at fast_hot (model against extracted core).
 
 .. image:: held_output.png
 
@@ -204,7 +204,7 @@ The output moves by (VDD - AGND)/Cf for each farad of sensor change. Cf is a MIM
      - 0.572 mV/fF
      - 25.7 mV
 
-The host can therefore remove the Cf spread with two codes. It reads VOUT at two codes a and b on either side of balance, takes the step s = (V_b - V_a)/(b - a), and finds the balance code c = a + (VDD/2 - V_a)/s. The sensor is then (56 + c) reference units, whatever Cf is. For example, at tt with V_a = 0.553 V at code 6 and V_b = 0.651 V at code 10, s is 24.5 mV, c is 7.92 and the sensor is 63.92 units, 3.196 pF. What remains is the spread of the unit itself (the MIM corner, about 10 %) and the offset, whose 8.0 mV (mean magnitude plus 3 sigma) is about 0.33 of a unit.
+The host can therefore remove the Cf spread with two codes. It reads VOUT at two codes a and b on either side of balance, takes the step s = (V_b - V_a)/(b - a), and finds the balance code c = a + (VDD/2 - V_a)/s. The sensor is then (56 + c) reference units, whatever Cf is. For example, at tt with V_a = 0.553 V at code 6 and V_b = 0.651 V at code 10, s is 24.5 mV, c is 7.92 and the sensor is 63.92 units, 3.196 pF. What remains is the spread of the unit itself (the MIM corner, about 10 %) and the offset, whose 7.9 mV (mean magnitude plus 3 sigma) is about 0.32 of a unit.
 
 Wake-up and READY
 -----------------
@@ -223,18 +223,18 @@ For one sample per wake-up, the macro draws its active current from EN to the fi
      - tt
      - fast_hot
    * - 20 us
-     - 214 uA
-     - 234 uA
+     - 216 uA
+     - 236 uA
    * - 1 ms
-     - 4.37 uA
-     - 5.97 uA
+     - 4.39 uA
+     - 6.01 uA
    * - 1 s
      - 0.088 uA
-     - 1.32 uA
+     - 1.33 uA
 
 .. image:: supply_current.png
 
-`make datasheet` draws both plots from the last `signoff run` in build/signoff/gibbous_cap; the committed plots and this table come from the 3f390d8 run.
+`make datasheet` draws both plots from the last `signoff run` in build/signoff/gibbous_cap; the committed plots and this table come from the fb71e4c run.
 
 Layout
 ------

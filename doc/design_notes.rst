@@ -118,7 +118,7 @@ Sequencer and model
 * The model's first settling fit at fast_hot compared the sample with the value 4 us later, which includes INM leakage, and found no exponential. The settled value is now taken back along the leakage ramp.
 * ngspice exits 0 after an error in a control block, so the model bench fails on any `Error` line in a log.
 * With the sequencer in the macro, the startup bench's operating point failed at slow_cold ('timestep too small', trouble with node irefm). In power-down gc_bias opens the IREF path, which left the bench's tanh-limited current source almost floating. The benches now put a 1 Gohm bench resistor beside that source.
-* With the sequencer in the macro, the settling row at fast_hot rose from 247 to 842 uV (CI run of 3f390d8), still under 1000 uV. Cause, read from the waveform of that run's fast_hot settle deck run again with more nodes saved: the bench's first short code-0 conversion used to follow two wake conversions at code 0 and is now the first after HOLD is released. Its 3 pF hold capacitor, which joins VINT in integrate, still holds the analog-ground level, so the OTA slews it from 0.63 V down to 0.24 V, where its gain falls (integrator_gain_range), instead of starting from the last sample. One microsecond into integrate, the first conversion is 0.61 mV short of the second at the same code; the 5 us reference integrate adds about 0.29 mV of INM leakage ramp (about 80 uV/us at 100 C). A code change from 16 to 0 between conversions starts from a similar state, so the bench's figure stands as the row's worst case. No fix is made; the margin of 158 uV is the reason the OTA's gain range stays listed.
+* With the sequencer in the macro, the settling row at fast_hot rose from 247 to 842 uV (CI run of 3f390d8), still under 1000 uV. Cause, read from the waveform of that run's fast_hot settle deck run again with more nodes saved: the bench's first short code-0 conversion used to follow two wake conversions at code 0 and is now the first after HOLD is released. Its 3 pF hold capacitor, which joins VINT in integrate, still holds the analog-ground level, so the OTA slews it from 0.63 V down to 0.24 V, where its gain falls (integrator_gain_range), instead of starting from the last sample. One microsecond into integrate, the first conversion is 0.61 mV short of the second at the same code; the 5 us reference integrate adds about 0.29 mV of INM leakage ramp (about 80 uV/us at 100 C). A code change from 16 to 0 between conversions starts from a similar state, so the bench's figure stands as the row's worst case. No fix was made then; the next notes change the bench.
 * The CI run of 6b8afcf failed: after the buffer gained its sink diode, the power-down operating point of the sweep and startup benches failed at slow_cold ('timestep too small'), as the model deck's had under the bit-4 fault. Every bench that starts in power-down now starts unpowered instead, as the supply bench already did: VDD and the bench's IREF supply rise from 0 V in 1 ns, so the operating point is all zeros, and EN rises 20 ns later, with the sequencer in reset. The CLK fall at 1 us still samples EN, so the wake timing is unchanged. `signoff sim` of sweep, startup, settle and code_timing at slow_cold then converged without stepping, and the startup time stayed at 7.97 us.
 * Starting unpowered moved the settling figure at fast_hot from 862 to 431 uV, because the bench's first code-0 conversion follows the wake and its hold capacitor's starting charge had changed. The figure depended on a start-up state, so the settle bench now also reads code 0 at 500 kHz right after code 16, where the hold capacitor starts from the code-16 level, and the row takes the worst of the three. That case gives 956 uV at fast_hot against 1000 uV (169 uV at tt and 147 uV at slow_cold), so the row is met with 44 uV to spare. About 0.3 mV of it is the INM leakage ramp in the 5 us reference integrate, and the rest is the integrate loop's settling at 0.24 V, where the OTA's gain is low (integrator_gain_range).
 * With the sequencer in the macro, the power-down current at tt with CLK running rose from 28 to 84 nA, 52 nA of it from the sequencer's flip-flops, which keep clocking while EN is low. It is far under the 1000 nA row, so CLK is not gated ahead of the sequencer.

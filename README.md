@@ -36,36 +36,36 @@ The integrator core (gc_integrator: OTA, Cf and reset switch) is drawn by layout
 
 ## Results
 
-The figures come from the `.ci/run` of commit 3f390d8 on a clean clone with an empty HOME, the first with the sequencer at transistor level in the macro. It exited 0 after 18.6 minutes of wall time on 8 cores (the gibbous_cap spec check 834 s, its planted faults 269 s), within the 30 minutes that CI is allowed. The integrator core is simulated as its Magic extraction and every other block as its schematic; signoff labels such figures "on the schematic" because the other blocks are schematic. The noise figures are estimates from .noise analyses of each frozen state (doc/design_notes.rst), because ngspice has no periodic noise analysis. The longest deck is the sweep, about 3 minutes a corner, and the whole macro simulates at about 5 s of CPU per simulated microsecond.
+The figures come from the `.ci/run` of commit fb71e4c on a clean clone with an empty HOME. It exited 0 after 17.7 minutes of wall time on 8 cores (the gibbous_cap spec check 808 s, its planted faults 236 s), within the 30 minutes that CI is allowed, and both configurations ended SIGNOFF PASS. The integrator core is simulated as its Magic extraction and every other block as its schematic; signoff labels such figures "on the schematic" because the other blocks are schematic. The noise figures are estimates from .noise analyses of each frozen state (doc/design_notes.rst), because ngspice has no periodic noise analysis. The longest deck is the sweep, about 3 minutes a corner, and the whole macro simulates at about 5 s of CPU per simulated microsecond.
 
 | row | figure | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|---|
-| code_step | sweep.step_error_pct | -1.99 % | -1.99 % | -2.29 % | within 3 % |
-| read_typ | sweep.dnl_lsb | 0.0009 LSB | | | 0.5 LSB at tt |
-| read_corners | sweep.min_step_lsb | 0.979 LSB | 0.975 LSB | 0.955 LSB | at least 0.5 LSB |
-| inl (stretch) | sweep.inl_pct | 0.003 % | | | 0.5 % at tt |
-| offset | offset.offset_mv | 7.8 mV, mean magnitude plus 3 sigma of 30 samples | | | 70 mV at tt |
-| settling | settle.error_uv | 227 uV | 177 uV | 842 uV | 1000 uV |
+| code_step | sweep.step_error_pct | -1.99 % | -1.99 % | -2.26 % | within 3 % |
+| read_typ | sweep.dnl_lsb | 0.0014 LSB | | | 0.5 LSB at tt |
+| read_corners | sweep.min_step_lsb | 0.979 LSB | 0.975 LSB | 0.970 LSB | at least 0.5 LSB |
+| inl (stretch) | sweep.inl_pct | 0.007 % | | | 0.5 % at tt |
+| offset | offset.offset_mv | 7.9 mV, mean magnitude plus 3 sigma of 30 samples | | | 70 mV at tt |
+| settling | settle.error_uv | 255 uV | 164 uV | 956 uV | 1000 uV |
 | startup | startup.time_us | 7.97 us | 7.97 us | 7.97 us | 10 us |
-| noise | noise.input_ff | 0.770 fF | 0.753 fF | 0.862 fF | 1 fF |
-| active_current | supply.active_ua | 491 uA | | | 1000 uA at tt |
+| noise | noise.input_ff | 0.778 fF | 0.765 fF | 0.867 fF | 1 fF |
+| active_current | supply.active_ua | 494 uA | | | 1000 uA at tt |
 | sleep_current | supply.sleep_na | 84 nA | | | 1000 nA at tt |
-| sleep_current_hot (stretch) | supply.sleep_na | | | 1315 nA | 10000 nA |
+| sleep_current_hot (stretch) | supply.sleep_na | | | 1329 nA | 10000 nA |
 | ota_stability | loop.ota_pm_deg | 76.4 deg | 95.6 deg | 66.5 deg | 60 deg |
 | agnd_stability | loop.agnd_pm_deg | 63.7 deg | 63.5 deg | 65.3 deg | 60 deg |
-| buffer_stability | loop.buffer_pm_deg | 84.2 deg | 86.7 deg | 79.5 deg | 60 deg |
-| model_gain | model.gain_error_pct | 0.008 % | 0.0001 % | -0.049 % | within 2 % |
+| buffer_stability | loop.buffer_pm_deg | 87.5 deg | 90.1 deg | 82.3 deg | 60 deg |
+| model_gain | model.gain_error_pct | 0.009 % | -0.003 % | -0.041 % | within 2 % |
 | sequencer_bench | seq_bench.failures | 0 | | | 0 |
 | sequencer_reset | seq_reset.unknown_outputs | 0 | | | 0 |
 | sequencer_route | seq_flow.route_violations | 0 | | | 0 |
 | sequencer_slack | seq_flow.worst_slack_ns | 0.123 ns | | | at least 0 |
-| hold_settling (own) | settle.hold_error_uv | 9.6 uV | 4.2 uV | 85 uV | 1000 uV |
-| code_step_mismatch (own) | gain_mc.step_error_pct | -2.24 % worst of 30 samples | | | within 3 % at tt |
-| code_change_hold (own) | code_timing.change_error_uv | 0.4 uV | 0.1 uV | 0.2 uV | 100 uV |
+| hold_settling (own) | settle.hold_error_uv | 9.7 uV | 4.4 uV | 85 uV | 1000 uV |
+| code_step_mismatch (own) | gain_mc.step_error_pct | -2.23 % worst of 30 samples | | | within 3 % at tt |
+| code_change_hold (own) | code_timing.change_error_uv | 0.4 uV | 0.1 uV | 0.3 uV | 100 uV |
 | noise_method (own) | ktc.error_pct | 1.9 % | 1.6 % | 1.7 % | within 10 % |
 | model_code_step (own) | model.model_step_error_pct | -1.99 % | -2.00 % | -2.44 % | within 3 % |
 
-In that run every spec row passed, and so did the planted faults bit0_extra_unit and seq_ready_early, but the model bench's macro deck crashed at slow_cold under the planted fault bit4_extra_unit, so it was listed as open. The next commit starts that deck unpowered (doc/design_notes.rst). Its `signoff sim signoff/gibbous_cap.toml model` runs give model_gain 0.006 %, 0.001 % and -0.050 % at tt, slow_cold and fast_hot, and with the fault's patch applied to a copy the model code step reads +4.14 %, +4.05 % and +3.66 %, outside the 3 % row. A later commit gave the sample-and-hold buffer 66 dB over the whole output range at every corner (doc/design_notes.rst); `signoff sim` at fast_hot then gave a buffer loop margin of 82.3 deg, noise of 0.867 fF and settling of 862 uV, and at tt 494 uA active and 84 nA in power-down. The sequencer's flip-flops clock while EN is low: the power-down current at tt is 84 nA with CLK running (52 nA of it from those flip-flops) and 32 nA with CLK stopped. The settling figure at fast_hot comes from the first conversion after the wake, whose hold capacitor starts at the analog-ground level (doc/datasheet.rst). The earlier gain_mc mismatch run put the follower's offset (AGND against AGNDQ) at 0.27 mV sigma, 1.42 mV sigma at VOUT. The code step carries about -2 % from the extracted core alone: Magic finds 21 fF from INM to FB in the drawn Cf array (the fringe of each unit's top plate), which the schematic reference array does not carry. The crossing corners, run outside CI, are recorded in doc/crossings.rst, and doc/datasheet.rst gives the datasheet.
+The planted faults were caught in the same run: bit0_extra_unit by read_typ (1.00 LSB), bit4_extra_unit by model_code_step (+3.66 to +4.14 %) and seq_ready_early by sequencer_bench (27 failures). The sequencer's flip-flops clock while EN is low: the power-down current at tt is 84 nA with CLK running (52 nA of it from those flip-flops) and 32 nA with CLK stopped (`signoff sim ... supply --corner tt`, before the buffer's gain fix). The settling row is the worst of code 0 after the wake, code 16 after code 0 and code 0 after code 16; the last sets it at fast_hot, with 44 uV to spare (doc/datasheet.rst). The earlier gain_mc mismatch run put the follower's offset (AGND against AGNDQ) at 0.27 mV sigma, 1.42 mV sigma at VOUT. The code step carries about -2 % from the extracted core alone: Magic finds 21 fF from INM to FB in the drawn Cf array (the fringe of each unit's top plate), which the schematic reference array does not carry. The crossing corners, run outside CI, are recorded in doc/crossings.rst, and doc/datasheet.rst gives the datasheet.
 
 The drawn core (`signoff run signoff/gc_integrator.toml`, extracted): 0 DRC errors, LVS match, and a loop phase margin of 70.7 deg at tt, 74.5 deg at slow_cold and 64.0 deg at fast_hot in its own bench (core_stability). It is 151.9 x 105.4 um. The input pair, the NMOS mirror and the fold sources are interdigitated with a dummy finger at each end, and the 24 Cf units sit in a ring of 24 dummy units with both plates on VSS. The planted layout fault (tests/faults/cf_unit_open.patch, four Cf units left off INM) is caught by LVS. `python3 layout/picture.py` draws doc/gc_integrator_layout.png.
 
