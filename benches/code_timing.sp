@@ -9,8 +9,8 @@ vdd vdd 0 pwl(0 0 1n {vdd})
 vbench vbench 0 pwl(0 0 1n {vdd})
 biref vbench irefm i=10u*tanh((v(vbench)-v(irefm))/0.05)
 viref irefm iref 0
-* IREF floats in power-down, because gc_bias opens its entry switch. The 1 Gohm path holds
-* it at the source's rail, without which the operating point can fail to converge.
+* IREF floats in power-down, because gc_bias opens its entry switch; the 1 Gohm path holds
+* it at the source's rail.
 rbench vbench irefm 1g
 
 * a 4 us wake, then a code 0 conversion from 4 us whose result is held from 6 us

@@ -122,4 +122,4 @@ Sequencer and model
 * The CI run of 6b8afcf failed: after the buffer gained its sink diode, the power-down operating point of the sweep and startup benches failed at slow_cold ('timestep too small'), as the model deck's had under the bit-4 fault. Every bench that starts in power-down now starts unpowered instead, as the supply bench already did: VDD and the bench's IREF supply rise from 0 V in 1 ns, so the operating point is all zeros, and EN rises 20 ns later, with the sequencer in reset. The CLK fall at 1 us still samples EN, so the wake timing is unchanged. `signoff sim` of sweep, startup, settle and code_timing at slow_cold then converged without stepping, and the startup time stayed at 7.97 us.
 * Starting unpowered moved the settling figure at fast_hot from 862 to 431 uV, because the bench's first code-0 conversion follows the wake and its hold capacitor's starting charge had changed. The figure depended on a start-up state, so the settle bench now also reads code 0 at 500 kHz right after code 16, where the hold capacitor starts from the code-16 level, and the row takes the worst of the three. That case gives 956 uV at fast_hot against 1000 uV (169 uV at tt and 147 uV at slow_cold), so the row is met with 44 uV to spare. About 0.3 mV of it is the INM leakage ramp in the 5 us reference integrate, and the rest is the integrate loop's settling at 0.24 V, where the OTA's gain is low (integrator_gain_range).
 * With the sequencer in the macro, the power-down current at tt with CLK running rose from 28 to 84 nA, 52 nA of it from the sequencer's flip-flops, which keep clocking while EN is low. It is far under the 1000 nA row, so CLK is not gated ahead of the sequencer.
-* The planted fault bit4_extra_unit crashed the model bench's macro deck at slow_cold: the power-down operating point failed at the IREF node although the clean circuit converged. A .nodeset at VDD on that node let the faulted run finish (model code step +4.05 %, caught by model_code_step), but the clean run then failed at slow_cold in the same way. The .nodeset was taken out again. The cause: the extra unit is a capacitor and changes nothing at DC, but it reorders the matrix, and the power-down operating point, where most nodes are held only by off devices, converged or failed on such small changes (the clean run needed dynamic gmin stepping). Fix: the macro deck now starts unpowered, with VDD and the bench's IREF supply ramping from 0 V in the first microsecond and EN low, and CLK, EN and CODE start one CLK period later. Its operating point is all zeros. `signoff sim signoff/gibbous_cap.toml model` then converged without gmin or source stepping at all three corners, with and without the fault. Clean: model code step -1.99 % at tt, -2.00 % at slow_cold and -2.44 % at fast_hot. With the patch applied to a copy: +4.14 %, +4.05 % and +3.66 %, so model_code_step catches the fault.
+* The planted fault bit4_extra_unit crashed the model bench's macro deck at slow_cold: the power-down operating point failed at the IREF node although the clean circuit converged. A .nodeset at VDD on that node let the faulted run finish (model code step +4.05 %, caught by model_code_step), but the clean run then failed at slow_cold in the same way. The .nodeset was taken out again. The cause: the extra unit is a capacitor and changes nothing at DC, but it reorders the matrix, and the power-down operating point, where most nodes are held only by off devices, converged or failed on such small changes (the clean run needed dynamic gmin stepping). Fix: the macro deck now starts unpowered, with VDD and the bench's IREF supply ramping from 0 V in the first microsecond and EN low, and CLK, EN and CODE start one CLK period later. Its operating point is all zeros. `signoff sim signoff/gibbous_cap.toml model` then converged without gmin or source stepping at all three corners, with and without the fault. Clean: model code step -1.99 % at tt, -2.00 % at slow_cold and -2.44 % at fast_hot. With the patch applied to a copy: +4.14 %, +4.05 % and +3.66 %, so model_code_step catches the fault. The macro deck later took the benches' simpler start (VDD up in 1 ns, EN 20 ns later, the timing of the first cut), and the same six runs gave the same code steps, again without stepping. model_gain at fast_hot moved from -0.04 to -0.14 %, because the code-0 conversion that the deck compares is the first after the wake, whose settling follows the hold capacitor's starting charge (see the settle bench note above).

@@ -346,27 +346,25 @@ def macro_deck(header, netlist, vdd):
     top = "".join(line for line in TOP_CELL.read_text().splitlines(keepends=True)
                   if not line.lower().startswith(".include"))
     return deck_head("gibbous-cap model: macro at codes 0, 8 and 16 after a wake", header, netlist) + top + f"""
-* Supplies and bias. The deck starts from an unpowered macro, so its operating point is all
-* zeros: the power-down operating point, with most nodes held only by off devices, converged
-* or not depending on small changes to the circuit. VDD ramps up in the first microsecond with
-* EN low, and everything else starts one CLK period later, at 2 us.
-vdd vdd 0 pwl(0 0 1u {vdd})
-vbench vbench 0 pwl(0 0 1u {vdd})
+* Supplies and bias. VDD comes up from 0 V in 1 ns, as in the macro benches, so the operating
+* point is the unpowered macro.
+vdd vdd 0 pwl(0 0 1n {vdd})
+vbench vbench 0 pwl(0 0 1n {vdd})
 biref vbench irefm i=10u*tanh((v(vbench)-v(irefm))/0.05)
 viref irefm iref 0
 * IREF floats in power-down, because gc_bias opens its entry switch; the 1 Gohm path holds
 * it at the source's rail.
 rbench vbench irefm 1g
 
-* a 4 us wake from 2 us, then conversions at code 0 (from 6 us), 8 (from 8 us) and 16 (from 10 us)
-vclk clks 0 pulse(0 {vdd} 2u 2n 2n 998n 2u)
+* a 4 us wake, then conversions at code 0 (from 4 us), 8 (from 6 us) and 16 (from 8 us)
+vclk clks 0 pulse(0 {vdd} 0 2n 2n 998n 2u)
 rclk clks clk 1k
-ven ens 0 pulse(0 {vdd} 2u 2n 2n 1 2)
+ven ens 0 pulse(0 {vdd} 20n 2n 2n 1 2)
 ren ens en 1k
 
-* CODE moves 200 ns into the reset halves that start at 8 and 10 us
-vcode3 c3s 0 pwl(0 0 8.2u 0 8.202u {vdd} 10.2u {vdd} 10.202u 0)
-vcode4 c4s 0 pwl(0 0 10.2u 0 10.202u {vdd})
+* CODE moves 200 ns into the reset halves that start at 6 and 8 us
+vcode3 c3s 0 pwl(0 0 6.2u 0 6.202u {vdd} 8.2u {vdd} 8.202u 0)
+vcode4 c4s 0 pwl(0 0 8.2u 0 8.202u {vdd})
 rc3 c3s code3 1k
 rc4 c4s code4 1k
 rc0 code0 0 1k
@@ -380,16 +378,16 @@ cready ready 0 50f
 
 xdut vdd 0 iref clk en code0 code1 code2 code3 code4 exc sns vout ready gibbous_cap
 
-.tran 2n 13u
+.tran 2n 11u
 .save v(vout)
 
 .control
 set num_threads=1
 run
 * held samples 20 ns before the CLK fall that ends each hold
-meas tran held0 find v(vout) at=8.98u
-meas tran held8 find v(vout) at=10.98u
-meas tran held16 find v(vout) at=12.98u
+meas tran held0 find v(vout) at=6.98u
+meas tran held8 find v(vout) at=8.98u
+meas tran held16 find v(vout) at=10.98u
 .endc
 .end
 """

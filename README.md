@@ -65,7 +65,7 @@ The figures come from the `.ci/run` of commit fb71e4c on a clean clone with an e
 | noise_method (own) | ktc.error_pct | 1.9 % | 1.6 % | 1.7 % | within 10 % |
 | model_code_step (own) | model.model_step_error_pct | -1.99 % | -2.00 % | -2.44 % | within 3 % |
 
-The planted faults were caught in the same run: bit0_extra_unit by read_typ (1.00 LSB), bit4_extra_unit by model_code_step (+3.66 to +4.14 %) and seq_ready_early by sequencer_bench (27 failures). The sequencer's flip-flops clock while EN is low: the power-down current at tt is 84 nA with CLK running (52 nA of it from those flip-flops) and 32 nA with CLK stopped (`signoff sim ... supply --corner tt`, before the buffer's gain fix). The settling row is the worst of code 0 after the wake, code 16 after code 0 and code 0 after code 16; the last sets it at fast_hot, with 44 uV to spare (doc/datasheet.rst). The earlier gain_mc mismatch run put the follower's offset (AGND against AGNDQ) at 0.27 mV sigma, 1.42 mV sigma at VOUT. The code step carries about -2 % from the extracted core alone: Magic finds 21 fF from INM to FB in the drawn Cf array (the fringe of each unit's top plate), which the schematic reference array does not carry. The crossing corners, run outside CI, are recorded in doc/crossings.rst, and doc/datasheet.rst gives the datasheet.
+The commit after that run starts the model bench's macro deck the way the benches start; its `signoff sim signoff/gibbous_cap.toml model` runs give model_gain 0.0002 %, 0.003 % and -0.139 % (model against extracted core), because the code-0 conversion that the deck compares is the first after the wake. The planted faults were caught in the same run: bit0_extra_unit by read_typ (1.00 LSB), bit4_extra_unit by model_code_step (+3.66 to +4.14 %) and seq_ready_early by sequencer_bench (27 failures). The sequencer's flip-flops clock while EN is low: the power-down current at tt is 84 nA with CLK running (52 nA of it from those flip-flops) and 32 nA with CLK stopped (`signoff sim ... supply --corner tt`, before the buffer's gain fix). The settling row is the worst of code 0 after the wake, code 16 after code 0 and code 0 after code 16; the last sets it at fast_hot, with 44 uV to spare (doc/datasheet.rst). The earlier gain_mc mismatch run put the follower's offset (AGND against AGNDQ) at 0.27 mV sigma, 1.42 mV sigma at VOUT. The code step carries about -2 % from the extracted core alone: Magic finds 21 fF from INM to FB in the drawn Cf array (the fringe of each unit's top plate), which the schematic reference array does not carry. The crossing corners, run outside CI, are recorded in doc/crossings.rst, and doc/datasheet.rst gives the datasheet.
 
 The drawn core (`signoff run signoff/gc_integrator.toml`, extracted): 0 DRC errors, LVS match, and a loop phase margin of 70.7 deg at tt, 74.5 deg at slow_cold and 64.0 deg at fast_hot in its own bench (core_stability). It is 151.9 x 105.4 um. The input pair, the NMOS mirror and the fold sources are interdigitated with a dummy finger at each end, and the 24 Cf units sit in a ring of 24 dummy units with both plates on VSS. The planted layout fault (tests/faults/cf_unit_open.patch, four Cf units left off INM) is caught by LVS. `python3 layout/picture.py` draws doc/gc_integrator_layout.png.
 
