@@ -85,7 +85,7 @@ Operating conditions
 Results
 -------
 
-The figures below come from the `signoff run signoff/gibbous_cap.toml` of .ci/run on a clean clone of commit fb71e4c, with the sequencer at transistor level in the macro. It ended SIGNOFF PASS for both configurations. The integrator core is simulated as its Magic extraction and every other block as its schematic. The noise is an estimate from .noise analyses of each frozen state, because ngspice has no periodic noise analysis. Rows marked tt are set at typical by the specification.
+The figures below come from the `signoff run signoff/gibbous_cap.toml` of .ci/run on a clean clone of commit 3c41a3a, with the sequencer at transistor level in the macro. It ended SIGNOFF PASS for both configurations. The integrator core is simulated as its Magic extraction and every other block as its schematic. The noise is an estimate from .noise analyses of each frozen state, because ngspice has no periodic noise analysis. Rows marked tt are set at typical by the specification.
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +171,7 @@ The figures below come from the `signoff run signoff/gibbous_cap.toml` of .ci/ru
      - 64.0 deg
      - 60 deg
 
-The wake-up time is from EN to the first sample that READY marks, at the worse of two EN phases against CLK. The power-down current is the worse of CLK running and CLK stopped. At tt it is 84 nA with CLK running, 52 nA of it from clocking the sequencer's flip-flops, and 32 nA with CLK stopped (`signoff sim ... supply --corner tt` before the buffer's gain fix). The settling figure is the worst of three conversions: code 0 right after the wake, code 16 right after code 0, and code 0 right after code 16. The last sets it at fast_hot, because the 3 pF hold capacitor joins VINT in integrate still holding the code-16 level, and the OTA must then pull it down to 0.24 V, where its gain is low. About 0.3 mV of the 956 uV is INM leakage in the bench's 5 us reference integrate at 100 C. The real-number model's code step agrees with the transistors within 0.009 % at tt, 0.003 % at slow_cold and 0.041 % at fast_hot (model against extracted core). After the model deck took the benches' unpowered start, `signoff sim ... model` gives 0.0002 %, 0.003 % and 0.139 %, the last moved by the settling of the first conversion after the wake.
+The wake-up time is from EN to the first sample that READY marks, at the worse of two EN phases against CLK. The power-down current is the worse of CLK running and CLK stopped. At tt it is 84 nA with CLK running, 52 nA of it from clocking the sequencer's flip-flops, and 32 nA with CLK stopped (`signoff sim ... supply --corner tt` before the buffer's gain fix). The settling figure is the worst of three conversions: code 0 right after the wake, code 16 right after code 0, and code 0 right after code 16. The last sets it at fast_hot, because the 3 pF hold capacitor joins VINT in integrate still holding the code-16 level, and the OTA must then pull it down to 0.24 V, where its gain is low. About 0.3 mV of the 956 uV is INM leakage in the bench's 5 us reference integrate at 100 C. The real-number model's code step differs from the transistors' by 0.0002 % at tt, 0.003 % at slow_cold and -0.139 % at fast_hot (model against extracted core). The model bench's macro deck compares the first conversion after the wake, whose settling sets the fast_hot figure.
 
 .. image:: held_output.png
 
@@ -234,7 +234,7 @@ For one sample per wake-up, the macro draws its active current from EN to the fi
 
 .. image:: supply_current.png
 
-`make datasheet` draws both plots from the last `signoff run` in build/signoff/gibbous_cap; the committed plots and this table come from the fb71e4c run.
+`make datasheet` draws both plots from the last `signoff run` in build/signoff/gibbous_cap; the committed plots and this table come from the 3c41a3a run.
 
 Layout
 ------

@@ -36,7 +36,7 @@ The integrator core (gc_integrator: OTA, Cf and reset switch) is drawn by layout
 
 ## Results
 
-The figures come from the `.ci/run` of commit fb71e4c on a clean clone with an empty HOME. It exited 0 after 17.7 minutes of wall time on 8 cores (the gibbous_cap spec check 808 s, its planted faults 236 s), within the 30 minutes that CI is allowed, and both configurations ended SIGNOFF PASS. The integrator core is simulated as its Magic extraction and every other block as its schematic; signoff labels such figures "on the schematic" because the other blocks are schematic. The noise figures are estimates from .noise analyses of each frozen state (doc/design_notes.rst), because ngspice has no periodic noise analysis. The longest deck is the sweep, about 3 minutes a corner, and the whole macro simulates at about 5 s of CPU per simulated microsecond.
+The figures come from the `.ci/run` of commit 3c41a3a on a clean clone with an empty HOME; the commits after it change only the README and the datasheet. It exited 0 after 21.3 minutes of wall time on 8 cores (the gibbous_cap spec check 963 s, its planted faults 293 s; the run of fb71e4c before it took 17.7 minutes), within the 30 minutes that CI is allowed, and both configurations ended SIGNOFF PASS. The integrator core is simulated as its Magic extraction and every other block as its schematic; signoff labels such figures "on the schematic" because the other blocks are schematic. The noise figures are estimates from .noise analyses of each frozen state (doc/design_notes.rst), because ngspice has no periodic noise analysis. The longest deck is the sweep, about 3 minutes a corner, and the whole macro simulates at about 5 s of CPU per simulated microsecond.
 
 | row | figure | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|---|
@@ -54,7 +54,7 @@ The figures come from the `.ci/run` of commit fb71e4c on a clean clone with an e
 | ota_stability | loop.ota_pm_deg | 76.4 deg | 95.6 deg | 66.5 deg | 60 deg |
 | agnd_stability | loop.agnd_pm_deg | 63.7 deg | 63.5 deg | 65.3 deg | 60 deg |
 | buffer_stability | loop.buffer_pm_deg | 87.5 deg | 90.1 deg | 82.3 deg | 60 deg |
-| model_gain | model.gain_error_pct | 0.009 % | -0.003 % | -0.041 % | within 2 % |
+| model_gain | model.gain_error_pct | 0.0002 % | 0.003 % | -0.139 % | within 2 % |
 | sequencer_bench | seq_bench.failures | 0 | | | 0 |
 | sequencer_reset | seq_reset.unknown_outputs | 0 | | | 0 |
 | sequencer_route | seq_flow.route_violations | 0 | | | 0 |
@@ -65,7 +65,7 @@ The figures come from the `.ci/run` of commit fb71e4c on a clean clone with an e
 | noise_method (own) | ktc.error_pct | 1.9 % | 1.6 % | 1.7 % | within 10 % |
 | model_code_step (own) | model.model_step_error_pct | -1.99 % | -2.00 % | -2.44 % | within 3 % |
 
-The commit after that run starts the model bench's macro deck the way the benches start; its `signoff sim signoff/gibbous_cap.toml model` runs give model_gain 0.0002 %, 0.003 % and -0.139 % (model against extracted core), because the code-0 conversion that the deck compares is the first after the wake. The planted faults were caught in the same run: bit0_extra_unit by read_typ (1.00 LSB), bit4_extra_unit by model_code_step (+3.66 to +4.14 %) and seq_ready_early by sequencer_bench (27 failures). The sequencer's flip-flops clock while EN is low: the power-down current at tt is 84 nA with CLK running (52 nA of it from those flip-flops) and 32 nA with CLK stopped (`signoff sim ... supply --corner tt`, before the buffer's gain fix). The settling row is the worst of code 0 after the wake, code 16 after code 0 and code 0 after code 16; the last sets it at fast_hot, with 44 uV to spare (doc/datasheet.rst). The earlier gain_mc mismatch run put the follower's offset (AGND against AGNDQ) at 0.27 mV sigma, 1.42 mV sigma at VOUT. The code step carries about -2 % from the extracted core alone: Magic finds 21 fF from INM to FB in the drawn Cf array (the fringe of each unit's top plate), which the schematic reference array does not carry. The crossing corners, run outside CI, are recorded in doc/crossings.rst, and doc/datasheet.rst gives the datasheet.
+The model bench's macro deck starts the way the benches start, so the code-0 conversion that it compares with the model is the first after the wake, and that conversion's settling sets model_gain at fast_hot (-0.139 %, model against extracted core). The planted faults were caught in the same run: bit0_extra_unit by read_typ (1.00 LSB), bit4_extra_unit by model_code_step (+3.66 to +4.14 %) and seq_ready_early by sequencer_bench (27 failures). The sequencer's flip-flops clock while EN is low: the power-down current at tt is 84 nA with CLK running (52 nA of it from those flip-flops) and 32 nA with CLK stopped (`signoff sim ... supply --corner tt`, before the buffer's gain fix). The settling row is the worst of code 0 after the wake, code 16 after code 0 and code 0 after code 16; the last sets it at fast_hot, with 44 uV to spare (doc/datasheet.rst). The earlier gain_mc mismatch run put the follower's offset (AGND against AGNDQ) at 0.27 mV sigma, 1.42 mV sigma at VOUT. The code step carries about -2 % from the extracted core alone: Magic finds 21 fF from INM to FB in the drawn Cf array (the fringe of each unit's top plate), which the schematic reference array does not carry. The crossing corners, run outside CI, are recorded in doc/crossings.rst, and doc/datasheet.rst gives the datasheet.
 
 The drawn core (`signoff run signoff/gc_integrator.toml`, extracted): 0 DRC errors, LVS match, and a loop phase margin of 70.7 deg at tt, 74.5 deg at slow_cold and 64.0 deg at fast_hot in its own bench (core_stability). It is 151.9 x 105.4 um. The input pair, the NMOS mirror and the fold sources are interdigitated with a dummy finger at each end, and the 24 Cf units sit in a ring of 24 dummy units with both plates on VSS. The planted layout fault (tests/faults/cf_unit_open.patch, four Cf units left off INM) is caught by LVS. `python3 layout/picture.py` draws doc/gc_integrator_layout.png.
 
