@@ -162,6 +162,6 @@ After the sequencer joined the macro, `signoff sim crossings/gibbous_cap.toml se
 Rows left out
 -------------
 
-The offset row needs mismatch samples and the specification sets it at typical only. The supply rows (active_current, sleep_current) and read_typ are typical-only rows too. code_change_hold and noise_method were not run, and the real-number model and sequencer rows have nothing built to judge yet.
+In the run at f0b8bf4 that the table records: the offset row needs mismatch samples and the specification sets it at typical only. The supply rows (active_current, sleep_current) and read_typ are typical-only rows too. code_change_hold and noise_method were not run, and the real-number model and sequencer rows had nothing built to judge then.
 
 The verdict of the run is SIGNOFF FAIL. Besides the settling miss, the lock check fails because this file includes no locked limits file. The spec check also fails on the five rows of signoff/pending under gibbous_cap:spec (model_gain and the four sequencer rows). signoff matches those rows by the file name gibbous_cap, and this file has none of those rows, so it asks for them to be removed.
