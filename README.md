@@ -36,7 +36,7 @@ The integrator core (gc_integrator: OTA, Cf and reset switch) is drawn by layout
 
 ## Results
 
-The figures come from the `.ci/run` of commit 3c41a3a on a clean clone with an empty HOME; the commits after it change only the README and the datasheet. It exited 0 after 21.3 minutes of wall time on 8 cores (the gibbous_cap spec check 963 s, its planted faults 293 s; the run of fb71e4c before it took 17.7 minutes), within the 30 minutes that CI is allowed, and both configurations ended SIGNOFF PASS. The integrator core is simulated as its Magic extraction and every other block as its schematic; signoff labels such figures "on the schematic" because the other blocks are schematic. The noise figures are estimates from .noise analyses of each frozen state (doc/design_notes.rst), because ngspice has no periodic noise analysis. The longest deck is the sweep, about 3 minutes a corner, and the whole macro simulates at about 5 s of CPU per simulated microsecond.
+The figures come from the `.ci/run` of commit 3c41a3a on a clean clone with an empty HOME; the commits after it change only documents (the README, the datasheet and the crossing record). It exited 0 after 21.3 minutes of wall time on 8 cores (the gibbous_cap spec check 963 s, its planted faults 293 s; the run of fb71e4c before it took 17.7 minutes), within the 30 minutes that CI is allowed, and both configurations ended SIGNOFF PASS. The integrator core is simulated as its Magic extraction and every other block as its schematic; signoff labels such figures "on the schematic" because the other blocks are schematic. The noise figures are estimates from .noise analyses of each frozen state (doc/design_notes.rst), because ngspice has no periodic noise analysis. The longest deck is the sweep, about 3 minutes a corner, and the whole macro simulates at about 5 s of CPU per simulated microsecond.
 
 | row | figure | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|---|
