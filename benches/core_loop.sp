@@ -35,7 +35,7 @@ vprobe out fb dc 0 ac {vmode}
 iprobe 0 out dc 0 ac {imode}
 rdc fb inm 1g noisy=0
 
-xdut vdd 0 bias_en ib_ota agndq inm rst rstb out fb gc_integrator
+xdut vdd 0 bias_en ib_ota agndq agndq inm rst rstb out fb gc_integrator
 
 .control
 * Tian: T = -1/(1 - 1/(2 (I1 V2 - V1 I2) + V1 + I2)), run 1 voltage injection, run 2 current injection.

@@ -1,6 +1,6 @@
 * gc_integrator: folded-cascode OTA, Cf and reset T-switch of the charge integrator
 
-.subckt gc_integrator VDD VSS BIAS_EN IB_OTA AGNDQ INM RST RSTB OUT FB
+.subckt gc_integrator VDD VSS BIAS_EN IB_OTA AGNDQ AGND INM RST RSTB OUT FB
 
 * enable inverter
 xminvp enb BIAS_EN VDD VDD sg13_lv_pmos w=1u l=0.13u
@@ -13,37 +13,46 @@ xmpib IB_OTA IB_OTA VDD VDD sg13_lv_pmos w=40u l=1u ng=4
 
 * bias branches
 * 10 uA into the tail reference, 5 uA into each cascode bias diode
-xmptail vbn IB_OTA VDD VDD sg13_lv_pmos w=40u l=1u ng=4
-xmnbias vbn vbn VSS VSS sg13_lv_nmos w=8u l=1u ng=2
+* The tail reference source is cascoded like the fold sources, so both sit at the same
+* VSD and the tail keeps 4/3 of the fold current at every corner.
+xmptail vbt IB_OTA VDD VDD sg13_lv_pmos w=40u l=1u ng=4
+xmptc vbn vbpc vbt VDD sg13_lv_pmos w=80u l=2u ng=8
+* L=2u on the tail and its diode, because the diode's VGS and the tail's drain voltage
+* move apart over corners (0.45 V against 0.25 V at ss, 0.25 V against 0.44 V at ff)
+xmnbias vbn vbn VSS VSS sg13_lv_nmos w=16u l=2u ng=2
 xmpbnc vbnc IB_OTA VDD VDD sg13_lv_pmos w=20u l=1u ng=2
 * sized in simulation so n3 and n4 sit near 0.1 V at ss
 xmnbnc vbnc vbnc VSS VSS sg13_lv_nmos w=4u l=1u
-xmnbpc vbpc vbn VSS VSS sg13_lv_nmos w=4u l=1u
+* mirrored from vbnc, not vbn, because the tail reference now hangs on vbpc through its cascode
+xmnbpc vbpc vbnc VSS VSS sg13_lv_nmos w=4u l=1u
 * weak diode sets about 0.115 V across the fold sources at ss, the most the top of the range allows
 xmpbpc vbpc vbpc VDD VDD sg13_lv_pmos w=4u l=1u
 
-* tail, 40 uA as 4x the bias diode
+* tail, 40 uA as 4x the reference
 * wide fingers keep Vdsat near 0.12 V, because only about 0.25 V is left under the pair at ss
-xmtail tail vbn VSS VSS sg13_lv_nmos w=32u l=1u ng=8
+xmtail tail vbn VSS VSS sg13_lv_nmos w=64u l=2u ng=8
 
 * input pair, 20 uA each at gm/ID about 20 (weak inversion for low Vgs)
 xmin1 fold1 INM tail VSS sg13_lv_nmos w=40u l=1u ng=4
 xmin2 fold2 AGNDQ tail VSS sg13_lv_nmos w=40u l=1u ng=4
 
-* fold sources, 25 uA each as 2.5x the bias diode
-xmfold1 fold1 IB_OTA VDD VDD sg13_lv_pmos w=100u l=1u ng=10
-xmfold2 fold2 IB_OTA VDD VDD sg13_lv_pmos w=100u l=1u ng=10
+* fold sources, 35 uA each as 3.5x the bias diode
+* 15 uA left in each cascode at balance and 30 uA of slew current against the 40 uA tail,
+* so the tail's 10 % rise at fast_hot still leaves more than 15 uA
+xmfold1 fold1 IB_OTA VDD VDD sg13_lv_pmos w=140u l=1u ng=14
+xmfold2 fold2 IB_OTA VDD VDD sg13_lv_pmos w=140u l=1u ng=14
 
-* PMOS cascodes, 5 uA deep in weak inversion for a small Vdsat, L=2u for gm/gds near 300
-xmpc1 OUT vbpc fold1 VDD sg13_lv_pmos w=40u l=2u ng=4
-xmpc2 mirror vbpc fold2 VDD sg13_lv_pmos w=40u l=2u ng=4
+* PMOS cascodes, 15 uA deep in weak inversion for a small Vdsat, L=2u for gm/gds near 300
+* 10u fingers at 1.25 uA each, the density of the cascode bias diode's 4u finger at 5 uA
+xmpc1 OUT vbpc fold1 VDD sg13_lv_pmos w=120u l=2u ng=12
+xmpc2 mirror vbpc fold2 VDD sg13_lv_pmos w=120u l=2u ng=12
 
-* low-voltage cascode mirror
+* low-voltage cascode mirror at 15 uA
 * L=2u on the mirror and cascode, because the NMOS intrinsic gain is only about 35 here
-xmnc3 mirror vbnc n3 VSS sg13_lv_nmos w=40u l=2u ng=4
-xmnc4 OUT vbnc n4 VSS sg13_lv_nmos w=40u l=2u ng=4
-xmn3 n3 mirror VSS VSS sg13_lv_nmos w=20u l=2u ng=2
-xmn4 n4 mirror VSS VSS sg13_lv_nmos w=20u l=2u ng=2
+xmnc3 mirror vbnc n3 VSS sg13_lv_nmos w=120u l=2u ng=12
+xmnc4 OUT vbnc n4 VSS sg13_lv_nmos w=120u l=2u ng=12
+xmn3 n3 mirror VSS VSS sg13_lv_nmos w=60u l=2u ng=6
+xmn4 n4 mirror VSS VSS sg13_lv_nmos w=60u l=2u ng=6
 
 * power-down clamps
 xmpdib IB_OTA BIAS_EN VDD VDD sg13_lv_pmos w=1u l=0.13u
@@ -64,9 +73,10 @@ xms1p INM RSTB mid VDD sg13_lv_pmos w=4u l=0.35u
 * the driven output; that lowers the reset loop's switch pole resistance.
 xms2n mid RST FB VSS sg13_lv_nmos w=12u l=0.35u
 xms2p mid RSTB FB VDD sg13_lv_pmos w=12u l=0.35u
-* middle node to AGNDQ while open, so the INM-side switch holds no voltage and leaks nothing
-xms3n mid RSTB AGNDQ VSS sg13_lv_nmos w=1u l=0.5u
-xms3p mid RST AGNDQ VDD sg13_lv_pmos w=1u l=0.5u
+* Middle node to AGND while open, so the INM-side switch holds no voltage and leaks nothing.
+* AGND, not AGNDQ, takes the FB-side half's channel charge at the RST fall.
+xms3n mid RSTB AGND VSS sg13_lv_nmos w=1u l=0.5u
+xms3p mid RST AGND VDD sg13_lv_pmos w=1u l=0.5u
 * half-size dummies on the opposite phase take back the INM share of the channel charge
 xmdumn INM RSTB INM VSS sg13_lv_nmos w=2u l=0.35u
 xmdump INM RST INM VDD sg13_lv_pmos w=2u l=0.35u

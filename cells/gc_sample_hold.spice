@@ -1,6 +1,6 @@
 * gc_sample_hold: flip-around sample-and-hold with a two-stage Miller buffer
 
-.subckt gc_sample_hold VDD VSS BIAS_EN IB_SH AGNDQ VIN SHE SHEB INT INTB RST RSTB VOUT VOUT_FB X
+.subckt gc_sample_hold VDD VSS BIAS_EN IB_SH AGNDQ AGND VIN SHE SHEB INT INTB RST RSTB VOUT VOUT_FB X
 
 * enable inverter
 xinvp ENB BIAS_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
@@ -73,9 +73,10 @@ xst1n MID SHE VOUT_FB VSS sg13_lv_nmos w=3u l=0.3u
 xst1p MID SHEB VOUT_FB VDD sg13_lv_pmos w=6u l=0.3u
 xst2n X SHE MID VSS sg13_lv_nmos w=3u l=0.3u
 xst2p X SHEB MID VDD sg13_lv_pmos w=3.6u l=0.3u
-* MID to AGNDQ while open, so the X side sees almost no drain-source voltage
-xst3n MID SHEB AGNDQ VSS sg13_lv_nmos w=0.5u l=0.3u
-xst3p MID SHE AGNDQ VDD sg13_lv_pmos w=1u l=0.3u
+* MID to AGND while open, so the X side sees almost no drain-source voltage.
+* AGND, not AGNDQ, takes the channel charge of the VOUT_FB-side half at the SHE fall.
+xst3n MID SHEB AGND VSS sg13_lv_nmos w=0.5u l=0.3u
+xst3p MID SHE AGND VDD sg13_lv_pmos w=1u l=0.3u
 
 * power-down clamps
 xpdpb IB_SH BIAS_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
@@ -85,7 +86,7 @@ xpdns NS ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xpddi DIODE BIAS_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 xpdn1 N1 BIAS_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 xpdout VOUT ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
-* X goes to MID, which the open T-switch ties to AGNDQ (at VSS in power-down).
+* X goes to MID, which the open T-switch ties to AGND (at VSS in power-down).
 * Long so that it adds no leakage to X when awake.
 xpdx X ENB MID VSS sg13_lv_nmos w=0.5u l=1u
 

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "cells" / "gc_integrator.spice"
 OUTPUT = ROOT / "build" / "gds" / "gc_integrator.gds"
 CELL = "gc_integrator"
-PORTS = ["VDD", "VSS", "BIAS_EN", "IB_OTA", "AGNDQ", "INM", "RST", "RSTB", "OUT", "FB"]
+PORTS = ["VDD", "VSS", "BIAS_EN", "IB_OTA", "AGNDQ", "AGND", "INM", "RST", "RSTB", "OUT", "FB"]
 
 # Device rows, bottom to top. A pair in parentheses shares its source strips in one PCell, with
 # the drains in ABBA order, so long as both have the same source, L and finger width. Such a
@@ -28,7 +28,7 @@ ROWS = [
               "xmdumn", "xms1n", "xms2n", "xms3n"]),
     ("pmos", ["xminvp", "xmpdib", "xmpdbpc", "xmpbpc", "xmpbnc", "xmptail", "xmpib",
               "xmdump", "xms1p", "xms2p", "xms3p"]),
-    ("pmos", ["xmpc1", ("xmfold1", "xmfold2"), "xmpc2"]),
+    ("pmos", ["xmptc", "xmpc1", ("xmfold1", "xmfold2"), "xmpc2"]),
 ]
 
 # track order in a channel: INM next to quiet nets, the phases as far from it as the channel allows
@@ -553,6 +553,8 @@ def main():
     for net, x in column_x.items():
         ys = [track_y[key] for key in track_y if key[1] == net] + straps.get(net, [])
         y0, y1 = min(ys) - 0.25, max(ys) + 0.25
+        # a column that meets a single track must still enclose its 0.6 um pin
+        y0 = min(y0, y1 - 1.0)
         drawing.box("m4", x - WIRE / 2, y0, x + WIRE / 2, y1)
         if net in PORTS:
             drawing.box("m4_pin", x - WIRE / 2, y1 - 0.6, x + WIRE / 2, y1)

@@ -1,10 +1,6 @@
 * gc_agnd testbench: wake-up, kick, loop gain, noise and power-down
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.temp 27
-.param vdd=1.2
+.include corner.spice
 .option method=gear reltol=1e-4
 
 .include ../../cells/gc_agnd.spice

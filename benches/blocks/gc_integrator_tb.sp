@@ -1,10 +1,6 @@
 gc_integrator one-block testbench
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.temp 27
-.param vdd=1.2
+.include corner.spice
 .include ../../cells/gc_integrator.spice
 
 .option method=gear reltol=1e-4
@@ -17,35 +13,53 @@ gc_integrator one-block testbench
 
 * shared references
 vag agndq 0 {vdd/2}
+vagnd agnd 0 {vdd/2}
 vhalf half 0 {vdd/2}
 videal ideal 0 {vint_ideal}
 
-* conversion: reset 0-1u, integrate 1-2u, reset 2-3u, integrate 3-8u (lengthened for the settled value)
+* Conversion: reset 0-1u, integrate 1-2u, reset 2-3u, integrate 3-8u, lengthened so the
+* same conversion gives its settled value. The 3 pF hold capacitor joins VINT at each
+* integrate half holding the previous sample, as the sample-and-hold's plate does.
+.param prev=8
+.param vprev={vdd/2 - (3.2p - (56+prev)*unit)*vdd/2/(24*unit)}
 vddt vddt 0 {vdd}
 vent ent 0 {vdd}
 iibt ibt 0 10u
 vrst rst 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 2u 0 2.001u {vdd} 3u {vdd} 3.001u 0)
 vrstb rstb 0 pwl(0 0 1u 0 1.001u {vdd} 2u {vdd} 2.001u 0 3u 0 3.001u {vdd})
+vint_ph intph 0 pwl(0 0 1.010u 0 1.011u {vdd} 1.99u {vdd} 1.991u 0 3.010u 0 3.011u {vdd} 7.99u {vdd} 7.991u 0)
 vexc exc 0 pwl(0 {vdd/2} 1.006u {vdd/2} 1.007u {vdd} 1.99u {vdd} 1.991u {vdd/2} 3.006u {vdd/2} 3.007u {vdd} 7.99u {vdd} 7.991u {vdd/2})
 vplate plate 0 pwl(0 {vdd/2} 1.006u {vdd/2} 1.007u 0 1.99u 0 1.991u {vdd/2} 3.006u {vdd/2} 3.007u 0 7.99u 0 7.991u {vdd/2})
-xdut vddt 0 ent ibt agndq inm rst rstb vint vint gc_integrator
+xdut vddt 0 ent ibt agndq agnd inm rst rstb vint vint gc_integrator
 csens inm exc 3.2p
 cpar inm 0 1p
 cref inm plate {cref}
 crest inm half {crest}
-cload vint 0 1p
+cload vint 0 25f
+vprevs prevs 0 {vprev}
+chold hp agndq {3p*cap_cpara}
+shold_in hp vint intph 0 swhold
+shold_pre hp prevs rst 0 swhold
+.model swhold sw vt={vdd/2} vh=0.05 ron=2k roff=1e12
 
 * open-loop DC gain, INM driven from AGNDQ plus vdiff
 vddo vddo 0 {vdd}
 ibo ibo 0 10u
 vdiff inmo agndq 0
-xol vddo 0 vddo ibo agndq inmo 0 vddo outo outo gc_integrator
+xol vddo 0 vddo ibo agndq agnd inmo 0 vddo outo outo gc_integrator
 cloado outo 0 1p
+
+* slew current: output held by a source over the range, inputs fully imbalanced
+vdds vdds 0 {vdd}
+ibs ibs 0 10u
+vsdiff inms agndq 0
+vshold outs 0 {vdd/2}
+xsl vdds 0 vdds ibs agndq agnd inms 0 vdds outs outs gc_integrator
 
 * reset loop, Tian probe between OUT and FB, irsw measures the switch resistance
 vddr vddr 0 {vdd}
 ibr ibr 0 10u
-xrs vddr 0 vddr ibr agndq inmr vddr 0 outr fbr gc_integrator
+xrs vddr 0 vddr ibr agndq agnd inmr vddr 0 outr fbr gc_integrator
 vprobr fbr outr dc 0 ac 0
 iprobr 0 outr dc 0 ac 0
 irsw 0 inmr dc 0
@@ -57,7 +71,7 @@ cloadr outr 0 1p
 * integrate loop, 1 Gohm across Cf sets the DC point only
 vddi vddi 0 {vdd}
 ibi ibi 0 10u
-xin vddi 0 vddi ibi agndq inmi 0 vddi outi fbi gc_integrator
+xin vddi 0 vddi ibi agndq agnd inmi 0 vddi outi fbi gc_integrator
 vprobi fbi outi dc 0 ac 0
 iprobi 0 outi dc 0 ac 0
 rdc fbi inmi 1g
@@ -71,12 +85,12 @@ vddl vddl 0 {vdd}
 ibl ibl 0 10u
 vinml inml agndq 0
 vfbl fbl 0 {vdd-0.2}
-xlk vddl 0 vddl ibl agndq inml 0 vddl outl fbl gc_integrator
+xlk vddl 0 vddl ibl agndq agnd inml 0 vddl outl fbl gc_integrator
 cloadl outl 0 1p
 
-* power-down: enable low, reset closed, AGNDQ at VSS, bias sink open
+* power-down: enable low, reset closed, AGNDQ and AGND at VSS, bias sink open
 vddp vddp 0 {vdd}
-xpd vddp 0 0 ibp 0 inmp vddp 0 outp outp gc_integrator
+xpd vddp 0 0 ibp 0 0 inmp vddp 0 outp outp gc_integrator
 ibp ibp 0 0
 cparp inmp 0 8.6p
 cloadp outp 0 1p
@@ -84,14 +98,16 @@ cloadp outp 0 1p
 .control
 set num_threads=1
 set wr_singlescale
-save vint inm agndq ideal outo ibt inmr fbr outr fbi outi vddo xdut.tail i(vddt) i(vddp) i(vinml) i(vprobr) i(vprobi)
 
-* operating point
+* operating point, reset state
 op
 let tail_margin_mv = 1000*(v(xdut.tail) - @n.xdut.xmtail.nsg13_lv_nmos[vdss])
-print tail_margin_mv
+let tail_ua = 1e6*@n.xdut.xmtail.nsg13_lv_nmos[ids]
+let fold_ua = 1e6*@n.xdut.xmfold1.nsg13_lv_pmos[ids]
+let cascode_p_ua = 1e6*@n.xdut.xmpc1.nsg13_lv_pmos[ids]
+let cascode_n_ua = 1e6*@n.xdut.xmnc4.nsg13_lv_nmos[ids]
 let ib_pin = v(ibt)
-print ib_pin
+print tail_margin_mv tail_ua fold_ua cascode_p_ua cascode_n_ua ib_pin
 
 * switch resistance at mid-rail
 let vd0 = v(inmr) - v(fbr)
@@ -112,14 +128,23 @@ let leak2 = abs(i(vinml))
 let leak_inm_na = 1e9*($leak1 + leak2 + abs($leak1 - leak2))/2
 print leak_inm_na
 
-* open-loop gain over the output range
+* open-loop gain and cascode currents over the output range
+let half_supply = v(vddo)/2
+set half_supply = "$&half_supply"
+save outr fbr outi fbi i(vprobr) i(vprobi) outo vddo @n.xol.xmpc1.nsg13_lv_pmos[ids] @n.xol.xmpc2.nsg13_lv_pmos[ids]
++ @n.xol.xmnc3.nsg13_lv_nmos[ids] @n.xol.xmnc4.nsg13_lv_nmos[ids]
 dc vdiff -4m 4m 5u
 let gain = abs(deriv(v(outo)))
+let pc1 = @n.xol.xmpc1.nsg13_lv_pmos[ids]
+let pc2 = @n.xol.xmpc2.nsg13_lv_pmos[ids]
+let nc3 = @n.xol.xmnc3.nsg13_lv_nmos[ids]
+let nc4 = @n.xol.xmnc4.nsg13_lv_nmos[ids]
 let lo = 0.17
 let hi = v(vddo)[0] - 0.20
 let gmin = 1e9
 let gsig = 1e9
 let gmid = 0
+let imin = 1
 let k = 1
 let n = length(gain)
 while k < n
@@ -127,6 +152,14 @@ while k < n
     if v(outo)[k] le hi
       if gain[k] lt gmin
         let gmin = gain[k]
+      end
+      let four = vector(4)
+      let four[0] = pc1[k]
+      let four[1] = pc2[k]
+      let four[2] = nc3[k]
+      let four[3] = nc4[k]
+      if vecmin(four) lt imin
+        let imin = vecmin(four)
       end
     end
   end
@@ -147,7 +180,37 @@ end
 let ota_gain_min_db = db(gmin)
 let ota_gain_mid_db = db(gmid)
 let ota_gain_signal_db = db(gsig)
-print ota_gain_min_db ota_gain_signal_db ota_gain_mid_db
+let cascode_min_ua = 1e6*imin
+print ota_gain_min_db ota_gain_signal_db ota_gain_mid_db cascode_min_ua
+
+* Slew current: the output current with the inputs 0.1 V apart, either way, at each
+* output level of the range. It is the least current that the OTA can move Cf and the
+* hold capacitor with.
+save outs i(vshold) @n.xsl.xmtail.nsg13_lv_nmos[ids] xsl.tail
+let range_top = v(vddo)[0] - 0.2
+set range_top = "$&range_top"
+alter vsdiff dc=0.1
+dc vshold 0.17 $range_top 0.01
+let sink = abs(i(vshold))
+set sinkplot = $curplot
+alter vsdiff dc=-0.1
+dc vshold 0.17 $range_top 0.01
+let source = abs(i(vshold))
+let both = vector(2)
+let both[0] = vecmin({$sinkplot}.sink)
+let both[1] = vecmin(source)
+let slew_ua = 1e6*vecmin(both)
+let slew_sink_ua = 1e6*both[0]
+let slew_source_ua = 1e6*both[1]
+print slew_ua slew_sink_ua slew_source_ua
+
+* tail current over the drain voltages that an imbalance of up to 0.1 V gives it
+alter vshold dc=$half_supply
+dc vsdiff -0.1 0.1 0.005
+let itail = @n.xsl.xmtail.nsg13_lv_nmos[ids]
+let tail_move_pct = 100*(vecmax(itail) - vecmin(itail))/itail[20]
+let tail_drain_span_mv = 1000*(vecmax(v(xsl.tail)) - vecmin(v(xsl.tail)))
+print tail_move_pct tail_drain_span_mv
 
 * loop gain, voltage then current injection
 alter vprobr acmag=1
@@ -179,26 +242,41 @@ let reset_ugf_mhz = reset_ugf/1e6
 let int_ugf_mhz = int_ugf/1e6
 print reset_pm_deg int_pm_deg reset_ugf_mhz int_ugf_mhz
 
-* conversions at codes 0, 8 and 16
-foreach c 0 8 16
-  alterparam code=$c
+* Conversions: code 0 after 0, 16 after 0 and 0 after 16, then code 8 for the offset.
+* The settled value is the end of the lengthened integrate taken back along the leakage
+* ramp of its last 2 us to the 500 kS/s sampling instant.
+save vint inm xdut.mid ideal i(vddt) i(vddp) i(vagnd)
+let cases = 0
+foreach tag 0after0 16after0 0after16 8after8
+  set to = `echo $tag | cut -da -f1`
+  set from = `echo $tag | cut -dr -f2`
+  alterparam prev=$from
+  alterparam code=$to
   reset
   tran 1n 8u
-  meas tran v_end1 find v(vint) at=1.989u
   meas tran v_end find v(vint) at=3.989u
-  meas tran v_settled find v(vint) at=7.989u
+  meas tran v_mid find v(vint) at=5.989u
+  meas tran v_long find v(vint) at=7.989u
   meas tran v_before find v(vint) at=2.999u
   meas tran v_after find v(vint) at=3.005u
+  meas tran mid_low min v(xdut.mid) from=2.99u to=3.2u
+  meas tran mid_rest find v(xdut.mid) at=2.99u
+  meas tran agnd_charge integ i(vagnd) from=2.99u to=3.3u
   meas tran i_avg avg i(vddt) from=2u to=4u
   meas tran i_pd avg i(vddp) from=1u to=4u
-  let vint_code$c = v_end
-  let error_uv_code$c = 1e6*abs(v_end - v_settled)
-  let inject_mv_code$c = 1000*(v_after - v_before)
-  let repeat_mv_code$c = 1000*(v_end - v_end1)
-  let supply_ua_code$c = -1e6*i_avg
-  let pd_na_code$c = abs(1e9*i_pd)
-  print vint_code$c error_uv_code$c inject_mv_code$c repeat_mv_code$c supply_ua_code$c pd_na_code$c
-  if $c eq 8
+  let ramp = (v_long - v_mid)/2u
+  let v_settled = v_long - ramp*4u
+  let error_uv_$tag = 1e6*abs(v_end - v_settled)
+  let ramp_uv_per_us_$tag = ramp/1e6*1e6
+  let vint_$tag = v_end
+  let inject_mv_$tag = 1000*(v_after - v_before)
+  let mid_dip_mv_$tag = 1000*(mid_rest - mid_low)
+  let agnd_kick_fc_$tag = 1e15*agnd_charge
+  let supply_ua_$tag = -1e6*i_avg
+  let pd_na_$tag = abs(1e9*i_pd)
+  print vint_$tag error_uv_$tag ramp_uv_per_us_$tag inject_mv_$tag
+  print mid_dip_mv_$tag agnd_kick_fc_$tag supply_ua_$tag pd_na_$tag
+  if $to eq 8
     let offset_mv_code8 = 1000*(v_end - v(ideal)[0])
     print offset_mv_code8
   end

@@ -1,10 +1,6 @@
 * gc_sample_hold one-block testbench
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.temp 27
-.param vdd=1.2
+.include corner.spice
 
 .include ../../cells/gc_sample_hold.spice
 
@@ -33,7 +29,7 @@ vintb INTB 0 PULSE({vdd*(1-kint)} {vdd*(1-kint*(1-clocked))} 1005n 1n 1n 999n 2u
 vrst RST 0 PULSE({vdd*krst} {vdd*(krst+clocked*(1-krst))} 1010n 1n 1n 989n 2u)
 vrstb RSTB 0 PULSE({vdd*(1-krst)} {vdd*(1-krst-clocked*(1-krst))} 1010n 1n 1n 989n 2u)
 
-xdut VDD VSS BIAS_EN IB_SH AGNDQ VIN SHE SHEB INT INTB RST RSTB VOUT VOUT_FB X gc_sample_hold
+xdut VDD VSS BIAS_EN IB_SH AGNDQ AGNDQ VIN SHE SHEB INT INTB RST RSTB VOUT VOUT_FB X gc_sample_hold
 
 * ADC load and the Tian probe that joins VOUT to VOUT_FB
 cload VOUT 0 2p
