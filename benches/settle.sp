@@ -1,4 +1,4 @@
-* gibbous_cap settle: integrator output after a 1 us integrate half, and VOUT after a 1 us hold, against 5 us ones
+* gibbous_cap settle: end of integrate and end of hold at 500 kS/s against the same conversion settled
 .include ../cells/gibbous_cap.spice
 
 * Supplies and bias. VDD comes up from 0 V in 1 ns, so the operating point is the unpowered
@@ -12,18 +12,25 @@ viref irefm iref 0
 * it at the source's rail.
 rbench vbench irefm 1g
 
-* the sequencer holds the clock generator until the CLK rise at 4 us, then code 0 at 500 kHz,
-* code 0 with its integrate half and its hold lengthened to 5 us, code 16 the same way, then
-* code 0 again at 500 kHz right after code 16, so the hold capacitor starts from the code-16 level
+* The sequencer holds the clock generator until the CLK rise at 4 us. Each read conversion
+* follows two whole 500 kS/s periods at the previous code and has its integrate half
+* lengthened to 10 us, and the last two have their hold lengthened to 5 us as well:
+*   code 0 after code 0    rise 8 us, fall 9 us, integrate to 19 us
+*   code 16 after code 0   rise 23 us, fall 24 us, integrate to 34 us, hold to 39 us
+*   code 0 after code 16   rise 44 us, fall 45 us, integrate to 55 us, hold to 60 us
 vclk clks 0 pwl(0 0 2n {vdd} 1u {vdd} 1.002u 0 2u 0 2.002u {vdd} 3u {vdd} 3.002u 0
 + 4u 0 4.002u {vdd} 5u {vdd} 5.002u 0 6u 0 6.002u {vdd} 7u {vdd} 7.002u 0
-+ 12u 0 12.002u {vdd} 17u {vdd} 17.002u 0 18u 0 18.002u {vdd} 19u {vdd} 19.002u 0
-+ 24u 0 24.002u {vdd} 29u {vdd} 29.002u 0 30u 0 30.002u {vdd})
++ 8u 0 8.002u {vdd} 9u {vdd} 9.002u 0 19u 0 19.002u {vdd} 20u {vdd} 20.002u 0
++ 21u 0 21.002u {vdd} 22u {vdd} 22.002u 0 23u 0 23.002u {vdd} 24u {vdd} 24.002u 0
++ 34u 0 34.002u {vdd} 39u {vdd} 39.002u 0 40u 0 40.002u {vdd} 41u {vdd} 41.002u 0
++ 42u 0 42.002u {vdd} 43u {vdd} 43.002u 0 44u 0 44.002u {vdd} 45u {vdd} 45.002u 0
++ 55u 0 55.002u {vdd} 60u {vdd} 60.002u 0)
 rclk clks clk 1k
 * EN rises 20 ns in, once VDD is up with the sequencer in reset; the CLK fall at 1 us samples it
 ven ens 0 pulse(0 {vdd} 20n 2n 2n 1 2)
 ren ens en 1k
-vcode4 c4s 0 pwl(0 0 12.2u 0 12.202u {vdd} 24.2u {vdd} 24.202u 0)
+* code 16 from 200 ns into the reset half at 23 us to 200 ns into the one at 44 us
+vcode4 c4s 0 pwl(0 0 23.2u 0 23.202u {vdd} 44.2u {vdd} 44.202u 0)
 rc4 c4s code4 1k
 rc0 code0 0 1k
 rc1 code1 0 1k
@@ -37,41 +44,41 @@ cready ready 0 50f
 
 xdut vdd 0 iref clk en code0 code1 code2 code3 code4 exc sns vout ready gibbous_cap
 
-.tran 2n 30.1u
-.save v(xdut.vint) v(vout) v(ready) v(vdd)
+* bench copy of Cf, charged by a 1 V ramp, for the leakage current
+xcf1 cfcopy 0 cap_cmim w=5.72u l=5.72u
+xcf2 cfcopy 0 cap_cmim w=5.72u l=5.72u
+xcf3 cfcopy 0 cap_cmim w=5.72u l=5.72u
+xcf4 cfcopy 0 cap_cmim w=5.72u l=5.72u
+xcf5 cfcopy 0 cap_cmim w=5.72u l=5.72u
+xcf6 cfcopy 0 cap_cmim w=5.72u l=5.72u
+xcf7 cfcopy 0 cap_cmim w=5.72u l=5.72u
+xcf8 cfcopy 0 cap_cmim w=5.72u l=5.72u
+xcf9 cfcopy 0 cap_cmim w=5.72u l=5.72u
+xcf10 cfcopy 0 cap_cmim w=5.72u l=5.72u
+xcf11 cfcopy 0 cap_cmim w=5.72u l=5.72u
+xcf12 cfcopy 0 cap_cmim w=5.72u l=5.72u
+xcf13 cfcopy 0 cap_cmim w=5.72u l=5.72u
+xcf14 cfcopy 0 cap_cmim w=5.72u l=5.72u
+xcf15 cfcopy 0 cap_cmim w=5.72u l=5.72u
+xcf16 cfcopy 0 cap_cmim w=5.72u l=5.72u
+xcf17 cfcopy 0 cap_cmim w=5.72u l=5.72u
+xcf18 cfcopy 0 cap_cmim w=5.72u l=5.72u
+xcf19 cfcopy 0 cap_cmim w=5.72u l=5.72u
+xcf20 cfcopy 0 cap_cmim w=5.72u l=5.72u
+xcf21 cfcopy 0 cap_cmim w=5.72u l=5.72u
+xcf22 cfcopy 0 cap_cmim w=5.72u l=5.72u
+xcf23 cfcopy 0 cap_cmim w=5.72u l=5.72u
+xcf24 cfcopy 0 cap_cmim w=5.72u l=5.72u
+vcfcopy cfcopy 0 pwl(0 0 0.2u 0 1.2u 1)
+
+.tran 2n 60.1u
+.save v(clks) v(xdut.vint) v(vout) v(cfcopy) i(vcfcopy) v(ready) v(vdd)
 
 .control
 run
-* VINT at the CLK rise that ends each integrate half
-meas tran short0 find v(xdut.vint) at=6u
-meas tran long0 find v(xdut.vint) at=12u
-meas tran short16 find v(xdut.vint) at=18u
-meas tran long16 find v(xdut.vint) at=24u
-meas tran short0_after16 find v(xdut.vint) at=30u
-let error0_uv = abs(short0 - long0) * 1e6
-let error16_uv = abs(short16 - long16) * 1e6
-let error0_after16_uv = abs(short0_after16 - long0) * 1e6
-let three = vector(3)
-let three[0] = error0_uv
-let three[1] = error16_uv
-let three[2] = error0_after16_uv
-let error_uv = vecmax(three)
-print error0_uv error16_uv error0_after16_uv error_uv
+wrdata settle_wave.txt v(clks) v(xdut.vint) v(vout) v(cfcopy) i(vcfcopy)
 
-* VOUT into the ADC load, 20 ns before the CLK fall, against the end of a 5 us hold
-let both = vector(2)
-meas tran hold0 find v(vout) at=12.98u
-meas tran hold0_long find v(vout) at=16.98u
-meas tran hold16 find v(vout) at=24.98u
-meas tran hold16_long find v(vout) at=28.98u
-let hold_error0_uv = abs(hold0 - hold0_long) * 1e6
-let hold_error16_uv = abs(hold16 - hold16_long) * 1e6
-let both[0] = hold_error0_uv
-let both[1] = hold_error16_uv
-let hold_error_uv = vecmax(both)
-print hold_error0_uv hold_error16_uv hold_error_uv
-
-* READY rises with the end of the first integrate half read above, at 6 us
+* READY must be up before the first read conversion at 8 us
 meas tran vdd_ready find v(vdd) at=1u
 let half = vdd_ready / 2
 meas tran ready_rise when v(ready)=$&half rise=1

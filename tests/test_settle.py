@@ -1,0 +1,204 @@
+import numpy as np
+import pytest
+
+from gibbous import settle
+
+VDD = 1.2
+CF = 1.2e-12
+STEP = 1e-9
+
+# edge starts of the settle deck: integrate lengthened at 9, 24 and 45 us, hold at 34 and 55 us
+SETTLE_RISES = [0, 2, 4, 6, 8, 19, 21, 23, 34, 40, 42, 44, 55]
+SETTLE_FALLS = [1, 3, 5, 7, 9, 20, 22, 24, 39, 41, 43, 45, 60]
+SETTLE_END = 60.1e-6
+# history deck: integrate lengthened at 9 and 24 us
+HISTORY_RISES = [0, 2, 4, 6, 8, 19, 21, 23, 34]
+HISTORY_FALLS = [1, 3, 5, 7, 9, 20, 22, 24]
+HISTORY_END = 34.1e-6
+
+
+def clock(time, rises, falls):
+    level = np.zeros_like(time)
+    for start in rises:
+        level += np.clip((time - start * 1e-6) / settle.EDGE, 0, 1)
+    for start in falls:
+        level -= np.clip((time - start * 1e-6) / settle.EDGE, 0, 1)
+    return VDD * level
+
+
+def wave(rises, falls, end, tail=-0.01, tau=0.2e-6, drift=-100.0, hold_tail=0.002, hold_drift=-15.0,
+         cf=CF, levels=None, held=None):
+    """VINT settling from tail towards its level with a drift ramp in each lengthened integrate half,
+    and VOUT the same way in each lengthened hold half."""
+    time = np.arange(0, end, STEP)
+    vint = np.full_like(time, 0.6)
+    vout = np.full_like(time, 0.6)
+    rise_times = np.array(rises) * 1e-6
+    fall_times = np.array(falls) * 1e-6
+    integrates = [(f, rise_times[rise_times > f][0]) for f in fall_times
+                  if (rise_times > f).any() and rise_times[rise_times > f][0] - f > 4e-6]
+    holds = [(r, fall_times[fall_times > r][0]) for r in rise_times
+             if (fall_times > r).any() and fall_times[fall_times > r][0] - r > 4e-6]
+    for index, (start, stop) in enumerate(integrates):
+        inside = (time >= start) & (time < stop)
+        since = time[inside] - start
+        level = levels[index] if levels else 0.4
+        vint[inside] = level + drift * (since - 1e-6) + tail * np.exp(-since / tau)
+        if held:
+            before = (time >= start - 0.5e-6) & (time < start)
+            vout[before] = held[index]
+    for start, stop in holds:
+        inside = (time >= start) & (time < stop)
+        since = time[inside] - start
+        vout[inside] = 0.5 + hold_drift * (since - 0.98e-6) + hold_tail * np.exp(-since / 0.2e-6)
+    ramp = np.clip((time - 0.2e-6) / 1e-6, 0, 1)
+    current = np.where((time > 0.2e-6) & (time < 1.2e-6), -cf * 1e6, 0.0)
+    return {"time": time, "clock": clock(time, rises, falls), "vint": vint, "vout": vout,
+            "cf_voltage": ramp, "cf_current": current}
+
+
+def settle_wave(**changes):
+    return wave(SETTLE_RISES, SETTLE_FALLS, SETTLE_END, **changes)
+
+
+def history_wave(**changes):
+    changes.setdefault("held", [0.05, 1.15])
+    changes.setdefault("levels", [0.4, 0.8])
+    return wave(HISTORY_RISES, HISTORY_FALLS, HISTORY_END, **changes)
+
+
+def test_edges_are_the_source_edge_starts():
+    time = np.arange(0, 12e-6, STEP)
+    rises, falls = settle.clock_edges(time, clock(time, [0, 2, 4.5], [1, 3, 9.25]), VDD)
+    assert rises[1:] == pytest.approx([2e-6, 4.5e-6], abs=1e-12)
+    assert falls == pytest.approx([1e-6, 3e-6, 9.25e-6], abs=1e-12)
+
+
+def test_known_answer():
+    result = settle.figures(settle_wave(), VDD, "settle")
+    expected = -0.01 * np.exp(-5)
+    for name in settle.BENCHES["settle"]["integrate"]:
+        assert result[f"error_{name}_uv"] == pytest.approx(expected * 1e6, rel=1e-3)
+        assert result[f"leak_inm_{name}_na"] == pytest.approx(0.12, rel=1e-3)
+        assert result[f"vint_{name}_v"] == pytest.approx(0.4 + expected, abs=1e-6)
+    for name in settle.BENCHES["settle"]["hold"]:
+        assert result[f"hold_error_{name}_uv"] == pytest.approx(0.002 * np.exp(-4.9) * 1e6, rel=1e-3)
+        assert result[f"hold_drift_{name}_uv_per_us"] == pytest.approx(-15.0, rel=1e-4)
+    assert result["error_uv"] == pytest.approx(-expected * 1e6, rel=1e-3)
+    assert result["leak_inm_na"] == pytest.approx(0.12, rel=1e-3)
+    assert result["cf_pf"] == pytest.approx(1.2, rel=1e-3)
+    assert result["fit_spread_uv"] < 0.1
+
+
+def test_double_tail_doubles_the_error():
+    single = settle.figures(settle_wave(), VDD, "settle")["error_uv"]
+    double = settle.figures(settle_wave(tail=-0.02), VDD, "settle")["error_uv"]
+    assert double == pytest.approx(2 * single, rel=1e-3)
+
+
+def test_drift_is_taken_out_of_the_error():
+    still = settle.figures(settle_wave(drift=0.0), VDD, "settle")
+    steep = settle.figures(settle_wave(drift=-500.0), VDD, "settle")
+    assert steep["error_uv"] == pytest.approx(still["error_uv"], rel=1e-3)
+    assert still["leak_inm_na"] < 1e-6
+
+
+def test_leak_scales_with_cf_and_takes_the_sign_of_the_current():
+    assert settle.figures(settle_wave(cf=1.5 * CF), VDD, "settle")["leak_inm_na"] == pytest.approx(0.18, rel=1e-3)
+    rising = settle.figures(settle_wave(drift=100.0), VDD, "settle")
+    assert rising["leak_inm_0_after_0_na"] == pytest.approx(-0.12, rel=1e-3)
+    assert rising["leak_inm_na"] == pytest.approx(0.12, rel=1e-3)
+
+
+def test_error_keeps_its_sign_per_transition_and_the_worst_is_a_magnitude():
+    result = settle.figures(settle_wave(tail=0.01), VDD, "settle")
+    assert result["error_0_after_16_uv"] > 0
+    negative = settle.figures(settle_wave(tail=-0.01), VDD, "settle")
+    assert negative["error_0_after_16_uv"] < 0
+    assert negative["error_uv"] > 0
+
+
+def test_reading_at_the_rise_instead_of_the_nominal_end_would_show():
+    # a tail slow enough to be seen at 1 us but over before the fit
+    result = settle.figures(settle_wave(tau=0.5e-6), VDD, "settle")
+    assert result["error_uv"] == pytest.approx(0.01 * np.exp(-2) * 1e6, rel=1e-3)
+
+
+def test_unsettled_fit_window_shows_in_the_spread():
+    assert settle.figures(settle_wave(tau=2e-6), VDD, "settle")["fit_spread_uv"] > 10
+
+
+def test_history_reads_both_ends():
+    result = settle.figures(history_wave(), VDD, "history")
+    assert result["recovery_error_uv"] == pytest.approx(0.01 * np.exp(-5) * 1e6, rel=1e-3)
+    assert result["vout_clipped_low_v"] == pytest.approx(0.05)
+    assert result["vout_clipped_high_v"] == pytest.approx(1.15)
+    assert "hold_error_uv" not in result
+
+
+@pytest.mark.parametrize("held", [[0.3, 1.15], [0.05, 0.9]])
+def test_history_without_a_clipped_sample_fails(held):
+    with pytest.raises(ValueError, match="not clipped"):
+        settle.figures(history_wave(held=held), VDD, "history")
+
+
+def test_history_read_outside_the_range_fails():
+    with pytest.raises(ValueError, match="outside the range"):
+        settle.figures(history_wave(levels=[0.1, 0.8]), VDD, "history")
+
+
+def test_wrong_number_of_lengthened_phases_fails():
+    with pytest.raises(ValueError, match="lengthened"):
+        settle.figures(settle_wave(), VDD, "history")
+    with pytest.raises(ValueError, match="lengthened"):
+        settle.figures(history_wave(), VDD, "settle")
+
+
+def test_cf_of_the_wrong_sign_fails():
+    data = settle_wave()
+    data["cf_current"] = -data["cf_current"]
+    with pytest.raises(ValueError, match="Cf"):
+        settle.figures(data, VDD, "settle")
+
+
+def write(path, data, rows=None):
+    columns = []
+    for name in settle.SIGNALS:
+        columns += [data["time"], data[name]]
+    table = np.column_stack(columns)
+    np.savetxt(path, table if rows is None else table[:rows])
+
+
+def test_file_round_trip(tmp_path):
+    data = settle_wave()
+    write(tmp_path / "settle_wave.txt", data)
+    result = settle.figures(settle.read_wave(tmp_path / "settle_wave.txt"), VDD, "settle")
+    assert result["error_uv"] == pytest.approx(0.01 * np.exp(-5) * 1e6, rel=1e-3)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        settle.read_wave(tmp_path / "absent.txt")
+
+
+def test_short_file_fails(tmp_path):
+    write(tmp_path / "short.txt", settle_wave(), rows=100)
+    with pytest.raises(ValueError, match="time points"):
+        settle.read_wave(tmp_path / "short.txt")
+
+
+def test_garbled_file_fails(tmp_path):
+    data = settle_wave()
+    data["vint"][5000] = np.nan
+    write(tmp_path / "nan.txt", data)
+    with pytest.raises(ValueError, match="not a number"):
+        settle.read_wave(tmp_path / "nan.txt")
+    (tmp_path / "columns.txt").write_text("0 0 0 0\n" * 2000)
+    with pytest.raises(ValueError, match="columns"):
+        settle.read_wave(tmp_path / "columns.txt")
+
+
+def test_unknown_bench_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(ValueError):
+        settle.main(["ktc"])
