@@ -14,7 +14,7 @@ xmpib IB_OTA IB_OTA VDD VDD sg13_lv_pmos w=40u l=1u ng=4
 * bias branches
 * 10 uA into the tail reference, 5 uA into each cascode bias diode
 * The tail reference source is cascoded like the fold sources, so both sit at the same
-* VSD and the tail keeps 4/3 of the fold current at every corner.
+* VSD and the tail keeps 5/4 of the fold current at every corner.
 xmptail vbt IB_OTA VDD VDD sg13_lv_pmos w=40u l=1u ng=4
 xmptc vbn vbpc vbt VDD sg13_lv_pmos w=80u l=2u ng=8
 * L=2u on the tail and its diode, because the diode's VGS and the tail's drain voltage
@@ -28,19 +28,29 @@ xmnbpc vbpc vbnc VSS VSS sg13_lv_nmos w=4u l=1u
 * weak diode sets about 0.115 V across the fold sources at ss, the most the top of the range allows
 xmpbpc vbpc vbpc VDD VDD sg13_lv_pmos w=4u l=1u
 
-* tail, 40 uA as 4x the reference
-* wide fingers keep Vdsat near 0.12 V, because only about 0.25 V is left under the pair at ss
-xmtail tail vbn VSS VSS sg13_lv_nmos w=64u l=2u ng=8
+* tail gate filter, a long NMOS in triode and an NMOS gate capacitor, so the reference
+* branch's noise stays below the reset loop's band
+xmrtf vbn VDD vbnf VSS sg13_lv_nmos w=0.5u l=20u
+xmctf VSS vbnf VSS VSS sg13_lv_nmos w=10u l=10u ng=2
 
-* input pair, 20 uA each at gm/ID about 20 (weak inversion for low Vgs)
+* tail, 50 uA as 5x the reference
+* wide fingers keep Vdsat near 0.12 V, because only about 0.25 V is left under the pair at ss
+xmtail tail vbnf VSS VSS sg13_lv_nmos w=80u l=2u ng=10
+
+* input pair, 25 uA each at gm/ID about 20 (weak inversion for low Vgs)
+* The tail runs above the first cut because the pair's gm refers the fold sources'
+* weak-inversion noise to the input.
 xmin1 fold1 INM tail VSS sg13_lv_nmos w=40u l=1u ng=4
 xmin2 fold2 AGNDQ tail VSS sg13_lv_nmos w=40u l=1u ng=4
 
-* fold sources, 35 uA each as 3.5x the bias diode
-* 15 uA left in each cascode at balance and 30 uA of slew current against the 40 uA tail,
+* fold sources, 40 uA each as 4x the bias diode
+* 15 uA left in each cascode at balance and 30 uA of slew current against the 50 uA tail,
 * so the tail's 10 % rise at fast_hot still leaves more than 15 uA
-xmfold1 fold1 IB_OTA VDD VDD sg13_lv_pmos w=140u l=1u ng=14
-xmfold2 fold2 IB_OTA VDD VDD sg13_lv_pmos w=140u l=1u ng=14
+* A long PMOS in triode ahead of their gates makes a filter with their own gate capacitance,
+* which keeps the IB_OTA diode's noise out of the folds.
+xmrfg IB_OTA VSS vbf VDD sg13_lv_pmos w=0.5u l=10u
+xmfold1 fold1 vbf VDD VDD sg13_lv_pmos w=160u l=1u ng=16
+xmfold2 fold2 vbf VDD VDD sg13_lv_pmos w=160u l=1u ng=16
 
 * PMOS cascodes, 15 uA deep in weak inversion for a small Vdsat, L=2u for gm/gds near 300
 * 10u fingers at 1.25 uA each, the density of the cascode bias diode's 4u finger at 5 uA
@@ -58,6 +68,7 @@ xmn4 n4 mirror VSS VSS sg13_lv_nmos w=60u l=2u ng=6
 xmpdib IB_OTA BIAS_EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmpdbpc vbpc BIAS_EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmpdbn vbn enb VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmpdbf vbnf enb VSS VSS sg13_lv_nmos w=1u l=0.13u
 xmpdbnc vbnc enb VSS VSS sg13_lv_nmos w=1u l=0.13u
 xmpdmir mirror enb VSS VSS sg13_lv_nmos w=1u l=0.13u
 * L=0.5u keeps the clamp's leakage off OUT small at fast_hot

@@ -24,9 +24,9 @@ PORTS = ["VDD", "VSS", "BIAS_EN", "IB_OTA", "AGNDQ", "AGND", "INM", "RST", "RSTB
 # which LVS drops as a shorted device.
 ROWS = [
     ("nmos", ["xmnc3", ("xmn3", "xmn4"), "xmnc4", "xmpdmir", "xmpdout", "xminvn"]),
-    ("nmos", ["xmnbias", "xmnbnc", "xmnbpc", "xmpdbn", "xmpdbnc", "xmtail", ("xmin1", "xmin2"),
+    ("nmos", ["xmctf", "xmrtf", "xmnbias", "xmnbnc", "xmnbpc", "xmpdbn", "xmpdbf", "xmpdbnc", "xmtail", ("xmin1", "xmin2"),
               "xmdumn", "xms1n", "xms2n", "xms3n"]),
-    ("pmos", ["xminvp", "xmpdib", "xmpdbpc", "xmpbpc", "xmpbnc", "xmptail", "xmpib",
+    ("pmos", ["xminvp", "xmpdib", "xmpdbpc", "xmpbpc", "xmpbnc", "xmptail", "xmpib", "xmrfg",
               "xmdump", "xms1p", "xms2p", "xms3p"]),
     ("pmos", ["xmptc", "xmpc1", ("xmfold1", "xmfold2"), "xmpc2"]),
 ]
