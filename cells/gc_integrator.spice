@@ -14,7 +14,7 @@ xmpib IB_OTA IB_OTA VDD VDD sg13_lv_pmos w=40u l=1u ng=4
 * bias branches
 * 10 uA into the tail reference, 5 uA into each cascode bias diode
 * The tail reference source is cascoded like the fold sources, so both sit at the same
-* VSD and the tail keeps 5/4 of the fold current at every corner.
+* VSD, and the tail keeps 9/7 of the fold current at every corner but for the NMOS mirror's error.
 xmptail vbt IB_OTA VDD VDD sg13_lv_pmos w=40u l=1u ng=4
 xmptc vbn vbpc vbt VDD sg13_lv_pmos w=80u l=2u ng=8
 * L=2u on the tail and its diode, because the diode's VGS and the tail's drain voltage
@@ -28,36 +28,37 @@ xmnbpc vbpc vbnc VSS VSS sg13_lv_nmos w=4u l=1u
 * weak diode sets about 0.115 V across the fold sources at ss, the most the top of the range allows
 xmpbpc vbpc vbpc VDD VDD sg13_lv_pmos w=4u l=1u
 
-* tail gate filter, a long NMOS in triode and an NMOS gate capacitor, so the reference
-* branch's noise stays below the reset loop's band
-xmrtf vbn VDD vbnf VSS sg13_lv_nmos w=0.5u l=20u
+* Tail gate filter, an NMOS in triode (about 40 kohm at every corner) and an NMOS gate
+* capacitor, about 0.8 MHz with the tail's own gate, so the reference branch's noise stays
+* below the reset loop's band. Longer resistors reached 0.7 Mohm at fast_hot and made the
+* tail creep for microseconds after the wake.
+xmrtf vbn VDD vbnf VSS sg13_lv_nmos w=0.5u l=4u
 xmctf VSS vbnf VSS VSS sg13_lv_nmos w=10u l=10u ng=2
 
-* tail, 50 uA as 5x the reference
+* tail, 45 uA as 4.5x the reference
 * wide fingers keep Vdsat near 0.12 V, because only about 0.25 V is left under the pair at ss
-xmtail tail vbnf VSS VSS sg13_lv_nmos w=80u l=2u ng=10
+xmtail tail vbnf VSS VSS sg13_lv_nmos w=72u l=2u ng=9
 
-* input pair, 25 uA each at gm/ID about 20 (weak inversion for low Vgs)
+* input pair, 22.5 uA each at gm/ID about 20 (weak inversion for low Vgs)
 * The tail runs above the first cut because the pair's gm refers the fold sources'
 * weak-inversion noise to the input.
 xmin1 fold1 INM tail VSS sg13_lv_nmos w=40u l=1u ng=4
 xmin2 fold2 AGNDQ tail VSS sg13_lv_nmos w=40u l=1u ng=4
 
-* fold sources, 40 uA each as 4x the bias diode
-* 15 uA left in each cascode at balance and 30 uA of slew current against the 50 uA tail,
-* so the tail's 10 % rise at fast_hot still leaves more than 15 uA
-* A long PMOS in triode ahead of their gates makes a filter with their own gate capacitance,
-* which keeps the IB_OTA diode's noise out of the folds.
-xmrfg IB_OTA VSS vbf VDD sg13_lv_pmos w=0.5u l=10u
-xmfold1 fold1 vbf VDD VDD sg13_lv_pmos w=160u l=1u ng=16
-xmfold2 fold2 vbf VDD VDD sg13_lv_pmos w=160u l=1u ng=16
+* fold sources, 35 uA each as 3.5x the bias diode
+* 12.5 uA left in each cascode at balance and 25 uA of slew current against the 45 uA tail,
+* so the tail's 13 % rise against the folds at fast_hot still leaves more than 15 uA
+* A PMOS in triode ahead of their gates (30 to 66 kohm over corners) makes a filter near
+* 1 MHz with their own gate capacitance, which keeps the IB_OTA diode's noise out of the folds.
+xmrfg IB_OTA VSS vbf VDD sg13_lv_pmos w=1u l=1u
+xmfold1 fold1 vbf VDD VDD sg13_lv_pmos w=140u l=1u ng=14
+xmfold2 fold2 vbf VDD VDD sg13_lv_pmos w=140u l=1u ng=14
 
-* PMOS cascodes, 15 uA deep in weak inversion for a small Vdsat, L=2u for gm/gds near 300
-* 10u fingers at 1.25 uA each, the density of the cascode bias diode's 4u finger at 5 uA
+* PMOS cascodes, 12.5 uA deep in weak inversion for a small Vdsat, L=2u for gm/gds near 300
 xmpc1 OUT vbpc fold1 VDD sg13_lv_pmos w=120u l=2u ng=12
 xmpc2 mirror vbpc fold2 VDD sg13_lv_pmos w=120u l=2u ng=12
 
-* low-voltage cascode mirror at 15 uA
+* low-voltage cascode mirror at 12.5 uA
 * L=2u on the mirror and cascode, because the NMOS intrinsic gain is only about 35 here
 xmnc3 mirror vbnc n3 VSS sg13_lv_nmos w=120u l=2u ng=12
 xmnc4 OUT vbnc n4 VSS sg13_lv_nmos w=120u l=2u ng=12
@@ -82,8 +83,10 @@ xms1n INM RST mid VSS sg13_lv_nmos w=4u l=0.35u
 xms1p INM RSTB mid VDD sg13_lv_pmos w=4u l=0.35u
 * The FB-side half is three times wider, because its injection and leakage land on
 * the driven output; that lowers the reset loop's switch pole resistance.
+* Its PMOS is 4/3 of the NMOS so their channel charges cancel at mid-rail, which cut the
+* dip of mid at the RST fall from 67 to 24 mV and the step on OUT from -3.8 to -0.8 mV at tt.
 xms2n mid RST FB VSS sg13_lv_nmos w=12u l=0.35u
-xms2p mid RSTB FB VDD sg13_lv_pmos w=12u l=0.35u
+xms2p mid RSTB FB VDD sg13_lv_pmos w=16u l=0.35u
 * Middle node to AGND while open, so the INM-side switch holds no voltage and leaks nothing.
 * AGND, not AGNDQ, takes the FB-side half's channel charge at the RST fall.
 xms3n mid RSTB AGND VSS sg13_lv_nmos w=1u l=0.5u

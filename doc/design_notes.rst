@@ -18,7 +18,7 @@ Failures met while bringing up the blocks, with cause and fix.
 Noise estimate
 --------------
 
-SNS is isolated from the RST fall on, because every other connection to it is a capacitor. The charge on that node therefore freezes at the RST fall, with the plates still on AGND, and the held output is that charge over Cf plus the voltages that the rails and analog ground later force on the plates. The plates' noise after the RST fall does not count, because the plates are then driven from VSS, VDD or AGND (this is the usual bottom-plate sampling argument). The plan froze each plate's noise at the RSTD fall instead; a .noise of that state (RST open, RSTD closed) gave 83 uV at VOUT for the plates against 59 uV for the frozen charge, so the plan's reading is the more pessimistic of the two.
+SNS is isolated from the RST fall on, because every other connection to it is a capacitor. The charge on that node therefore freezes at the RST fall, with the plates still on AGND, and the held output is that charge over Cf plus the voltages that the rails and analog ground later force on the plates. The plates' noise after the RST fall does not count, because the plates are then driven from VSS, VDD or AGND (this is the usual bottom-plate sampling argument). The noise budget froze each plate's noise at the RSTD fall instead; a .noise of that state (RST open, RSTD closed) gave 83 uV at VOUT for the plates against 59 uV for the frozen charge, so the budget's reading is the more pessimistic of the two.
 
 benches/noise.sp drives the phases of gibbous_cap_path from static levels and computes five terms, each in volts at VOUT, from each device's integrated contribution:
 
@@ -83,6 +83,91 @@ Each attempt was run in a scratch copy on the one-block schematic bench benches/
 3. Two stages: a five-transistor first stage, a 20 uA class-A PMOS output stage and 3 pF of Miller capacitance with a zero resistor. It gave only 50.1, 52.2 and 44.3 dB, and the reset loop had 2 to 10 deg, because the low-impedance output makes the switch resistance into the 8.5 pF on INM a separate pole. Rejected.
 
 The fast_hot conversion error of about 0.5 mV on the block bench was the same for every version. It is INM leakage integrating over the bench's 4 us window, not gain. The gain at the range ends stays listed in signoff/pending with today's figures. A booster with slower, quieter loops is the route left open.
+
+OTA output branch
+-----------------
+
+The first cut left almost no current in the output branch at fast_hot. Read from the fast_hot settle waveform of the extracted core: the 1 um tail carried 47.8 uA instead of 40 uA, because its diode sits at about 0.25 V of VGS while the tail's drain is at 0.44 V, and each fold source gave 25 uA, so the cascodes carried 0.9 to 1.2 uA against the 5 uA designed and the slew current (twice the fold current minus the tail current) was about 2 uA. Code 0 after code 16 fell at 0.61 V/us into the 3 pF hold capacitor and Cf, and the cut-off side's fold node collapsed from 1.05 to 0.53 V.
+
+The budgets are at least 4 uA in each cascode and 15 uA of slew current over the whole output range, the tail current moving under 10 % with its drain voltage, the reset loop at 60 deg or more and noise within 1 fF, at every corner and crossing. benches/blocks/gc_integrator_tb.sp now prints each of them: the cascode currents over an open-loop sweep of the output from 0.17 V to VDD - 0.2 V, the output current with the inputs 0.1 V apart while a source holds the output at each level of that range (the slew current), and the tail current over the drain voltages that the same imbalance gives it. Each attempt below was run with `python3 -m gibbous.blockbench gc_integrator CORNER` (schematic) and, where named, the macro's noise bench.
+
+1. Folds at 30 uA, cascodes and mirror at 10 uA at the same current density, and the 40 uA tail biased behind a replica of one pair half (gate on AGNDQ), so that its reference would see the tail's own drain voltage. Slew current 14.6 uA at tt and 11.9 uA at fast_hot, tail 43.0 and 47.4 uA. Two faults: the PMOS source feeding the tail reference sat at about 0.75 V of VSD against 0.15 V for the fold sources, and at fast_hot the replica ran in triode (7.6 mV of VDS), because the reference's VGS (0.22 V) is below the tail node (0.44 V). Rejected.
+2. As 1, with that PMOS source cascoded from the fold cascodes' bias, so it sees the folds' VSD. The tail fell to 38.8 uA at tt but stayed at 1.52 times the fold current at fast_hot (slew 14.5 uA), because the replica still ran in triode. Rejected.
+3. A plain diode again, with the tail and its diode at L = 2 um. The bias then starved itself at slow_cold (fold sources at 43 mV of VSD, 19.4 uA): the fold cascodes' bias was mirrored from the tail reference, which now hangs on that bias through its cascode. Mirroring it from the NMOS cascode's bias diode instead broke the loop. Slew current 15.2 uA at fast_hot, too close to 15. Rejected.
+4. Folds at 35 uA and cascodes and mirror at 15 uA. Every corner and crossing met the budgets (at least 11.4 uA per cascode, 23.7 uA of slew, tail moving at most 5.4 %, reset loop 68.4 deg or more), and in the macro at fast_hot (`signoff sim ... settle history`, extracted core) settling was 24 uV and the over-range recovery 17 uV. But the noise was 1.002 fF at fast_hot (`signoff sim ... noise`, extracted core), with the OTA's reset term up from 420 to 488 uV. Rejected.
+5. Tail at 50 uA and folds at 40 uA, so the fold-to-tail ratio falls from 0.875 to 0.8: 1.005 fF (schematic). The sampled reset noise goes as kT times the capacitance on INM times an excess factor of the OTA, so a larger pair gm alone does not lower it; only the ratio of the folds' and mirror's gm to the pair's does. With a filter on the tail's gate (0.8 MHz), which keeps the reference branch's noise out of the reset loop's band: 0.977 fF. With MOS filters, a long NMOS in triode and an NMOS gate capacitor on the tail gate and a long PMOS in triode ahead of the fold gates, whose own gate capacitance closes the filter: 0.952 fF (schematic, `signoff sim ... noise --corner fast_hot --schematic`). The filters are MOS devices because the core's layout script draws only transistors and Cf units. Kept.
+
+The kept OTA on the one-block schematic bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tail uA
+     - fold uA
+     - least cascode uA
+     - slew uA
+     - tail move %
+     - reset loop deg
+     - integrate loop deg
+   * - tt
+     - 48.5
+     - 37.4
+     - 12.9
+     - 26.6
+     - 4.5
+     - 69.2
+     - 81.1
+   * - slow_cold
+     - 43.9
+     - 36.5
+     - 14.4
+     - 28.5
+     - 5.2
+     - 69.6
+     - 82.2
+   * - fast_hot
+     - 55.0
+     - 38.6
+     - 10.4
+     - 22.9
+     - 3.4
+     - 64.8
+     - 77.7
+   * - ss_cold_low
+     - 43.9
+     - 36.5
+     - 14.4
+     - 28.5
+     - 5.2
+     - 69.6
+     - 82.2
+   * - ff_hot_low
+     - 53.0
+     - 38.3
+     - 11.2
+     - 23.9
+     - 3.6
+     - 65.5
+     - 78.7
+   * - ss_passive_fast
+     - 43.9
+     - 36.5
+     - 14.4
+     - 28.5
+     - 5.2
+     - 67.9
+     - 82.2
+   * - ff_passive_slow
+     - 55.0
+     - 38.6
+     - 10.4
+     - 22.9
+     - 3.4
+     - 66.6
+     - 77.7
+
+The tail still rises by about 13 % from tt to fast_hot against the folds, because the NMOS diode's VGS and the tail's drain voltage move apart over corners. L = 2 um keeps that within the slew budget. The OTA now draws about 110 uA at fast_hot against 82 uA before.
 
 Analog-ground noise
 -------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before circuit work by reading only. The table keeps each finding, its severity, the fix taken into the plan, and the test or run that covers it. A part named here that is not built yet is listed in signoff/pending.
+The design was reviewed before circuit work, by reading only. The table keeps each finding, its severity, the fix taken into the design, and the test or run that covers it. A part named here that is not built yet is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1

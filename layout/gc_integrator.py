@@ -356,9 +356,10 @@ def main():
     for number, channel in enumerate(channels):
         for net in channel["nets"]:
             nets_in.setdefault(net, []).append(number)
+    # VSS runs between the INM and FB columns as a shield, so they never run side by side
     columned = [net for net in sorted(nets_in, key=track_rank, reverse=True)
-                if (len(nets_in[net]) > 1 or net in PORTS) and net not in ("INM", "FB")]
-    columned += ["INM", "FB"]
+                if (len(nets_in[net]) > 1 or net in PORTS) and net not in ("INM", "VSS", "FB")]
+    columned += ["INM", "VSS", "FB"]
 
     # vertical stacking
     y = 0.0
@@ -394,7 +395,7 @@ def main():
             drawing.square("via2", x, y_track, VIA)
             span.setdefault((number, net), []).append(x)
 
-    # Metal4 columns: ports at the right edge with INM and FB last, inner nets on the free lane nearest their pins
+    # Metal4 columns: ports at the right edge with INM, VSS and FB last, inner nets on the free lane nearest their pins
     ports = [net for net in columned if net in PORTS]
     column_x0 = max(row_widths) + 1.5
     column_x = {net: column_x0 + k * TRACK_PITCH for k, net in enumerate(ports)}
@@ -468,7 +469,7 @@ def main():
     drawing.box("tm1", array_x + unit_w / 2 - 1.0, array_y + unit_l / 2, array_x + unit_w / 2 + 1.0, array_y + (rows_cf - 1) * pitch_y + unit_l / 2)
 
     # heights for the Metal3 and Metal4 wires that leave the array to the left
-    quiet_tracks = [track_y[key] for key in track_y if key[1] in ("INM", "FB")]
+    quiet_tracks = [track_y[key] for key in track_y if key[1] in ("INM", "VSS", "FB")]
 
     def free_height(candidates, taken, distance=1.2):
         found = next((y for y in candidates if all(abs(y - t) > distance for t in taken)), None)
