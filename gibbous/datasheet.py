@@ -1,4 +1,4 @@
-"""Datasheet plots from the last signoff run: held output against code, and supply current against sample interval."""
+"""Datasheet plots from the last signoff run: held output against code, and average current against sample interval."""
 
 import os
 import re
@@ -17,15 +17,21 @@ WAKE_SECONDS = 8e-6
 # (gc_agnd one-block bench, schematic), on top of the converting current.
 PRECHARGE_COULOMBS = 240e-6 * 1.5e-6
 
+# The supply bench's active figure is VDD alone, so the reference current into IREF
+# is added for the time awake. In power-down the sleep figure already holds IREF.
+REFERENCE_AMPS = 10e-6
+
 INTERVALS = np.logspace(np.log10(20e-6), 0, 61)
 
 
-def average_current(active, sleep, interval, wake=WAKE_SECONDS, precharge=PRECHARGE_COULOMBS):
-    """Average supply current in A when the macro wakes, takes one sample and sleeps again every interval."""
+def average_current(active, sleep, interval, wake=WAKE_SECONDS, precharge=PRECHARGE_COULOMBS,
+                    reference=REFERENCE_AMPS):
+    """Average current in A from VDD and IREF when the macro wakes, takes one sample and sleeps again every interval."""
     interval = np.asarray(interval, dtype=float)
-    if active <= 0 or sleep < 0 or np.any(interval < wake):
-        raise ValueError(f"bad current inputs: active {active}, sleep {sleep}, shortest interval {interval.min()}")
-    on_charge = active * wake + precharge
+    if active <= 0 or sleep < 0 or reference < 0 or np.any(interval < wake):
+        raise ValueError(f"bad current inputs: active {active}, sleep {sleep}, reference {reference}, "
+                         f"shortest interval {interval.min()}")
+    on_charge = (active + reference) * wake + precharge
     return sleep + (on_charge - sleep * wake) / interval
 
 
@@ -78,7 +84,7 @@ def plot_supply_current(run, target):
         axes.loglog(INTERVALS, current * 1e6, label=corner)
         rows.append((corner, active, sleep, average_current(active, sleep, [20e-6, 1e-3, 1.0])))
     axes.set_xlabel("sample interval (s)")
-    axes.set_ylabel("average supply current (uA)")
+    axes.set_ylabel("average current, VDD and IREF (uA)")
     axes.set_title("one sample per wake-up")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend()
@@ -92,7 +98,8 @@ def main():
     run = sys.argv[1] if len(sys.argv) > 1 else RUN
     plot_held_output(run, os.path.join("doc", "held_output.png"))
     for corner, active, sleep, points in plot_supply_current(run, os.path.join("doc", "supply_current.png")):
-        print(f"{corner}: active {active * 1e6:.1f} uA, sleep {sleep * 1e9:.1f} nA, average at 20 us, 1 ms, 1 s: "
+        print(f"{corner}: active {active * 1e6:.1f} uA plus {REFERENCE_AMPS * 1e6:.0f} uA into IREF, "
+              f"sleep {sleep * 1e9:.1f} nA, average at 20 us, 1 ms, 1 s: "
               + ", ".join(f"{value * 1e6:.4g} uA" for value in points))
 
 

@@ -6,12 +6,19 @@ from gibbous import datasheet
 
 def test_average_current_at_the_shortest_interval_is_the_active_current():
     # with no precharge and the interval equal to the wake time the macro never sleeps
-    assert datasheet.average_current(500e-6, 30e-9, 8e-6, precharge=0.0) == pytest.approx(500e-6)
+    assert datasheet.average_current(500e-6, 30e-9, 8e-6, precharge=0.0) == pytest.approx(510e-6)
+
+
+def test_reference_current_counts_while_awake():
+    with_reference = datasheet.average_current(500e-6, 30e-9, 1e-3, precharge=0.0)
+    without = datasheet.average_current(500e-6, 30e-9, 1e-3, precharge=0.0, reference=0.0)
+    assert with_reference - without == pytest.approx(10e-6 * 8e-6 / 1e-3, rel=1e-9)
+    assert datasheet.average_current(500e-6, 0.0, 16e-6, precharge=0.0) == pytest.approx(255e-6)
 
 
 def test_long_intervals_approach_the_sleep_current():
     value = datasheet.average_current(500e-6, 30e-9, 1.0)
-    assert value == pytest.approx(30e-9 + 500e-6 * 8e-6 + datasheet.PRECHARGE_COULOMBS, rel=1e-6)
+    assert value == pytest.approx(30e-9 + 510e-6 * 8e-6 + 240e-6 * 1.5e-6, rel=1e-6)
 
 
 def test_double_interval_halves_the_on_share():
@@ -24,6 +31,8 @@ def test_bad_inputs_fail():
         datasheet.average_current(500e-6, 30e-9, 4e-6)
     with pytest.raises(ValueError):
         datasheet.average_current(-1.0, 30e-9, 1e-3)
+    with pytest.raises(ValueError):
+        datasheet.average_current(500e-6, 30e-9, 1e-3, reference=-10e-6)
 
 
 def test_figures_are_read_from_a_log(tmp_path):
