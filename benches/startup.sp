@@ -34,11 +34,12 @@ cready ready 0 50f
 xdut vdd 0 iref clk en code0 code1 code2 code3 code4 exc sns vout ready gibbous_cap
 
 .tran 5n 19u
-.save v(vout) v(ready) v(vdd)
+.save v(vout) v(ready) v(vdd) v(xdut.agnd) v(xdut.xcore.xpath.agndq) v(xdut.xcore.rst)
 
 .control
 * Each held sample is read 20 ns before the CLK fall that ends its hold, with READY at that
 * instant. A file holds EN's time and VDD, then the time, value and READY level of each sample.
+* A second file holds AGND, AGNDQ and RST against time over the whole run.
 
 * EN 10 ns after a CLK fall
 run
@@ -56,6 +57,9 @@ while k < 8
   let record[4 + 3 * k] = level
   let k = k + 1
 end
+set wr_singlescale
+wrdata startup_early_ground.txt v(xdut.agnd) v(xdut.xcore.xpath.agndq) v(xdut.xcore.rst)
+unset wr_singlescale
 setplot new
 let data = tran1.record
 wrdata startup_early.txt data
@@ -78,6 +82,9 @@ while k < 8
   let record[4 + 3 * k] = level
   let k = k + 1
 end
+set wr_singlescale
+wrdata startup_late_ground.txt v(xdut.agnd) v(xdut.xcore.xpath.agndq) v(xdut.xcore.rst)
+unset wr_singlescale
 setplot new
 let data = tran2.record
 wrdata startup_late.txt data

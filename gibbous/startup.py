@@ -1,4 +1,4 @@
-"""Wake-up time: from EN rising to the first held sample that READY marks, which must be settled."""
+"""Wake-up time to the first held sample that READY marks, and the settling of analog ground after EN."""
 
 import os
 import sys
@@ -9,6 +9,11 @@ TOLERANCE = 2e-3
 PHASES = ("early", "late")
 LOW = 0.1
 HIGH = 0.9
+
+GROUND_TOLERANCE = 0.3e-3
+GROUND_NETS = ("agnd", "agndq")
+# half ends are read this long before each RST edge, ahead of the plate and switch kicks
+LEAD = 20e-9
 
 
 def wake_time(enable_time, supply, sample_times, samples, ready_levels, tolerance=TOLERANCE):
@@ -51,6 +56,84 @@ def wake_time(enable_time, supply, sample_times, samples, ready_levels, toleranc
     return float(sample_times[first] - enable_time), float(error)
 
 
+def edges(times, signal, threshold):
+    """Times at which a signal crosses a threshold, and +1 for a rise or -1 for a fall."""
+    above = signal > threshold
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    fraction = (threshold - signal[index]) / (signal[index + 1] - signal[index])
+    crossings = times[index] + fraction * (times[index + 1] - times[index])
+    return crossings, np.where(above[index + 1], 1, -1)
+
+
+def ground_settling(enable_time, supply, times, values, reset, tolerance=GROUND_TOLERANCE, lead=LEAD):
+    """Seconds from EN until one analog-ground net stays within tolerance of its final value.
+
+    Up to the end of the first auto-zero (the first RST fall after EN) every time point counts.
+    After it the plates kick the net at each phase edge, so we judge only the end of each half,
+    just before each RST edge. The final value is the mean of the last two half ends, and the
+    drift is that less the mean of the two before. Also returns the final value, the drift and
+    the seconds from EN to the end of the first auto-zero.
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    reset = np.asarray(reset, dtype=float)
+    if not (times.ndim == 1 and times.shape == values.shape == reset.shape and times.size >= 2):
+        raise ValueError("times, values and RST must be three equal lists of two or more")
+    if not np.all(np.isfinite(np.concatenate([times, values, reset, [enable_time, supply]]))):
+        raise ValueError("a waveform point is not a number")
+    if supply <= 0:
+        raise ValueError(f"VDD of {supply} V")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("times must rise")
+    if not times[0] <= enable_time < times[-1]:
+        raise ValueError("EN is outside the waveform")
+
+    crossings, directions = edges(times, reset, supply / 2)
+    after = crossings > enable_time
+    crossings, directions = crossings[after], directions[after]
+    falls = np.nonzero(directions < 0)[0]
+    if falls.size == 0:
+        raise ValueError("RST never falls after EN")
+    first = falls[0]
+    ends = crossings[first + 1:] - lead
+    if ends.size < 4:
+        raise ValueError(f"{ends.size} half ends after the first auto-zero, at least 4 needed")
+    samples = np.interp(ends, times, values)
+    final = samples[-2:].mean()
+    drift = final - samples[-4:-2].mean()
+    if abs(drift) > tolerance / 3:
+        raise ValueError(f"drifts by {drift * 1e6:.3g} uV in the last conversion")
+
+    autozero = crossings[first] - lead
+    quiet = (times >= enable_time) & (times <= autozero)
+    quiet_times = np.append(times[quiet], autozero)
+    quiet_error = np.abs(np.append(values[quiet], np.interp(autozero, times, values)) - final)
+    if quiet_error[0] <= tolerance:
+        raise ValueError("already settled at EN, though the bench starts it discharged")
+
+    outside = np.nonzero(np.abs(samples - final) > tolerance)[0]
+    if outside.size:
+        settled = ends[outside[-1] + 1]
+    else:
+        last = np.nonzero(quiet_error > tolerance)[0][-1]
+        if last == quiet_error.size - 1:
+            settled = ends[0]
+        else:
+            high, low = quiet_error[last], quiet_error[last + 1]
+            step = quiet_times[last + 1] - quiet_times[last]
+            settled = quiet_times[last] + (high - tolerance) / (high - low) * step
+    return float(settled - enable_time), float(final), float(drift), float(autozero - enable_time)
+
+
+def read_ground(folder, phase):
+    """Time, AGND, AGNDQ and RST of one phase's waveform file."""
+    name = f"startup_{phase}_ground.txt"
+    data = np.loadtxt(os.path.join(folder, name), ndmin=2)
+    if data.shape[1] != 4 or data.shape[0] < 2:
+        raise ValueError(f"{name}: {data.shape[1]} columns, expected time, AGND, AGNDQ and RST")
+    return data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+
+
 def read_phase(folder, phase):
     """EN time, VDD, and the sample times, samples and READY levels of one phase's file."""
     name = f"startup_{phase}.txt"
@@ -74,13 +157,28 @@ def startup_figures(folder):
     times = [figures[f"time_{phase}_us"] for phase in PHASES]
     figures["time_us"] = max(times)
     figures["time_best_us"] = min(times)
+
+    for phase in PHASES:
+        enable_time, supply = read_phase(folder, phase)[:2]
+        times, *nets, reset = read_ground(folder, phase)
+        for net, values in zip(GROUND_NETS, nets):
+            try:
+                seconds, final, drift, autozero = ground_settling(enable_time, supply, times, values, reset)
+            except ValueError as problem:
+                raise ValueError(f"EN {phase}, {net.upper()}: {problem}") from problem
+            figures[f"{net}_settle_{phase}_us"] = seconds * 1e6
+            figures[f"{net}_final_{phase}_v"] = final
+            figures[f"{net}_drift_{phase}_uv"] = drift * 1e6
+        figures[f"autozero_{phase}_us"] = autozero * 1e6
+    for net in GROUND_NETS:
+        figures[f"{net}_settle_us"] = max(figures[f"{net}_settle_{phase}_us"] for phase in PHASES)
     return figures
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     for name, value in startup_figures(folder).items():
-        print(f"{name} = {value:.4g}")
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

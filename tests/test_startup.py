@@ -71,6 +71,8 @@ def test_ready_only_at_the_last_sample_fails():
 
 
 def test_worst_phase_is_the_larger_in_both_orders(tmp_path):
+    for phase in startup.PHASES:
+        write_ground(tmp_path, phase, ground_wave(), ground_wave(), reset_wave())
     samples = np.full(8, 0.4)
     write_phase(tmp_path, "early", 1.01e-6, samples, ready_from(2))
     write_phase(tmp_path, "late", 2.01e-6, samples, ready_from(3))
@@ -126,3 +128,150 @@ def test_short_file_fails(tmp_path):
     (tmp_path / "startup_early.txt").write_text("".join(lines[:-1]))
     with pytest.raises(ValueError, match="values"):
         startup.read_phase(tmp_path, "early")
+
+
+# analog ground: EN at 1.01 us, first RST fall at 6 us, then an edge every 1 us
+EN = 1.01e-6
+FINAL = 0.6
+TAU = 0.2e-6
+GRID = np.arange(0, 19e-6, 5e-9)
+FIRST_FALL = 6e-6
+
+
+def reset_wave(first_fall=FIRST_FALL):
+    high = GRID < first_fall
+    after = GRID >= first_fall
+    high[after] = np.floor((GRID[after] - first_fall) / 1e-6) % 2 == 1
+    return np.where(high, VDD, 0.0)
+
+
+def ground_wave(tau=TAU, start=0.0):
+    values = np.full(GRID.size, start)
+    on = GRID > EN
+    values[on] = FINAL + (start - FINAL) * np.exp(-(GRID[on] - EN) / tau)
+    return values
+
+
+def kick(at, size=1e-3, tau=50e-9):
+    after = GRID >= at
+    wave = np.zeros(GRID.size)
+    wave[after] = size * np.exp(-(GRID[after] - at) / tau)
+    return wave
+
+
+def plate_kicks():
+    return sum(kick(FIRST_FALL + 5e-9 + k * 1e-6) for k in range(13))
+
+
+def test_ground_known_answer():
+    seconds, final, drift, autozero = startup.ground_settling(EN, VDD, GRID, ground_wave(), reset_wave())
+    assert seconds == pytest.approx(TAU * np.log(FINAL / 0.3e-3), rel=2e-3)
+    assert final == pytest.approx(FINAL, abs=1e-9)
+    assert drift == pytest.approx(0, abs=1e-9)
+    assert autozero == pytest.approx(FIRST_FALL - 20e-9 - EN, rel=1e-3)
+
+
+def test_ground_slower_settling_takes_longer():
+    fast, *_ = startup.ground_settling(EN, VDD, GRID, ground_wave(), reset_wave())
+    slow, *_ = startup.ground_settling(EN, VDD, GRID, ground_wave(2 * TAU), reset_wave())
+    assert slow == pytest.approx(2 * fast, rel=2e-3)
+
+
+def test_ground_from_above_counts_the_same():
+    below, *_ = startup.ground_settling(EN, VDD, GRID, ground_wave(start=0.0), reset_wave())
+    above, *_ = startup.ground_settling(EN, VDD, GRID, ground_wave(start=2 * FINAL), reset_wave())
+    assert above == pytest.approx(below, rel=2e-3)
+
+
+def test_ground_plate_kicks_between_half_ends_are_ignored():
+    values = ground_wave() + plate_kicks()
+    seconds, *_ = startup.ground_settling(EN, VDD, GRID, values, reset_wave())
+    assert seconds == pytest.approx(TAU * np.log(FINAL / 0.3e-3), rel=2e-3)
+
+
+def test_ground_kick_before_the_first_autozero_end_counts():
+    values = ground_wave() + kick(4e-6)
+    seconds, *_ = startup.ground_settling(EN, VDD, GRID, values, reset_wave())
+    assert seconds == pytest.approx(4e-6 + 50e-9 * np.log(1 / 0.3) - EN, rel=2e-3)
+
+
+def test_ground_reset_edge_direction_matters():
+    # a kick just after the first fall lies between half ends; with RST inverted it would not
+    values = ground_wave() + kick(FIRST_FALL + 0.5e-6)
+    seconds, *_ = startup.ground_settling(EN, VDD, GRID, values, reset_wave())
+    assert seconds < 2e-6
+    inverted, *_ = startup.ground_settling(EN, VDD, GRID, values, VDD - reset_wave())
+    assert inverted > 5e-6
+
+
+def test_ground_outside_at_a_half_end_counts_to_the_next():
+    values = ground_wave() + np.where((GRID > 11.5e-6) & (GRID < 12.5e-6), 0.5e-3, 0.0)
+    seconds, *_ = startup.ground_settling(EN, VDD, GRID, values, reset_wave())
+    assert seconds == pytest.approx(13e-6 - 20e-9 - EN, rel=1e-3)
+
+
+def test_ground_drift_fails():
+    values = ground_wave() + 0.2e-3 * (GRID / 2e-6)
+    with pytest.raises(ValueError, match="drifts"):
+        startup.ground_settling(EN, VDD, GRID, values, reset_wave())
+
+
+def test_ground_settled_at_en_fails():
+    with pytest.raises(ValueError, match="already settled"):
+        startup.ground_settling(EN, VDD, GRID, ground_wave(start=FINAL), reset_wave())
+
+
+def test_ground_without_reset_fall_fails():
+    with pytest.raises(ValueError, match="never falls"):
+        startup.ground_settling(EN, VDD, GRID, ground_wave(), np.full(GRID.size, VDD))
+
+
+def test_ground_with_too_few_half_ends_fails():
+    with pytest.raises(ValueError, match="half ends"):
+        startup.ground_settling(EN, VDD, GRID, ground_wave(), reset_wave(16e-6))
+
+
+def test_ground_garbled_or_unequal_fails():
+    values = ground_wave()
+    values[100] = np.nan
+    with pytest.raises(ValueError):
+        startup.ground_settling(EN, VDD, GRID, values, reset_wave())
+    with pytest.raises(ValueError):
+        startup.ground_settling(EN, VDD, GRID, ground_wave()[:-1], reset_wave())
+
+
+def write_ground(folder, phase, agnd, agndq, reset):
+    np.savetxt(folder / f"startup_{phase}_ground.txt", np.column_stack([GRID, agnd, agndq, reset]))
+
+
+def test_ground_figures_take_the_worse_phase(tmp_path):
+    for phase in startup.PHASES:
+        write_phase(tmp_path, phase, EN, np.full(8, 0.4), ready_from(2))
+    write_ground(tmp_path, "early", ground_wave(), ground_wave(TAU / 2), reset_wave())
+    write_ground(tmp_path, "late", ground_wave(2 * TAU), ground_wave(TAU / 2), reset_wave())
+    figures = startup.startup_figures(tmp_path)
+    expected = TAU * np.log(FINAL / 0.3e-3) * 1e6
+    assert figures["agnd_settle_early_us"] == pytest.approx(expected, rel=2e-3)
+    assert figures["agnd_settle_us"] == pytest.approx(2 * expected, rel=2e-3)
+    assert figures["agndq_settle_us"] == pytest.approx(expected / 2, rel=2e-3)
+    assert figures["agnd_final_late_v"] == pytest.approx(FINAL, abs=1e-9)
+
+
+def test_missing_ground_file_fails(tmp_path):
+    for phase in startup.PHASES:
+        write_phase(tmp_path, phase, EN, np.full(8, 0.4), ready_from(2))
+    write_ground(tmp_path, "early", ground_wave(), ground_wave(), reset_wave())
+    with pytest.raises(OSError):
+        startup.startup_figures(tmp_path)
+
+
+def test_ground_file_without_rst_fails(tmp_path):
+    np.savetxt(tmp_path / "startup_early_ground.txt", np.column_stack([GRID, ground_wave(), ground_wave()]))
+    with pytest.raises(ValueError, match="columns"):
+        startup.read_ground(tmp_path, "early")
+
+
+def test_garbled_ground_file_fails(tmp_path):
+    (tmp_path / "startup_early_ground.txt").write_text("0 0.6 0.6 1.2\n1e-9 agnd 0.6 1.2\n")
+    with pytest.raises(ValueError):
+        startup.read_ground(tmp_path, "early")
