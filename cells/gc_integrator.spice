@@ -48,11 +48,8 @@ xmin2 fold2 AGNDQ tail VSS sg13_lv_nmos w=40u l=1u ng=4
 * fold sources, 35 uA each as 3.5x the bias diode
 * 12.5 uA left in each cascode at balance and 25 uA of slew current against the 45 uA tail,
 * so the tail's 13 % rise against the folds at fast_hot still leaves more than 15 uA
-* A PMOS in triode ahead of their gates (30 to 66 kohm over corners) makes a filter near
-* 1 MHz with their own gate capacitance, which keeps the IB_OTA diode's noise out of the folds.
-xmrfg IB_OTA VSS vbf VDD sg13_lv_pmos w=1u l=1u
-xmfold1 fold1 vbf VDD VDD sg13_lv_pmos w=140u l=1u ng=14
-xmfold2 fold2 vbf VDD VDD sg13_lv_pmos w=140u l=1u ng=14
+xmfold1 fold1 IB_OTA VDD VDD sg13_lv_pmos w=140u l=1u ng=14
+xmfold2 fold2 IB_OTA VDD VDD sg13_lv_pmos w=140u l=1u ng=14
 
 * PMOS cascodes, 12.5 uA deep in weak inversion for a small Vdsat, L=2u for gm/gds near 300
 xmpc1 OUT vbpc fold1 VDD sg13_lv_pmos w=120u l=2u ng=12

@@ -52,10 +52,10 @@ xm7b VOUT NS VSS VSS sg13_lv_nmos w=27u l=4u ng=3
 xrz N1 NZ VSS rppd w=0.5u l=17u b=0
 xcc NZ VOUT cap_cmim w=44.67u l=44.67u
 
-* hold capacitor, 3 pF, bottom plate on the driven node P
+* hold capacitor, 4 pF, bottom plate on the driven node P
 * It loads the integrator only in integrate, where the extra load lowers the noise
 * sampled at the SHE fall without touching the reset loop's phase margin.
-xch X P cap_cmim w=44.7u l=44.7u
+xch X P cap_cmim w=51.6u l=51.6u
 
 * input switch VIN to P
 xsin P INT VIN VSS sg13_lv_nmos w=2u l=0.5u

@@ -95,7 +95,12 @@ The budgets are at least 4 uA in each cascode and 15 uA of slew current over the
 2. As 1, with that PMOS source cascoded from the fold cascodes' bias, so it sees the folds' VSD. The tail fell to 38.8 uA at tt but stayed at 1.52 times the fold current at fast_hot (slew 14.5 uA), because the replica still ran in triode. Rejected.
 3. A plain diode again, with the tail and its diode at L = 2 um. The bias then starved itself at slow_cold (fold sources at 43 mV of VSD, 19.4 uA): the fold cascodes' bias was mirrored from the tail reference, which now hangs on that bias through its cascode. Mirroring it from the NMOS cascode's bias diode instead broke the loop. Slew current 15.2 uA at fast_hot, too close to 15. Rejected.
 4. Folds at 35 uA and cascodes and mirror at 15 uA. Every corner and crossing met the budgets (at least 11.4 uA per cascode, 23.7 uA of slew, tail moving at most 5.4 %, reset loop 68.4 deg or more), and in the macro at fast_hot (`signoff sim ... settle history`, extracted core) settling was 24 uV and the over-range recovery 17 uV. But the noise was 1.002 fF at fast_hot (`signoff sim ... noise`, extracted core), with the OTA's reset term up from 420 to 488 uV. Rejected.
-5. Tail at 50 uA and folds at 40 uA, so the fold-to-tail ratio falls from 0.875 to 0.8: 1.005 fF (schematic). The sampled reset noise goes as kT times the capacitance on INM times an excess factor of the OTA, so a larger pair gm alone does not lower it; only the ratio of the folds' and mirror's gm to the pair's does. With a filter on the tail's gate (0.8 MHz), which keeps the reference branch's noise out of the reset loop's band: 0.977 fF. With MOS filters, a long NMOS in triode and an NMOS gate capacitor on the tail gate and a long PMOS in triode ahead of the fold gates, whose own gate capacitance closes the filter: 0.952 fF (schematic, `signoff sim ... noise --corner fast_hot --schematic`). The filters are MOS devices because the core's layout script draws only transistors and Cf units. Kept.
+5. Tail at 50 uA and folds at 40 uA, so the fold-to-tail ratio falls from 0.875 to 0.8: 1.005 fF (schematic). The sampled reset noise goes as kT times the capacitance on INM times an excess factor of the OTA, so a larger pair gm alone does not lower it; only the ratio of the folds' and mirror's gm to the pair's does. With a filter on the tail's gate (0.8 MHz), which keeps the reference branch's noise out of the reset loop's band: 0.977 fF. With MOS filters, an NMOS in triode and an NMOS gate capacitor on the tail gate, and a PMOS in triode ahead of the fold gates, whose own gate capacitance closes the filter: 0.952 fF (schematic, `signoff sim ... noise --corner fast_hot --schematic`). The filters are MOS devices because the core's layout script draws only transistors and Cf units. In the macro at the three corners (`signoff sim ... sweep settle history noise loop`, extracted core) noise was 0.919, 0.874 and 0.943 fF, but two faults showed. The code step fell to -2.56 % at tt and -3.11 % at fast_hot, because with 15 uA in the cascodes the OTA's mid-range gain fell from 65 to 60 dB (the OTA alone gave -0.84 and -1.35 % on the one-block bench). And at slow_cold the settling figure rose to 472 uV and the INL to 0.57 %, because the filters' resistors were far larger than intended: 186 kohm at ss and 734 kohm at ff for the 0.5/20 um NMOS, 1.09 Mohm at ss for the 0.5/10 um PMOS (a .op of each device at its bias), so the tail and fold currents crept for microseconds after the wake. Rejected.
+6. As 5, with the cascodes at L = 4 um and twice the width: the OTA's step error at fast_hot only went from -1.35 to -1.07 %, because the fold sources and the mirror at about 0.1 V of VDS set the output resistance, and the reset loop fell to 36 deg. Rejected.
+7. As 5, with the NMOS mirror at L = 4 um: the reset loop fell to 58 deg at fast_hot. Rejected.
+8. Folds at 35 uA and the tail at 45 uA, so 12.5 uA stays in each cascode at balance: the OTA's step error at fast_hot is -1.13 %, the mid-range gain about 2 dB higher, and the fold-to-tail ratio 0.78. The filter resistors are a 0.5/4 um NMOS (40 to 44 kohm at every corner) and a 1/1 um PMOS (66 kohm at ss, 30 kohm at ff), which put both filters near 1 MHz with time constants under 0.35 us. Kept.
+
+The same round moved the VSS Metal4 column between the INM and FB columns of the core, which took the INM-to-FB coupling from 21.3 to 16.1 fF (`signoff extract`), about +0.4 % on the code step.
 
 The kept OTA on the one-block schematic bench:
 
@@ -187,7 +192,7 @@ gc_agnd was reworked for noise. On its one-block bench (benches/blocks/gc_agnd_t
 Other failures
 --------------
 
-* Code step with the extracted core: Magic extracts about 29 fF from INM to FB in the drawn core, 2.4 % of Cf, while the reference array is still schematic. The code step fell from -0.11 % to -2.94 % at fast_hot (`signoff sim ... sweep --corner fast_hot`, extracted core). A Metal5 plane under the whole Cf array put the TopMetal1 straps of INM over FB metal between the units. Narrow straps along the units' edges replaced it, which brought the coupling to 21.5 fF (`signoff extract`). What is left is mostly the fringe of each unit's top plate to its own bottom plate, which a reference array drawn the same way would carry too.
+* Code step with the extracted core: Magic extracts about 29 fF from INM to FB in the drawn core, 2.4 % of Cf, while the reference array is still schematic. The code step fell from -0.11 % to -2.94 % at fast_hot (`signoff sim ... sweep --corner fast_hot`, extracted core). A Metal5 plane under the whole Cf array put the TopMetal1 straps of INM over FB metal between the units. Narrow straps along the units' edges replaced it, which brought the coupling to 21.5 fF (`signoff extract`). An extraction of copies of that core (commit 3f386f5) with one layer removed at a time, run outside the project, split what was left: about 8.0 fF is Magic's sidewall rule for TopMetal1 over each unit's own Metal5 margin (0.33 fF a unit), which the kit's cap_cmim model already holds in its perimeter term, so it is counted twice; 5.5 fF is the TopMetal1 straps crossing the units' own Metal5 enclosure; 4.8 fF is the INM and FB Metal4 columns side by side at 0.5 um for 49 um; 1.7 fF is fringe to neighbouring units. It is not the fringe of each unit's top plate, as this note said before. A VSS column now runs between the INM and FB columns, and `signoff extract` gives 16.1 fF.
 * Code change at the CLK rise: with CODE going from 0 to 16 at the CLK rise itself, the held sample moved by 3.1 mV at tt on the first whole-macro schematic (1.0 mV after the hold capacitor grew to 3 pF). A change 100 ns after the rise moved it by 0.3 uV (0.1 uV), so the timing rule in the README stands and benches/code_timing.sp keeps the allowed case as a row.
 
 Sequencer and model

@@ -83,3 +83,56 @@ Review of the first whole-macro netlists
    * - the noise estimate froze SNS against AGND at the RST fall with the OTA's gain for every device, and cut analog ground at 100 kHz
      - the estimate follows the circuit, term by term (doc/design_notes.rst)
      - noise bench at every corner and the noise_method row
+
+Review of the landed design
+---------------------------
+
+A review of the landed netlists, benches and documents, made after the first sign-off, found the cases below. Each names the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - severity
+     - fix
+     - run
+   * - AGNDQ was kicked by the rest nodes of both T-switches: the reset switch's middle node took the 12 um FB-side half's channel charge (a 67 to 81 mV dip and about -81 uV on AGNDQ at each RST fall), and the hold loop's T-switch added about +49 uV at each SHE fall, so VINT carried about 0.3 mV that depended on the clock period through AGNDQ's 1.1 us time constant
+     - serious
+     - both middle nodes rest on AGND, which the plates already kick, and the FB-side half's PMOS is 16 um against the NMOS's 12 um, so their channel charges cancel at mid-rail
+     - the sweep's AGNDQ movement from auto-zero to sampling, AGNDQ_BEFORE_AFTER; the one-block integrator bench prints the middle node's dip (24 mV at tt, from 67 mV) and the charge into AGND
+   * - the loop bench held VINT at its reset level, so ota_stability never saw the integrate loop at 0.24 V or 0.99 V, where integrate ends
+     - moderate
+     - the integrate loop is probed with VINT held at both ends of the range at each corner, and ota_pm_deg takes the worst configuration
+     - LOOP_RUN
+   * - the one-block integrator bench loaded VINT with a fixed 1 pF and the model's settling deck with 3 pF to ground, while in the macro the 3 pF hold capacitor joins VINT at the INT rise still holding the previous sample
+     - moderate
+     - both benches switch the hold capacitor in from the previous level; the one-block bench reads code 0 after 0, 16 after 0 and 0 after 16 that way
+     - `python3 -m gibbous.blockbench gc_integrator CORNER` and the model bench
+   * - model_gain could pass with a wrong model, because codes 0 and 16 differ only in bit 4 and the model took its unit from bit 4 alone
+     - serious
+     - the model is compared with the transistors over all 17 codes (a least-squares slope), the code-8 level is its own row, and a planted extra unit on bit 3 moves only the transistor side
+     - MODEL_RUN
+   * - tests/test_model.py compared charges of about 0.24 pC with pytest.approx's default absolute tolerance of 1e-12, so a doubled, sign-flipped charge passed, and two tests asserted one side of an exact value
+     - moderate
+     - relative tolerances, both sides of each exact value, and cases for a factor of 2, a swapped sign and a missing input
+     - `python3 -m pytest tests/test_model.py tests/test_sweep.py`
+   * - gibbous/noise.py referred the noise to the input with a typed Cf (1.2 pF times 1.0, 1.1 or 0.9) while the runs measured 1.221, 1.338 and 1.103 pF, so the figures were about 2 % low
+     - moderate
+     - the noise bench measures the charge-to-output gain and the script refers with it
+     - NOISE_RUN
+   * - the layout note and the pending row called the 21 fF between INM and FB "unit fringe"
+     - minor
+     - an extraction of copies of the 3f386f5 core with one layer removed at a time (run outside the project) split it: about 8.0 fF is Magic's sidewall rule for TopMetal1 over each unit's own Metal5 margin (0.33 fF a unit), which the kit's cap_cmim model already holds in its perimeter term, 5.5 fF the TopMetal1 straps crossing the units' own Metal5 enclosure, 4.8 fF the INM and FB Metal4 columns side by side at 0.5 um for 49 um, and 1.7 fF fringe to neighbouring units; the note and the row now say so, and a VSS column now runs between the INM and FB columns
+     - `signoff extract signoff/gc_integrator.toml gc_integrator`: 16.1 fF from INM to FB beyond the Cf devices, from 21.3 fF with the columns side by side
+   * - benches/blocks/*.sp named the kit's installed path in their .lib lines
+     - minor
+     - they include a corner file that gibbous/blockbench.py writes from the configurations' corners, and the kit's .spiceinit finds the libraries under $PDK_ROOT
+     - `python3 -m gibbous.blockbench BLOCK CORNER ...` for each of the three blocks
+   * - doc/model_records.rst and several figures here named no run or an older one, the datasheet credited "analog ground within 0.3 mV" to the logic bench, where it is a typed time constant, and the average-current estimate left out the 10 uA into IREF during the wake
+     - minor
+     - each figure is taken again from a named run or removed, the startup bench measures analog ground's settling in the macro, and the estimate counts IREF
+     - STARTUP_RUN; `make model-records`; tests/test_datasheet.py
+   * - doc/design_review.rst and doc/design_notes.rst spoke of "the plan"
+     - minor
+     - they speak of the design
+     - none needed

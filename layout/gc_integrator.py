@@ -26,7 +26,7 @@ ROWS = [
     ("nmos", ["xmnc3", ("xmn3", "xmn4"), "xmnc4", "xmpdmir", "xmpdout", "xminvn"]),
     ("nmos", ["xmctf", "xmrtf", "xmnbias", "xmnbnc", "xmnbpc", "xmpdbn", "xmpdbf", "xmpdbnc", "xmtail", ("xmin1", "xmin2"),
               "xmdumn", "xms1n", "xms2n", "xms3n"]),
-    ("pmos", ["xminvp", "xmpdib", "xmpdbpc", "xmpbpc", "xmpbnc", "xmptail", "xmpib", "xmrfg",
+    ("pmos", ["xminvp", "xmpdib", "xmpdbpc", "xmpbpc", "xmpbnc", "xmptail", "xmpib",
               "xmdump", "xms1p", "xms2p", "xms3p"]),
     ("pmos", ["xmptc", "xmpc1", ("xmfold1", "xmfold2"), "xmpc2"]),
 ]

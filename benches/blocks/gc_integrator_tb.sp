@@ -18,7 +18,7 @@ vhalf half 0 {vdd/2}
 videal ideal 0 {vint_ideal}
 
 * Conversion: reset 0-1u, integrate 1-2u, reset 2-3u, integrate 3-8u, lengthened so the
-* same conversion gives its settled value. The 3 pF hold capacitor joins VINT at each
+* same conversion gives its settled value. The 4 pF hold capacitor joins VINT at each
 * integrate half holding the previous sample, as the sample-and-hold's plate does.
 .param prev=8
 .param vprev={vdd/2 - (3.2p - (56+prev)*unit)*vdd/2/(24*unit)}
@@ -37,7 +37,7 @@ cref inm plate {cref}
 crest inm half {crest}
 cload vint 0 25f
 vprevs prevs 0 {vprev}
-chold hp agndq {3p*cap_cpara}
+chold hp agndq {4p*cap_cpara}
 shold_in hp vint intph 0 swhold
 shold_pre hp prevs rst 0 swhold
 .model swhold sw vt={vdd/2} vh=0.05 ron=2k roff=1e12
@@ -68,13 +68,13 @@ cparr inmr 0 1p
 crefr inmr half {87*unit}
 cloadr outr 0 1p
 
-* integrate loop, 1 Gohm across Cf sets the DC point only
+* integrate loop, 20 Mohm across Cf sets the DC point only, small enough that INM leakage cannot move it
 vddi vddi 0 {vdd}
 ibi ibi 0 10u
 xin vddi 0 vddi ibi agndq agnd inmi 0 vddi outi fbi gc_integrator
 vprobi fbi outi dc 0 ac 0
 iprobi 0 outi dc 0 ac 0
-rdc fbi inmi 1g
+rdc fbi inmi 20meg
 csensi inmi half 3.2p
 cpari inmi 0 1p
 crefi inmi half {87*unit}
