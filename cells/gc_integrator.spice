@@ -47,7 +47,7 @@ xmin2 fold2 AGNDQ tail VSS sg13_lv_nmos w=40u l=1u ng=4
 
 * fold sources, 35 uA each as 3.5x the bias diode
 * 12.5 uA left in each cascode at balance and 25 uA of slew current against the 45 uA tail,
-* so the tail's 13 % rise against the folds at fast_hot still leaves more than 15 uA
+* so the tail's 9 % rise against the folds at fast_hot still leaves more than 15 uA
 xmfold1 fold1 IB_OTA VDD VDD sg13_lv_pmos w=140u l=1u ng=14
 xmfold2 fold2 IB_OTA VDD VDD sg13_lv_pmos w=140u l=1u ng=14
 

@@ -100,9 +100,11 @@ The budgets are at least 4 uA in each cascode and 15 uA of slew current over the
 7. As 5, with the NMOS mirror at L = 4 um: the reset loop fell to 58 deg at fast_hot. Rejected.
 8. Folds at 35 uA and the tail at 45 uA, so 12.5 uA stays in each cascode at balance: the OTA's step error at fast_hot is -1.13 %, the mid-range gain about 2 dB higher, and the fold-to-tail ratio 0.78. The filter resistors are a 0.5/4 um NMOS (40 to 44 kohm at every corner) and a 1/1 um PMOS (66 kohm at ss, 30 kohm at ff), which put both filters near 1 MHz with time constants under 0.35 us. Kept.
 
+9. As 8, in the macro at the three corners (`signoff sim ... sweep settle history noise`, extracted core): code step -2.06, -2.00 and -2.53 %, settling 12, 13 and 18 uV, over-range recovery 22, 33 and 24 uV, but noise 0.914, 0.872 and 0.974 fF, too close to 1 fF once the noise is referred with the measured Cf. The breakdown at fast_hot (schematic) put the fold filter's own PMOS resistor at 149 uV in the reset term, more than the IB_OTA diode's 113 uV that it filtered, because at a 1 MHz pole its kT/C lands inside the reset loop's band, and a lower pole would slow the wake again. Without that filter: 0.972 fF (schematic). The integrate-phase term (259 uV) falls with the load that the hold capacitor puts on the OTA, and the OTA now settles with room to spare, so the hold capacitor went from 3 to 4 pF: 0.951 fF, settling 22 uV, OTA loop 67.7 deg and buffer loop 81.4 deg at fast_hot (schematic). Kept.
+
 The same round moved the VSS Metal4 column between the INM and FB columns of the core, which took the INM-to-FB coupling from 21.3 to 16.1 fF (`signoff extract`), about +0.4 % on the code step.
 
-The kept OTA on the one-block schematic bench:
+The kept OTA on the one-block schematic bench (`python3 -m gibbous.blockbench gc_integrator CORNER`, with the 4 pF hold capacitor); the gain is the least over 0.17 V to VDD - 0.2 V:
 
 .. list-table::
    :header-rows: 1
@@ -115,64 +117,72 @@ The kept OTA on the one-block schematic bench:
      - tail move %
      - reset loop deg
      - integrate loop deg
+     - least gain dB
    * - tt
-     - 48.5
-     - 37.4
-     - 12.9
-     - 26.6
-     - 4.5
-     - 69.2
-     - 81.1
+     - 43.7
+     - 33.0
+     - 10.9
+     - 22.9
+     - 4.4
+     - 69.3
+     - 80.8
+     - 36.5
    * - slow_cold
-     - 43.9
-     - 36.5
-     - 14.4
-     - 28.5
+     - 39.6
+     - 32.2
+     - 12.3
+     - 25.1
      - 5.2
-     - 69.6
-     - 82.2
+     - 69.8
+     - 82.0
+     - 41.2
    * - fast_hot
-     - 55.0
-     - 38.6
-     - 10.4
-     - 22.9
+     - 48.7
+     - 33.9
+     - 9.0
+     - 19.9
      - 3.4
-     - 64.8
+     - 65.4
      - 77.7
+     - 30.8
    * - ss_cold_low
-     - 43.9
-     - 36.5
-     - 14.4
-     - 28.5
+     - 39.6
+     - 32.2
+     - 12.3
+     - 25.1
      - 5.2
-     - 69.6
-     - 82.2
+     - 69.8
+     - 82.0
+     - 41.2
    * - ff_hot_low
-     - 53.0
-     - 38.3
-     - 11.2
-     - 23.9
+     - 47.4
+     - 33.8
+     - 9.5
+     - 20.7
      - 3.6
-     - 65.5
-     - 78.7
+     - 65.9
+     - 78.4
+     - 31.0
    * - ss_passive_fast
-     - 43.9
-     - 36.5
-     - 14.4
-     - 28.5
+     - 39.6
+     - 32.2
+     - 12.3
+     - 25.1
      - 5.2
-     - 67.9
-     - 82.2
+     - 68.0
+     - 82.0
+     - 41.2
    * - ff_passive_slow
-     - 55.0
-     - 38.6
-     - 10.4
-     - 22.9
+     - 48.7
+     - 33.9
+     - 9.0
+     - 19.9
      - 3.4
-     - 66.6
+     - 67.1
      - 77.7
+     - 30.8
 
-The tail still rises by about 13 % from tt to fast_hot against the folds, because the NMOS diode's VGS and the tail's drain voltage move apart over corners. L = 2 um keeps that within the slew budget. The OTA now draws about 110 uA at fast_hot against 82 uA before.
+The tail still rises by about 9 % from tt to fast_hot against the folds, because the NMOS diode's VGS and the tail's drain voltage move apart over corners. L = 2 um keeps that within the slew budget. The OTA with its bias branches draws 97 uA at tt and 100 uA at fast_hot, against 82 uA before, and its mid-range gain is 60 to 62 dB against 65 dB. The reset switch's middle node dips 23 to 26 mV at the RST fall, and the step on OUT is -0.2 to -1.2 mV.
 
 Analog-ground noise
 -------------------
@@ -213,3 +223,10 @@ Sequencer and model
 * Starting unpowered moved the settling figure at fast_hot from 862 to 431 uV, because the bench's first code-0 conversion follows the wake and its hold capacitor's starting charge had changed. The figure depended on a start-up state, so the settle bench now also reads code 0 at 500 kHz right after code 16, where the hold capacitor starts from the code-16 level, and the row takes the worst of the three. That case gives 956 uV at fast_hot against 1000 uV (169 uV at tt and 147 uV at slow_cold), so the row is met with 44 uV to spare. About 0.3 mV of it is the INM leakage ramp in the 5 us reference integrate, and the rest is the integrate loop's settling at 0.24 V, where the OTA's gain is low (integrator_gain_range).
 * With the sequencer in the macro, the power-down current at tt with CLK running rose from 28 to 84 nA, 52 nA of it from the sequencer's flip-flops, which keep clocking while EN is low. It is far under the 1000 nA row, so CLK is not gated ahead of the sequencer.
 * The planted fault bit4_extra_unit crashed the model bench's macro deck at slow_cold: the power-down operating point failed at the IREF node although the clean circuit converged. A .nodeset at VDD on that node let the faulted run finish (model code step +4.05 %, caught by model_code_step), but the clean run then failed at slow_cold in the same way. The .nodeset was taken out again. The cause: the extra unit is a capacitor and changes nothing at DC, but it reorders the matrix, and the power-down operating point, where most nodes are held only by off devices, converged or failed on such small changes (the clean run needed dynamic gmin stepping). Fix: the macro deck now starts unpowered, with VDD and the bench's IREF supply ramping from 0 V in the first microsecond and EN low, and CLK, EN and CODE start one CLK period later. Its operating point is all zeros. `signoff sim signoff/gibbous_cap.toml model` then converged without gmin or source stepping at all three corners, with and without the fault. Clean: model code step -1.99 % at tt, -2.00 % at slow_cold and -2.44 % at fast_hot. With the patch applied to a copy: +4.14 %, +4.05 % and +3.66 %, so model_code_step catches the fault. The macro deck later took the benches' simpler start (VDD up in 1 ns, EN 20 ns later, the timing of the first cut), and the same six runs gave the same code steps, again without stepping. model_gain at fast_hot moved from -0.04 to -0.14 %, because the code-0 conversion that the deck compares is the first after the wake, whose settling follows the hold capacitor's starting charge (see the settle bench note above).
+
+Benches at the range ends
+-------------------------
+
+* The first settle bench compared a conversion with a different one 18 us earlier, after a 5 us hold, so its figure mixed two histories, and about 303 uV of its 956 uV at fast_hot was INM leakage in the 5 us reference integrate. The bench now lengthens the read conversion's own integrate half to 10 us. VINT at the nominal CLK rise is the 500 kS/s value, because the run is the same up to that instant. The settled value is the line fitted to VINT from 6 us into the half, taken back to that instant, and its slope times Cf is printed as the INM leakage. A fit from 3 us still caught a 0.9 us tail of analog ground and read the leakage at tt 20 times too high.
+* The over-range bench first gated its extra sensor capacitance with a hard B source, and the transient stopped with 'timestep too small'. A 1 kohm in series with the source fixed it.
+* The loop bench's range-end operating points failed at slow_cold ('timestep too small'), until a .nodeset that follows each configuration's target level was added. The 1 Gohm DC path across Cf became 20 Mohm with a bench DC source, because 0.13 nA of INM leakage at fast_hot would have moved a 1 Gohm operating point by 0.13 V. The one-block integrator bench's integrate loop now uses 20 Mohm for the same reason.
