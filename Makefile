@@ -1,7 +1,8 @@
 PYTHON ?= python3
 CONFIGS := signoff/gibbous_cap.toml signoff/gc_integrator.toml
+BLOCK_CORNERS ?= tt slow_cold fast_hot
 
-.PHONY: signoff test layout gmid crossings model-records datasheet sequencer-netlist
+.PHONY: signoff test layout gmid crossings blocks model-records datasheet sequencer-netlist
 
 layout:
 	$(PYTHON) layout/gc_integrator.py
@@ -18,6 +19,9 @@ test:
 
 gmid:
 	$(PYTHON) -m gibbous.gmid
+
+blocks:
+	for block in gc_integrator gc_agnd gc_sample_hold; do $(PYTHON) -m gibbous.blockbench $$block $(BLOCK_CORNERS) -j 3 || exit 1; done
 
 model-records: layout
 	signoff sim signoff/gibbous_cap.toml model --corner tt,slow_cold,fast_hot -j 1 --out build/model/signoff
