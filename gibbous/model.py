@@ -1,4 +1,4 @@
-"""Real-number model built from block runs at a corner, and its code step against the macro's."""
+"""Real-number model built from block runs at a corner, and its 17-code transfer against the macro's."""
 
 import math
 import os
@@ -6,6 +6,8 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL_SOURCE = ROOT / "rtl" / "gibbous_cap_model.sv"
@@ -15,11 +17,16 @@ SENSOR_PF = 3.2
 SNS_PARASITIC_PF = 1.0
 PROBE_HZ = 100e3
 STEP_CODES = 16
+CODES = 17
+BALANCE_CODE = 8
+LOWER_BITS = 4
 IDEAL_STEP_AT_1V2 = 0.025
 HALF_PERIOD_NS = 1000.0
 RESIDUE_FLOOR = 1e-6
 RINGING_LIMIT = -1e-4
 NGSPICE_SECONDS = 600
+HOLD_PF = 3.0
+HOLD_SWITCH_OHM = 2500
 ICARUS_SECONDS = 120
 
 # model parameter names, in the order of the model's parameter list
@@ -86,6 +93,13 @@ def settle_tau_ns(fraction, window_ns=HALF_PERIOD_NS):
     return window_ns / math.log(1 / fraction)
 
 
+def step_residue(start, sampled, settled):
+    """Share of the integrator's step still to go at the sample."""
+    if settled == start:
+        raise ValueError("the integrator output does not move in the settling run")
+    return (settled - sampled) / (settled - start)
+
+
 def settle_residue(residue0, residue16):
     """Share of the step left at the sample, averaged over codes 0 and 16 as the code step sees it."""
     residue = (residue0 + residue16) / 2
@@ -96,25 +110,42 @@ def settle_residue(residue0, residue16):
     return max(residue, RESIDUE_FLOOR)
 
 
+def closed_loop_loss(gain, cf_ff, input_ff):
+    """Share of the ideal output step that an OTA of finite gain reaches, as the model takes it."""
+    return 1 / (1 + (1 + input_ff / cf_ff) / gain)
+
+
 def model_parameters(integrator, refarray, agnd, settle, vdd):
     """Model parameters from the figures of the four block runs."""
     unit = (refarray["agnd_code0_ff"] - refarray["agnd_code16_ff"]) / STEP_CODES
     if unit <= 0:
         raise ValueError("bit 4 adds no capacitance")
+    fixed = refarray["agnd_reset_ff"] - refarray["agnd_code0_ff"]
     cf = integrator["cf_ff"]
+    ota_input = integrator["inm_ff"] - cf
     gain = chord_gain(integrator["out0"], integrator["out16"], integrator["diff0"], integrator["diff16"])
-    residue = settle_residue(settle["residue0"], settle["residue16"])
+    residue = settle_residue(*(step_residue(settle[f"start{code}"], settle[f"sampled{code}"],
+                                            settle[f"settled{code}"]) for code in (0, STEP_CODES)))
+
+    # The output offset is what the settled outputs keep beyond the model's own transfer, because
+    # the level right after the RST fall is still moving with the reset switch's charge.
+    input_ff = 1000 * SENSOR_PF + 1000 * SNS_PARASITIC_PF + refarray["top_ff"] + ota_input
+    loss = closed_loop_loss(gain, cf, input_ff)
+    charges = signal_charges(vdd, agnd["agnd_v"], unit, fixed)
+    offsets = [settle[f"settled{code}"] - agnd["agndq_v"] + loss * charge / (cf * 1e-15)
+               for code, charge in zip((0, STEP_CODES), charges)]
+
     return {
         "CF_FF": cf,
         "UNIT_FF": unit,
-        "FIXED_FF": refarray["agnd_reset_ff"] - refarray["agnd_code0_ff"],
+        "FIXED_FF": fixed,
         "ARRAY_FF": refarray["top_ff"],
-        "OTA_INPUT_FF": integrator["inm_ff"] - cf,
+        "OTA_INPUT_FF": ota_input,
         "SNS_PARASITIC_FF": 1000 * SNS_PARASITIC_PF,
         "OTA_GAIN": gain,
         "AGNDQ_RATIO": agnd["agndq_v"] / vdd,
         "FOLLOWER_OFFSET_V": agnd["agnd_v"] - agnd["agndq_v"],
-        "OFFSET_V": (settle["offset0"] + settle["offset16"]) / 2,
+        "OFFSET_V": sum(offsets) / len(offsets),
         "TAU_NS": settle_tau_ns(residue),
     }
 
@@ -128,6 +159,42 @@ def gain_error_pct(model_step, transistor_step):
 def code_step(held):
     """Output change per code from the held samples of codes 0 and 16."""
     return (held[16] - held[0]) / STEP_CODES
+
+
+def transfer_slope(held):
+    """Least-squares output change per code over codes 0 to 16."""
+    held = np.asarray(held, dtype=float)
+    if held.shape != (CODES,) or not np.all(np.isfinite(held)):
+        raise ValueError(f"expected {CODES} finite held samples, got {held.shape}")
+    slope, _ = np.polyfit(np.arange(CODES), held, 1)
+    return float(slope)
+
+
+def code8_error_mv(model_held, transistor_held):
+    """Magnitude of the model's code-8 level minus the transistors', in mV."""
+    if len(model_held) != CODES or len(transistor_held) != CODES:
+        raise ValueError(f"expected {CODES} held samples from each side")
+    difference = model_held[BALANCE_CODE] - transistor_held[BALANCE_CODE]
+    if not math.isfinite(difference):
+        raise ValueError("the code-8 levels are not numbers")
+    return 1e3 * abs(difference)
+
+
+def bit_units(refarray):
+    """Capacitance of each lower bit in units of bit 4's unit, as the array is drawn."""
+    unit = (refarray["agnd_code0_ff"] - refarray["agnd_code16_ff"]) / STEP_CODES
+    return [(refarray["agnd_code0_ff"] - refarray[f"agnd_bit{bit}_ff"]) / unit for bit in range(LOWER_BITS)]
+
+
+def ideal_levels(agndq, charges, cf_ff):
+    """Integrator outputs that the signal charges of codes 0 and 16 give on Cf."""
+    return tuple(agndq - charge / (cf_ff * 1e-15) for charge in charges)
+
+
+def neighbour_levels(level0, level16):
+    """Levels of codes 1 and 15, the samples held before codes 0 and 16 in a sweep."""
+    step = (level16 - level0) / STEP_CODES
+    return level0 + step, level16 - step
 
 
 # parameter file
@@ -243,6 +310,15 @@ let agnd_code16_current = imag(i(vtop))
 print agnd_code16_current
 alter vcode4 dc=0
 
+* each lower bit alone
+foreach bit 0 1 2 3
+  alter vcode$bit dc={vdd}
+  ac lin 1 {PROBE_HZ} {PROBE_HZ}
+  let agnd_bit{{$bit}}_current = imag(i(vtop))
+  print agnd_bit{{$bit}}_current
+  alter vcode$bit dc=0
+end
+
 * reset phase, every plate on AGND
 alter vrstd dc={vdd}
 alter vrstdb dc=0
@@ -294,13 +370,14 @@ print agnd_v agndq_v
 """
 
 
-def settle_deck(header, netlist, vdd, agnd, agndq, unit_ff, fixed_ff, array_ff):
+def settle_deck(header, netlist, vdd, agnd, agndq, unit_ff, fixed_ff, array_ff, previous0, previous16):
     # RST falls at 1 us and the plates step 15 ns later, as INT rises in the macro.
     # The held sample is taken at 2 us, one integrate half after the RST fall.
     return deck_head("gibbous-cap model: gc_integrator settling with its loads", header, netlist) + f"""
 .param code=0
 .param unit={unit_ff}f fixed={fixed_ff}f array={array_ff}f
 .param selected={{fixed + code*unit}}
+.param previous={{{previous0} + ({previous16} - {previous0}) * code / {STEP_CODES}}}
 
 vdd vdd 0 {vdd}
 vagndq agndq 0 {agndq}
@@ -312,13 +389,25 @@ vexc exc 0 pwl(0 {agnd} 1.015u {agnd} 1.017u {vdd})
 vplate plate 0 pwl(0 {agnd} 1.015u {agnd} 1.017u 0)
 xint vdd 0 vdd ib agndq inm rst rstb vint vint gc_integrator
 
-* sensor, pin parasitic, reference array, hold capacitor and wire
+* sensor, pin parasitic, reference array and wire
 csensor inm exc {SENSOR_PF}p
 cpar inm 0 {SNS_PARASITIC_PF}p
 cselected inm plate {{selected}}
 crest inm agnd {{array - selected}}
-chold vint 0 3p
 cwire vint 0 25f
+
+* Hold capacitor. The macro's flip-around hold brings it back from VOUT still charged, so it
+* holds the previous sample until the RST fall and joins VINT as INT rises. Here that sample
+* is the neighbouring code's (code 1 before code 0, code 15 before code 16), as in a sweep
+* through the codes. Its buffer side stays on AGNDQ. The switches are bench parts, at about
+* the on-resistance of the hold's input switch at mid-rail.
+.model holdswitch sw vt={vdd / 2} vh=0 ron={HOLD_SWITCH_OHM} roff=1e12
+vprevious previous 0 {{previous}}
+vkeep keep 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
+vjoin join 0 pwl(0 0 1.015u 0 1.017u {vdd})
+skeep previous hold keep 0 holdswitch
+sjoin hold vint join 0 holdswitch
+chold hold agndq {HOLD_PF}p
 
 .control
 set num_threads=1
@@ -326,16 +415,16 @@ foreach c 0 16
   alterparam code=$c
   reset
   tran 2n 4u
-  meas tran autozero find v(vint) at=1.014u
-  meas tran sampled find v(vint) at=2u
+  meas tran start find v(vint) at=1.014u
+  meas tran sample find v(vint) at=2u
   meas tran late find v(vint) at=3u
   meas tran last find v(vint) at=4u
   * INM leakage ramps VINT by up to 0.5 mV/us when hot, so the settled value at the
   * sample is taken back along the ramp from 3 and 4 us.
-  let settled = 2 * late - last
-  let offset$c = autozero - {agndq}
-  let residue$c = (settled - sampled) / (settled - autozero)
-  print offset$c residue$c
+  let start$c = start
+  let sampled$c = sample
+  let settled$c = 2 * late - last
+  print start$c sampled$c settled$c
 end
 .endc
 .end
@@ -345,7 +434,10 @@ end
 def macro_deck(header, netlist, vdd):
     top = "".join(line for line in TOP_CELL.read_text().splitlines(keepends=True)
                   if not line.lower().startswith(".include"))
-    return deck_head("gibbous-cap model: macro at codes 0, 8 and 16 after a wake", header, netlist) + top + f"""
+    # one measure of its own for each code, so a measure that fails leaves no stale value
+    measures = "".join(f"meas tran held{code} find v(vout) at={held_time_us(code):.2f}u\n"
+                       for code in range(CODES))
+    return deck_head("gibbous-cap model: macro at codes 0 to 16 after a wake", header, netlist) + top + f"""
 * Supplies and bias. VDD comes up from 0 V in 1 ns, as in the macro benches, so the operating
 * point is the unpowered macro.
 vdd vdd 0 pwl(0 0 1n {vdd})
@@ -356,20 +448,23 @@ viref irefm iref 0
 * it at the source's rail.
 rbench vbench irefm 1g
 
-* a 4 us wake, then conversions at code 0 (from 4 us), 8 (from 6 us) and 16 (from 8 us)
+* a 4 us wake, then code k from the reset half that starts at 4 us + 2 us * k
 vclk clks 0 pulse(0 {vdd} 0 2n 2n 998n 2u)
 rclk clks clk 1k
 ven ens 0 pulse(0 {vdd} 20n 2n 2n 1 2)
 ren ens en 1k
 
-* CODE moves 200 ns into the reset halves that start at 6 and 8 us
-vcode3 c3s 0 pwl(0 0 6.2u 0 6.202u {vdd} 8.2u {vdd} 8.202u 0)
-vcode4 c4s 0 pwl(0 0 8.2u 0 8.202u {vdd})
+* CODE moves 200 ns into the reset half, while the previous code's sample is held
+vcode0 c0s 0 pulse(0 {vdd} 6.2u 2n 2n {{2u-2n}} 4u)
+vcode1 c1s 0 pulse(0 {vdd} 8.2u 2n 2n {{4u-2n}} 8u)
+vcode2 c2s 0 pulse(0 {vdd} 12.2u 2n 2n {{8u-2n}} 16u)
+vcode3 c3s 0 pulse(0 {vdd} 20.2u 2n 2n {{16u-2n}} 32u)
+vcode4 c4s 0 pulse(0 {vdd} 36.2u 2n 2n {{32u-2n}} 64u)
+rc0 c0s code0 1k
+rc1 c1s code1 1k
+rc2 c2s code2 1k
 rc3 c3s code3 1k
 rc4 c4s code4 1k
-rc0 code0 0 1k
-rc1 code1 0 1k
-rc2 code2 0 1k
 
 csensor exc sns {SENSOR_PF}p
 cpar sns 0 {SNS_PARASITIC_PF}p
@@ -378,19 +473,20 @@ cready ready 0 50f
 
 xdut vdd 0 iref clk en code0 code1 code2 code3 code4 exc sns vout ready gibbous_cap
 
-.tran 2n 11u
+.tran 2n {held_time_us(CODES - 1) + 0.02:.2f}u
 .save v(vout)
 
 .control
 set num_threads=1
 run
 * held samples 20 ns before the CLK fall that ends each hold
-meas tran held0 find v(vout) at=6.98u
-meas tran held8 find v(vout) at=8.98u
-meas tran held16 find v(vout) at=10.98u
-.endc
+{measures}.endc
 .end
 """
+
+
+def held_time_us(code):
+    return 6.98 + 2 * code
 
 
 # simulators
@@ -494,9 +590,10 @@ def signal_charges(vdd, agnd, unit_ff, fixed_ff):
 
 
 def block_parameters(header, netlist, vdd, folder):
+    names = ["agnd_code0", "agnd_code16", "agnd_reset", "top"] + [f"agnd_bit{bit}" for bit in range(LOWER_BITS)]
     refarray = run_ngspice("refarray", refarray_deck(header, netlist, vdd), folder,
-                           ["agnd_code0_current", "agnd_code16_current", "agnd_reset_current", "top_current"])
-    for name in ("agnd_code0", "agnd_code16", "agnd_reset", "top"):
+                           [f"{name}_current" for name in names])
+    for name in names:
         refarray[f"{name}_ff"] = capacitance_ff(refarray[f"{name}_current"])
     unit = (refarray["agnd_code0_ff"] - refarray["agnd_code16_ff"]) / STEP_CODES
     fixed = refarray["agnd_reset_ff"] - refarray["agnd_code0_ff"]
@@ -511,11 +608,14 @@ def block_parameters(header, netlist, vdd, folder):
     integrator["cf_ff"] = capacitance_ff(integrator["cf_current"])
     integrator["inm_ff"] = capacitance_ff(integrator["inm_current"])
 
+    # each code's settling starts with the hold capacitor at its neighbour's level
+    previous = neighbour_levels(*ideal_levels(agnd["agndq_v"], charges, integrator["cf_ff"]))
     settle = run_ngspice("settle", settle_deck(header, netlist, vdd, agnd["agnd_v"], agnd["agndq_v"],
-                                               unit, fixed, refarray["top_ff"]),
-                         folder, ["offset0", "offset16", "residue0", "residue16"])
+                                               unit, fixed, refarray["top_ff"], *previous),
+                         folder, [f"{name}{code}" for code in (0, STEP_CODES)
+                                  for name in ("start", "sampled", "settled")])
 
-    return model_parameters(integrator, refarray, agnd, settle, vdd), integrator
+    return model_parameters(integrator, refarray, agnd, settle, vdd), integrator, bit_units(refarray)
 
 
 def main():
@@ -531,28 +631,29 @@ def main():
         macro = subprocess.Popen(["ngspice", "-b", "macro.sp"], cwd=folder, stdout=output,
                                  stderr=subprocess.STDOUT)
     try:
-        parameters, integrator = block_parameters(header, netlist, vdd, folder)
-        model_held = run_model(parameters, [(vdd, code, SENSOR_PF) for code in (0, 8, 16)], folder)
+        parameters, integrator, units = block_parameters(header, netlist, vdd, folder)
+        model_held = run_model(parameters, [(vdd, code, SENSOR_PF) for code in range(CODES)], folder)
         code_returned = macro.wait(timeout=NGSPICE_SECONDS)
     finally:
         if macro.poll() is None:
             macro.kill()
             macro.wait()
     check_log(macro_log, code_returned)
-    transistor = read_figures(macro_log, ["held0", "held8", "held16"])
+    transistor = read_figures(macro_log, [f"held{code}" for code in range(CODES)])
+    transistor_held = [transistor[f"held{code}"] for code in range(CODES)]
 
-    model_outputs = dict(zip((0, 8, 16), model_held))
-    transistor_outputs = {0: transistor["held0"], 8: transistor["held8"], 16: transistor["held16"]}
-    model_step = code_step(model_outputs)
-    transistor_step = code_step(transistor_outputs)
+    model_slope = transfer_slope(model_held)
+    transistor_slope = transfer_slope(transistor_held)
+    model_step = code_step(dict(enumerate(model_held)))
 
     figures = {
-        "gain_error_pct": gain_error_pct(model_step, transistor_step),
+        "gain_error_pct": gain_error_pct(model_slope, transistor_slope),
+        "code8_error_mv": code8_error_mv(model_held, transistor_held),
         "model_step_error_pct": gain_error_pct(model_step, IDEAL_STEP_AT_1V2 * vdd / 1.2),
-        "model_step_mv": 1e3 * model_step,
-        "transistor_step_mv": 1e3 * transistor_step,
-        "model_code8_offset_mv": 1e3 * (model_outputs[8] - vdd / 2),
-        "transistor_code8_offset_mv": 1e3 * (transistor_outputs[8] - vdd / 2),
+        "model_slope_mv": 1e3 * model_slope,
+        "transistor_slope_mv": 1e3 * transistor_slope,
+        "model_code8_offset_mv": 1e3 * (model_held[BALANCE_CODE] - vdd / 2),
+        "transistor_code8_offset_mv": 1e3 * (transistor_held[BALANCE_CODE] - vdd / 2),
         "cf_ff": parameters["CF_FF"],
         "unit_ff": parameters["UNIT_FF"],
         "fixed_ff": parameters["FIXED_FF"],
@@ -565,6 +666,8 @@ def main():
         "offset_mv": 1e3 * parameters["OFFSET_V"],
         "tau_ns": parameters["TAU_NS"],
     }
+    for bit, count in enumerate(units):
+        figures[f"bit{bit}_units"] = count
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
