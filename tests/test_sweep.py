@@ -35,14 +35,17 @@ def test_one_short_step_sets_dnl_and_min(position):
     values = ramp(0.025)
     values[position:] -= 0.0125
     result = sweep.figures(values, 1.2)
-    assert result["min_step_lsb"] == pytest.approx(0.5)
-    assert result["dnl_lsb"] > 0.45
+    assert result["min_step_lsb"] == pytest.approx(0.5, rel=1e-9)
+    # the average step is 31/1280 V, and the short one misses it by 15/1280 V
+    assert result["dnl_lsb"] == pytest.approx(15 / 31, rel=1e-9)
 
 
 def test_bow_gives_inl():
     codes = np.arange(sweep.CODES)
     values = ramp(0.025) + 0.002 * (codes - 8) ** 2 / 64
-    assert sweep.figures(values, 1.2)["inl_pct"] > 0.1
+    # The fit takes the bow's mean of 24/64 of 2 mV, so the end codes sit 40/64 of 2 mV
+    # above the line, against a 0.4 V span.
+    assert sweep.figures(values, 1.2)["inl_pct"] == pytest.approx(0.3125, rel=1e-9)
 
 
 def test_wrong_count_fails():
