@@ -13,6 +13,9 @@ ven en 0 {vdd}
 vref ref 0 dc 0 ac 1
 rref ref 0 1k noisy=0
 
+* charge probe into SNS, given an AC value only for the charge-gain run
+iprobe 0 sns dc 0 ac 0
+
 * static phases
 vrst rst 0 {rst_on*vdd}
 vrstb rstb 0 {(1-rst_on)*vdd}
@@ -47,6 +50,7 @@ xdut vdd 0 iref en en code0 code1 code2 code3 code4 rst rstb rstd rstdb int intb
 * isolated from the RST fall on, so its charge freezes then, with every plate still
 * on AGND. The bottom plates are later driven from the rails, which makes their noise
 * after that instant irrelevant (bottom-plate sampling).
+* cfb starts at the drawn 24 units and is replaced by the charge gain measured below.
 .param cunit={50f*cap_cpara}
 .param cfb={24*cunit}
 bcharge charge 0 v={3.2p/cfb}*(v(sns)-v(exc)) + {1p/cfb}*v(sns)
@@ -59,6 +63,26 @@ bground ground 0 v=v(xdut.agndq) + {(3.2p + 64*cunit)/cfb}*v(agnd)
 
 .control
 set filetype=ascii
+
+* Charge gain in integrate: an AC charge into SNS against VINT, as a capacitance. The
+* imaginary part of the admittance leaves out the 1 Gohm path, and at 1 kHz the OTA
+* still has its DC gain, so this is Cf over the settled integrator's finite-gain loss.
+alterparam rst_on=0
+alterparam rstd_on=0
+alterparam int_on=1
+alterparam she_on=1
+reset
+alter iprobe acmag=1
+ac lin 1 1k 1k
+let charge_gain_f = imag(-1 / v(vint)) / (2 * pi * 1e3)
+print charge_gain_f > noise_charge_gain.txt
+alterparam cfb=$&charge_gain_f
+alterparam rst_on=1
+alterparam rstd_on=1
+alterparam int_on=0
+alterparam she_on=0
+reset
+
 * The OTA and hold-buffer terms start at 100 kHz, because the auto-zero and the
 * flip-around hold difference their slower noise. Nothing differences the frozen
 * switch charge or analog ground, so those terms start at 1 Hz.

@@ -5,9 +5,7 @@ import os
 import re
 import sys
 
-UNIT = 50e-15
-FEEDBACK_UNITS = 24
-CAP_SCALE = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
+DRAWN_CF = 1.2e-12
 BOLTZMANN = 1.380649e-23
 COMPLETENESS = 0.01
 
@@ -98,29 +96,41 @@ def device_noise(parts, instance=BENCH_INSTANCE):
     return {device: math.sqrt(power) for device, power in devices.items()}
 
 
-def output_per_ff(vdd, cap_scale=1.0):
-    """Held output per fF of sensor change, in V."""
-    return (vdd / 2) / (FEEDBACK_UNITS * UNIT * cap_scale) * 1e-15
+def output_per_ff(vdd, charge_gain_f):
+    """Held output per fF of sensor change, in V, for a charge gain given as a capacitance."""
+    return (vdd / 2) * 1e-15 / charge_gain_f
 
 
-def combine(terms_at_vout, vdd, cap_scale=1.0):
+def combine(terms_at_vout, vdd, charge_gain_f):
     """Total rms at VOUT and its input-referred value in fF."""
     values = list(terms_at_vout.values())
-    if vdd <= 0 or cap_scale <= 0 or not all(math.isfinite(v) and v >= 0 for v in values):
-        raise ValueError(f"bad noise inputs {terms_at_vout}, vdd {vdd}, cap scale {cap_scale}")
+    if vdd <= 0 or not all(math.isfinite(v) and v >= 0 for v in values):
+        raise ValueError(f"bad noise inputs {terms_at_vout}, vdd {vdd}")
+    check_charge_gain(charge_gain_f)
     total = math.sqrt(sum(v ** 2 for v in values))
-    return total, total / output_per_ff(vdd, cap_scale)
+    return total, total / output_per_ff(vdd, charge_gain_f)
 
 
-def cap_scale_from_environment(environment):
-    cap = environment.get("SIGNOFF_CAP")
-    if cap is None:
-        if environment.get("SIGNOFF_PROCESS") != "tt":
-            raise ValueError("SIGNOFF_CAP is not set at a corner other than typical")
-        cap = "typ"
-    if cap not in CAP_SCALE:
-        raise ValueError(f"unknown capacitor corner {cap}")
-    return CAP_SCALE[cap]
+def check_charge_gain(charge_gain_f):
+    # A probe that failed, or a value in the wrong unit, lands far outside half to twice Cf.
+    if not (math.isfinite(charge_gain_f) and DRAWN_CF / 2 < charge_gain_f < 2 * DRAWN_CF):
+        raise ValueError(f"charge gain of {charge_gain_f:.4g} F is not near the drawn Cf of {DRAWN_CF:.3g} F")
+
+
+def read_printed(path, name):
+    """The value of one 'name = value' line that ngspice printed into a file."""
+    with open(path) as handle:
+        lines = [line.split("=") for line in handle.read().splitlines() if line.strip()]
+    values = [fields[1].strip() for fields in lines if len(fields) == 2 and fields[0].strip() == name]
+    if len(values) != 1:
+        raise ValueError(f"{path}: expected one value of {name}")
+    try:
+        value = float(values[0])
+    except ValueError as error:
+        raise ValueError(f"{path}: {name} = {values[0]} is not a number") from error
+    if not math.isfinite(value):
+        raise ValueError(f"{path}: {name} is {value}")
+    return value
 
 
 def ktc_error_pct(noise_rms, capacitance, temperature_c):
@@ -133,7 +143,7 @@ def ktc_error_pct(noise_rms, capacitance, temperature_c):
 
 def macro(folder, environment):
     vdd = float(environment["SIGNOFF_VDD"])
-    scale = cap_scale_from_environment(environment)
+    charge_gain = read_printed(os.path.join(folder, "noise_charge_gain.txt"), "charge_gain_f")
     terms = {}
     devices = {}
     for term, (filename, blocks) in TERMS.items():
@@ -142,21 +152,21 @@ def macro(folder, environment):
         for device, value in device_noise(parts).items():
             if device.split(".")[0] in blocks:
                 devices[f"{term} {device}"] = value
-    total, input_ff = combine(terms, vdd, scale)
+    total, input_ff = combine(terms, vdd, charge_gain)
     with open(os.path.join(folder, "noise_breakdown.txt"), "w") as handle:
         for name, value in sorted(devices.items(), key=lambda item: -item[1])[:20]:
             handle.write(f"{name} {value * 1e6:.2f} uV at VOUT\n")
     for term, value in terms.items():
         print(f"{term}_uv = {value * 1e6:.4g}")
     print(f"total_uv = {total * 1e6:.4g}")
+    print(f"charge_gain_ff = {charge_gain * 1e15:.5g}")
     print(f"input_ff = {input_ff:.4g}")
 
 
 def ktc(folder, environment):
     entries = read_integrated(os.path.join(folder, "ktc_noise.raw"))
     total, _ = noise_parts(entries)
-    with open(os.path.join(folder, "ktc_cap.txt")) as handle:
-        capacitance = float(handle.read().split()[-1])
+    capacitance = read_printed(os.path.join(folder, "ktc_cap.txt"), "cap_f")
     print(f"noise_uv = {total * 1e6:.4g}")
     print(f"error_pct = {ktc_error_pct(total, capacitance, float(environment['SIGNOFF_TEMP'])):.4g}")
 

@@ -67,24 +67,58 @@ def test_missing_total_or_garbled_value_fails(tmp_path):
 
 
 def test_output_scale():
-    # 0.5 mV/fF at 1.2 V
-    assert noise.output_per_ff(1.2) == pytest.approx(0.5e-3)
-    assert noise.output_per_ff(1.2, 1.1) == pytest.approx(0.5e-3 / 1.1)
+    # 0.5 mV/fF at 1.2 V with 1.2 pF
+    assert noise.output_per_ff(1.2, 1.2e-12) == pytest.approx(0.5e-3, rel=1e-9)
+    assert noise.output_per_ff(1.2, 2.4e-12) == pytest.approx(0.25e-3, rel=1e-9)
+    assert noise.output_per_ff(1.26, 1.2e-12) == pytest.approx(0.525e-3, rel=1e-9)
 
 
 def test_terms_add_in_power_and_refer_to_the_input():
-    total, input_ff = noise.combine({"a": 0.3e-3, "b": 0.4e-3}, 1.2)
-    assert total == pytest.approx(0.5e-3)
-    assert input_ff == pytest.approx(1.0)
-    _, doubled = noise.combine({"a": 0.6e-3, "b": 0.8e-3}, 1.2)
-    assert doubled == pytest.approx(2.0)
+    total, input_ff = noise.combine({"a": 0.3e-3, "b": 0.4e-3}, 1.2, 1.2e-12)
+    assert total == pytest.approx(0.5e-3, rel=1e-9)
+    assert input_ff == pytest.approx(1.0, rel=1e-9)
+    _, doubled = noise.combine({"a": 0.6e-3, "b": 0.8e-3}, 1.2, 1.2e-12)
+    assert doubled == pytest.approx(2.0, rel=1e-9)
+
+
+def test_measured_charge_gain_refers_the_noise():
+    # 2 % more charge gain capacitance needs 2 % more sensor change for the same output
+    _, input_ff = noise.combine({"a": 0.5e-3}, 1.2, 1.224e-12)
+    assert input_ff == pytest.approx(1.02, rel=1e-9)
+    _, input_ff = noise.combine({"a": 0.5e-3}, 1.2, 1.103e-12)
+    assert input_ff == pytest.approx(1.103 / 1.2, rel=1e-9)
+
+
+@pytest.mark.parametrize("charge_gain", [1.2e-15, 1.2e-9, -1.2e-12, 0.0, float("nan")])
+def test_implausible_charge_gain_fails(charge_gain):
+    with pytest.raises(ValueError):
+        noise.combine({"a": 0.5e-3}, 1.2, charge_gain)
+
+
+def test_charge_gain_file(tmp_path):
+    path = tmp_path / "noise_charge_gain.txt"
+    path.write_text("charge_gain_f = 1.2238833767e-12\n")
+    assert noise.read_printed(path, "charge_gain_f") == pytest.approx(1.2238833767e-12, rel=1e-9)
+    path.write_text("charge_gain_f = -1.2238833767e-12\n")
+    assert noise.read_printed(path, "charge_gain_f") == pytest.approx(-1.2238833767e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("text", ["", "charge_gain_f = \n", "charge_gain_f = x\n", "cap_f = 1e-12\n",
+                                  "charge_gain_f = nan\n", "charge_gain_f = 1e-12\ncharge_gain_f = 2e-12\n"])
+def test_missing_or_garbled_charge_gain_fails(tmp_path, text):
+    path = tmp_path / "noise_charge_gain.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        noise.read_printed(path, "charge_gain_f")
+    with pytest.raises(OSError):
+        noise.read_printed(tmp_path / "absent.txt", "charge_gain_f")
 
 
 def test_garbled_terms_fail():
     with pytest.raises(ValueError):
-        noise.combine({"a": float("nan")}, 1.2)
+        noise.combine({"a": float("nan")}, 1.2, 1.2e-12)
     with pytest.raises(ValueError):
-        noise.combine({"a": -1e-3}, 1.2)
+        noise.combine({"a": -1e-3}, 1.2, 1.2e-12)
 
 
 def test_ktc_of_one_picofarad():
@@ -96,10 +130,17 @@ def test_ktc_of_one_picofarad():
         noise.ktc_error_pct(0.0, 1e-12, 27.0)
 
 
-def test_cap_scale_from_environment():
-    assert noise.cap_scale_from_environment({"SIGNOFF_CAP": "wcs"}) == 1.1
-    assert noise.cap_scale_from_environment({"SIGNOFF_PROCESS": "tt"}) == 1.0
-    with pytest.raises(ValueError):
-        noise.cap_scale_from_environment({"SIGNOFF_PROCESS": "ss"})
-    with pytest.raises(ValueError):
-        noise.cap_scale_from_environment({"SIGNOFF_CAP": "nocap"})
+def test_macro_figures_from_the_bench_files(tmp_path, capsys):
+    for filename, blocks in noise.TERMS.values():
+        block = blocks[0]
+        write_raw(tmp_path / filename, [("onoise_total", 1e-4), (f"onoise_total_n.xdut.{block}.xm1.nsg13_lv_nmos_idid", 1e-4)])
+    (tmp_path / "noise_charge_gain.txt").write_text("charge_gain_f = 1.224e-12\n")
+    noise.macro(str(tmp_path), {"SIGNOFF_VDD": "1.2"})
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # five terms of 100 uV add to 224 uV, which is 0.448 fF at 0.5 mV/fF and 0.457 fF at 1.224 pF
+    assert float(printed["total_uv"]) == pytest.approx(100 * math.sqrt(5), rel=1e-3)
+    assert float(printed["input_ff"]) == pytest.approx(1e-4 * math.sqrt(5) / 0.5e-3 * 1.02, rel=1e-3)
+    assert float(printed["charge_gain_ff"]) == pytest.approx(1224.0, rel=1e-4)
+    (tmp_path / "noise_charge_gain.txt").unlink()
+    with pytest.raises(OSError):
+        noise.macro(str(tmp_path), {"SIGNOFF_VDD": "1.2"})
