@@ -473,7 +473,9 @@ cready ready 0 50f
 
 xdut vdd 0 iref clk en code0 code1 code2 code3 code4 exc sns vout ready gibbous_cap
 
-.tran 2n {held_time_us(CODES - 1) + 0.02:.2f}u
+* The step is held to 1 ns: with the bit-4 fault planted, the fast_hot run stopped at the first
+* CLK rise on a timestep too small at the IREF bench node, and both circuits converge this way.
+.tran 2n {held_time_us(CODES - 1) + 0.02:.2f}u 0 1n
 .save v(vout)
 
 .control

@@ -306,7 +306,7 @@ def test_macro_deck_reads_every_code_once():
     for code in range(17):
         assert deck.count(f"meas tran held{code} ") == 1
         assert f"at={6.98 + 2 * code:.2f}u" in deck
-    assert ".tran 2n 39.00u" in deck
+    assert ".tran 2n 39.00u 0 1n" in deck
 
 
 def test_neighbour_levels_of_codes_0_and_16():
