@@ -25,7 +25,7 @@ HALF_PERIOD_NS = 1000.0
 RESIDUE_FLOOR = 1e-6
 RINGING_LIMIT = -1e-4
 NGSPICE_SECONDS = 600
-HOLD_PF = 3.0
+HOLD_PF = 4.0
 HOLD_SWITCH_OHM = 2500
 ICARUS_SECONDS = 120
 
@@ -237,12 +237,12 @@ vagndq agndq 0 {agndq}
 iibc ibc 0 10u
 vinmc inmc 0 dc {agndq} ac 0
 vfbc fbc 0 dc {agndq} ac 0
-xcf vdd 0 vdd ibc agndq inmc 0 vdd outc fbc gc_integrator
+xcf vdd 0 vdd ibc agndq agndq inmc 0 vdd outc fbc gc_integrator
 
 * open loop, OUT led back to INM through a level shift, so OUT sits near the level asked for
 iibo ibo 0 10u
 vshift inmo outo 0
-xol vdd 0 vdd ibo agndq inmo 0 vdd outo outo gc_integrator
+xol vdd 0 vdd ibo agndq agndq inmo 0 vdd outo outo gc_integrator
 
 .control
 set num_threads=1
@@ -387,7 +387,7 @@ vrst rst 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
 vrstb rstb 0 pwl(0 0 1u 0 1.002u {vdd})
 vexc exc 0 pwl(0 {agnd} 1.015u {agnd} 1.017u {vdd})
 vplate plate 0 pwl(0 {agnd} 1.015u {agnd} 1.017u 0)
-xint vdd 0 vdd ib agndq inm rst rstb vint vint gc_integrator
+xint vdd 0 vdd ib agndq agndq inm rst rstb vint vint gc_integrator
 
 * sensor, pin parasitic, reference array and wire
 csensor inm exc {SENSOR_PF}p
@@ -407,7 +407,7 @@ vkeep keep 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
 vjoin join 0 pwl(0 0 1.015u 0 1.017u {vdd})
 skeep previous hold keep 0 holdswitch
 sjoin hold vint join 0 holdswitch
-chold hold agndq {HOLD_PF}p
+chold hold agndq {{{HOLD_PF}p*cap_cpara}}
 
 .control
 set num_threads=1

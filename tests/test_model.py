@@ -318,7 +318,7 @@ def test_settle_deck_starts_the_hold_capacitor_at_the_neighbouring_code():
     deck = model.settle_deck("header.spice", "cells.spice", 1.2, 0.6, 0.6, 50.0, 2800.0, 4380.0, 0.425, 0.775)
     # code 0 starts from the code-1 level and code 16 from the code-15 level
     assert ".param previous={0.425 + (0.775 - 0.425) * code / 16}" in deck
-    assert "chold hold agndq 3.0p" in deck
+    assert "chold hold agndq {4.0p*cap_cpara}" in deck
     assert "vjoin join 0 pwl(0 0 1.015u 0 1.017u 1.2)" in deck
 
 
