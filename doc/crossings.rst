@@ -1,7 +1,7 @@
 Crossing corners
 ================
 
-The specification's corners move process, supply, temperature and the passives together. We also ran the macro benches once at four corners that cross them, to see where the three signed-off corners could hide a failure. The run is kept out of CI because crossings/gibbous_cap.toml lives outside signoff/. It was started with ``make crossings``, which draws the integrator core and then calls ``signoff run crossings/gibbous_cap.toml``. It took 456 s on 8 cores and left its report and each run's deck and log in build/signoff/gibbous_cap-crossings/. The tree was at f0b8bf4, with only the configuration and the Makefile target added.
+The specification's corners move process, supply, temperature and the passives together. We also run the macro benches at four corners that cross them, to see where the three signed-off corners could hide a failure. The run is kept out of CI because crossings/gibbous_cap.toml lives outside signoff/. ``make crossings`` draws the integrator core and then calls ``signoff run crossings/gibbous_cap.toml``. The run recorded here was made on 891a647 and took 9.4 minutes on 8 cores (564 s for the benches). Its report and each run's deck and log are in build/signoff/gibbous_cap-crossings/. The noise bench was run again at the four corners on cf74d60 (``signoff sim crossings/gibbous_cap.toml noise``), after the noise came to be referred with the charge gain that the bench measures; the circuit did not change between the two commits.
 
 The figures come from the extracted integrator core, with every other block simulated from its schematic. signoff labels every figure "on the schematic" for that reason, although gc_integrator is the Magic extraction of build/gds/gc_integrator.gds.
 
@@ -52,31 +52,31 @@ Corners
      - typical
      - fast transistors against slow passives
 
-The sweep bench reads all 17 codes, so codes 0 and 16 at both 1.14 V crossings are part of it. The held output at those two codes was:
+The sweep bench reads all 17 codes, so codes 0 and 16 at both 1.14 V crossings are part of it. The integrator output at the end of integrate (settle bench, code 0 after code 0 and code 16 after code 0) was:
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - VOUT at code 0
-     - VOUT at code 16
+     - VINT at code 0
+     - VINT at code 16
    * - ss_cold_low
-     - 0.5182 V
-     - 0.8903 V
+     - 0.5183 V
+     - 0.8906 V
    * - ff_hot_low
-     - 0.2209 V
-     - 0.5921 V
+     - 0.2214 V
+     - 0.5908 V
    * - ss_passive_fast
-     - 0.2196 V
-     - 0.5900 V
+     - 0.2200 V
+     - 0.5902 V
    * - ff_passive_slow
-     - 0.5725 V
-     - 0.9836 V
+     - 0.5716 V
+     - 0.9829 V
 
 Results
 -------
 
-The rows repeat the specification's limits on the figures that the benches print, under the same names.
+The rows repeat the specification's limits, and the project's own rows for the range ends, on the figures that the benches print, under the same names.
 
 .. list-table::
    :header-rows: 1
@@ -91,77 +91,86 @@ The rows repeat the specification's limits on the figures that the benches print
    * - code_step
      - sweep.step_error_pct
      - -3 to 3 %
-     - -2.03, met
-     - -2.32, met
-     - -2.51, met
-     - -1.93, met
+     - -2.04, met
+     - -2.74, met
+     - -2.59, met
+     - -1.97, met
    * - read_corners
      - sweep.min_step_lsb
      - at least 0.5 LSB
-     - 0.975, met
-     - 0.975, met
      - 0.974, met
-     - 0.943, met
+     - 0.954, met
+     - 0.972, met
+     - 0.959, met
    * - settling
      - settle.error_uv
      - at most 1000 uV
-     - 178.1, met
-     - 144.0, met
-     - 231.8, met
-     - 1464.5, missed
+     - 12.1, met
+     - 18.7, met
+     - 10.6, met
+     - 34.4, met
    * - hold_settling
      - settle.hold_error_uv
      - at most 1000 uV
-     - 4.3, met
-     - 71.7, met
-     - 6.8, met
-     - 64.0, met
+     - 0.05, met
+     - 0.33, met
+     - 0.53, met
+     - 0.14, met
+   * - leak_inm
+     - settle.leak_inm_na
+     - at most 0.25 nA
+     - 0.002, met
+     - 0.101, met
+     - 0.003, met
+     - 0.133, met
+   * - overrange_recovery
+     - history.recovery_error_uv
+     - at most 1000 uV
+     - 56.5, met
+     - 46.7, met
+     - 9.2, met
+     - 155.8, met
    * - startup
      - startup.time_us
      - at most 10 us
-     - 5.97, met
-     - 4.97, met
-     - 5.97, met
-     - 5.97, met
-   * - noise
-     - noise.input_ff
-     - at most 1 fF
-     - 0.753, met
-     - 0.920, met
-     - 0.708, met
-     - 0.910, met
+     - 7.97, met
+     - 7.97, met
+     - 7.97, met
+     - 7.97, met
    * - ota_stability
      - loop.ota_pm_deg
      - at least 60 deg
-     - 95.6, met
-     - 68.1, met
-     - 94.0, met
-     - 67.5, met
+     - 92.9, met
+     - 69.0, met
+     - 91.6, met
+     - 69.1, met
    * - agnd_stability
      - loop.agnd_pm_deg
      - at least 60 deg
      - 63.5, met
-     - 64.8, met
+     - 64.7, met
      - 63.6, met
      - 64.9, met
    * - buffer_stability
      - loop.buffer_pm_deg
      - at least 60 deg
-     - 86.7, met
-     - 78.8, met
-     - 79.0, met
-     - 86.8, met
+     - 89.4, met
+     - 80.4, met
+     - 80.5, met
+     - 89.2, met
+   * - noise
+     - noise.input_ff
+     - at most 1 fF
+     - 0.858, met
+     - 1.045, missed
+     - 0.808, met
+     - 1.008, missed
 
-Every bench ran at every corner. The one miss is settling at ff_passive_slow, and it is at code 16 alone. There the integrator output ends the 1 us integrate half at 0.98177 V against 0.98323 V after 5 us, while code 0 (0.572 V) comes within 96 uV. The sweep shows the same shortfall at the top of the range, where the last three code steps shrink to 25.61, 25.33 and 24.75 mV against 25.8 mV in mid-range (INL 0.29 % against 0.01 to 0.05 % at the other corners). The loop bench gives this corner the slowest integrate loop of the four (0.98 MHz crossover, against 1.20 to 1.64 MHz), but it probes the loop at VINT = 0.50 V. The settle deck keeps no waveform beyond its measured points, so this run does not tell slewing from a loss of OTA gain near 0.98 V.
-
-Later runs of the settle bench
-------------------------------
-
-After the sequencer joined the macro, `signoff sim crossings/gibbous_cap.toml settle --corner ff_passive_slow` gave 1512.2 uV, and 1535.0 uV after the buffer's gain fix (commit 7088a94), against 1000 uV. Code 16 still sets it: the integrator output ends the 1 us integrate half at 0.98185 V against 0.98338 V after 5 us, while code 0 comes within 82 uV. On fb71e4c, whose settle bench also reads code 0 right after code 16 and starts the macro unpowered, the same run gave 1534.7 uV: code 16 after code 0 as before, and 957.8 uV for code 0 after code 16. The three attempts at the OTA's gain near the ends of the output range are in doc/design_notes.rst, and the miss stays in signoff/pending.
+Every bench ran at every corner. Every row but noise is met. The settling miss of the earlier record (1464.5 uV at ff_passive_slow, code 16 at 0.98 V) is gone: the OTA's output branch now keeps about 9 uA in each cascode and 20 uA of slew current there, and the settle bench reads each conversion against itself with its leakage ramp removed. Noise misses at the two hot crossings, 1.045 and 1.008 fF, where it was 0.920 and 0.910 fF before the output branch got its current. The lower supply and the low Cf shrink the output per fF there, while the OTA's sampled noise is the same as at fast_hot. The attempts are in doc/design_notes.rst, and the case is listed in signoff/pending. The noise in the run at 891a647, before the measured referral, was 0.852, 1.037, 0.801 and 1.003 fF.
 
 Rows left out
 -------------
 
-In the run at f0b8bf4 that the table records: the offset row needs mismatch samples and the specification sets it at typical only. The supply rows (active_current, sleep_current) and read_typ are typical-only rows too. code_change_hold and noise_method were not run, and the real-number model and sequencer rows had nothing built to judge then.
+The offset, code_step_mismatch, active_current, sleep_current and read_typ rows are set at typical only, or need mismatch samples. code_change_hold, noise_method, the model rows and the sequencer rows are not in the crossing configuration.
 
-The verdict of the run is SIGNOFF FAIL. Besides the settling miss, the lock check fails because this file includes no locked limits file. The spec check also fails on the five rows of signoff/pending under gibbous_cap:spec (model_gain and the four sequencer rows). signoff matches those rows by the file name gibbous_cap, and this file has none of those rows, so it asks for them to be removed.
+The verdict of the run is SIGNOFF FAIL: the lock check fails because this file includes no locked limits file, and the spec check fails on the noise row.

@@ -230,3 +230,13 @@ Benches at the range ends
 * The first settle bench compared a conversion with a different one 18 us earlier, after a 5 us hold, so its figure mixed two histories, and about 303 uV of its 956 uV at fast_hot was INM leakage in the 5 us reference integrate. The bench now lengthens the read conversion's own integrate half to 10 us. VINT at the nominal CLK rise is the 500 kS/s value, because the run is the same up to that instant. The settled value is the line fitted to VINT from 6 us into the half, taken back to that instant, and its slope times Cf is printed as the INM leakage. A fit from 3 us still caught a 0.9 us tail of analog ground and read the leakage at tt 20 times too high.
 * The over-range bench first gated its extra sensor capacitance with a hard B source, and the transient stopped with 'timestep too small'. A 1 kohm in series with the source fixed it.
 * The loop bench's range-end operating points failed at slow_cold ('timestep too small'), until a .nodeset that follows each configuration's target level was added. The 1 Gohm DC path across Cf became 20 Mohm with a bench DC source, because 0.13 nA of INM leakage at fast_hot would have moved a 1 Gohm operating point by 0.13 V. The one-block integrator bench's integrate loop now uses 20 Mohm for the same reason.
+
+Noise at the hot crossings
+--------------------------
+
+With the output branch carrying its designed current, the noise at the two hot crossings rose above 1 fF: 1.045 fF at ff, 100 C, 1.14 V with bcs passives and 1.008 fF at ff, 100 C, 1.26 V with wcs passives (`signoff sim crossings/gibbous_cap.toml noise`, extracted core), against 0.920 and 0.910 fF before. The lower supply and the low Cf both shrink the output per fF there, while the OTA's sampled noise is the same as at fast_hot. Two trials on the schematic at ff, 100 C, 1.14 V, from 1.048 fF:
+
+1. A 80/10 um PMOS gate capacitor from IB_OTA to VDD, which moves the IB_OTA diode's pole from about 6 MHz towards 1.5 MHz without a resistor's noise: 1.040 fF. The diode's correlated noise in the folds was only part of what the filter removed. Not kept.
+2. As 1, with a 5 pF hold capacitor: 1.024 fF. Not kept, because it still misses and costs another 1 pF of MIM and integrate bandwidth.
+
+The locked corners keep 5 % of margin (0.951 fF at fast_hot), the crossings are listed in signoff/pending, and a quieter fold reference that can still wake within the budget is the route left open.

@@ -30,12 +30,12 @@ The design was reviewed before circuit work, by reading only. The table keeps ea
      - plate kicks on AGND reach the OTA reference
      - serious
      - AGNDQ is the only reference of the OTA and S/H, AGND drives only plates and EXC (in gibbous_cap_core)
-     - sweep prints the AGNDQ movement from auto-zero to sampling at codes 0 and 16 (27 and 18 uV at tt), code_step row
+     - sweep prints the AGNDQ movement from auto-zero to sampling at codes 0 and 16 (0.4 and 0.1 uV at tt, `make signoff` on 3fff70e), code_step row
    * - 5
      - no output range at the 1.14 V corners
      - serious
      - OTA and S/H linear from 0.17 V to VDD - 0.20 V
-     - read_corners and code_step at every corner, and both 1.14 V crossings in the crossing run (doc/crossings.rst), where code 0 sits at 0.221 V with a 0.975 LSB smallest step
+     - read_corners and code_step at every corner, and both 1.14 V crossings in the crossing run on 891a647 (doc/crossings.rst), where code 0 ends integrate at 0.221 V at ff_hot_low with a 0.954 LSB smallest step
    * - 6
      - CI time not budgeted from simulated time
      - serious
@@ -56,8 +56,8 @@ Cases from the second review
 ----------------------------
 
 * READY can mark a VOUT that holds no conversion. The rule is that READY rises at the CLK rise that starts the first valid hold, and the ADC samples VOUT just before the next CLK fall. rtl/gc_sequencer.sv follows it, and its bench around the real-number model (seq_bench, row sequencer_bench) fails when READY rises away from that rise or when VOUT is more than 2 mV from a settled conversion at any ADC sample with READY high; the planted fault seq_ready_early (READY one edge early) gives 27 failures there.
-* The startup row can pass while the first sample that READY marks is wrong. The startup bench must time the first sample that READY marks, at both EN phases. The sequencer now runs at transistor level in the macro, and the startup bench times the first sample that READY marks at both phases and fails if it is more than 2 mV from settled or if READY never rises: 7.97 us at tt and slow_cold (`signoff sim ... startup`), with that sample within 0.02 mV.
-* A CODE change at the CLK rise can corrupt the held sample. CODE may change only while CLK is high, at least 100 ns after its rise. In gc_refarray a bit's plate switches follow CODE only through gates that RSTD and INT hold, so a change in reset moves no charge. benches/code_timing.sp showed the case: a change at the rise moved the held sample by 3.1 mV at tt, and a change 100 ns later by 0.3 uV; the row code_change_hold keeps the allowed case.
+* The startup row can pass while the first sample that READY marks is wrong. The startup bench must time the first sample that READY marks, at both EN phases. The sequencer now runs at transistor level in the macro, and the startup bench times the first sample that READY marks at both phases and fails if it is more than 2 mV from settled or if READY never rises: 7.97 us at every corner (`make signoff` on 3fff70e), with that sample within 0.04 mV.
+* A CODE change at the CLK rise can corrupt the held sample. CODE may change only while CLK is high, at least 100 ns after its rise. In gc_refarray a bit's plate switches follow CODE only through gates that RSTD and INT hold, so a change in reset moves no charge. benches/code_timing.sp showed the case on the first whole-macro schematic, before the hold capacitor grew: a change at the rise moved the held sample by 3.1 mV at tt. The row code_change_hold keeps the allowed case, a change 100 ns after the rise, which moves it by 0.5 uV at tt (`make signoff` on 3fff70e).
 
 Review of the first whole-macro netlists
 ----------------------------------------
@@ -70,13 +70,13 @@ Review of the first whole-macro netlists
      - run
    * - buffer_stability named the worse of the sample and hold configurations, but the loop bench probed only the sample one, because X has no DC path in hold
      - X is a test port of gibbous_cap_core, and the loop bench puts a noiseless 1 Gohm from VOUT_FB to X
-     - loop bench, buffer_hold_pm_deg (90.6 deg at tt, 83.3 deg at fast_hot)
+     - loop bench, buffer_hold_pm_deg (94.1 deg at tt, 86.1 deg at fast_hot, `make signoff` on 3fff70e)
    * - the noise and loop benches reached their operating point through ngspice's transient fallback, and a second .noise failed
      - every floating node has a bench DC path, and the noise bench drives static phases into gibbous_cap_path
-     - noise and loop benches print AGND, AGNDQ, VINT, VOUT and X from each operating point; at tt AGND 0.59986 V, AGNDQ 0.59992 V, VOUT 0.5996 V in hold, against a held code-8 output of 0.59889 V in the offset bench's transient
+     - the noise bench prints AGND, AGNDQ, VINT, VOUT and X from each operating point; at tt AGND 0.59985 V, AGNDQ 0.59992 V and VOUT 0.6004 V in the reset state (`make signoff` on 3fff70e)
    * - the held output's settling into the 2 pF ADC load was timed nowhere
      - none needed in the circuit
-     - settle bench, hold_error_uv against a 5 us hold at codes 0 and 16, row hold_settling at 1 mV (6 uV at tt, 4.3 uV at slow_cold)
+     - settle bench, hold_error_uv against the same hold lengthened to 5 us less its droop, row hold_settling at 1 mV (0.08 uV at tt, 0.05 uV at slow_cold and 0.43 uV at fast_hot, `make signoff` on 3fff70e)
    * - gc_refarray.spice was written by a generator
      - the cell is now the hand-written source, and the generator is gone
      - code sweep and the planted bit-0 fault
@@ -99,11 +99,11 @@ A review of the landed netlists, benches and documents, made after the first sig
    * - AGNDQ was kicked by the rest nodes of both T-switches: the reset switch's middle node took the 12 um FB-side half's channel charge (a 67 to 81 mV dip and about -81 uV on AGNDQ at each RST fall), and the hold loop's T-switch added about +49 uV at each SHE fall, so VINT carried about 0.3 mV that depended on the clock period through AGNDQ's 1.1 us time constant
      - serious
      - both middle nodes rest on AGND, which the plates already kick, and the FB-side half's PMOS is 16 um against the NMOS's 12 um, so their channel charges cancel at mid-rail
-     - the sweep's AGNDQ movement from auto-zero to sampling, AGNDQ_BEFORE_AFTER; the one-block integrator bench prints the middle node's dip (24 mV at tt, from 67 mV) and the charge into AGND
+     - the sweep's AGNDQ movement from auto-zero to sampling, 28.8 and 17.6 uV at codes 0 and 16 at tt before (`signoff sim ... sweep --corner tt` on 3f386f5), 0.4 and 0.1 uV at tt, 5.5 and 0.1 uV at slow_cold and 1.1 and 0.1 uV at fast_hot after (`make signoff` on 3fff70e); the one-block integrator bench prints the middle node's dip (24 mV at tt, from 67 mV) and the charge into AGND
    * - the loop bench held VINT at its reset level, so ota_stability never saw the integrate loop at 0.24 V or 0.99 V, where integrate ends
      - moderate
      - the integrate loop is probed with VINT held at both ends of the range at each corner, and ota_pm_deg takes the worst configuration
-     - LOOP_RUN
+     - loop bench, `make signoff` on 3fff70e: the integrate loop at VINT = 0.21 V and VDD - 0.25 V has 90.6 and 93.7 deg at tt, 92.9 and 96.8 deg at slow_cold and 90.1 and 93.6 deg at fast_hot, so the reset loop (67.4 deg at fast_hot) still sets ota_pm_deg; the core's own bench probes the same levels (core_stability 65.0 deg at fast_hot)
    * - the one-block integrator bench loaded VINT with a fixed 1 pF and the model's settling deck with 3 pF to ground, while in the macro the 3 pF hold capacitor joins VINT at the INT rise still holding the previous sample
      - moderate
      - both benches switch the hold capacitor in from the previous level; the one-block bench reads code 0 after 0, 16 after 0 and 0 after 16 that way
@@ -111,7 +111,7 @@ A review of the landed netlists, benches and documents, made after the first sig
    * - model_gain could pass with a wrong model, because codes 0 and 16 differ only in bit 4 and the model took its unit from bit 4 alone
      - serious
      - the model is compared with the transistors over all 17 codes (a least-squares slope), the code-8 level is its own row, and a planted extra unit on bit 3 moves only the transistor side
-     - MODEL_RUN
+     - model bench, `make signoff` on 3fff70e: model_gain +0.020, -0.005 and -0.006 %, model_code8 0.58, 0.13 and 0.89 mV at tt, slow_cold and fast_hot; the planted bit3_extra_unit gives 23.2 to 24.7 mV there
    * - tests/test_model.py compared charges of about 0.24 pC with pytest.approx's default absolute tolerance of 1e-12, so a doubled, sign-flipped charge passed, and two tests asserted one side of an exact value
      - moderate
      - relative tolerances, both sides of each exact value, and cases for a factor of 2, a swapped sign and a missing input
@@ -119,7 +119,7 @@ A review of the landed netlists, benches and documents, made after the first sig
    * - gibbous/noise.py referred the noise to the input with a typed Cf (1.2 pF times 1.0, 1.1 or 0.9) while the runs measured 1.221, 1.338 and 1.103 pF, so the figures were about 2 % low
      - moderate
      - the noise bench measures the charge-to-output gain and the script refers with it
-     - NOISE_RUN
+     - noise bench, `make signoff` on 3fff70e: charge gain 1225, 1345 and 1109 fF at tt, slow_cold and fast_hot
    * - the layout note and the pending row called the 21 fF between INM and FB "unit fringe"
      - minor
      - an extraction of copies of the 3f386f5 core with one layer removed at a time (run outside the project) split it: about 8.0 fF is Magic's sidewall rule for TopMetal1 over each unit's own Metal5 margin (0.33 fF a unit), which the kit's cap_cmim model already holds in its perimeter term, 5.5 fF the TopMetal1 straps crossing the units' own Metal5 enclosure, 4.8 fF the INM and FB Metal4 columns side by side at 0.5 um for 49 um, and 1.7 fF fringe to neighbouring units; the note and the row now say so, and a VSS column now runs between the INM and FB columns
@@ -131,7 +131,7 @@ A review of the landed netlists, benches and documents, made after the first sig
    * - doc/model_records.rst and several figures here named no run or an older one, the datasheet credited "analog ground within 0.3 mV" to the logic bench, where it is a typed time constant, and the average-current estimate left out the 10 uA into IREF during the wake
      - minor
      - each figure is taken again from a named run or removed, the startup bench measures analog ground's settling in the macro, and the estimate counts IREF
-     - STARTUP_RUN; `make model-records`; tests/test_datasheet.py
+     - startup bench, `make signoff` on 3fff70e: AGND within 0.3 mV 1.86, 2.76 and 1.98 us after EN, AGNDQ 1.49, 2.00 and 1.06 us, at tt, slow_cold and fast_hot; `make model-records`; tests/test_datasheet.py
    * - doc/design_review.rst and doc/design_notes.rst spoke of "the plan"
      - minor
      - they speak of the design
