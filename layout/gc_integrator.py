@@ -158,7 +158,9 @@ def build_pcells(spec, folder):
     spec_path, gds_path = folder / "gc_integrator_pcells.json", folder / "gc_integrator_pcells.gds"
     spec_path.write_text(json.dumps(spec))
     environment = dict(os.environ)
-    environment["KLAYOUT_PATH"] = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
+    if not os.environ.get("PDK_ROOT"):
+        raise SystemExit("PDK_ROOT is not set, so the kit's KLayout PCells cannot be found")
+    environment["KLAYOUT_PATH"] = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
     gds_path.unlink(missing_ok=True)
     subprocess.run(["klayout", "-zz", "-r", str(Path(__file__).with_name("sg13_pcells.py")),
                     "-rd", f"spec={spec_path}", "-rd", f"out={gds_path}"], check=True, env=environment)

@@ -11,7 +11,7 @@ import klayout.lay as lay
 import gc_integrator as drawn
 
 ROOT = Path(__file__).resolve().parent.parent
-LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+LAYERS_IN_KIT = Path("ihp-sg13g2") / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
 
 # layers shown: front end, metals and MIM
 SHOWN = {(1, 0), (5, 0), (31, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (36, 0), (126, 0)}
@@ -86,7 +86,9 @@ def main():
     top = view.cellview(0).cell
     annotate(layout, top)
 
-    view.load_layer_props(str(LAYERS))
+    if not os.environ.get("PDK_ROOT"):
+        raise SystemExit("PDK_ROOT is not set, so the kit's layer properties cannot be found")
+    view.load_layer_props(str(Path(os.environ["PDK_ROOT"]) / LAYERS_IN_KIT))
     for layer in view.each_layer():
         source = (layer.source_layer, layer.source_datatype)
         layer.visible = source in SHOWN
