@@ -18,7 +18,7 @@ xmpib IB_OTA IB_OTA VDD VDD sg13_lv_pmos w=40u l=1u ng=4
 xmptail vbt IB_OTA VDD VDD sg13_lv_pmos w=40u l=1u ng=4
 xmptc vbn vbpc vbt VDD sg13_lv_pmos w=80u l=2u ng=8
 * L=2u on the tail and its diode, because the diode's VGS and the tail's drain voltage
-* move apart over corners (0.45 V against 0.25 V at ss, 0.25 V against 0.44 V at ff)
+* move apart over corners (0.32 V against 0.25 V at ss, 0.19 V against 0.44 V at ff)
 xmnbias vbn vbn VSS VSS sg13_lv_nmos w=16u l=2u ng=2
 xmpbnc vbnc IB_OTA VDD VDD sg13_lv_pmos w=20u l=1u ng=2
 * sized in simulation so n3 and n4 sit near 0.1 V at ss
@@ -29,9 +29,9 @@ xmnbpc vbpc vbnc VSS VSS sg13_lv_nmos w=4u l=1u
 xmpbpc vbpc vbpc VDD VDD sg13_lv_pmos w=4u l=1u
 
 * Tail gate filter, an NMOS in triode (about 40 kohm at every corner) and an NMOS gate
-* capacitor, about 0.8 MHz with the tail's own gate, so the reference branch's noise stays
-* below the reset loop's band. Longer resistors reached 0.7 Mohm at fast_hot and made the
-* tail creep for microseconds after the wake.
+* capacitor, 1.9 to 2.9 MHz with the tail's own gate, so the reference branch's noise is cut
+* in the upper part of the reset loop's band. Longer resistors reached 0.7 Mohm at fast_hot
+* and made the tail creep for microseconds after the wake.
 xmrtf vbn VDD vbnf VSS sg13_lv_nmos w=0.5u l=4u
 xmctf VSS vbnf VSS VSS sg13_lv_nmos w=10u l=10u ng=2
 
@@ -40,8 +40,8 @@ xmctf VSS vbnf VSS VSS sg13_lv_nmos w=10u l=10u ng=2
 xmtail tail vbnf VSS VSS sg13_lv_nmos w=72u l=2u ng=9
 
 * input pair, 22.5 uA each at gm/ID about 20 (weak inversion for low Vgs)
-* The tail runs above the first cut because the pair's gm refers the fold sources'
-* weak-inversion noise to the input.
+* The sampled reset noise follows the folds' and mirror's gm against the pair's, so the
+* tail is set from the fold current by the slew budget, not raised for gm alone.
 xmin1 fold1 INM tail VSS sg13_lv_nmos w=40u l=1u ng=4
 xmin2 fold2 AGNDQ tail VSS sg13_lv_nmos w=40u l=1u ng=4
 

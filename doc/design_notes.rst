@@ -98,7 +98,7 @@ The budgets are at least 4 uA in each cascode and 15 uA of slew current over the
 5. Tail at 50 uA and folds at 40 uA, so the fold-to-tail ratio falls from 0.875 to 0.8: 1.005 fF (schematic). The sampled reset noise goes as kT times the capacitance on INM times an excess factor of the OTA, so a larger pair gm alone does not lower it; only the ratio of the folds' and mirror's gm to the pair's does. With a filter on the tail's gate (0.8 MHz), which keeps the reference branch's noise out of the reset loop's band: 0.977 fF. With MOS filters, an NMOS in triode and an NMOS gate capacitor on the tail gate, and a PMOS in triode ahead of the fold gates, whose own gate capacitance closes the filter: 0.952 fF (schematic, `signoff sim ... noise --corner fast_hot --schematic`). The filters are MOS devices because the core's layout script draws only transistors and Cf units. In the macro at the three corners (`signoff sim ... sweep settle history noise loop`, extracted core) noise was 0.919, 0.874 and 0.943 fF, but two faults showed. The code step fell to -2.56 % at tt and -3.11 % at fast_hot, because with 15 uA in the cascodes the OTA's mid-range gain fell from 65 to 60 dB (the OTA alone gave -0.84 and -1.35 % on the one-block bench). And at slow_cold the settling figure rose to 472 uV and the INL to 0.57 %, because the filters' resistors were far larger than intended: 186 kohm at ss and 734 kohm at ff for the 0.5/20 um NMOS, 1.09 Mohm at ss for the 0.5/10 um PMOS (a .op of each device at its bias), so the tail and fold currents crept for microseconds after the wake. Rejected.
 6. As 5, with the cascodes at L = 4 um and twice the width: the OTA's step error at fast_hot only went from -1.35 to -1.07 %, because the fold sources and the mirror at about 0.1 V of VDS set the output resistance, and the reset loop fell to 36 deg. Rejected.
 7. As 5, with the NMOS mirror at L = 4 um: the reset loop fell to 58 deg at fast_hot. Rejected.
-8. Folds at 35 uA and the tail at 45 uA, so 12.5 uA stays in each cascode at balance: the OTA's step error at fast_hot is -1.13 %, the mid-range gain about 2 dB higher, and the fold-to-tail ratio 0.78. The filter resistors are a 0.5/4 um NMOS (40 to 44 kohm at every corner) and a 1/1 um PMOS (66 kohm at ss, 30 kohm at ff), which put both filters near 1 MHz with time constants under 0.35 us. Kept.
+8. Folds at 35 uA and the tail at 45 uA, so 12.5 uA stays in each cascode at balance: the OTA's step error at fast_hot is -1.13 %, the mid-range gain about 2 dB higher, and the fold-to-tail ratio 0.78. The filter resistors are a 0.5/4 um NMOS (40 to 44 kohm at every corner) and a 1/1 um PMOS (66 kohm at ss, 30 kohm at ff), which put the tail filter at 1.9 to 2.9 MHz (an .ac of the filter with the tail's gate at ss, tt and ff) and the fold filter near 1 MHz, with time constants under 0.35 us. Kept.
 
 9. As 8, in the macro at the three corners (`signoff sim ... sweep settle history noise`, extracted core): code step -2.06, -2.00 and -2.53 %, settling 12, 13 and 18 uV, over-range recovery 22, 33 and 24 uV, but noise 0.914, 0.872 and 0.974 fF, too close to 1 fF once the noise is referred with the measured Cf. The breakdown at fast_hot (schematic) put the fold filter's own PMOS resistor at 149 uV in the reset term, more than the IB_OTA diode's 113 uV that it filtered, because at a 1 MHz pole its kT/C lands inside the reset loop's band, and a lower pole would slow the wake again. Without that filter: 0.972 fF (schematic). The integrate-phase term (259 uV) falls with the load that the hold capacitor puts on the OTA, and the OTA now settles with room to spare, so the hold capacitor went from 3 to 4 pF: 0.951 fF, settling 22 uV, OTA loop 67.7 deg and buffer loop 81.4 deg at fast_hot (schematic). Kept.
 
