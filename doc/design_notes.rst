@@ -240,3 +240,12 @@ With the output branch carrying its designed current, the noise at the two hot c
 2. As 1, with a 5 pF hold capacitor: 1.024 fF. Not kept, because it still misses and costs another 1 pF of MIM and integrate bandwidth.
 
 The locked corners keep 5 % of margin (0.951 fF at fast_hot), the crossings are listed in signoff/pending, and a quieter fold reference that can still wake within the budget is the route left open.
+* The core's new AGND port reaches a single Metal3 track, so its Metal4 column was 0.5 um long against its 0.6 um pin, and KLayout's DRC flagged Pin.f_M4. Every column is now at least 1 um long.
+* With the VSS column moved between the INM and FB columns, the INM wire out of the Cf array ran 0.1 um from a VSS track in the bottom channel (M3.b). The height of that wire is now chosen clear of the VSS tracks as well as the INM and FB ones.
+
+Model against 17 codes
+----------------------
+
+* With the macro deck reading all 17 codes, the bit-4 fault stopped the faulted run at fast_hot with 'timestep too small' at the bench's IREF node, so the row failed by a crash, which is no catch. The deck now holds the time step to 1 ns; the clean readings moved by under 8 uV, and the deck costs about 40 % more CPU.
+* The settling deck first started the hold capacitor at the other code's level (code 16 before code 0), the settle bench's worst case. At fast_hot that fitted a 227 ns settling constant and took model_gain to -1.19 % and the code-8 error to 3.2 mV, because the model's one settling parameter scales with the step while that kick does not. The deck now starts it at the neighbouring code's level, as in the sweep that the model is compared with (91 to 125 ns).
+* The model's offset was read 14 ns after the RST fall, where VINT still moves with the reset switch's charge (-3.36 mV against +0.63 mV settled). It is now taken from the settled outputs.
