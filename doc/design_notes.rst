@@ -240,6 +240,10 @@ With the output branch carrying its designed current, the noise at the two hot c
 2. As 1, with a 5 pF hold capacitor: 1.024 fF. Not kept, because it still misses and costs another 1 pF of MIM and integrate bandwidth.
 
 The locked corners keep 5 % of margin (0.951 fF at fast_hot), the crossings are listed in signoff/pending, and a quieter fold reference that can still wake within the budget is the route left open.
+
+Core layout
+-----------
+
 * The core's new AGND port reaches a single Metal3 track, so its Metal4 column was 0.5 um long against its 0.6 um pin, and KLayout's DRC flagged Pin.f_M4. Every column is now at least 1 um long.
 * With the VSS column moved between the INM and FB columns, the INM wire out of the Cf array ran 0.1 um from a VSS track in the bottom channel (M3.b). The height of that wire is now chosen clear of the VSS tracks as well as the INM and FB ones.
 
