@@ -49,7 +49,13 @@ vsel sel 0 pwl(0 0 4.2u 0 4.202u 1 8.2u 1 8.202u 0 19.2u 0 19.202u -1 23.2u -1 2
 cadc vout 0 2p
 cready ready 0 50f
 
-xdut vdd 0 iref clk en code0 code1 code2 code3 code4 exc sns vout ready gibbous_cap
+* idle half-bridge on the board, MODE low
+rmode mode 0 1k
+rbridge_s btop brg 22k
+rbridge_r brg 0 22k
+cbrg brg 0 5p
+
+xdut vdd 0 iref clk en mode code0 code1 code2 code3 code4 exc sns brg btop vout ready gibbous_cap
 
 * bench copy of Cf, charged by a 1 V ramp, for the leakage current
 xcf1 cfcopy 0 cap_cmim w=5.72u l=5.72u

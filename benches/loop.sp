@@ -46,7 +46,12 @@ rdcx vout_fb x 1g noisy=0
 .param vint_guess={vdd/2 + end_low*(vint_low-vdd/2) + end_high*(vint_high-vdd/2)}
 .nodeset v(vint)={vint_guess} v(vint_fb)={vint_guess} v(vint_dc)={vint_guess}
 
-xdut vdd 0 iref clk en en 0 code0 code1 code2 code3 code4 exc sns vout vout_fb vint vint_fb agnd agnd_fb x
+* idle half-bridge on the board, capacitive mode
+rbridge_s btop brg 22k
+rbridge_r brg 0 22k
+cbrg brg 0 5p
+
+xdut vdd 0 iref clk en en 0 0 0 code0 code1 code2 code3 code4 exc sns brg btop vout vout_fb vint vint_fb agnd agnd_fb x
 + gibbous_cap_core
 
 .control

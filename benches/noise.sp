@@ -43,8 +43,13 @@ cadc vout 0 2p
 rdc vint sns 1g noisy=0
 rdcx vout x 1g noisy=0
 
-xdut vdd 0 iref en en code0 code1 code2 code3 code4 rst rstb rstd rstdb int intb she sheb
-+ exc sns vout vout vint vint agnd agnd x gibbous_cap_path
+* idle half-bridge on the board, capacitive mode
+rbridge_s btop brg 22k
+rbridge_r brg 0 22k
+cbrg brg 0 5p
+
+xdut vdd 0 iref en en 0 0 code0 code1 code2 code3 code4 rst rstb rstd rstdb int intb she sheb
++ exc sns brg btop vout vout vint vint agnd agnd x gibbous_cap_path
 
 * Charge on the integrator input node over Cf, in volts at the output. The node is
 * isolated from the RST fall on, so its charge freezes then, with every plate still
@@ -54,7 +59,7 @@ xdut vdd 0 iref en en code0 code1 code2 code3 code4 rst rstb rstd rstdb int intb
 .param cunit={50f*cap_cpara}
 .param cfb={24*cunit}
 bcharge charge 0 v={3.2p/cfb}*(v(sns)-v(exc)) + {1p/cfb}*v(sns)
-+ + {cunit/cfb}*(56*(v(sns)-v(xdut.xref.pf)) + 1*(v(sns)-v(xdut.xref.pb0)) + 2*(v(sns)-v(xdut.xref.pb1))
++ + {cunit/cfb}*(28*(v(sns)-v(xdut.xref.pfa)) + 28*(v(sns)-v(xdut.xref.pfb)) + 1*(v(sns)-v(xdut.xref.pb0)) + 2*(v(sns)-v(xdut.xref.pb1))
 + + 4*(v(sns)-v(xdut.xref.pb2)) + 8*(v(sns)-v(xdut.xref.pb3)) + 16*(v(sns)-v(xdut.xref.pb4)))
 + + v(sns) - v(vint)
 

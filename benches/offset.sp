@@ -32,7 +32,13 @@ cpar sns 0 1p
 cadc vout 0 2p
 cready ready 0 50f
 
-xdut vdd 0 iref clk en code0 code1 code2 code3 code4 exc sns vout ready gibbous_cap
+* idle half-bridge on the board, MODE low
+rmode mode 0 1k
+rbridge_s btop brg 22k
+rbridge_r brg 0 22k
+cbrg brg 0 5p
+
+xdut vdd 0 iref clk en mode code0 code1 code2 code3 code4 exc sns brg btop vout ready gibbous_cap
 
 .tran 2n 7u
 .save v(vout) v(vdd) v(ready)

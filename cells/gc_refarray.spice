@@ -1,70 +1,125 @@
-* gc_refarray: 2.8 pF fixed plus 5-bit binary array of 50 fF cap_cmim units, and the EXC driver
-.subckt gc_refarray VDD VSS AGND CODE0 CODE1 CODE2 CODE3 CODE4 RSTD RSTDB INT INTB TOP EXC
+* gc_refarray: 2.8 pF fixed plus 5-bit binary array of 50 fF cap_cmim units, the EXC driver and the bridge top
+.subckt gc_refarray VDD VSS AGND CODE0 CODE1 CODE2 CODE3 CODE4 RSTD RSTDB INT INTB BRIDGE_EN BRG_HOLD
++ TOP EXC BRG BTOP
 
 * unit capacitor, 50 fF: 1.5 fF/um2 area plus 0.04 fF/um edge
 
-* fixed part, 56 units, switched every conversion
-xc0 TOP PF cap_cmim w=5.72u l=5.72u
-xc1 TOP PF cap_cmim w=5.72u l=5.72u
-xc2 TOP PF cap_cmim w=5.72u l=5.72u
-xc3 TOP PF cap_cmim w=5.72u l=5.72u
-xc4 TOP PF cap_cmim w=5.72u l=5.72u
-xc5 TOP PF cap_cmim w=5.72u l=5.72u
-xc6 TOP PF cap_cmim w=5.72u l=5.72u
-xc7 TOP PF cap_cmim w=5.72u l=5.72u
-xc8 TOP PF cap_cmim w=5.72u l=5.72u
-xc9 TOP PF cap_cmim w=5.72u l=5.72u
-xc10 TOP PF cap_cmim w=5.72u l=5.72u
-xc11 TOP PF cap_cmim w=5.72u l=5.72u
-xc12 TOP PF cap_cmim w=5.72u l=5.72u
-xc13 TOP PF cap_cmim w=5.72u l=5.72u
-xc14 TOP PF cap_cmim w=5.72u l=5.72u
-xc15 TOP PF cap_cmim w=5.72u l=5.72u
-xc16 TOP PF cap_cmim w=5.72u l=5.72u
-xc17 TOP PF cap_cmim w=5.72u l=5.72u
-xc18 TOP PF cap_cmim w=5.72u l=5.72u
-xc19 TOP PF cap_cmim w=5.72u l=5.72u
-xc20 TOP PF cap_cmim w=5.72u l=5.72u
-xc21 TOP PF cap_cmim w=5.72u l=5.72u
-xc22 TOP PF cap_cmim w=5.72u l=5.72u
-xc23 TOP PF cap_cmim w=5.72u l=5.72u
-xc24 TOP PF cap_cmim w=5.72u l=5.72u
-xc25 TOP PF cap_cmim w=5.72u l=5.72u
-xc26 TOP PF cap_cmim w=5.72u l=5.72u
-xc27 TOP PF cap_cmim w=5.72u l=5.72u
-xc28 TOP PF cap_cmim w=5.72u l=5.72u
-xc29 TOP PF cap_cmim w=5.72u l=5.72u
-xc30 TOP PF cap_cmim w=5.72u l=5.72u
-xc31 TOP PF cap_cmim w=5.72u l=5.72u
-xc32 TOP PF cap_cmim w=5.72u l=5.72u
-xc33 TOP PF cap_cmim w=5.72u l=5.72u
-xc34 TOP PF cap_cmim w=5.72u l=5.72u
-xc35 TOP PF cap_cmim w=5.72u l=5.72u
-xc36 TOP PF cap_cmim w=5.72u l=5.72u
-xc37 TOP PF cap_cmim w=5.72u l=5.72u
-xc38 TOP PF cap_cmim w=5.72u l=5.72u
-xc39 TOP PF cap_cmim w=5.72u l=5.72u
-xc40 TOP PF cap_cmim w=5.72u l=5.72u
-xc41 TOP PF cap_cmim w=5.72u l=5.72u
-xc42 TOP PF cap_cmim w=5.72u l=5.72u
-xc43 TOP PF cap_cmim w=5.72u l=5.72u
-xc44 TOP PF cap_cmim w=5.72u l=5.72u
-xc45 TOP PF cap_cmim w=5.72u l=5.72u
-xc46 TOP PF cap_cmim w=5.72u l=5.72u
-xc47 TOP PF cap_cmim w=5.72u l=5.72u
-xc48 TOP PF cap_cmim w=5.72u l=5.72u
-xc49 TOP PF cap_cmim w=5.72u l=5.72u
-xc50 TOP PF cap_cmim w=5.72u l=5.72u
-xc51 TOP PF cap_cmim w=5.72u l=5.72u
-xc52 TOP PF cap_cmim w=5.72u l=5.72u
-xc53 TOP PF cap_cmim w=5.72u l=5.72u
-xc54 TOP PF cap_cmim w=5.72u l=5.72u
-xc55 TOP PF cap_cmim w=5.72u l=5.72u
-* plate switches: AGND through a CMOS pair, VSS through an NMOS, widths scaled with
-* the units that each switch carries
-xsPF_an PF RSTD AGND VSS sg13_lv_nmos w=4.0u l=0.13u
-xsPF_ap PF RSTDB AGND VDD sg13_lv_pmos w=8.0u l=0.13u
-xsPF_v PF INT VSS VSS sg13_lv_nmos w=2.5u l=0.13u
+* mode select
+xm1_p BRN BRIDGE_EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xm1_n BRN BRIDGE_EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xm2_p BRP BRN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xm2_n BRP BRN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xm3_p BHB BRG_HOLD VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xm3_n BHB BRG_HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* fixed part, 56 units in two halves of 28
+* The capacitive mode switches both halves together: AGND in reset, VSS in integrate.
+* The bridge mode puts both on BRG in reset and steps half A to VDD and half B to VSS.
+xc0 TOP PFA cap_cmim w=5.72u l=5.72u
+xc1 TOP PFA cap_cmim w=5.72u l=5.72u
+xc2 TOP PFA cap_cmim w=5.72u l=5.72u
+xc3 TOP PFA cap_cmim w=5.72u l=5.72u
+xc4 TOP PFA cap_cmim w=5.72u l=5.72u
+xc5 TOP PFA cap_cmim w=5.72u l=5.72u
+xc6 TOP PFA cap_cmim w=5.72u l=5.72u
+xc7 TOP PFA cap_cmim w=5.72u l=5.72u
+xc8 TOP PFA cap_cmim w=5.72u l=5.72u
+xc9 TOP PFA cap_cmim w=5.72u l=5.72u
+xc10 TOP PFA cap_cmim w=5.72u l=5.72u
+xc11 TOP PFA cap_cmim w=5.72u l=5.72u
+xc12 TOP PFA cap_cmim w=5.72u l=5.72u
+xc13 TOP PFA cap_cmim w=5.72u l=5.72u
+xc14 TOP PFA cap_cmim w=5.72u l=5.72u
+xc15 TOP PFA cap_cmim w=5.72u l=5.72u
+xc16 TOP PFA cap_cmim w=5.72u l=5.72u
+xc17 TOP PFA cap_cmim w=5.72u l=5.72u
+xc18 TOP PFA cap_cmim w=5.72u l=5.72u
+xc19 TOP PFA cap_cmim w=5.72u l=5.72u
+xc20 TOP PFA cap_cmim w=5.72u l=5.72u
+xc21 TOP PFA cap_cmim w=5.72u l=5.72u
+xc22 TOP PFA cap_cmim w=5.72u l=5.72u
+xc23 TOP PFA cap_cmim w=5.72u l=5.72u
+xc24 TOP PFA cap_cmim w=5.72u l=5.72u
+xc25 TOP PFA cap_cmim w=5.72u l=5.72u
+xc26 TOP PFA cap_cmim w=5.72u l=5.72u
+xc27 TOP PFA cap_cmim w=5.72u l=5.72u
+xc28 TOP PFB cap_cmim w=5.72u l=5.72u
+xc29 TOP PFB cap_cmim w=5.72u l=5.72u
+xc30 TOP PFB cap_cmim w=5.72u l=5.72u
+xc31 TOP PFB cap_cmim w=5.72u l=5.72u
+xc32 TOP PFB cap_cmim w=5.72u l=5.72u
+xc33 TOP PFB cap_cmim w=5.72u l=5.72u
+xc34 TOP PFB cap_cmim w=5.72u l=5.72u
+xc35 TOP PFB cap_cmim w=5.72u l=5.72u
+xc36 TOP PFB cap_cmim w=5.72u l=5.72u
+xc37 TOP PFB cap_cmim w=5.72u l=5.72u
+xc38 TOP PFB cap_cmim w=5.72u l=5.72u
+xc39 TOP PFB cap_cmim w=5.72u l=5.72u
+xc40 TOP PFB cap_cmim w=5.72u l=5.72u
+xc41 TOP PFB cap_cmim w=5.72u l=5.72u
+xc42 TOP PFB cap_cmim w=5.72u l=5.72u
+xc43 TOP PFB cap_cmim w=5.72u l=5.72u
+xc44 TOP PFB cap_cmim w=5.72u l=5.72u
+xc45 TOP PFB cap_cmim w=5.72u l=5.72u
+xc46 TOP PFB cap_cmim w=5.72u l=5.72u
+xc47 TOP PFB cap_cmim w=5.72u l=5.72u
+xc48 TOP PFB cap_cmim w=5.72u l=5.72u
+xc49 TOP PFB cap_cmim w=5.72u l=5.72u
+xc50 TOP PFB cap_cmim w=5.72u l=5.72u
+xc51 TOP PFB cap_cmim w=5.72u l=5.72u
+xc52 TOP PFB cap_cmim w=5.72u l=5.72u
+xc53 TOP PFB cap_cmim w=5.72u l=5.72u
+xc54 TOP PFB cap_cmim w=5.72u l=5.72u
+xc55 TOP PFB cap_cmim w=5.72u l=5.72u
+
+* fixed-part gating
+* AGND switches: reset, capacitive mode
+xfag_p1 FAGB RSTD VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xfag_p2 FAGB BRN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xfag_n1 FAGB RSTD FAGM VSS sg13_lv_nmos w=0.6u l=0.13u
+xfag_n2 FAGM BRN VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xfag_ip FAG FAGB VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+xfag_in FAG FAGB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+* BRG switches: reset, bridge mode
+xfbr_p1 FBRB RSTD VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xfbr_p2 FBRB BRP VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xfbr_n1 FBRB RSTD FBRM VSS sg13_lv_nmos w=0.6u l=0.13u
+xfbr_n2 FBRM BRP VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xfbr_ip FBR FBRB VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+xfbr_in FBR FBRB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+* half A to VSS: integrate, capacitive mode
+xfav_p1 FAVB INT VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xfav_p2 FAVB BRN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xfav_n1 FAVB INT FAVM VSS sg13_lv_nmos w=0.6u l=0.13u
+xfav_n2 FAVM BRN VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xfav_ip FAV FAVB VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+xfav_in FAV FAVB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+* half A to VDD: integrate, bridge mode (FADB low turns the PMOS on)
+xfad_p1 FADB INT VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xfad_p2 FADB BRP VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xfad_n1 FADB INT FADM VSS sg13_lv_nmos w=0.6u l=0.13u
+xfad_n2 FADM BRP VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+* half B to VSS: integrate in either mode, or the BRG hold
+xfbv_p1 FBV INTB VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+xfbv_p2 FBV BHB VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+xfbv_n1 FBV INTB FBVM VSS sg13_lv_nmos w=0.6u l=0.13u
+xfbv_n2 FBVM BHB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+
+* fixed-part plate switches, each half sized for its 28 units
+* AGND pairs: half of the 4u/8u pair that settles 2.8 pF at mid-rail at slow_cold
+xsPFA_an PFA FAG AGND VSS sg13_lv_nmos w=2.0u l=0.13u
+xsPFA_ap PFA FAGB AGND VDD sg13_lv_pmos w=4.0u l=0.13u
+xsPFB_an PFB FAG AGND VSS sg13_lv_nmos w=2.0u l=0.13u
+xsPFB_ap PFB FAGB AGND VDD sg13_lv_pmos w=4.0u l=0.13u
+* BRG pairs: 5.5 kohm at 0.6 V at slow_cold, 8 ns on a half, far below the bridge's 130 ns
+xsPFA_bn PFA FBR BRG VSS sg13_lv_nmos w=4.0u l=0.13u
+xsPFA_bp PFA FBRB BRG VDD sg13_lv_pmos w=8.0u l=0.13u
+xsPFB_bn PFB FBR BRG VSS sg13_lv_nmos w=4.0u l=0.13u
+xsPFB_bp PFB FBRB BRG VDD sg13_lv_pmos w=8.0u l=0.13u
+* rail steps
+xsPFA_v PFA FAV VSS VSS sg13_lv_nmos w=1.25u l=0.13u
+xsPFA_d PFA FADB VDD VDD sg13_lv_pmos w=2.5u l=0.13u
+xsPFB_v PFB FBV VSS VSS sg13_lv_nmos w=1.25u l=0.13u
 
 * bit 0, 1 unit
 xc56 TOP PB0 cap_cmim w=5.72u l=5.72u
@@ -194,13 +249,29 @@ xsPB4_an PB4 AON4 AGND VSS sg13_lv_nmos w=1.2u l=0.13u
 xsPB4_ap PB4 AOFF4 AGND VDD sg13_lv_pmos w=2.4u l=0.13u
 xsPB4_v PB4 VON4 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 
-* sensor excitation: AGND in reset, VDD in integrate
+* sensor excitation: AGND in reset, VDD in integrate; AGND throughout in bridge mode
 * 3.2 pF settles in a few ns through about 1 kohm
-xexc_p EXC INTB VDD VDD sg13_lv_pmos w=4u l=0.13u
-xexc_agn EXC RSTD AGND VSS sg13_lv_nmos w=4u l=0.13u
-xexc_agp EXC RSTDB AGND VDD sg13_lv_pmos w=8u l=0.13u
+xexc_p EXC FAVB VDD VDD sg13_lv_pmos w=4u l=0.13u
+xeag_p1 EAG RSTDB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xeag_p2 EAG BRN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xeag_n1 EAG RSTDB EAGM VSS sg13_lv_nmos w=0.6u l=0.13u
+xeag_n2 EAGM BRN VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xeag_ip EAGB EAG VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+xeag_in EAGB EAG VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xexc_agn EXC EAG AGND VSS sg13_lv_nmos w=4u l=0.13u
+xexc_agp EXC EAGB AGND VDD sg13_lv_pmos w=8u l=0.13u
+
+* bridge top: VDD while awake in bridge mode, VSS otherwise
+* 80 um of PMOS is 31 ohm at slow_cold with the bridge's 27 uA, under the 44 ohm that keeps
+* the bridge within 0.1 % of ratiometric.
+xbt1_p BTG BRP VDD VDD sg13_lv_pmos w=4u l=0.13u
+xbt1_n BTG BRP VSS VSS sg13_lv_nmos w=2u l=0.13u
+xbt_p BTOP BTG VDD VDD sg13_lv_pmos w=80u l=0.13u ng=8
+xbt_n BTOP BTG VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * wire loads of the array
 xwtop TOP VSS cparasitic c=30f
 xwexc EXC VSS cparasitic c=20f
+xwbrg BRG VSS cparasitic c=40f
+xwbtop BTOP VSS cparasitic c=40f
 .ends gc_refarray
