@@ -1,16 +1,21 @@
 // gc_sequencer: wake-up and power-down order of the gibbous-cap blocks
-// EN rising turns the bias and analog ground on at once, while HOLD keeps the analog clock
-// generator in reset until analog ground has settled, counted in CLK edges. READY then rises at
-// the first CLK rise that starts the hold of a whole conversion. EN low is an asynchronous reset,
-// which drops READY and raises HOLD at once and then turns off analog ground and after it the bias
+// EN rising turns the bias and analog ground on at once, and the next CLK fall latches MODE into
+// BRIDGE_EN, which selects the resistive half-bridge. HOLD keeps the analog clock generator in
+// reset until analog ground has settled, counted in CLK edges, and in bridge mode BRG_HOLD has BRG
+// shorted to VSS from that fall to the next CLK rise. READY then rises at the first CLK rise
+// that starts the hold of a whole conversion. EN low is an asynchronous reset, which drops READY
+// and BRIDGE_EN and raises HOLD at once and then turns off analog ground and after it the bias
 // through chains of kit delay cells, so the order holds with CLK stopped.
 module gc_sequencer (
     input  logic CLK,
     input  logic EN,
+    input  logic MODE,
     output logic BIAS_EN,
     output logic AGND_EN,
     output logic HOLD,
-    output logic READY
+    output logic READY,
+    output logic BRIDGE_EN,
+    output logic BRG_HOLD
 );
 
     // HOLD count
@@ -43,6 +48,19 @@ module gc_sequencer (
 
     assign HOLD  = ~released;
     assign READY = ready_q;
+
+    // Mode latch
+    // An EN rise inside the recovery time can release this flop one fall after enable_seen, and
+    // the wake-up then stays in the capacitive mode. BRG_HOLD is gated with EN so that it cannot
+    // pulse while the flops reset.
+    logic bridge_q;
+
+    always_ff @(negedge CLK or negedge EN)
+        if (!EN)               bridge_q <= 1'b0;
+        else if (!enable_seen) bridge_q <= MODE;
+
+    assign BRIDGE_EN = bridge_q;
+    assign BRG_HOLD  = EN & bridge_q & ~enable_sync;
 
     // Power-down delays
     // The enables rise with EN through the OR gates and fall only when the delayed copy falls.

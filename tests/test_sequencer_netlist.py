@@ -4,6 +4,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "cells" / "gc_sequencer.spice"
+PORTS = "CLK EN MODE BIAS_EN AGND_EN HOLD READY BRIDGE_EN BRG_HOLD VDD VSS".split()
 
 
 def test_netlist_matches_the_rtl(tmp_path):
@@ -11,6 +12,13 @@ def test_netlist_matches_the_rtl(tmp_path):
     subprocess.run([sys.executable, str(ROOT / "rtl" / "seq" / "netlist.py"), str(output)],
                    cwd=ROOT, check=True, capture_output=True, timeout=300)
     assert output.read_text() == NETLIST.read_text(), "cells/gc_sequencer.spice is stale: run make sequencer-netlist"
+
+
+def test_port_order():
+    headers = [line.split() for line in NETLIST.read_text().splitlines()
+               if line.lower().startswith(".subckt gc_sequencer ")]
+    assert len(headers) == 1
+    assert headers[0][2:] == PORTS
 
 
 def test_every_instance_has_its_subcircuit():

@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 SOURCE = "rtl/gc_sequencer.sv"
 TOP = "gc_sequencer"
-PORTS = ["CLK", "EN", "BIAS_EN", "AGND_EN", "HOLD", "READY", "VDD", "VSS"]
+PORTS = ["CLK", "EN", "MODE", "BIAS_EN", "AGND_EN", "HOLD", "READY", "BRIDGE_EN", "BRG_HOLD", "VDD", "VSS"]
 SUPPLIES = {"VDD": "VDD", "VSS": "VSS"}
 CONSTANTS = {"0": "VSS", "1": "VDD"}
 COMMAND = "make sequencer-netlist (python3 rtl/seq/netlist.py)"
