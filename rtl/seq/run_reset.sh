@@ -32,9 +32,9 @@ for design in rtl/gc_sequencer.sv "$work/gc_sequencer_synth.v"; do
 
     summary=$(grep "^checked " "$work/$name.log" || true)
     read -r _ checked _ unknown _ wrong <<< "$summary"
-    if [ "${checked:-}" != 12 ] || ! [[ "${unknown:-}" =~ ^[0-9]+$ && "${wrong:-}" =~ ^[0-9]+$ ]]; then
+    if [ "${checked:-}" != 18 ] || ! [[ "${unknown:-}" =~ ^[0-9]+$ && "${wrong:-}" =~ ^[0-9]+$ ]]; then
         cat "$work/$name.log" >&2
-        echo "run_reset: $design: expected 12 outputs checked (4 outputs, 3 clock cases)" >&2
+        echo "run_reset: $design: expected 18 outputs checked (6 outputs, 3 clock cases)" >&2
         exit 1
     fi
     grep -v "^checked \|\$finish" "$work/$name.log" || true
