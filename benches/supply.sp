@@ -1,6 +1,6 @@
 * gibbous_cap supply: active and power-down currents, and power-up with EN low
 .include ../cells/gibbous_cap.spice
-.param clk_stop=1 ramp=1n en_fall=10u
+.param clk_stop=1 ramp=1n en_fall=10u bridge_mode=0
 
 * supplies and bias
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
@@ -31,8 +31,10 @@ cpar sns 0 1p
 cadc vout 0 2p
 cready ready 0 50f
 
-* idle half-bridge on the board, MODE low
-rmode mode 0 1k
+* Half-bridge on the board at balance, idle with MODE low, or read with bridge_mode=1, so the
+* active current counts the bridge's own and the power-down current follows a bridge read.
+vmode modes 0 {bridge_mode*vdd}
+rmode modes mode 1k
 rbridge_s btop brg 22k
 rbridge_r brg 0 22k
 cbrg brg 0 5p

@@ -1,4 +1,4 @@
-"""Datasheet plots from the last signoff run: held output against code, and average current against sample interval."""
+"""Datasheet plots from the last signoff run: held output against code and against the bridge's Rs, and average current against sample interval."""
 
 import os
 import re
@@ -69,6 +69,37 @@ def plot_held_output(run, target):
     plt.close(figure)
 
 
+def read_bridge(path):
+    """Code, Rs in kohm and held sample of each bridge read."""
+    from gibbous import bridge
+
+    return bridge.read_samples(path)
+
+
+def plot_bridge_output(run, target):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+    for corner, colour in zip(CORNERS, ("C0", "C1", "C2")):
+        codes, rs_kohm, held = read_bridge(os.path.join(run, "bridge", corner, "bridge_samples.txt"))
+        for code, marker in ((0, "o"), (16, "s")):
+            chosen = codes == code
+            if not np.any(chosen):
+                raise ValueError(f"{corner}: no bridge read at code {code}")
+            axes.plot(rs_kohm[chosen], held[chosen], marker=marker, markersize=3, color=colour,
+                      label=f"{corner}, code {code}")
+    axes.set_xlabel("Rs (kohm), Rr = 22 kohm")
+    axes.set_ylabel("held VOUT (V)")
+    axes.set_title("bridge mode, 5 pF on BRG, extracted core")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(target)
+    plt.close(figure)
+
+
 def plot_supply_current(run, target):
     import matplotlib
     matplotlib.use("Agg")
@@ -97,6 +128,7 @@ def plot_supply_current(run, target):
 def main():
     run = sys.argv[1] if len(sys.argv) > 1 else RUN
     plot_held_output(run, os.path.join("doc", "held_output.png"))
+    plot_bridge_output(run, os.path.join("doc", "bridge_output.png"))
     for corner, active, sleep, points in plot_supply_current(run, os.path.join("doc", "supply_current.png")):
         print(f"{corner}: active {active * 1e6:.1f} uA plus {REFERENCE_AMPS * 1e6:.0f} uA into IREF, "
               f"sleep {sleep * 1e9:.1f} nA, average at 20 us, 1 ms, 1 s: "

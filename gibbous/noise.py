@@ -20,6 +20,11 @@ TERMS = {
 }
 BENCH_INSTANCE = "xdut"
 
+# In bridge mode the bridge's own resistors, bench parts beside the macro, are sampled onto the
+# fixed plates in reset, so they count in the reset term with the array's switches.
+BRIDGE_RESISTORS = ("rbridge_s", "rbridge_r")
+BRIDGE_OHM = 22e3
+
 
 def read_integrated(path):
     """Output-noise entries (name without the onoise_total prefix, rms volts) of an ASCII raw file."""
@@ -76,10 +81,12 @@ def noise_parts(entries):
     return total, parts
 
 
-def block_noise(parts, blocks, instance=BENCH_INSTANCE):
-    """rms of the parts whose device sits in one of the named blocks."""
+def block_noise(parts, blocks, instance=BENCH_INSTANCE, bench_parts=()):
+    """rms of the parts whose device sits in one of the named blocks, or is one of the bench parts."""
     prefixes = tuple(f"{instance}.{block}." for block in blocks)
-    chosen = [value for name, value in parts if name.startswith(prefixes)]
+    chosen = [value for name, value in parts
+              if name.startswith(prefixes) or any(name == part or name.startswith(part + "_")
+                                                   for part in bench_parts)]
     if not chosen:
         raise ValueError(f"no noise source in {', '.join(prefixes)}")
     return math.sqrt(sum(value ** 2 for value in chosen))
@@ -133,6 +140,14 @@ def read_printed(path, name):
     return value
 
 
+def output_per_ohm(vdd, fixed_f, charge_gain_f, rs=BRIDGE_OHM, rr=BRIDGE_OHM):
+    """Held output per ohm of Rs at the bridge's operating point, in V."""
+    if not (math.isfinite(fixed_f) and 1e-12 < fixed_f < 5e-12):
+        raise ValueError(f"fixed part of {fixed_f:.4g} F is not near 2.8 pF")
+    check_charge_gain(charge_gain_f)
+    return (fixed_f / charge_gain_f) * vdd * rr / (rs + rr) ** 2
+
+
 def ktc_error_pct(noise_rms, capacitance, temperature_c):
     """Sampled noise against sqrt(kT/C), in percent."""
     if capacitance <= 0 or noise_rms <= 0 or not math.isfinite(noise_rms):
@@ -141,17 +156,21 @@ def ktc_error_pct(noise_rms, capacitance, temperature_c):
     return 100.0 * (noise_rms / expected - 1.0)
 
 
-def macro(folder, environment):
+def macro(folder, environment, bridge=False):
     vdd = float(environment["SIGNOFF_VDD"])
     charge_gain = read_printed(os.path.join(folder, "noise_charge_gain.txt"), "charge_gain_f")
     terms = {}
     devices = {}
     for term, (filename, blocks) in TERMS.items():
         _, parts = noise_parts(read_integrated(os.path.join(folder, filename)))
-        terms[term] = block_noise(parts, blocks)
+        bench_parts = BRIDGE_RESISTORS if bridge and term == "reset_switches" else ()
+        terms[term] = block_noise(parts, blocks, bench_parts=bench_parts)
         for device, value in device_noise(parts).items():
             if device.split(".")[0] in blocks:
                 devices[f"{term} {device}"] = value
+        for name, value in parts:
+            if name in bench_parts:
+                devices[f"{term} {name}"] = value
     total, input_ff = combine(terms, vdd, charge_gain)
     with open(os.path.join(folder, "noise_breakdown.txt"), "w") as handle:
         for name, value in sorted(devices.items(), key=lambda item: -item[1])[:20]:
@@ -160,7 +179,12 @@ def macro(folder, environment):
         print(f"{term}_uv = {value * 1e6:.4g}")
     print(f"total_uv = {total * 1e6:.4g}")
     print(f"charge_gain_ff = {charge_gain * 1e15:.5g}")
-    print(f"input_ff = {input_ff:.4g}")
+    if bridge:
+        fixed = read_printed(os.path.join(folder, "noise_fixed_cap.txt"), "cfix_f")
+        print(f"output_per_ohm_uv = {output_per_ohm(vdd, fixed, charge_gain) * 1e6:.4g}")
+        print(f"noise_ohm = {total / output_per_ohm(vdd, fixed, charge_gain):.4g}")
+    else:
+        print(f"input_ff = {input_ff:.4g}")
 
 
 def ktc(folder, environment):
@@ -175,6 +199,8 @@ def main(arguments):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     if arguments == ["ktc"]:
         ktc(folder, os.environ)
+    elif arguments == ["bridge"]:
+        macro(folder, os.environ, bridge=True)
     elif not arguments:
         macro(folder, os.environ)
     else:

@@ -18,6 +18,8 @@ HOLD_READ = 20e-9
 RANGE_BOTTOM = 0.17
 RANGE_HEADROOM = 0.20
 SIGNALS = ("clock", "vint", "vout", "cf_voltage", "cf_current")
+# the bridge bench also writes BRG, whose kick the plates leave at the end of each reset half
+BRIDGE_SIGNALS = SIGNALS + ("brg",)
 
 # Lengthened phases in the order that each deck runs them. A history read follows
 # conversions whose sensor is beyond the range at the named end.
@@ -32,14 +34,19 @@ BENCHES = {
         "hold": (),
         "clipped": ("low", "high"),
     },
+    "bridge_settle": {
+        "integrate": ("16_after_0", "0_after_16"),
+        "hold": (),
+        "clipped": (None, None),
+    },
 }
 
 
-def read_wave(path):
-    """Columns of a wrdata file of the five signals, each with its own time column."""
+def read_wave(path, signals=SIGNALS):
+    """Columns of a wrdata file of the signals, each with its own time column."""
     data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2 * len(SIGNALS):
-        raise ValueError(f"{path}: {data.shape[1]} columns, expected {2 * len(SIGNALS)}")
+    if data.shape[1] != 2 * len(signals):
+        raise ValueError(f"{path}: {data.shape[1]} columns, expected {2 * len(signals)}")
     if data.shape[0] < 1000:
         raise ValueError(f"{path}: only {data.shape[0]} time points")
     if not np.all(np.isfinite(data)):
@@ -50,7 +57,7 @@ def read_wave(path):
     if np.any(np.diff(time) <= 0):
         raise ValueError(f"{path}: time does not increase")
     wave = {"time": time}
-    for index, name in enumerate(SIGNALS):
+    for index, name in enumerate(signals):
         wave[name] = data[:, 2 * index + 1]
     return wave
 
@@ -111,6 +118,8 @@ def capacitance(time, voltage, current):
 
 def figures(wave, vdd, bench):
     cases = BENCHES[bench]
+    if bench == "bridge_settle" and "brg" not in wave:
+        raise ValueError("the bridge record has no BRG waveform")
     time = wave["time"]
     rises, falls = clock_edges(time, wave["clock"], vdd)
     integrates = lengthened_phases(falls, rises)
@@ -120,7 +129,7 @@ def figures(wave, vdd, bench):
                          f"expected {len(cases['integrate'])} and {len(cases['hold'])}")
     feedback = capacitance(time, wave["cf_voltage"], wave["cf_current"])
     result = {"cf_pf": feedback * 1e12}
-    errors, leaks, spreads = [], [], []
+    errors, leaks, spreads, kicks = [], [], [], []
 
     for name, clipped, (fall, rise) in zip(cases["integrate"], cases["clipped"], integrates):
         level, error, slope, spread = settled_error(time, wave["vint"], fall, rise, fall + PHASE,
@@ -141,6 +150,10 @@ def figures(wave, vdd, bench):
         errors.append(abs(error))
         leaks.append(abs(leak))
         spreads.append(abs(spread))
+        if bench == "bridge_settle":
+            kick = bridge_kick(time, wave["brg"], fall, rise)
+            result[f"brg_kick_{name}_uv"] = kick * 1e6
+            kicks.append(abs(kick))
 
     hold_errors = []
     for name, (rise, fall) in zip(cases["hold"], holds):
@@ -152,13 +165,25 @@ def figures(wave, vdd, bench):
         hold_errors.append(abs(error))
         spreads.append(abs(spread))
 
-    worst = "error_uv" if bench == "settle" else "recovery_error_uv"
+    worst = "recovery_error_uv" if bench == "history" else "error_uv"
     result[worst] = max(errors) * 1e6
     result["leak_inm_na"] = max(leaks) * 1e9
     result["fit_spread_uv"] = max(spreads) * 1e6
     if hold_errors:
         result["hold_error_uv"] = max(hold_errors) * 1e6
+    if kicks:
+        result["brg_kick_uv"] = max(kicks) * 1e6
     return result
+
+
+def bridge_kick(time, brg, fall, rise):
+    """BRG at the CLK fall, where the plates are sampled, less BRG at the end of the lengthened
+    integrate half, where the bridge alone has settled it."""
+    if time[0] > fall or time[-1] < rise:
+        raise ValueError(f"phase from {fall * 1e6:.4g} us not within the run")
+    sampled = float(np.interp(fall, time, brg))
+    settled = float(np.interp(rise - FIT_GUARD, time, brg))
+    return sampled - settled
 
 
 def main(arguments):
@@ -167,7 +192,8 @@ def main(arguments):
         raise ValueError(f"unknown arguments {arguments}")
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    wave = read_wave(os.path.join(folder, f"{bench}_wave.txt"))
+    signals = BRIDGE_SIGNALS if bench == "bridge_settle" else SIGNALS
+    wave = read_wave(os.path.join(folder, f"{bench}_wave.txt"), signals)
     for name, value in figures(wave, vdd, bench).items():
         print(f"{name} = {value:.6g}")
 

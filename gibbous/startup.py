@@ -134,9 +134,30 @@ def read_ground(folder, phase):
     return data[:, 0], data[:, 1], data[:, 2], data[:, 3]
 
 
-def read_phase(folder, phase):
+def first_marked_sample(sample_times, samples, ready_levels, supply):
+    """Time and value of the first sample that READY marks, however far from settled."""
+    sample_times = np.asarray(sample_times, dtype=float)
+    samples = np.asarray(samples, dtype=float)
+    ready_levels = np.asarray(ready_levels, dtype=float)
+    if not (sample_times.shape == samples.shape == ready_levels.shape and samples.size >= 1):
+        raise ValueError("sample times, samples and READY levels must be three equal lists")
+    if not np.all(np.isfinite(np.concatenate([sample_times, samples, ready_levels, [supply]]))):
+        raise ValueError("a record is not a number")
+    high = ready_levels > HIGH * supply
+    between = ~high & (ready_levels >= LOW * supply)
+    if np.any(between):
+        index = int(np.argmax(between))
+        raise ValueError(f"READY at {ready_levels[index]:.3g} V at {sample_times[index] * 1e6:.4g} us, "
+                         "between its levels")
+    if not np.any(high):
+        raise ValueError("READY never rises")
+    first = int(np.argmax(high))
+    return float(sample_times[first]), float(samples[first])
+
+
+def read_phase(folder, phase, prefix="startup"):
     """EN time, VDD, and the sample times, samples and READY levels of one phase's file."""
-    name = f"startup_{phase}.txt"
+    name = f"{prefix}_{phase}.txt"
     data = np.loadtxt(os.path.join(folder, name), ndmin=2)
     values = data[:, -1]
     if values.size < 8 or (values.size - 2) % 3:
@@ -175,15 +196,43 @@ def startup_figures(folder):
     return figures
 
 
-def main():
+def bridge_figures(folder):
+    """Wake-up with the bridge connected at both EN phases, and the first marked sample with BRG open."""
+    figures = {}
+    for phase in PHASES:
+        try:
+            seconds, error = wake_time(*read_phase(folder, phase, "bridge_startup"))
+        except ValueError as problem:
+            raise ValueError(f"bridge, EN {phase}: {problem}") from problem
+        figures[f"time_{phase}_us"] = seconds * 1e6
+        figures[f"error_{phase}_mv"] = error * 1e3
+    figures["time_us"] = max(figures[f"time_{phase}_us"] for phase in PHASES)
+
+    enable_time, supply, *record = read_phase(folder, "open", "bridge_startup")
+    try:
+        when, value = first_marked_sample(*record, supply)
+    except ValueError as problem:
+        raise ValueError(f"bridge, BRG open: {problem}") from problem
+    figures["open_time_us"] = (when - enable_time) * 1e6
+    figures["open_vout_v"] = value
+    return figures
+
+
+def main(arguments):
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    for name, value in startup_figures(folder).items():
+    if arguments == ["bridge"]:
+        figures = bridge_figures(folder)
+    elif not arguments:
+        figures = startup_figures(folder)
+    else:
+        raise ValueError(f"unknown arguments {arguments}")
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (OSError, ValueError) as error:
         print(f"startup: {error}", file=sys.stderr)
         sys.exit(1)

@@ -144,3 +144,48 @@ def test_macro_figures_from_the_bench_files(tmp_path, capsys):
     (tmp_path / "noise_charge_gain.txt").unlink()
     with pytest.raises(OSError):
         noise.macro(str(tmp_path), {"SIGNOFF_VDD": "1.2"})
+
+
+def test_output_per_ohm_at_balance():
+    # 1.2 V across 44 kohm moves VBRG by 13.6 uV per ohm, times 56/24 units at the drawn Cf
+    per_ohm = noise.output_per_ohm(1.2, 2.8e-12, 1.2e-12)
+    assert per_ohm == pytest.approx(1.2 * 22e3 / 44e3 ** 2 * 2.8 / 1.2, rel=1e-9)
+    assert per_ohm == pytest.approx(31.8e-6, rel=1e-3)
+    assert noise.output_per_ohm(1.2, 2.8e-12, 1.8e-12) == pytest.approx(per_ohm * 1.2 / 1.8, rel=1e-9)
+    assert noise.output_per_ohm(1.2, 5.6e-13 * 2.5, 1.2e-12) == pytest.approx(per_ohm / 2, rel=1e-9)
+    for fixed in (2.8e-15, float("nan")):
+        with pytest.raises(ValueError):
+            noise.output_per_ohm(1.2, fixed, 1.2e-12)
+
+
+def test_bench_parts_count_only_where_named(tmp_path):
+    entries = [("onoise_total", math.sqrt(3e-6 ** 2 + 4e-6 ** 2 + 12e-6 ** 2))]
+    entries += device("xdut.xref.xspfa_bn", 3e-6, 0.0)
+    entries += [("onoise_total_rbridge_r", 1.0), ("onoise_total_rbridge_r_thermal", 4e-6),
+                ("onoise_total_rsource", 1.0), ("onoise_total_rsource_thermal", 12e-6)]
+    write_raw(tmp_path / "n.raw", entries)
+    _, parts = noise.noise_parts(noise.read_integrated(tmp_path / "n.raw"))
+    assert noise.block_noise(parts, ("xref",)) == pytest.approx(3e-6)
+    assert noise.block_noise(parts, ("xref",), bench_parts=noise.BRIDGE_RESISTORS) == pytest.approx(5e-6)
+
+
+def test_bridge_figures_from_the_bench_files(tmp_path, capsys):
+    for filename, blocks in noise.TERMS.values():
+        block = blocks[0]
+        entries = [("onoise_total", 1e-4), (f"onoise_total_n.xdut.{block}.xm1.nsg13_lv_nmos_idid", 1e-4)]
+        if filename == "noise_reset_switches.raw":
+            entries = [("onoise_total", math.sqrt(2) * 1e-4),
+                       (f"onoise_total_n.xdut.{block}.xm1.nsg13_lv_nmos_idid", 1e-4),
+                       ("onoise_total_rbridge_s_thermal", 1e-4)]
+        write_raw(tmp_path / filename, entries)
+    (tmp_path / "noise_charge_gain.txt").write_text("charge_gain_f = 1.2e-12\n")
+    (tmp_path / "noise_fixed_cap.txt").write_text("cfix_f = 2.8e-12\n")
+    noise.macro(str(tmp_path), {"SIGNOFF_VDD": "1.2"}, bridge=True)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # six parts of 100 uV, the bridge's resistor among them
+    assert float(printed["total_uv"]) == pytest.approx(100 * math.sqrt(6), rel=1e-3)
+    assert float(printed["noise_ohm"]) == pytest.approx(1e-4 * math.sqrt(6) / 31.818e-6, rel=1e-3)
+    assert "input_ff" not in printed
+    (tmp_path / "noise_fixed_cap.txt").unlink()
+    with pytest.raises(OSError):
+        noise.macro(str(tmp_path), {"SIGNOFF_VDD": "1.2"}, bridge=True)

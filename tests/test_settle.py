@@ -202,3 +202,64 @@ def test_unknown_bench_fails(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     with pytest.raises(ValueError):
         settle.main(["ktc"])
+
+
+# bridge deck: integrate lengthened at 9 and 24 us
+BRIDGE_RISES = [0, 2, 4, 6, 8, 19, 21, 23, 34]
+BRIDGE_FALLS = [1, 3, 5, 7, 9, 20, 22, 24]
+BRIDGE_END = 34.1e-6
+
+
+def bridge_wave(kicks=(150e-6, -40e-6), settled=(0.29, 0.71), tails=(-0.01, 0.02), **changes):
+    """Settle wave of the bridge deck, with BRG at each read's sampling instant off its settled
+    level by the given kick, and settled by the bridge alone late in the integrate half."""
+    result = wave(BRIDGE_RISES, BRIDGE_FALLS, BRIDGE_END, **changes)
+    time = result["time"]
+    brg = np.full_like(time, 0.5)
+    vint = result["vint"]
+    for (fall, rise), kick, level, tail in zip(((9e-6, 19e-6), (24e-6, 34e-6)), kicks, settled, tails):
+        before = (time >= fall - 1e-6) & (time < fall)
+        brg[before] = level + kick
+        inside = (time >= fall) & (time < rise)
+        since = time[inside] - fall
+        brg[inside] = level + kick * np.exp(-since / 85e-9)
+        vint[inside] = 0.5 + tail * np.exp(-since / 0.2e-6)
+    result["brg"] = brg
+    return result
+
+
+def test_bridge_known_answer():
+    result = settle.figures(bridge_wave(), VDD, "bridge_settle")
+    assert result["brg_kick_16_after_0_uv"] == pytest.approx(150.0, rel=1e-6)
+    assert result["brg_kick_0_after_16_uv"] == pytest.approx(-40.0, rel=1e-6)
+    assert result["brg_kick_uv"] == pytest.approx(150.0, rel=1e-6)
+    assert result["error_16_after_0_uv"] == pytest.approx(-0.01 * np.exp(-5) * 1e6, rel=1e-3)
+    assert result["error_0_after_16_uv"] == pytest.approx(0.02 * np.exp(-5) * 1e6, rel=1e-3)
+    assert result["error_uv"] == pytest.approx(0.02 * np.exp(-5) * 1e6, rel=1e-3)
+    assert "recovery_error_uv" not in result
+
+
+def test_bridge_worst_kick_and_error_in_either_order():
+    swapped = settle.figures(bridge_wave(kicks=(-40e-6, 150e-6), tails=(0.02, -0.01)), VDD, "bridge_settle")
+    assert swapped["brg_kick_uv"] == pytest.approx(150.0, rel=1e-6)
+    assert swapped["brg_kick_16_after_0_uv"] == pytest.approx(-40.0, rel=1e-6)
+    assert swapped["error_uv"] == pytest.approx(0.02 * np.exp(-5) * 1e6, rel=1e-3)
+    assert swapped["error_16_after_0_uv"] > 0
+
+
+def test_bridge_wave_needs_its_brg_column(tmp_path):
+    data = settle_wave()
+    columns = []
+    for name in settle.SIGNALS:
+        columns += [data["time"], data[name]]
+    path = tmp_path / "bridge_settle_wave.txt"
+    np.savetxt(path, np.column_stack(columns))
+    with pytest.raises(ValueError, match="columns"):
+        settle.read_wave(path, settle.BRIDGE_SIGNALS)
+
+
+def test_bridge_wave_without_brg_fails():
+    data = bridge_wave()
+    del data["brg"]
+    with pytest.raises(ValueError, match="BRG"):
+        settle.figures(data, VDD, "bridge_settle")

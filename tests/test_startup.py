@@ -275,3 +275,61 @@ def test_garbled_ground_file_fails(tmp_path):
     (tmp_path / "startup_early_ground.txt").write_text("0 0.6 0.6 1.2\n1e-9 agnd 0.6 1.2\n")
     with pytest.raises(ValueError):
         startup.read_ground(tmp_path, "early")
+
+
+def write_bridge(folder, phase, enable_time, samples, levels):
+    write_phase(folder, phase, enable_time, samples, levels)
+    (folder / f"startup_{phase}.txt").rename(folder / f"bridge_startup_{phase}.txt")
+
+
+def test_bridge_known_answer_in_both_orders(tmp_path):
+    settled = np.full(8, 0.86)
+    write_bridge(tmp_path, "early", 1.01e-6, settled, ready_from(2))
+    write_bridge(tmp_path, "late", 2.01e-6, settled, ready_from(3))
+    write_bridge(tmp_path, "open", 1.01e-6, [0.6, 0.6, 0.6, 0.05, 0.3, 0.4, 0.5, 0.55], ready_from(3))
+    figures = startup.bridge_figures(tmp_path)
+    assert figures["time_early_us"] == pytest.approx(7.97, rel=1e-9)
+    assert figures["time_late_us"] == pytest.approx(8.97, rel=1e-9)
+    assert figures["time_us"] == pytest.approx(8.97, rel=1e-9)
+    assert figures["open_vout_v"] == pytest.approx(0.05)
+    assert figures["open_time_us"] == pytest.approx(9.97, rel=1e-9)
+
+    write_bridge(tmp_path, "early", 1.01e-6, settled, ready_from(4))
+    write_bridge(tmp_path, "late", 2.01e-6, settled, ready_from(3))
+    assert startup.bridge_figures(tmp_path)["time_us"] == pytest.approx(11.97, rel=1e-9)
+
+
+def test_bridge_open_pin_reading_as_balanced_is_reported():
+    when, value = startup.first_marked_sample(TIMES, [0.6] * 8, ready_from(2), VDD)
+    assert value == pytest.approx(0.6)
+    assert when == pytest.approx(TIMES[2])
+
+
+def test_bridge_first_sample_off_settled_fails(tmp_path):
+    write_bridge(tmp_path, "early", 1.01e-6, [0.9, 0.9, 0.865, 0.86, 0.86, 0.86, 0.86, 0.86], ready_from(2))
+    write_bridge(tmp_path, "late", 2.01e-6, np.full(8, 0.86), ready_from(2))
+    write_bridge(tmp_path, "open", 1.01e-6, np.full(8, 0.05), ready_from(3))
+    with pytest.raises(ValueError, match="bridge, EN early"):
+        startup.bridge_figures(tmp_path)
+
+
+def test_bridge_open_without_ready_fails(tmp_path):
+    write_bridge(tmp_path, "early", 1.01e-6, np.full(8, 0.86), ready_from(2))
+    write_bridge(tmp_path, "late", 2.01e-6, np.full(8, 0.86), ready_from(2))
+    write_bridge(tmp_path, "open", 1.01e-6, np.full(8, 0.05), np.zeros(8))
+    with pytest.raises(ValueError, match="BRG open: READY never rises"):
+        startup.bridge_figures(tmp_path)
+
+
+def test_bridge_missing_open_file_fails(tmp_path):
+    write_bridge(tmp_path, "early", 1.01e-6, np.full(8, 0.86), ready_from(2))
+    write_bridge(tmp_path, "late", 2.01e-6, np.full(8, 0.86), ready_from(2))
+    with pytest.raises(OSError):
+        startup.bridge_figures(tmp_path)
+
+
+def test_bridge_ready_between_levels_fails():
+    levels = ready_from(2)
+    levels[1] = VDD / 2
+    with pytest.raises(ValueError, match="between its levels"):
+        startup.first_marked_sample(TIMES, np.full(8, 0.05), levels, VDD)

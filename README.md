@@ -6,16 +6,22 @@ gibbous-cap is a hard macro for IHP SG13G2 that reads a capacitive humidity sens
 
 and one code step moves the output by 25 mV at 1.2 V. Because both excitations are taken from VDD/2, a slow supply change cancels at balance. It runs from 1.14 to 1.26 V on sg13_lv devices over 0 to 100 C at 500 kS/s.
 
+A second mode reads an external resistive half-bridge through the same charge path. The sensor resistor Rs sits from BTOP to BRG and a reference resistor Rr from BRG to VSS. In bridge mode the 56 fixed units sit on BRG in reset and step half to VDD and half to VSS in integrate, EXC rests on AGND, and the switched units keep their capacitive-mode drive:
+
+    VINT = AGNDQ + (Cfix / Cf) * (VBRG - VDD/2) + CODE * 50 fF * AGND / Cf,   VBRG = VDD * Rr / (Rs + Rr),   Cfix / Cf = 56/24
+
+With Rr = 22 kohm, code 0 reads Rs from about 14 to 36 kohm and code 16 from about 25 to 70 kohm. BTOP is VDD through an 80 um PMOS only while the macro is awake in bridge mode, so the bridge draws nothing in power-down.
+
 ## Blocks
 
 ```
  IREF -> gc_bias -> IB_OTA, IB_AGND, IB_SH
  EN   -> gc_agnd  -> AGNDQ (quiet reference of the OTA and S/H), AGND (plates and EXC)
  CLK  -> gc_clockgen -> RST, RSTD, INT, SHE and complements
- CODE -> gc_refarray (56 + 31 units of 50 fF on SNS, EXC driver)
+ CODE -> gc_refarray (28 + 28 + 31 units of 50 fF on SNS, EXC driver, BRG switches, BTOP driver)
  SNS  -> gc_integrator (folded-cascode OTA, Cf, reset T-switch) -> VINT
  VINT -> gc_sample_hold (flip-around on 4 pF, two-stage buffer) -> VOUT -> ADC 2 pF
- EN, CLK -> gc_sequencer -> BIAS_EN, AGND_EN, HOLD, READY
+ EN, CLK, MODE -> gc_sequencer -> BIAS_EN, AGND_EN, HOLD, READY, BRIDGE_EN, BRG_HOLD
 ```
 
 | pin | direction | function |
@@ -24,13 +30,16 @@ and one code step moves the output by 25 mV at 1.2 V. Because both excitations a
 | IREF | input | 10 uA reference current, opened in power-down |
 | CLK | input | 500 kHz, high is reset and hold, low is integrate |
 | EN | input | enable; low is power-down and resets the wake-up sequencer |
+| MODE | input | low for the capacitive sensor, high for the half-bridge; taken at the first CLK fall after EN rises and ignored until the next wake-up, so it must be steady from EN's rise until that fall |
 | CODE0..CODE4 | input | reference code 0 to 16; may change only while CLK is high, at least 100 ns after its rise |
 | EXC | output | sensor excitation, to one side of the sensor |
 | SNS | input | the other side of the sensor, the integrator's virtual ground |
+| BTOP | output | top of the half-bridge: VDD while awake in bridge mode, VSS otherwise |
+| BRG | input | midpoint of the half-bridge, 5 pF at most on the pin; held at VSS for one CLK period at the wake-up in bridge mode, so an open pin reads at the bottom of the range |
 | VOUT | output | held result, valid while CLK is high; the ADC samples it just before the CLK fall |
 | READY | output | high from the CLK rise that starts the first valid hold after EN, 5 to 7 us after EN; low in power-down |
 
-The cells are hand-written SPICE under cells/, except cells/gc_sequencer.spice, which `make sequencer-netlist` (rtl/seq/netlist.py) writes from rtl/gc_sequencer.sv synthesised onto the kit's standard cells, so the sequencer runs at transistor level in every macro bench. It is 16 kit cells, a small part of the macro's devices, so d_cosim is not needed for CPU time, and the transistor-level cells also show its power-down leakage and its drive into the analog enables. gibbous_cap_path holds every block but the clock generator, with the phases as ports, so that the noise bench can set each phase state statically. One-block testbenches are under benches/blocks/; `python3 -m gibbous.blockbench BLOCK CORNER ...` runs one at any corner of the configurations, crossings included, with the kit taken from $PDK_ROOT, and `make blocks` runs all three at the specification's corners. `make gmid` writes gm/ID, gm/gds, fT and Vdsat tables of sg13_lv_nmos and sg13_lv_pmos at tt 27 C, ss 0 C and ff 100 C into build/gmid/.
+The cells are hand-written SPICE under cells/, except cells/gc_sequencer.spice, which `make sequencer-netlist` (rtl/seq/netlist.py) writes from rtl/gc_sequencer.sv synthesised onto the kit's standard cells, so the sequencer runs at transistor level in every macro bench. It is 21 kit cells, a small part of the macro's devices, so d_cosim is not needed for CPU time, and the transistor-level cells also show its power-down leakage and its drive into the analog enables. gibbous_cap_path holds every block but the clock generator, with the phases as ports, so that the noise bench can set each phase state statically. One-block testbenches are under benches/blocks/; `python3 -m gibbous.blockbench BLOCK CORNER ...` runs one at any corner of the configurations, crossings included, with the kit taken from $PDK_ROOT, and `make blocks` runs all three at the specification's corners. `make gmid` writes gm/ID, gm/gds, fT and Vdsat tables of sg13_lv_nmos and sg13_lv_pmos at tt 27 C, ss 0 C and ff 100 C into build/gmid/.
 
 The integrator core (gc_integrator: OTA, Cf and reset switch) is drawn by layout/gc_integrator.py with gdstk and the kit's KLayout PCells, sized from cells/gc_integrator.spice. `make layout` writes build/gds/gc_integrator.gds, which is never committed. signoff/gc_integrator.toml checks it with the kit's KLayout DRC, Magic and netgen LVS, and its own loop bench on the extracted netlist, and the macro's benches simulate that extracted netlist.
 
