@@ -3,17 +3,18 @@
 .subckt gc_sequencer CLK EN MODE BIAS_EN AGND_EN HOLD READY BRIDGE_EN BRG_HOLD VDD VSS
 xg1 HOLD released VDD VSS sg13g2_inv_1
 xg2 net1 CLK VDD VSS sg13g2_inv_1
-xg3 net2 MODE BRIDGE_EN enable_seen VDD VSS sg13g2_mux2_1
-xg4 AGND_EN EN agnd_chain4 VDD VSS sg13g2_or2_1
-xg5 BIAS_EN bias_chain4 AGND_EN VDD VSS sg13g2_or2_1
-xg6 net3 BRIDGE_EN EN VDD VSS sg13g2_nand2_1
-xg7 BRG_HOLD enable_sync net3 VDD VSS sg13g2_nor2_1
-xg8 net4 CLK VDD VSS sg13g2_inv_1
-xg9 BRIDGE_EN net4 net2 EN VDD VSS sg13g2_dfrbpq_1
-xg10 enable_sync CLK enable_seen EN VDD VSS sg13g2_dfrbpq_1
-xg11 released CLK enable_sync EN VDD VSS sg13g2_dfrbpq_1
-xg12 READY CLK released EN VDD VSS sg13g2_dfrbpq_1
-xg13 enable_seen net1 VDD EN VDD VSS sg13g2_dfrbpq_1
+xg3 BRIDGE_EN mode_q enable_seen VDD VSS sg13g2_and2_1
+xg4 net2 MODE mode_q enable_seen VDD VSS sg13g2_mux2_1
+xg5 AGND_EN EN agnd_chain4 VDD VSS sg13g2_or2_1
+xg6 BIAS_EN bias_chain4 AGND_EN VDD VSS sg13g2_or2_1
+xg7 net3 mode_q enable_seen EN VDD VSS sg13g2_nand3_1
+xg8 BRG_HOLD enable_sync net3 VDD VSS sg13g2_nor2_1
+xg9 net4 CLK VDD VSS sg13g2_inv_1
+xg10 mode_q net1 net2 VDD VDD VSS sg13g2_dfrbpq_1
+xg11 enable_sync CLK enable_seen EN VDD VSS sg13g2_dfrbpq_1
+xg12 released CLK enable_sync EN VDD VSS sg13g2_dfrbpq_1
+xg13 READY CLK released EN VDD VSS sg13g2_dfrbpq_1
+xg14 enable_seen net4 VDD EN VDD VSS sg13g2_dfrbpq_1
 xagnd_delay0_stage agnd_chain1 EN VDD VSS sg13g2_dlygate4sd3_1
 xagnd_delay1_stage agnd_chain2 agnd_chain1 VDD VSS sg13g2_dlygate4sd3_1
 xagnd_delay2_stage agnd_chain3 agnd_chain2 VDD VSS sg13g2_dlygate4sd3_1
@@ -25,6 +26,15 @@ xbias_delay3_stage bias_chain4 bias_chain3 VDD VSS sg13g2_dlygate4sd3_1
 .ends gc_sequencer
 
 * kit standard cells, copied from sg13g2_stdcell.spice
+.subckt sg13g2_and2_1 X A B VDD VSS
+XN0 net4 A net2 VSS sg13_lv_nmos w=640.00n l=130.00n ng=1 ad=2.176e-13 as=2.176e-13 pd=1.96e-06 ps=1.96e-06 m=1
+XN2 X net4 VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06 m=1
+XN1 net2 B VSS VSS sg13_lv_nmos w=640.00n l=130.00n ng=1 ad=2.176e-13 as=2.176e-13 pd=1.96e-06 ps=1.96e-06 m=1
+XP0 net4 B VDD VDD sg13_lv_pmos w=840.00n l=130.00n ng=1 ad=2.856e-13 as=2.856e-13 pd=2.36e-06 ps=2.36e-06 m=1
+XP2 X net4 VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06 m=1
+XP1 net4 A VDD VDD sg13_lv_pmos w=840.00n l=130.00n ng=1 ad=2.856e-13 as=2.856e-13 pd=2.36e-06 ps=2.36e-06 m=1
+.ends
+
 .subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS
 XN11 net12 net2 VSS VSS sg13_lv_nmos w=420.00n l=130.00n ng=1 ad=1.428e-13 as=1.428e-13 pd=1.52e-06 ps=1.52e-06 m=1
 XN10 net5 clkneg net12 VSS sg13_lv_nmos w=420.00n l=130.00n ng=1 ad=1.428e-13 as=1.428e-13 pd=1.52e-06 ps=1.52e-06 m=1
@@ -91,11 +101,13 @@ XN3 net6 A1 net3 VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 ad=2.516e-13 as=2.516
 XN1 net6 A0 net1 VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06 m=1
 .ends
 
-.subckt sg13g2_nand2_1 Y A B VDD VSS
-XP1 Y B VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06 m=1
+.subckt sg13g2_nand3_1 Y A B C VDD VSS
 XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06 m=1
-XN1 net1 B VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06 m=1
-XN0 Y A net1 VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06 m=1
+XP1 Y B VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06 m=1
+XP2 Y C VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06 m=1
+XN1 net2 B net3 VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06 m=1
+XN2 net3 C VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06 m=1
+XN0 Y A net2 VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06 m=1
 .ends
 
 .subckt sg13g2_nor2_1 Y A B VDD VSS

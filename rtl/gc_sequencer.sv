@@ -1,5 +1,5 @@
 // gc_sequencer: wake-up and power-down order of the gibbous-cap blocks
-// EN rising turns the bias and analog ground on at once, and the next CLK fall latches MODE into
+// EN rising turns the bias and analog ground on at once, and the next CLK fall takes MODE into
 // BRIDGE_EN, which selects the resistive half-bridge. HOLD keeps the analog clock generator in
 // reset until analog ground has settled, counted in CLK edges, and in bridge mode BRG_HOLD has BRG
 // shorted to VSS from that fall to the next CLK rise. READY then rises at the first CLK rise
@@ -49,18 +49,18 @@ module gc_sequencer (
     assign HOLD  = ~released;
     assign READY = ready_q;
 
-    // Mode latch
-    // An EN rise inside the recovery time can release this flop one fall after enable_seen, and
-    // the wake-up then stays in the capacitive mode. BRG_HOLD is gated with EN so that it cannot
-    // pulse while the flops reset.
-    logic bridge_q;
+    // Mode capture
+    // The mode flop has no reset, so it takes MODE on every CLK fall until enable_seen is set,
+    // the setting fall included, and an EN rise inside the recovery time cannot leave the mode
+    // untaken. Its output counts only while enable_seen is high, so EN low clears BRIDGE_EN at
+    // once. BRG_HOLD is gated with EN so that it cannot pulse while the flops reset.
+    logic mode_q;
 
-    always_ff @(negedge CLK or negedge EN)
-        if (!EN)               bridge_q <= 1'b0;
-        else if (!enable_seen) bridge_q <= MODE;
+    always_ff @(negedge CLK)
+        if (!enable_seen) mode_q <= MODE;
 
-    assign BRIDGE_EN = bridge_q;
-    assign BRG_HOLD  = EN & bridge_q & ~enable_sync;
+    assign BRIDGE_EN = mode_q & enable_seen;
+    assign BRG_HOLD  = EN & BRIDGE_EN & ~enable_sync;
 
     // Power-down delays
     // The enables rise with EN through the OR gates and fall only when the delayed copy falls.
