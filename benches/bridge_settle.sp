@@ -13,15 +13,15 @@ viref irefm iref 0
 rbench vbench irefm 1g
 
 * The sequencer holds the clock generator until the CLK rise at 4 us. Each read conversion
-* follows two whole 500 kS/s periods at the other window end and has its integrate half
-* lengthened to 10 us:
-*   code 16, Rs = 68 kohm after code 0, Rs = 15 kohm    rise 8 us, fall 9 us, integrate to 19 us
-*   code 0, Rs = 15 kohm after code 16, Rs = 68 kohm    rise 23 us, fall 24 us, integrate to 34 us
+* follows two whole 500 kS/s periods at the other window end and has its reset half lengthened
+* to 5 us, for BRG's settled level with the plates on it, and its integrate half to 10 us:
+*   code 16, Rs = 68 kohm after code 0, Rs = 15 kohm    rise 8 us, fall 13 us, integrate to 23 us
+*   code 0, Rs = 15 kohm after code 16, Rs = 68 kohm    rise 27 us, fall 32 us, integrate to 42 us
 vclk clks 0 pwl(0 0 2n {vdd} 1u {vdd} 1.002u 0 2u 0 2.002u {vdd} 3u {vdd} 3.002u 0
 + 4u 0 4.002u {vdd} 5u {vdd} 5.002u 0 6u 0 6.002u {vdd} 7u {vdd} 7.002u 0
-+ 8u 0 8.002u {vdd} 9u {vdd} 9.002u 0 19u 0 19.002u {vdd} 20u {vdd} 20.002u 0
-+ 21u 0 21.002u {vdd} 22u {vdd} 22.002u 0 23u 0 23.002u {vdd} 24u {vdd} 24.002u 0
-+ 34u 0 34.002u {vdd})
++ 8u 0 8.002u {vdd} 13u {vdd} 13.002u 0 23u 0 23.002u {vdd} 24u {vdd} 24.002u 0
++ 25u 0 25.002u {vdd} 26u {vdd} 26.002u 0 27u 0 27.002u {vdd} 32u {vdd} 32.002u 0
++ 42u 0 42.002u {vdd})
 rclk clks clk 1k
 * EN rises 20 ns in with MODE high; the CLK fall at 1 us samples both
 ven ens 0 pulse(0 {vdd} 20n 2n 2n 1 2)
@@ -31,7 +31,7 @@ rmode modes mode 1k
 
 * Rs moves 200 ns into the integrate half before each read conversion, while the plates are
 * off BRG, and CODE 200 ns into its reset half
-vcode4 c4s 0 pwl(0 0 8.2u 0 8.202u {vdd} 23.2u {vdd} 23.202u 0)
+vcode4 c4s 0 pwl(0 0 8.2u 0 8.202u {vdd} 27.2u {vdd} 27.202u 0)
 rc4 c4s code4 1k
 rc0 code0 0 1k
 rc1 code1 0 1k
@@ -39,7 +39,7 @@ rc2 code2 0 1k
 rc3 code3 0 1k
 
 * Bridge: Rs from BTOP to BRG in kohm as a node voltage, Rr = 22 kohm, 5 pF on BRG
-vrs rs 0 pwl(0 15 7.2u 15 7.202u 68 22.2u 68 22.202u 15)
+vrs rs 0 pwl(0 15 7.2u 15 7.202u 68 26.2u 68 26.202u 15)
 bsensor btop brg i=(v(btop)-v(brg))/(v(rs)*1k)
 rbridge_r brg 0 22k
 cbrg brg 0 5p
@@ -79,7 +79,7 @@ xcf23 cfcopy 0 cap_cmim w=5.72u l=5.72u
 xcf24 cfcopy 0 cap_cmim w=5.72u l=5.72u
 vcfcopy cfcopy 0 pwl(0 0 0.2u 0 1.2u 1)
 
-.tran 2n 34.1u
+.tran 2n 42.1u
 .save v(clks) v(xdut.vint) v(vout) v(cfcopy) i(vcfcopy) v(brg) v(ready) v(vdd)
 
 .control

@@ -17,10 +17,10 @@ Block diagram
      IREF -> gc_bias -> IB_OTA, IB_AGND, IB_SH
      EN   -> gc_agnd  -> AGNDQ (reference of the OTA and S/H), AGND (plates and EXC)
      CLK  -> gc_clockgen -> RST, RSTD, INT, SHE and complements
-     CODE -> gc_refarray (56 + 31 units of 50 fF on SNS, EXC driver)
+     CODE -> gc_refarray (28 + 28 + 31 units of 50 fF on SNS, EXC driver, BRG switches, BTOP driver)
      SNS  -> gc_integrator (folded-cascode OTA, Cf, reset T-switch) -> VINT
      VINT -> gc_sample_hold (flip-around on 4 pF, two-stage buffer) -> VOUT -> ADC 2 pF
-     EN, CLK -> gc_sequencer -> BIAS_EN, AGND_EN, HOLD, READY
+     EN, CLK, MODE -> gc_sequencer -> BIAS_EN, AGND_EN, HOLD, READY, BRIDGE_EN, BRG_HOLD
 
 The wake-up sequencer gc_sequencer (rtl/gc_sequencer.sv) is synthesised onto the kit's standard cells and runs at transistor level in the macro.
 
@@ -45,6 +45,9 @@ Pins
    * - EN
      - input
      - enable; low is power-down and resets the sequencer
+   * - MODE
+     - input
+     - low for the capacitive sensor, high for the resistive half-bridge; taken at the first CLK fall after EN rises and ignored until the next wake-up
    * - CODE0..CODE4
      - input
      - reference code 0 to 16; may change only while CLK is high, at least 100 ns after its rise
@@ -54,6 +57,12 @@ Pins
    * - SNS
      - input
      - the sensor's other plate, the integrator's virtual ground
+   * - BTOP
+     - output
+     - top of the half-bridge; VDD through 31 ohm at most while awake in bridge mode, VSS otherwise
+   * - BRG
+     - input
+     - midpoint of the half-bridge; 5 pF at most on the pin
    * - VOUT
      - output
      - held result, valid while CLK is high; sample it just before the CLK fall
@@ -217,6 +226,103 @@ The output moves by (VDD - AGND)/Cf for each farad of sensor change. Cf is a MIM
      - 25.9 mV
 
 The host can therefore remove the Cf spread with two codes. It reads VOUT at two codes a and b on either side of balance, takes the step s = (V_b - V_a)/(b - a), and finds the balance code c = a + (VDD/2 - V_a)/s. The sensor is then (56 + c) reference units, whatever Cf is. For example, the sweep at tt in the same run holds V_a = 0.5501 V at code 6 and V_b = 0.6480 V at code 10, so s is 24.48 mV, c is 8.04 and the sensor is 64.04 units, 3.202 pF. What remains is the spread of the unit itself (the MIM corner, about 10 %) and the offset, whose 7.08 mV (mean magnitude plus 3 sigma) is about 0.29 of a unit.
+
+Resistive half-bridge mode
+--------------------------
+
+With MODE high at the wake-up the macro reads a resistive half-bridge, for example a thermistor beside the humidity sensor, through the same integrator, reference array and sample-and-hold. The sensor resistor Rs goes from BTOP to BRG and a reference resistor Rr from BRG to VSS. In reset the 56 fixed reference units sit on BRG, and in integrate half of them step to VDD and half to VSS, while EXC rests on AGND and the selected reference units step from AGND to VSS as in the capacitive mode:
+
+::
+
+    VOUT = AGND + (Cfix / Cf) * (VBRG - VDD/2) + CODE * 50 fF * AGND / Cf
+    VBRG = VDD * Rr / (Rs + Rr),   Cfix / Cf = 56 / 24 = 2.33
+
+Both the bridge and the midpoint of the step are taken from the rails, so the reading is ratiometric to VDD, and the gain is a ratio of identical MIM units, which does not follow the MIM corner as the capacitive gain does. With Rr = 22 kohm a balanced bridge reads AGND at code 0, and near balance one ohm of Rs moves VOUT by 31.8 uV at 1.2 V (30.2 uV at 1.14 V, 33.4 uV at 1.26 V). Each code moves the window towards larger Rs, the direction in which a cold NTC thermistor moves. The windows below keep VOUT 0.1 V inside the output range, from 0.27 V to VDD - 0.3 V, at every supply:
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - Rs at 1.14 V
+     - Rs at 1.2 V
+     - Rs at 1.26 V
+   * - 0
+     - 14.6 to 34.8 kohm
+     - 14.2 to 35.6 kohm
+     - 13.9 to 36.3 kohm
+   * - 4
+     - 16.9 to 40.6 kohm
+     - 16.5 to 41.5 kohm
+     - 16.2 to 42.4 kohm
+   * - 8
+     - 19.5 to 47.7 kohm
+     - 19.1 to 48.8 kohm
+     - 18.7 to 49.9 kohm
+   * - 12
+     - 22.5 to 56.6 kohm
+     - 22.0 to 58.0 kohm
+     - 21.6 to 59.4 kohm
+   * - 16
+     - 26.0 to 68.0 kohm
+     - 25.4 to 69.9 kohm
+     - 24.9 to 71.7 kohm
+
+The bridge benches read Rs of 15, 18, 22, 27 and 34 kohm at code 0 and 27, 33, 40, 50 and 68 kohm at code 16, with 5 pF on BRG. The figures below come from `signoff sim signoff/gibbous_cap.toml` runs of each bench at each corner, with the integrator core extracted and the other blocks on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - tt
+     - slow_cold
+     - fast_hot
+     - limit
+   * - gain against Cfix/Cf, worse window
+     - -2.21 %
+     - -2.20 %
+     - -2.47 %
+     - within 3 %
+   * - linearity, share of the window's span
+     - 0.019 %
+     - 0.022 %
+     - 0.022 %
+     - 0.5 % at tt
+   * - settling at 500 kS/s, window ends
+     - 42.6 uV
+     - 68.0 uV
+     - 79.3 uV
+     - 1000 uV
+   * - BRG kick left at the end of reset
+     - 73.3 uV
+     - 99.1 uV
+     - 55.0 uV
+     - 100 uV
+   * - noise at Rs = Rr = 22 kohm, rms per sample
+     - 13.7 ohm
+     - 11.9 ohm
+     - 16.0 ohm
+     - 20 ohm
+   * - wake-up to the first sample within 2 mV
+     - 7.97 us
+     - 7.97 us
+     - 7.97 us
+     - 10 us
+   * - first READY sample with BRG open
+     - 1.9 mV
+     - 1.8 mV
+     - 5.0 mV
+     - under 0.2 V
+   * - active current, bridge included
+     - 536 uA
+     - 493 uA
+     - 587 uA
+     - 1 mA at tt
+
+In power-down BTOP sits at VSS, so the bridge draws nothing; the power-down current after a bridge read, with the bridge attached and MODE high, is 108 nA at tt (supply bench with bridge_mode = 1). The noise is a .noise estimate of each frozen state, as for the capacitive mode, with the bridge's own resistors counted. Their kT/C on the fixed plates and the 5 pF on BRG gives 47.6 uV at VOUT at tt (1.5 ohm), and the OTA's noise frozen at the auto-zero leads the total (352 of 427 uV at tt).
+
+MODE is taken on the first CLK fall after EN rises and must be steady from EN's rise until that fall. A mode change takes effect only through a power-down. In bridge mode the sequencer holds BRG at VSS from that fall to the next CLK rise, one CLK period before HOLD is released. A connected bridge recovers from it before the first auto-zero, and an open BRG pin makes the first sample that READY marks clip at the bottom of the range, instead of reading as a balanced bridge. The pin may carry at most 5 pF: the fixed plates return to BRG at each reset with the previous conversion's charge, and a larger capacitor on a 17 kohm source leaves more of that kick at the sampling instant (the kick row has about 1 % of margin at slow_cold at the code-16 window end with 5 pF).
+
+.. image:: bridge_output.png
 
 Wake-up and READY
 -----------------

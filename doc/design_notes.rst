@@ -253,3 +253,19 @@ Model against 17 codes
 * With the macro deck reading all 17 codes, the bit-4 fault stopped the faulted run at fast_hot with 'timestep too small' at the bench's IREF node, so the row failed by a crash, which is no catch. The deck now holds the time step to 1 ns; the clean readings moved by under 8 uV, and the deck costs about 40 % more CPU.
 * The settling deck first started the hold capacitor at the other code's level (code 16 before code 0), the settle bench's worst case. At fast_hot that fitted a 227 ns settling constant and took model_gain to -1.19 % and the code-8 error to 3.2 mV, because the model's one settling parameter scales with the step while that kick does not. The deck now starts it at the neighbouring code's level, as in the sweep that the model is compared with (91 to 125 ns).
 * The model's offset was read 14 ns after the RST fall, where VINT still moves with the reset switch's charge (-3.36 mV against +0.63 mV settled). It is now taken from the settled outputs.
+
+Resistive half-bridge mode
+--------------------------
+
+The bridge mode reuses the fixed part of the reference array as the bridge's input capacitor. gc_refarray splits the 56 fixed units into halves A (plate PFA) and B (PFB) of 28. In the capacitive mode both halves keep the old drive, AGND in reset and VSS in integrate, through AGND pairs of half the old width and one VSS NMOS each. In bridge mode both halves sit on BRG in reset through CMOS pairs of 4 and 8 um, and in integrate half A steps to VDD through a 2.5 um PMOS while half B steps to VSS. The charge from BRG therefore comes from the rails, and analog ground carries only the switched units' charge, as in the capacitive mode. The plate drives are NAND gates of the phases and the mode, so both modes go through the same two gate delays from RSTD and INT. BTOP is an inverter whose 80 um PMOS (eight fingers) has 31 ohm at slow_cold with the bridge's 27 uA, measured with a short .op deck of the kit's devices. The same deck gave 22 kohm for a 1/2 um CMOS pair at 0.6 V at slow_cold, which is why the BRG pairs are four times that size (5.5 kohm on 1.4 pF, 8 ns, against the bridge's 130 ns).
+
+Leakage onto BRG is a static error, not a settling one. In the bridge_settle runs BRG's settled level at the end of the lengthened reset half sits 0.15 mV above the ideal divider of BTOP at the code-16 window end at fast_hot (68 kohm, 16.6 kohm source), which is about 9 nA from the off rail and AGND switches of the plates into BRG, and under 1 nA at the code-0 end. That is 44 ohm of Rs at 68 kohm, and the gain and offset rows carry it. At tt and slow_cold the same comparison of the reset and integrate levels gives under 0.1 nA.
+
+The sequencer takes MODE on the first CLK fall after EN into BRIDGE_EN and holds BRG at VSS (BRG_HOLD, through the BRG pairs and half B's VSS switch) until the next CLK rise, one period before HOLD's release. An open BRG pin then starts the first conversion at VSS and its first sample clips at the bottom of the range, and a connected bridge has two half periods to recover.
+
+Failures met on the way:
+
+* The first bridge deck read each conversion's Rs at its held-sample instant, by which time the next conversion's Rs was already set. Found by reading the deck before its first run. It now reads Rs at the conversion's integrate start.
+* The BRG kick was first measured against BRG at the end of the lengthened integrate half. At fast_hot that gave -226 uV at the code-16 window end and -79 uV at the code-0 end (`signoff sim ... bridge_settle --corner fast_hot`), both of the same sign, which a decaying kick cannot give. With the plates off BRG the off BRG switches' leakage at 100 C moves BRG by about 13 nA times the bridge's 16.7 kohm, a level that the reset half never sees. The deck now lengthens each read conversion's reset half to 5 us and takes BRG's settled level at its end, with the plates on it: 73, 99 and 55 uV at tt, slow_cold and fast_hot.
+* The sequencer's first mode flop was reset by EN low and took MODE only while enable_seen was low. An EN rise inside the flops' recovery time could release enable_seen one fall ahead of the mode flop, which then never took MODE, so that wake-up ran in the capacitive mode without any sign. The mode flop now has no reset and takes MODE on every fall until enable_seen is set, the setting fall included, and BRIDGE_EN is its output gated by enable_seen, so EN low still clears it at once. seq_bench gives 0 failures, the reset test 0 unknown outputs (the gated output is known although the flop is not), and the flow 0 violations with 0.128 ns of slack.
+* The bridge noise deck first printed Cfix with `$&`, which reads a vector, not a parameter. A DC source carrying the value is read after the last operating point instead.

@@ -136,3 +136,42 @@ A review of the landed netlists, benches and documents, made after the first sig
      - minor
      - they speak of the design
      - none needed
+
+Review of the resistive half-bridge mode
+----------------------------------------
+
+The bridge mode was reviewed by reading and hand calculation before it was built. Each finding below names the run that covers it. The figures come from `signoff sim signoff/gibbous_cap.toml BENCH` at each corner, with the integrator core extracted and the other blocks on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 9
+     - the bridge windows ran into the OTA's weak range ends: at fast_hot, code 0 and Rs = 12 kohm, VINT reaches VDD - 0.2 V, where the local slope is 26 % low
+     - serious
+     - every window ends 0.1 V inside the output range (0.27 V to VDD - 0.3 V); code 0 reads about 14 to 36 kohm and code 16 about 25 to 70 kohm, and the datasheet gives the windows at each supply
+     - bridge bench, reading Rs of 15 to 34 kohm at code 0 and 27 to 68 kohm at code 16 at every corner: bridge_gain -2.21, -2.20 and -2.47 % and bridge_linearity 0.019, 0.022 and 0.022 % at tt, slow_cold and fast_hot
+   * - 10
+     - the BRG settling budget was set at balance, the one point where the plates leave no kick on BRG
+     - moderate
+     - the budget is taken at the window ends with Rs in parallel with Rr as the source, and BRG may carry at most 5 pF
+     - bridge_settle bench at the window ends with 5 pF on BRG, each read conversion's reset half lengthened for BRG's settled level: bridge_kick 73.3, 99.1 and 55.0 uV against 100 uV, and bridge_settling 42.6, 68.0 and 79.3 uV against 1 mV, at tt, slow_cold and fast_hot
+   * - 11
+     - an open BRG pin read as a balanced bridge, because the plates' charge sharing pulls it to mid-supply
+     - moderate
+     - the sequencer's BRG_HOLD shorts BRG to VSS through the BRG switches and half B's VSS switch from the first CLK fall after EN to the next rise, one period before HOLD's release
+     - bridge_startup bench, with BRG open on 5 pF left at mid-supply before EN: the first sample that READY marks is 1.9, 1.8 and 5.0 mV (row bridge_open, under 0.2 V); with the bridge connected at the code-0 window end it is within 0.03 mV of settled 7.97 us after EN at every corner (row bridge_wakeup); seq_bench checks BRG_HOLD's interval in both modes
+   * - 12
+     - a 0.5 % bridge-gain target for the drawn capacitor family cannot be met, since the OTA's finite gain alone takes about 0.4 %
+     - moderate
+     - the row holds 3 % while the array is schematic, and 1 % is the target once the family is drawn (reference_array_drawn in signoff/pending)
+     - bridge_gain row at every corner on the extracted core; today's -2.2 to -2.5 % carries the extracted Cf's 16.1 fF from INM to FB that the schematic array lacks, as the code step does
+   * - 13
+     - stepping the fixed plates from BRG to AGND in integrate drew up to 0.95 pC from analog ground on an edge where the capacitive mode draws nothing
+     - serious
+     - half of the fixed plates step to VDD and half to VSS, so the bridge's charge comes from the rails and AGND carries only the switched units' charge
+     - bridge bench, AGNDQ movement from auto-zero to sampling in bridge mode: 0.4 and 3.5 uV at codes 0 and 16 at tt, 1.6 and 2.8 uV at slow_cold, 0.7 and 5.0 uV at fast_hot (0.4 and 0.1 uV in the capacitive sweep at tt); bridge_settle bench as in 10

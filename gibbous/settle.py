@@ -36,7 +36,7 @@ BENCHES = {
     },
     "bridge_settle": {
         "integrate": ("16_after_0", "0_after_16"),
-        "hold": (),
+        "hold": ("16_after_0", "0_after_16"),
         "clipped": (None, None),
     },
 }
@@ -150,10 +150,6 @@ def figures(wave, vdd, bench):
         errors.append(abs(error))
         leaks.append(abs(leak))
         spreads.append(abs(spread))
-        if bench == "bridge_settle":
-            kick = bridge_kick(time, wave["brg"], fall, rise)
-            result[f"brg_kick_{name}_uv"] = kick * 1e6
-            kicks.append(abs(kick))
 
     hold_errors = []
     for name, (rise, fall) in zip(cases["hold"], holds):
@@ -164,6 +160,10 @@ def figures(wave, vdd, bench):
         result[f"hold_drift_{name}_uv_per_us"] = slope
         hold_errors.append(abs(error))
         spreads.append(abs(spread))
+        if bench == "bridge_settle":
+            kick = bridge_kick(time, wave["brg"], rise, fall)
+            result[f"brg_kick_{name}_uv"] = kick * 1e6
+            kicks.append(abs(kick))
 
     worst = "recovery_error_uv" if bench == "history" else "error_uv"
     result[worst] = max(errors) * 1e6
@@ -176,13 +176,13 @@ def figures(wave, vdd, bench):
     return result
 
 
-def bridge_kick(time, brg, fall, rise):
-    """BRG at the CLK fall, where the plates are sampled, less BRG at the end of the lengthened
-    integrate half, where the bridge alone has settled it."""
-    if time[0] > fall or time[-1] < rise:
-        raise ValueError(f"phase from {fall * 1e6:.4g} us not within the run")
-    sampled = float(np.interp(fall, time, brg))
-    settled = float(np.interp(rise - FIT_GUARD, time, brg))
+def bridge_kick(time, brg, rise, fall):
+    """BRG where a 500 kS/s reset half would end and the plates would be sampled, less BRG at the
+    end of the same reset half lengthened, where it has settled with the plates on it."""
+    if time[0] > rise or time[-1] < fall:
+        raise ValueError(f"phase from {rise * 1e6:.4g} us not within the run")
+    sampled = float(np.interp(rise + PHASE, time, brg))
+    settled = float(np.interp(fall - FIT_GUARD, time, brg))
     return sampled - settled
 
 

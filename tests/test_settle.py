@@ -204,26 +204,28 @@ def test_unknown_bench_fails(monkeypatch):
         settle.main(["ktc"])
 
 
-# bridge deck: integrate lengthened at 9 and 24 us
-BRIDGE_RISES = [0, 2, 4, 6, 8, 19, 21, 23, 34]
-BRIDGE_FALLS = [1, 3, 5, 7, 9, 20, 22, 24]
-BRIDGE_END = 34.1e-6
+# bridge deck: reset lengthened at 8 and 27 us, integrate at 13 and 32 us
+BRIDGE_RISES = [0, 2, 4, 6, 8, 23, 25, 27, 42]
+BRIDGE_FALLS = [1, 3, 5, 7, 13, 24, 26, 32]
+BRIDGE_END = 42.1e-6
 
 
 def bridge_wave(kicks=(150e-6, -40e-6), settled=(0.29, 0.71), tails=(-0.01, 0.02), **changes):
-    """Settle wave of the bridge deck, with BRG at each read's sampling instant off its settled
-    level by the given kick, and settled by the bridge alone late in the integrate half."""
+    """Settle wave of the bridge deck. In each lengthened reset half BRG decays from its kick to
+    its settled level with the plates on it, and is off the given kick where a 500 kS/s reset half
+    would end. In the integrate half after it, the bridge alone leaves BRG 1 mV lower."""
     result = wave(BRIDGE_RISES, BRIDGE_FALLS, BRIDGE_END, **changes)
     time = result["time"]
     brg = np.full_like(time, 0.5)
     vint = result["vint"]
-    for (fall, rise), kick, level, tail in zip(((9e-6, 19e-6), (24e-6, 34e-6)), kicks, settled, tails):
-        before = (time >= fall - 1e-6) & (time < fall)
-        brg[before] = level + kick
-        inside = (time >= fall) & (time < rise)
-        since = time[inside] - fall
-        brg[inside] = level + kick * np.exp(-since / 85e-9)
-        vint[inside] = 0.5 + tail * np.exp(-since / 0.2e-6)
+    for (rise, fall, end), kick, level, tail in zip(((8e-6, 13e-6, 23e-6), (27e-6, 32e-6, 42e-6)),
+                                                    kicks, settled, tails):
+        reset = (time >= rise) & (time < fall)
+        brg[reset] = level + kick * np.exp(-(time[reset] - rise - 1e-6) / 85e-9)
+        integrate = (time >= fall) & (time < end)
+        brg[integrate] = level - 1e-3
+        since = time[integrate] - fall
+        vint[integrate] = 0.5 + tail * np.exp(-since / 0.2e-6)
     result["brg"] = brg
     return result
 
