@@ -168,6 +168,45 @@ The rows repeat the specification's limits, and the project's own rows for the r
 
 Every bench ran at every corner. Every row but noise is met. The settling miss of the earlier record (1464.5 uV at ff_passive_slow, code 16 at 0.98 V) is gone: the OTA's output branch now keeps about 9 uA in each cascode and 20 uA of slew current there, and the settle bench reads each conversion against itself with its leakage ramp removed. Noise misses at the two hot crossings, 1.045 and 1.008 fF, where it was 0.920 and 0.910 fF before the output branch got its current. The lower supply and the low Cf shrink the output per fF there, while the OTA's sampled noise is the same as at fast_hot. The attempts are in doc/design_notes.rst, and the case is listed in signoff/pending. The noise in the run at 891a647, before the measured referral, was 0.852, 1.037, 0.801 and 1.003 fF.
 
+Bridge mode
+-----------
+
+The bridge read and the bridge settle bench ran at the four crossings with `signoff sim crossings/gibbous_cap.toml bridge bridge_settle` on commit 135c191 (integrator core extracted, other blocks schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+     - ss_cold_low
+     - ff_hot_low
+     - ss_passive_fast
+     - ff_passive_slow
+   * - bridge_gain
+     - bridge.gain_error_pct
+     - within 3 %
+     - -2.20, met
+     - -2.66, met
+     - -2.54, met
+     - -2.14, met
+   * - bridge_settling
+     - bridge_settle.error_uv
+     - at most 1000 uV
+     - 68.0, met
+     - 78.7, met
+     - 13.3, met
+     - 212.5, met
+   * - bridge_kick
+     - bridge_settle.brg_kick_uv
+     - at most 100 uV
+     - 99.1, met
+     - 50.9, met
+     - 50.3, met
+     - 109.0, missed
+
+The kick misses at the code-16 window end (Rs = 68 kohm, a 16.6 kohm source) with slow passives at 100 C, where the fixed plates and the 5 pF on BRG are 10 % larger. That window end moves in, and it is listed in signoff/pending (bridge_crossings). The bridge's wake-up, noise and offset benches did not run at the crossings.
+
 Rows left out
 -------------
 

@@ -320,7 +320,7 @@ The bridge benches read Rs of 15, 18, 22, 27 and 34 kohm at code 0 and 27, 33, 4
 
 In power-down BTOP sits at VSS, so the bridge draws nothing; the power-down current after a bridge read, with the bridge attached and MODE high, is 108 nA at tt (supply bench with bridge_mode = 1). The noise is a .noise estimate of each frozen state, as for the capacitive mode, with the bridge's own resistors counted. Their kT/C on the fixed plates and the 5 pF on BRG gives 47.6 uV at VOUT at tt (1.5 ohm), and the OTA's noise frozen at the auto-zero leads the total (352 of 427 uV at tt).
 
-MODE is taken on the first CLK fall after EN rises and must be steady from EN's rise until that fall. A mode change takes effect only through a power-down. In bridge mode the sequencer holds BRG at VSS from that fall to the next CLK rise, one CLK period before HOLD is released. A connected bridge recovers from it before the first auto-zero, and an open BRG pin makes the first sample that READY marks clip at the bottom of the range, instead of reading as a balanced bridge. The pin may carry at most 5 pF: the fixed plates return to BRG at each reset with the previous conversion's charge, and a larger capacitor on a 17 kohm source leaves more of that kick at the sampling instant (the kick row has about 1 % of margin at slow_cold at the code-16 window end with 5 pF).
+MODE is taken on the first CLK fall after EN rises and must be steady from EN's rise until that fall. A mode change takes effect only through a power-down. In bridge mode the sequencer holds BRG at VSS from that fall to the next CLK rise, one CLK period before HOLD is released. A connected bridge recovers from it before the first auto-zero, and an open BRG pin makes the first sample that READY marks clip at the bottom of the range, instead of reading as a balanced bridge. The pin may carry at most 5 pF: the fixed plates return to BRG at each reset with the previous conversion's charge, and a larger capacitor on a 17 kohm source leaves more of that kick at the sampling instant (the kick row has about 1 % of margin at slow_cold at the code-16 window end with 5 pF, and misses by 9 % at ff, 100 C, 1.26 V with slow passives, where that window end is to move in).
 
 .. image:: bridge_output.png
 

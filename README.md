@@ -77,6 +77,21 @@ The figures come from `make signoff` on commit 3fff70e, the same two `signoff ru
 | model_code_step (own) | model.model_step_error_pct | -2.08 % | -2.05 % | -2.59 % | within 3 % |
 | model_code8 (own) | model.code8_error_mv | 0.58 mV | 0.13 mV | 0.89 mV | 2 mV |
 
+The bridge mode's own rows, from `signoff sim signoff/gibbous_cap.toml BENCH` on each bench at each corner (integrator core extracted, other blocks schematic):
+
+| row | figure | tt | slow_cold | fast_hot | limit |
+|---|---|---|---|---|---|
+| bridge_gain (own) | bridge.gain_error_pct | -2.21 % | -2.20 % | -2.47 % | within 3 % |
+| bridge_linearity (own) | bridge.inl_pct | 0.019 % | | | 0.5 % at tt |
+| bridge_offset (own) | bridge_offset.offset_mv | 3.51 mV, mean magnitude plus 3 sigma of 30 samples | | | 20 mV at tt |
+| bridge_settling (own) | bridge_settle.error_uv | 42.6 uV | 68.0 uV | 79.3 uV | 1000 uV |
+| bridge_kick (own) | bridge_settle.brg_kick_uv | 73.3 uV | 99.1 uV | 55.0 uV | 100 uV |
+| bridge_wakeup (own) | bridge_startup.time_us | 7.97 us | 7.97 us | 7.97 us | 10 us |
+| bridge_open (own) | bridge_startup.open_vout_v | 1.9 mV | 1.8 mV | 5.0 mV | 0.2 V |
+| bridge_noise (own) | bridge_noise.noise_ohm | 13.7 ohm | 11.9 ohm | 16.0 ohm | 20 ohm |
+| bridge_active_current (own) | bridge.active_ua | 536 uA | | | 1000 uA at tt |
+| bridge_sleep_current (own) | supply.sleep_na at bridge_mode = 1 | 108 nA | | | 1000 nA at tt |
+
 The settle bench reads code 0 after code 0, code 16 after code 0 and code 0 after code 16, each after two whole conversions at 500 kS/s, against the same conversion with its integrate half lengthened to 10 us and the INM leakage ramp removed, and the row takes the worst. The history bench clips VOUT at either end for two conversions with a sensor beyond the code range, then reads the first in-range conversion the same way. model_gain is the least-squares slope of the model's 17-code transfer against the transistors', and model_code8 their difference at code 8. The planted faults were caught in the same run: bit0_extra_unit by read_typ (1.00 LSB), bit4_extra_unit by model_code_step (+3.51 to +4.03 %), bit3_extra_unit by model_code8 (23.2 to 24.7 mV) and seq_ready_early by sequencer_bench (27 failures). The sequencer's flip-flops clock while EN is low: the power-down current at tt is 92 nA with CLK running and 41 nA with CLK stopped. The code step carries about -1.3 % from the extracted core alone: Magic finds 16.1 fF from INM to FB beyond the drawn Cf units, which the schematic reference array does not carry (doc/design_notes.rst splits it). The crossing corners, run outside CI, are recorded in doc/crossings.rst, and doc/datasheet.rst gives the datasheet.
 
 The OTA keeps its output branch at every corner and crossing: on the one-block schematic bench (`make blocks`, or `python3 -m gibbous.blockbench gc_integrator CORNER`) each cascode carries at least 9.0 uA over the whole output range, the slew current is at least 19.9 uA, the tail current moves at most 5.2 % over its drain voltage, and the reset loop has at least 65.4 deg.
@@ -99,6 +114,7 @@ Each configuration also applies its planted faults, patches under tests/faults/ 
 | bit4_extra_unit | a seventeenth unit on bit 4 of the reference array | model_code_step (the real-number model's code step) |
 | bit3_extra_unit | a ninth unit on bit 3 of the reference array, which the model's binary weights do not follow | model_code8 (the code-8 level, model against transistors) |
 | seq_ready_early | READY clocked on the CLK fall in rtl/gc_sequencer.sv, one edge early | sequencer_bench |
+| bridge_half_on_agnd | half B of the fixed part left on the capacitive mode's AGND switches in bridge reset, without its BRG switches, so only half A samples the bridge | bridge_gain (the bridge read at every corner; -51.1 % at tt with the patch applied, `signoff sim` in a scratch copy) |
 | cf_unit_open | the TopMetal1 strap of each Cf row one pitch short, so 4 of the 24 drawn units are off INM | LVS of gc_integrator |
 
 ## Set-up and use
