@@ -116,7 +116,8 @@ xsPFA_bn PFA FBR BRG VSS sg13_lv_nmos w=4.0u l=0.13u
 xsPFA_bp PFA FBRB BRG VDD sg13_lv_pmos w=8.0u l=0.13u
 xsPFB_bn PFB FBR BRG VSS sg13_lv_nmos w=4.0u l=0.13u
 xsPFB_bp PFB FBRB BRG VDD sg13_lv_pmos w=8.0u l=0.13u
-* rail steps
+* rail steps, each a few ns on a half's 1.4 pF; half B's NMOS also sinks the bridge's current
+* (up to 86 uA at 14 kohm) while BRG_HOLD holds BRG at VSS
 xsPFA_v PFA FAV VSS VSS sg13_lv_nmos w=1.25u l=0.13u
 xsPFA_d PFA FADB VDD VDD sg13_lv_pmos w=2.5u l=0.13u
 xsPFB_v PFB FBV VSS VSS sg13_lv_nmos w=1.25u l=0.13u
@@ -267,6 +268,7 @@ xexc_agp EXC EAGB AGND VDD sg13_lv_pmos w=8u l=0.13u
 xbt1_p BTG BRP VDD VDD sg13_lv_pmos w=4u l=0.13u
 xbt1_n BTG BRP VSS VSS sg13_lv_nmos w=2u l=0.13u
 xbt_p BTOP BTG VDD VDD sg13_lv_pmos w=80u l=0.13u ng=8
+* the pull-down only holds BTOP at VSS and carries no current
 xbt_n BTOP BTG VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * wire loads of the array
