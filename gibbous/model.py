@@ -1,4 +1,4 @@
-"""Real-number model built from block runs at a corner, and its 17-code transfer against the macro's."""
+"""Real-number model from block runs at a corner, and its code transfer and bridge read against the macro's."""
 
 import math
 import os
@@ -8,6 +8,8 @@ import sys
 from pathlib import Path
 
 import numpy as np
+
+from gibbous import bridge
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL_SOURCE = ROOT / "rtl" / "gibbous_cap_model.sv"
@@ -24,16 +26,21 @@ IDEAL_STEP_AT_1V2 = 0.025
 HALF_PERIOD_NS = 1000.0
 RESIDUE_FLOOR = 1e-6
 RINGING_LIMIT = -1e-4
-NGSPICE_SECONDS = 600
+NGSPICE_SECONDS = 1500
 HOLD_PF = 4.0
 HOLD_SWITCH_OHM = 2500
 ICARUS_SECONDS = 120
+BRIDGE_RS_KOHM = (15.0, 22.0, 34.0)
+BRIDGE_PF = 5.0
+IDLE_BRIDGE_KOHM = 22.0
 
 # model parameter names, in the order of the model's parameter list
 PARAMETERS = (
     "CF_FF",
     "UNIT_FF",
     "FIXED_FF",
+    "FIXED_A_FF",
+    "FIXED_B_FF",
     "ARRAY_FF",
     "OTA_INPUT_FF",
     "SNS_PARASITIC_FF",
@@ -115,12 +122,19 @@ def closed_loop_loss(gain, cf_ff, input_ff):
     return 1 / (1 + (1 + input_ff / cf_ff) / gain)
 
 
+def fixed_halves(refarray):
+    """Fixed halves A and B in the bridge mode: A stepped alone, B the rest of what BRG sees in reset."""
+    half_a = refarray["half_a_ff"]
+    return half_a, refarray["bridge_fixed_ff"] - half_a
+
+
 def model_parameters(integrator, refarray, agnd, settle, vdd):
     """Model parameters from the figures of the four block runs."""
     unit = (refarray["agnd_code0_ff"] - refarray["agnd_code16_ff"]) / STEP_CODES
     if unit <= 0:
         raise ValueError("bit 4 adds no capacitance")
     fixed = refarray["agnd_reset_ff"] - refarray["agnd_code0_ff"]
+    half_a, half_b = fixed_halves(refarray)
     cf = integrator["cf_ff"]
     ota_input = integrator["inm_ff"] - cf
     gain = chord_gain(integrator["out0"], integrator["out16"], integrator["diff0"], integrator["diff16"])
@@ -139,6 +153,8 @@ def model_parameters(integrator, refarray, agnd, settle, vdd):
         "CF_FF": cf,
         "UNIT_FF": unit,
         "FIXED_FF": fixed,
+        "FIXED_A_FF": half_a,
+        "FIXED_B_FF": half_b,
         "ARRAY_FF": refarray["top_ff"],
         "OTA_INPUT_FF": ota_input,
         "SNS_PARASITIC_FF": 1000 * SNS_PARASITIC_PF,
@@ -152,7 +168,7 @@ def model_parameters(integrator, refarray, agnd, settle, vdd):
 
 def gain_error_pct(model_step, transistor_step):
     if transistor_step == 0 or not (math.isfinite(model_step) and math.isfinite(transistor_step)):
-        raise ValueError("the transistor-level code step is zero or not a number")
+        raise ValueError("the transistor-level step is zero or not a number")
     return 100.0 * (model_step / transistor_step - 1)
 
 
@@ -178,6 +194,30 @@ def code8_error_mv(model_held, transistor_held):
     if not math.isfinite(difference):
         raise ValueError("the code-8 levels are not numbers")
     return 1e3 * abs(difference)
+
+
+def bridge_gain_figures(vdd, rs_kohm, model_held, transistor_held):
+    """Slopes of the model's and the transistors' held outputs against the ideal bridge midpoint."""
+    if not len(rs_kohm) == len(model_held) == len(transistor_held):
+        raise ValueError(f"{len(rs_kohm)} bridge resistors against {len(model_held)} model and "
+                         f"{len(transistor_held)} transistor-level samples")
+    values = np.asarray([vdd, *rs_kohm, *model_held, *transistor_held], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a bridge read is not a number")
+    vbrg = bridge.bridge_voltage(vdd, rs_kohm)
+    model_slope, _ = bridge.window_figures(vbrg, model_held)
+    transistor_slope, _ = bridge.window_figures(vbrg, transistor_held)
+    figures = {
+        "bridge_gain_error_pct": gain_error_pct(model_slope, transistor_slope),
+        "model_bridge_gain": model_slope,
+        "transistor_bridge_gain": transistor_slope,
+    }
+
+    balanced = np.flatnonzero(np.isclose(rs_kohm, bridge.REFERENCE_KOHM))
+    if balanced.size:
+        figures["model_bridge_balance_mv"] = 1e3 * (model_held[balanced[0]] - vdd / 2)
+        figures["transistor_bridge_balance_mv"] = 1e3 * (transistor_held[balanced[0]] - vdd / 2)
+    return figures
 
 
 def bit_units(refarray):
@@ -280,9 +320,15 @@ end
 
 def refarray_deck(header, netlist, vdd):
     return deck_head("gibbous-cap model: gc_refarray plate capacitances", header, netlist) + f"""
-vdd vdd 0 {vdd}
+vdd vdd 0 dc {vdd} ac 0
 vagnd agnd 0 dc {vdd / 2} ac 0
 vtop top 0 dc {vdd / 2} ac 0
+
+* capacitive mode, with a balanced bridge from BTOP on BRG
+vbridge bridge_en 0 0
+vbrghold brg_hold 0 0
+vbrg brg 0 dc {vdd / 2} ac 0
+rbtop btop brg {IDLE_BRIDGE_KOHM:g}k
 
 * integrate phase
 vrstd rstd 0 0
@@ -294,7 +340,8 @@ vcode1 code1 0 0
 vcode2 code2 0 0
 vcode3 code3 0 0
 vcode4 code4 0 0
-xref vdd 0 agnd code0 code1 code2 code3 code4 rstd rstdb int intb top exc gc_refarray
+xref vdd 0 agnd code0 code1 code2 code3 code4 rstd rstdb int intb bridge_en brg_hold top exc brg btop
++ gc_refarray
 
 .control
 set num_threads=1
@@ -334,6 +381,25 @@ alter vtop acmag=1
 ac lin 1 {PROBE_HZ} {PROBE_HZ}
 let top_current = imag(i(vtop))
 print top_current
+alter vtop acmag=0
+
+* bridge mode, reset: both fixed halves on BRG
+alter vbridge dc={vdd}
+alter vbrg acmag=1
+ac lin 1 {PROBE_HZ} {PROBE_HZ}
+let bridge_fixed_current = imag(i(vtop))
+print bridge_fixed_current
+alter vbrg acmag=0
+
+* bridge mode, integrate: half A alone on VDD
+alter vrstd dc=0
+alter vrstdb dc={vdd}
+alter vint dc={vdd}
+alter vintb dc=0
+alter vdd acmag=1
+ac lin 1 {PROBE_HZ} {PROBE_HZ}
+let half_a_current = imag(i(vtop))
+print half_a_current
 .endc
 .end
 """
@@ -431,13 +497,14 @@ end
 """
 
 
-def macro_deck(header, netlist, vdd):
-    top = "".join(line for line in TOP_CELL.read_text().splitlines(keepends=True)
-                  if not line.lower().startswith(".include"))
-    # one measure of its own for each code, so a measure that fails leaves no stale value
-    measures = "".join(f"meas tran held{code} find v(vout) at={held_time_us(code):.2f}u\n"
-                       for code in range(CODES))
-    return deck_head("gibbous-cap model: macro at codes 0 to 16 after a wake", header, netlist) + top + f"""
+def top_cell():
+    return "".join(line for line in TOP_CELL.read_text().splitlines(keepends=True)
+                   if not line.lower().startswith(".include"))
+
+
+def macro_supplies(vdd):
+    """Supplies, bias, CLK and EN of a macro deck, with its wake from the unpowered macro."""
+    return f"""
 * Supplies and bias. VDD comes up from 0 V in 1 ns, as in the macro benches, so the operating
 * point is the unpowered macro.
 vdd vdd 0 pwl(0 0 1n {vdd})
@@ -448,12 +515,31 @@ viref irefm iref 0
 * it at the source's rail.
 rbench vbench irefm 1g
 
-* a 4 us wake, then code k from the reset half that starts at 4 us + 2 us * k
+* a 4 us wake, then conversion k from the reset half that starts at 4 us + 2 us * k
 vclk clks 0 pulse(0 {vdd} 0 2n 2n 998n 2u)
 rclk clks clk 1k
 ven ens 0 pulse(0 {vdd} 20n 2n 2n 1 2)
 ren ens en 1k
+"""
 
+
+def macro_loads():
+    return f"""
+csensor exc sns {SENSOR_PF}p
+cpar sns 0 {SNS_PARASITIC_PF}p
+cadc vout 0 2p
+cready ready 0 50f
+
+xdut vdd 0 iref clk en mode code0 code1 code2 code3 code4 exc sns brg btop vout ready gibbous_cap
+"""
+
+
+def macro_deck(header, netlist, vdd):
+    # one measure of its own for each code, so a measure that fails leaves no stale value
+    measures = "".join(f"meas tran held{code} find v(vout) at={held_time_us(code):.2f}u\n"
+                       for code in range(CODES))
+    return (deck_head("gibbous-cap model: macro at codes 0 to 16 after a wake", header, netlist) + top_cell()
+            + macro_supplies(vdd) + f"""
 * CODE moves 200 ns into the reset half, while the previous code's sample is held
 vcode0 c0s 0 pulse(0 {vdd} 6.2u 2n 2n {{2u-2n}} 4u)
 vcode1 c1s 0 pulse(0 {vdd} 8.2u 2n 2n {{4u-2n}} 8u)
@@ -466,13 +552,12 @@ rc2 c2s code2 1k
 rc3 c3s code3 1k
 rc4 c4s code4 1k
 
-csensor exc sns {SENSOR_PF}p
-cpar sns 0 {SNS_PARASITIC_PF}p
-cadc vout 0 2p
-cready ready 0 50f
-
-xdut vdd 0 iref clk en code0 code1 code2 code3 code4 exc sns vout ready gibbous_cap
-
+* idle half-bridge on the board, MODE low
+rmode mode 0 1k
+rbridge_s btop brg {IDLE_BRIDGE_KOHM:g}k
+rbridge_r brg 0 {bridge.REFERENCE_KOHM:g}k
+cbrg brg 0 {BRIDGE_PF:g}p
+""" + macro_loads() + f"""
 * The step is held to 1 ns: with the bit-4 fault planted, the fast_hot run stopped at the first
 * CLK rise on a timestep too small at the IREF bench node, and both circuits converge this way.
 .tran 2n {held_time_us(CODES - 1) + 0.02:.2f}u 0 1n
@@ -484,11 +569,64 @@ run
 * held samples 20 ns before the CLK fall that ends each hold
 {measures}.endc
 .end
-"""
+""")
 
 
-def held_time_us(code):
-    return 6.98 + 2 * code
+def held_time_us(conversion):
+    return 6.98 + 2 * conversion
+
+
+def bridge_held_time_us(index):
+    """Read of bridge point k, from conversion k + 1, because the first after the wake is not read."""
+    return held_time_us(index + 1)
+
+
+def bridge_fall_us(index):
+    """CLK fall at which the fixed halves leave BRG with bridge point k."""
+    return 7.0 + 2 * index
+
+
+def bridge_schedule(rs_kohm=BRIDGE_RS_KOHM):
+    """Rs in kohm as PWL points, each value from 200 ns into the integrate half before its sampling."""
+    points = [f"0 {rs_kohm[0]:g}"]
+    for index in range(1, len(rs_kohm)):
+        step = bridge_fall_us(index) - 2 + 0.2
+        points.append(f"{step:.3f}u {rs_kohm[index - 1]:g} {step + 0.002:.3f}u {rs_kohm[index]:g}")
+    return " ".join(points)
+
+
+def bridge_deck(header, netlist, vdd, rs_kohm=BRIDGE_RS_KOHM):
+    measures = "".join(f"meas tran bridge_held{index} find v(vout) at={bridge_held_time_us(index):.2f}u\n"
+                       f"meas tran bridge_brg{index} find v(brg) at={bridge_fall_us(index) - 0.02:.2f}u\n"
+                       for index in range(len(rs_kohm)))
+    return (deck_head("gibbous-cap model: macro in the bridge mode at code 0 after a wake", header, netlist)
+            + top_cell() + macro_supplies(vdd) + f"""
+* bridge mode from the wake, code 0
+vmode modes 0 pwl(0 0 1n {vdd})
+rmode modes mode 1k
+rc0 code0 0 1k
+rc1 code1 0 1k
+rc2 code2 0 1k
+rc3 code3 0 1k
+rc4 code4 0 1k
+
+* Rs from BTOP to BRG, in kohm as a node voltage, so it can move between conversions while
+* the fixed halves are off BRG. Rr is fixed.
+vrs rs 0 pwl({bridge_schedule(rs_kohm)})
+bsensor btop brg i=(v(btop)-v(brg))/(v(rs)*1k)
+rbridge_r brg 0 {bridge.REFERENCE_KOHM:g}k
+cbrg brg 0 {BRIDGE_PF:g}p
+""" + macro_loads() + f"""
+.tran 2n {bridge_held_time_us(len(rs_kohm) - 1) + 0.02:.2f}u 0 1n
+.save v(vout) v(brg)
+
+.control
+set num_threads=1
+run
+* each point's BRG as the fixed halves leave it, and its held sample 20 ns before the CLK fall
+{measures}.endc
+.end
+""")
 
 
 # simulators
@@ -514,14 +652,21 @@ def check_log(log, returncode):
 
 
 def model_testbench(points):
-    """Icarus bench that holds one conversion per (vdd, code, sensor pF) point."""
+    """Icarus bench that holds one conversion per (vdd, code, sensor pF) point, or per
+    (vdd, code, sensor pF, bridge midpoint) point in the bridge mode."""
     connections = ", ".join(f".{name}({name})" for name in PARAMETERS)
     steps = []
-    for index, (vdd, code, sensor_pf) in enumerate(points):
+    for index, point in enumerate(points):
+        vdd, code, sensor_pf, *midpoint = point
+        if len(midpoint) > 1:
+            raise ValueError(f"model point {point} has more than four values")
+        mode = "1'b1" if midpoint else "1'b0"
         steps.append("\n".join([
             f"    vdd = {float(vdd):.9g};",
             f"    code = 5'd{int(code)};",
             f"    cs = {float(sensor_pf):.9g}e-12;",
+            f"    bridge = {mode};",
+            f"    vbrg = {float(midpoint[0]) if midpoint else 0.0:.9g};",
             "    @(posedge clk);",
             "    #980;",
             f"    $display(\"held %0d %.9e\", {index}, vout);",
@@ -537,10 +682,12 @@ module model_tb;
   logic [4:0] code = 5'd0;
   real vdd = 1.2;
   real cs = 3.2e-12;
+  logic bridge = 1'b0;
+  real vbrg = 0.0;
   real vout;
 
   gibbous_cap_model #({connections}) dut (
-      .CLK(clk), .EN(en), .CODE(code), .VDD(vdd), .CS(cs), .VOUT(vout));
+      .CLK(clk), .EN(en), .BRIDGE(bridge), .CODE(code), .VDD(vdd), .CS(cs), .VBRG(vbrg), .VOUT(vout));
 
   always #{HALF_PERIOD_NS:g} clk = ~clk;
 
@@ -591,8 +738,14 @@ def signal_charges(vdd, agnd, unit_ff, fixed_ff):
     return tuple(sensor - (fixed_ff + code * unit_ff) * 1e-15 * agnd for code in (0, STEP_CODES))
 
 
+def bridge_points(vdd, rs_kohm=BRIDGE_RS_KOHM):
+    """Model points of the code-0 bridge reads, with the midpoint that the resistors give at this VDD."""
+    return [(vdd, 0, SENSOR_PF, float(midpoint)) for midpoint in bridge.bridge_voltage(vdd, rs_kohm)]
+
+
 def block_parameters(header, netlist, vdd, folder):
-    names = ["agnd_code0", "agnd_code16", "agnd_reset", "top"] + [f"agnd_bit{bit}" for bit in range(LOWER_BITS)]
+    names = (["agnd_code0", "agnd_code16", "agnd_reset", "top", "bridge_fixed", "half_a"]
+             + [f"agnd_bit{bit}" for bit in range(LOWER_BITS)])
     refarray = run_ngspice("refarray", refarray_deck(header, netlist, vdd), folder,
                            [f"{name}_current" for name in names])
     for name in names:
@@ -626,23 +779,35 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # the whole macro runs alongside the block decks
-    macro_log = folder / "macro.log"
-    (folder / "macro.sp").write_text(macro_deck(header, netlist, vdd))
-    with open(macro_log, "w") as output:
-        macro = subprocess.Popen(["ngspice", "-b", "macro.sp"], cwd=folder, stdout=output,
-                                 stderr=subprocess.STDOUT)
+    # both macro decks run alongside the block decks
+    decks = {"macro": macro_deck(header, netlist, vdd), "bridge": bridge_deck(header, netlist, vdd)}
+    macros = {}
     try:
+        for name, text in decks.items():
+            (folder / f"{name}.sp").write_text(text)
+            with open(folder / f"{name}.log", "w") as output:
+                macros[name] = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output,
+                                                stderr=subprocess.STDOUT)
         parameters, integrator, units = block_parameters(header, netlist, vdd, folder)
-        model_held = run_model(parameters, [(vdd, code, SENSOR_PF) for code in range(CODES)], folder)
-        code_returned = macro.wait(timeout=NGSPICE_SECONDS)
+        points = [(vdd, code, SENSOR_PF) for code in range(CODES)]
+        points += bridge_points(vdd)
+        held = run_model(parameters, points, folder)
+        returned = {name: process.wait(timeout=NGSPICE_SECONDS) for name, process in macros.items()}
     finally:
-        if macro.poll() is None:
-            macro.kill()
-            macro.wait()
-    check_log(macro_log, code_returned)
-    transistor = read_figures(macro_log, [f"held{code}" for code in range(CODES)])
+        for process in macros.values():
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+    for name, code_returned in returned.items():
+        check_log(folder / f"{name}.log", code_returned)
+
+    model_held = held[:CODES]
+    transistor = read_figures(folder / "macro.log", [f"held{code}" for code in range(CODES)])
     transistor_held = [transistor[f"held{code}"] for code in range(CODES)]
+    bridge_names = [f"bridge_held{index}" for index in range(len(BRIDGE_RS_KOHM))]
+    bridge_read = read_figures(folder / "bridge.log", bridge_names)
+    bridge_figures = bridge_gain_figures(vdd, BRIDGE_RS_KOHM, held[CODES:],
+                                         [bridge_read[name] for name in bridge_names])
 
     model_slope = transfer_slope(model_held)
     transistor_slope = transfer_slope(transistor_held)
@@ -667,6 +832,9 @@ def main():
         "agndq_v": vdd * parameters["AGNDQ_RATIO"],
         "offset_mv": 1e3 * parameters["OFFSET_V"],
         "tau_ns": parameters["TAU_NS"],
+        **bridge_figures,
+        "fixed_a_ff": parameters["FIXED_A_FF"],
+        "fixed_b_ff": parameters["FIXED_B_FF"],
     }
     for bit, count in enumerate(units):
         figures[f"bit{bit}_units"] = count

@@ -1,4 +1,5 @@
 import math
+import subprocess
 
 import numpy as np
 import pytest
@@ -16,6 +17,8 @@ AGNDQ = VDD / 2
 CF = 1200.0
 UNIT = 50.0
 FIXED = 2800.0
+HALF_A = 1402.0
+HALF_B = 1396.0
 ARRAY = 87 * UNIT + 30.0
 OTA_INPUT = 100.0
 GAIN = 2000.0
@@ -39,7 +42,8 @@ def block_figures():
     integrator = {"cf_ff": CF, "inm_ff": CF + OTA_INPUT, "out0": VDD / 3, "out16": 2 * VDD / 3,
                   "diff0": (VDD / 6) / GAIN, "diff16": -(VDD / 6) / GAIN}
     refarray = {"agnd_code0_ff": 31 * UNIT, "agnd_code16_ff": 15 * UNIT,
-                "agnd_reset_ff": (56 + 31) * UNIT, "top_ff": ARRAY}
+                "agnd_reset_ff": (56 + 31) * UNIT, "top_ff": ARRAY,
+                "bridge_fixed_ff": HALF_A + HALF_B, "half_a_ff": HALF_A}
     for bit in range(4):
         refarray[f"agnd_bit{bit}_ff"] = (31 - 2 ** bit) * UNIT
     agnd = {"agnd_v": AGND, "agndq_v": AGNDQ}
@@ -77,6 +81,8 @@ def test_parameters_from_block_figures():
     assert parameters["CF_FF"] == pytest.approx(CF, rel=REL)
     assert parameters["UNIT_FF"] == pytest.approx(UNIT, rel=REL)
     assert parameters["FIXED_FF"] == pytest.approx(FIXED, rel=REL)
+    assert parameters["FIXED_A_FF"] == pytest.approx(HALF_A, rel=REL)
+    assert parameters["FIXED_B_FF"] == pytest.approx(HALF_B, rel=REL)
     assert parameters["ARRAY_FF"] == pytest.approx(ARRAY, rel=REL)
     assert parameters["OTA_INPUT_FF"] == pytest.approx(OTA_INPUT, rel=REL)
     assert parameters["SNS_PARASITIC_FF"] == pytest.approx(1000.0, rel=REL)
@@ -98,7 +104,8 @@ def test_offset_follows_the_settled_outputs():
 
 
 def test_missing_block_figure_fails():
-    for index, name in ((1, "agnd_code16_ff"), (3, "settled16"), (0, "out16")):
+    for index, name in ((1, "agnd_code16_ff"), (3, "settled16"), (0, "out16"), (1, "half_a_ff"),
+                        (1, "bridge_fixed_ff")):
         figures = list(block_figures())
         del figures[index][name]
         with pytest.raises(KeyError):
@@ -309,6 +316,61 @@ def test_macro_deck_reads_every_code_once():
     assert ".tran 2n 39.00u 0 1n" in deck
 
 
+TOP_INSTANCE = "xdut vdd 0 iref clk en mode code0 code1 code2 code3 code4 exc sns brg btop vout ready gibbous_cap"
+
+
+def test_macro_deck_has_the_idle_bridge():
+    deck = model.macro_deck("header.spice", "cells.spice", 1.2)
+    assert deck.count(TOP_INSTANCE) == 1
+    for line in ("rmode mode 0 1k", "rbridge_s btop brg 22k", "rbridge_r brg 0 22k", "cbrg brg 0 5p"):
+        assert line in deck.splitlines()
+    assert "vmode" not in deck
+
+
+def test_bridge_deck_reads_three_ratios_in_the_bridge_mode():
+    deck = model.bridge_deck("header.spice", "cells.spice", 1.14)
+    lines = deck.splitlines()
+    assert deck.count(TOP_INSTANCE) == 1
+    assert "vmode modes 0 pwl(0 0 1n 1.14)" in lines
+    assert "rmode modes mode 1k" in lines
+    for bit in range(5):
+        assert f"rc{bit} code{bit} 0 1k" in lines
+    assert "vrs rs 0 pwl(0 15 7.200u 15 7.202u 22 9.200u 22 9.202u 34)" in lines
+    assert "bsensor btop brg i=(v(btop)-v(brg))/(v(rs)*1k)" in lines
+    assert "rbridge_r brg 0 22k" in lines
+    assert "cbrg brg 0 5p" in lines
+    # the first conversion after the wake is not read
+    for index, at in enumerate(("8.98", "10.98", "12.98")):
+        assert deck.count(f"meas tran bridge_held{index} ") == 1
+        assert f"meas tran bridge_held{index} find v(vout) at={at}u" in lines
+    assert "meas tran bridge_held3 " not in deck
+    assert ".tran 2n 13.00u 0 1n" in lines
+
+
+def test_bridge_schedule_steps_in_the_integrate_half_before_each_sampling():
+    # conversion k + 1 samples BRG at the CLK fall at 7 us + 2 us * k
+    assert model.bridge_schedule((10, 20, 30, 40)) == \
+        "0 10 7.200u 10 7.202u 20 9.200u 20 9.202u 30 11.200u 30 11.202u 40"
+    assert model.bridge_schedule((34, 15)) == "0 34 7.200u 34 7.202u 15"
+    assert [model.bridge_fall_us(index) for index in range(3)] == pytest.approx([7.0, 9.0, 11.0], rel=REL)
+
+
+def test_refarray_deck_follows_the_array_ports():
+    deck = model.refarray_deck("header.spice", "cells.spice", 1.2)
+    lines = deck.splitlines()
+    instance = lines.index("xref vdd 0 agnd code0 code1 code2 code3 code4 rstd rstdb int intb bridge_en brg_hold "
+                           "top exc brg btop")
+    assert lines[instance + 1] == "+ gc_refarray"
+    # capacitive mode with BRG and BTOP held for the existing measurements
+    for line in ("vbridge bridge_en 0 0", "vbrghold brg_hold 0 0", "vbrg brg 0 dc 0.6 ac 0",
+                 "rbtop btop brg 22k", "vdd vdd 0 dc 1.2 ac 0"):
+        assert line in lines
+    # the bridge mode is set only after the capacitive measurements
+    assert lines.index("print top_current") < lines.index("alter vbridge dc=1.2")
+    assert lines.index("alter vbridge dc=1.2") < lines.index("print bridge_fixed_current")
+    assert lines.index("alter vdd acmag=1") < lines.index("print half_a_current")
+
+
 def test_neighbour_levels_of_codes_0_and_16():
     assert model.neighbour_levels(0.4, 0.8) == pytest.approx((0.425, 0.775), rel=REL)
     assert model.neighbour_levels(0.8, 0.4) == pytest.approx((0.775, 0.425), rel=REL)
@@ -323,7 +385,8 @@ def test_settle_deck_starts_the_hold_capacitor_at_the_neighbouring_code():
 
 
 def ideal_parameters(**changes):
-    parameters = {"CF_FF": 1200.0, "UNIT_FF": 50.0, "FIXED_FF": 2800.0, "ARRAY_FF": 4350.0,
+    parameters = {"CF_FF": 1200.0, "UNIT_FF": 50.0, "FIXED_FF": 2800.0, "FIXED_A_FF": 1400.0,
+                  "FIXED_B_FF": 1400.0, "ARRAY_FF": 4350.0,
                   "OTA_INPUT_FF": 0.0, "SNS_PARASITIC_FF": 1000.0, "OTA_GAIN": 1e12,
                   "AGNDQ_RATIO": 0.5, "FOLLOWER_OFFSET_V": 0.0, "OFFSET_V": 0.0, "TAU_NS": 1.0}
     parameters.update(changes)
@@ -390,3 +453,135 @@ def test_records_need_every_corner(tmp_path):
     assert set(model_records.corners()) == {"tt", "slow_cold", "fast_hot"}
     with pytest.raises(OSError):
         model_records.main([str(tmp_path)])
+
+
+def test_fixed_halves_of_unequal_size():
+    assert model.fixed_halves({"bridge_fixed_ff": 2800.0, "half_a_ff": 1500.0}) == pytest.approx((1500.0, 1300.0),
+                                                                                                rel=REL)
+    assert model.fixed_halves({"bridge_fixed_ff": 2800.0, "half_a_ff": 1300.0}) == pytest.approx((1300.0, 1500.0),
+                                                                                                rel=REL)
+    for name in ("bridge_fixed_ff", "half_a_ff"):
+        figures = {"bridge_fixed_ff": 2800.0, "half_a_ff": 1400.0}
+        del figures[name]
+        with pytest.raises(KeyError):
+            model.fixed_halves(figures)
+
+
+BRIDGE_RS = (15.0, 22.0, 34.0)
+
+
+def bridge_held(gain, vdd=1.2, rs=BRIDGE_RS, offset=0.0):
+    return list(vdd / 2 + offset + gain * (np.asarray(model.bridge.bridge_voltage(vdd, rs)) - vdd / 2))
+
+
+def test_bridge_gain_of_unequal_slopes_in_both_orders():
+    figures = model.bridge_gain_figures(1.2, BRIDGE_RS, bridge_held(2.346), bridge_held(2.3, offset=3e-3))
+    assert figures["model_bridge_gain"] == pytest.approx(2.346, rel=REL)
+    assert figures["transistor_bridge_gain"] == pytest.approx(2.3, rel=REL)
+    assert figures["bridge_gain_error_pct"] == pytest.approx(2.0, rel=REL)
+    assert figures["model_bridge_balance_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["transistor_bridge_balance_mv"] == pytest.approx(3.0, rel=REL)
+    figures = model.bridge_gain_figures(1.2, BRIDGE_RS, bridge_held(2.3), bridge_held(2.346))
+    assert figures["bridge_gain_error_pct"] == pytest.approx(100 * (2.3 / 2.346 - 1), rel=REL)
+
+
+def test_bridge_gain_takes_the_midpoint_at_the_corner_supply():
+    figures = model.bridge_gain_figures(1.26, BRIDGE_RS, bridge_held(2.3, vdd=1.26), bridge_held(2.3, vdd=1.26))
+    assert figures["bridge_gain_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["model_bridge_gain"] == pytest.approx(2.3, rel=REL)
+    # a model read at 1.2 V against the slope taken at 1.26 V is 1.2/1.26 of the gain
+    figures = model.bridge_gain_figures(1.26, BRIDGE_RS, bridge_held(2.3, vdd=1.2), bridge_held(2.3, vdd=1.26))
+    assert figures["bridge_gain_error_pct"] == pytest.approx(100 * (1.2 / 1.26 - 1), rel=REL)
+
+
+def test_bridge_gain_catches_a_doubled_model():
+    figures = model.bridge_gain_figures(1.2, BRIDGE_RS, bridge_held(4.6), bridge_held(2.3))
+    assert figures["bridge_gain_error_pct"] == pytest.approx(100.0, rel=REL)
+    figures = model.bridge_gain_figures(1.2, BRIDGE_RS, bridge_held(-2.3), bridge_held(2.3))
+    assert figures["bridge_gain_error_pct"] == pytest.approx(-200.0, rel=REL)
+
+
+def test_bridge_gain_needs_every_read():
+    with pytest.raises(ValueError):
+        model.bridge_gain_figures(1.2, BRIDGE_RS, bridge_held(2.3)[:2], bridge_held(2.3))
+    with pytest.raises(ValueError):
+        model.bridge_gain_figures(1.2, BRIDGE_RS, bridge_held(2.3), bridge_held(2.3)[1:])
+    broken = bridge_held(2.3)
+    broken[1] = float("nan")
+    with pytest.raises(ValueError):
+        model.bridge_gain_figures(1.2, BRIDGE_RS, bridge_held(2.3), broken)
+    # a dead transistor-level read
+    with pytest.raises(ValueError):
+        model.bridge_gain_figures(1.2, BRIDGE_RS, bridge_held(2.3), [0.6, 0.6, 0.6])
+    with pytest.raises(ValueError):
+        model.bridge_gain_figures(1.2, BRIDGE_RS[:2], bridge_held(2.3, rs=BRIDGE_RS[:2]),
+                                  bridge_held(2.3, rs=BRIDGE_RS[:2]))
+
+
+def test_bridge_points_follow_the_corner_supply():
+    points = model.bridge_points(1.26)
+    assert [point[:3] for point in points] == [(1.26, 0, 3.2)] * 3
+    assert [point[3] for point in points] == pytest.approx([1.26 * 22 / 37, 0.63, 1.26 * 22 / 56], rel=REL)
+
+
+def test_model_testbench_sets_the_mode_of_each_point():
+    bench = model.model_testbench([(1.2, 8, 3.2), (1.2, 0, 3.2, 0.7135)])
+    steps = bench.split("@(posedge clk);")
+    assert "bridge = 1'b0;" in steps[0] and "vbrg = 0;" in steps[0]
+    assert "bridge = 1'b1;" in steps[1] and "vbrg = 0.7135;" in steps[1]
+    assert ".BRIDGE(bridge)" in bench and ".VBRG(vbrg)" in bench
+    with pytest.raises(ValueError):
+        model.model_testbench([(1.2, 0, 3.2, 0.6, 0.6)])
+
+
+def test_model_follows_the_bridge_equation(tmp_path):
+    # VINT = AGNDQ + Cfix/Cf * (VBRG - VDD/2) + CODE * 50 fF * AGND / Cf, with ideal parts
+    points = [(1.2, 0, 3.2, vbrg) for vbrg in (0.45, 0.6, 0.75)] + [(1.2, 8, 3.2, 0.6), (1.26, 0, 3.2, 0.5)]
+    held = model.run_model(ideal_parameters(), points, tmp_path)
+    gain = 2800 / 1200
+    assert held[:3] == pytest.approx([0.6 - 0.15 * gain, 0.6, 0.6 + 0.15 * gain], abs=1e-9)
+    assert held[3] == pytest.approx(0.6 + 400 * 0.6 / 1200, abs=1e-9)
+    assert held[4] == pytest.approx(0.63 + gain * (0.5 - 0.63), abs=1e-9)
+
+
+def test_model_bridge_halves_step_to_opposite_rails(tmp_path):
+    # half A of 1500 fF from VBRG up to VDD and half B of 1300 fF down to VSS
+    held = model.run_model(ideal_parameters(FIXED_A_FF=1500.0, FIXED_B_FF=1300.0),
+                           [(1.2, 0, 3.2, 0.6), (1.2, 0, 3.2, 0.3)], tmp_path)
+    for vbrg, value in zip((0.6, 0.3), held):
+        charge = 1500e-15 * (1.2 - vbrg) - 1300e-15 * vbrg
+        assert value == pytest.approx(0.6 - charge / 1200e-15, abs=1e-9)
+
+
+def test_model_bridge_has_the_capacitive_loss_and_settling(tmp_path):
+    gain = 1000.0
+    loss = 1 / (1 + (1 + (3200 + 1000 + 4350) / 1200) / gain)
+    residue = math.exp(-1000 / 200)
+    held = model.run_model(ideal_parameters(OTA_GAIN=gain, TAU_NS=200.0),
+                           [(1.2, 0, 3.2, 0.5), (1.2, 0, 3.2, 0.7)], tmp_path)
+    ideal_step = 0.2 * 2800 / 1200
+    assert held[1] - held[0] == pytest.approx(ideal_step * loss * (1 - residue), rel=1e-9)
+
+
+def test_capacitive_points_ignore_the_bridge_midpoint(tmp_path):
+    # a bridge point between capacitive ones leaves them as they were
+    held = model.run_model(ideal_parameters(), [(1.2, 0, 3.2), (1.2, 0, 3.2, 0.75), (1.2, 16, 3.2)], tmp_path)
+    assert held[0] == pytest.approx(0.4, abs=1e-9)
+    assert held[2] == pytest.approx(0.8, abs=1e-9)
+
+
+def test_unconnected_bridge_ports_keep_the_capacitive_model(tmp_path):
+    # as the sequencer bench instantiates it, without BRIDGE and VBRG
+    points = [(1.2, 0, 3.2), (1.2, 8, 3.2), (1.2, 16, 3.2)]
+    bench = model.model_testbench(points)
+    assert bench.count(".BRIDGE(bridge), ") == 1 and bench.count(".VBRG(vbrg), ") == 1
+    bench = bench.replace(".BRIDGE(bridge), ", "").replace(".VBRG(vbrg), ", "")
+    model.write_parameters(ideal_parameters(), tmp_path / "model_parameters.svh")
+    (tmp_path / "model_tb.sv").write_text(bench)
+    build = subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-o", str(tmp_path / "tb.vvp"),
+                            str(tmp_path / "model_tb.sv"), str(model.MODEL_SOURCE)],
+                           capture_output=True, text=True, timeout=60)
+    assert build.returncode == 0, build.stderr
+    run = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stderr
+    assert model.parse_held(run.stdout, 3) == pytest.approx([0.4, 0.6, 0.8], abs=1e-9)
