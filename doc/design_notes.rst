@@ -269,3 +269,5 @@ Failures met on the way:
 * The BRG kick was first measured against BRG at the end of the lengthened integrate half. At fast_hot that gave -226 uV at the code-16 window end and -79 uV at the code-0 end (`signoff sim ... bridge_settle --corner fast_hot`), both of the same sign, which a decaying kick cannot give. With the plates off BRG the off BRG switches' leakage at 100 C moves BRG by about 13 nA times the bridge's 16.7 kohm, a level that the reset half never sees. The deck now lengthens each read conversion's reset half to 5 us and takes BRG's settled level at its end, with the plates on it: 73, 99 and 55 uV at tt, slow_cold and fast_hot.
 * The sequencer's first mode flop was reset by EN low and took MODE only while enable_seen was low. An EN rise inside the flops' recovery time could release enable_seen one fall ahead of the mode flop, which then never took MODE, so that wake-up ran in the capacitive mode without any sign. The mode flop now has no reset and takes MODE on every fall until enable_seen is set, the setting fall included, and BRIDGE_EN is its output gated by enable_seen, so EN low still clears it at once. seq_bench gives 0 failures, the reset test 0 unknown outputs (the gated output is known although the flop is not), and the flow 0 violations with 0.128 ns of slack.
 * The bridge noise deck first printed Cfix with `$&`, which reads a vector, not a parameter. A DC source carrying the value is read after the last operating point instead.
+* With the bridge mode's gating in gc_refarray and the larger sequencer, the model bench's 17-code macro deck stopped at slow_cold at the HOLD release (4.0009 us) with 'timestep too small' at the bench's IREF node, while the sweep bench, the same circuit without the 1 ns step limit, ran through. The node held only the bench source, a 1 Gohm path and the pin, so it was stiff. The model's macro decks now put 1 pF on it, as a pin would have, and a copy of the failing deck then ran past that instant.
+* The model bench took up to 9 minutes a corner with other runs beside it, close to its 10 minute time-out and the script's own 600 s wait for each macro deck. The configuration now triples every time-out (patience = 3) and the script waits 1500 s.
