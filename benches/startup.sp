@@ -12,6 +12,9 @@ viref irefm iref 0
 * IREF floats in power-down, because gc_bias opens its entry switch; the 1 Gohm path holds
 * it at the source's rail.
 rbench vbench irefm 1g
+* A pin's 1 pF on the bench node: without it the run at tt stopped at the HOLD release with
+* 'timestep too small' at this node.
+cbench irefm 0 1p
 
 * CLK rises every 2 us from 0; EN rises 10 ns after a CLK fall (early) or a CLK rise (late)
 vclk clks 0 pulse(0 {vdd} 0 2n 2n 998n 2u)

@@ -270,4 +270,5 @@ Failures met on the way:
 * The sequencer's first mode flop was reset by EN low and took MODE only while enable_seen was low. An EN rise inside the flops' recovery time could release enable_seen one fall ahead of the mode flop, which then never took MODE, so that wake-up ran in the capacitive mode without any sign. The mode flop now has no reset and takes MODE on every fall until enable_seen is set, the setting fall included, and BRIDGE_EN is its output gated by enable_seen, so EN low still clears it at once. seq_bench gives 0 failures, the reset test 0 unknown outputs (the gated output is known although the flop is not), and the flow 0 violations with 0.128 ns of slack.
 * The bridge noise deck first printed Cfix with `$&`, which reads a vector, not a parameter. A DC source carrying the value is read after the last operating point instead.
 * With the bridge mode's gating in gc_refarray and the larger sequencer, the model bench's 17-code macro deck stopped at slow_cold at the HOLD release (4.0009 us) with 'timestep too small' at the bench's IREF node, while the sweep bench, the same circuit without the 1 ns step limit, ran through. The node held only the bench source, a 1 Gohm path and the pin, so it was stiff. The model's macro decks now put 1 pF on it, as a pin would have, and a copy of the failing deck then ran past that instant.
+* The first whole run after the bridge mode (`.ci/run` on 08eb263) failed two benches that had not been re-run by hand. The startup bench stopped at tt at the HOLD release (4.0007 us) with 'timestep too small' at the bench's IREF node, as the model deck had, and takes the same 1 pF there now. The loop bench's operating point at slow_cold failed outright: dynamic and true gmin stepping, source stepping and the transient fallback all failed, while tt and fast_hot converged directly. Removing the idle bridge or shrinking the BTOP PMOS did not help, and a .nodeset on IREF did not either. The guesses for analog ground's one-shot and follower that the model's block deck already gives gc_agnd made it converge directly, so the loop bench carries them.
 * The model bench took up to 9 minutes a corner with other runs beside it, close to its 10 minute time-out and the script's own 600 s wait for each macro deck. The configuration now triples every time-out (patience = 3) and the script waits 1500 s.
