@@ -259,6 +259,8 @@ Resistive half-bridge mode
 
 The bridge mode reuses the fixed part of the reference array as the bridge's input capacitor. gc_refarray splits the 56 fixed units into halves A (plate PFA) and B (PFB) of 28. In the capacitive mode both halves keep the old drive, AGND in reset and VSS in integrate, through AGND pairs of half the old width and one VSS NMOS each. In bridge mode both halves sit on BRG in reset through CMOS pairs of 4 and 8 um, and in integrate half A steps to VDD through a 2.5 um PMOS while half B steps to VSS. The charge from BRG therefore comes from the rails, and analog ground carries only the switched units' charge, as in the capacitive mode. The plate drives are NAND gates of the phases and the mode, so both modes go through the same two gate delays from RSTD and INT. BTOP is an inverter whose 80 um PMOS (eight fingers) has 31 ohm at slow_cold with the bridge's 27 uA, measured with a short .op deck of the kit's devices. The same deck gave 22 kohm for a 1/2 um CMOS pair at 0.6 V at slow_cold, which is why the BRG pairs are four times that size (5.5 kohm on 1.4 pF, 8 ns, against the bridge's 130 ns).
 
+The power-down current at fast_hot rose from 1364 nA (`make signoff` on 3fff70e) to 1960 nA (`.ci/run` of 3ce17d1), and at tt from 92 to 113 nA. A one-device .op of BTOP's 80 um PMOS, off, gives 413 nA at ff, 100 C and 2.8 nA at tt; the gating in gc_refarray and the five added sequencer cells leak the rest. The stretch row allows 10 uA and the typical row 1 uA, so we kept the short channel that the 44 ohm budget asks for.
+
 Leakage onto BRG is a static error, not a settling one. In the bridge_settle runs BRG's settled level at the end of the lengthened reset half sits 0.15 mV above the ideal divider of BTOP at the code-16 window end at fast_hot (68 kohm, 16.6 kohm source), which is about 9 nA from the off rail and AGND switches of the plates into BRG, and under 1 nA at the code-0 end. That is 44 ohm of Rs at 68 kohm, and the gain and offset rows carry it. At tt and slow_cold the same comparison of the reset and integrate levels gives under 0.1 nA.
 
 The sequencer takes MODE on the first CLK fall after EN into BRIDGE_EN and holds BRG at VSS (BRG_HOLD, through the BRG pairs and half B's VSS switch) until the next CLK rise, one period before HOLD's release. An open BRG pin then starts the first conversion at VSS and its first sample clips at the bottom of the range, and a connected bridge has two half periods to recover.

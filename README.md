@@ -45,39 +45,40 @@ The integrator core (gc_integrator: OTA, Cf and reset switch) is drawn by layout
 
 ## Results
 
-The figures come from `make signoff` on commit 3fff70e, the same two `signoff run`s that .ci/run makes; the commits after it change only documents. The gibbous_cap spec check took 1003 s on 8 cores and its planted faults 699 s, and both configurations ended SIGNOFF PASS. The integrator core is simulated as its Magic extraction and every other block as its schematic; signoff labels such figures "on the schematic" because the other blocks are schematic. The noise figures are estimates from .noise analyses of each frozen state (doc/design_notes.rst), referred to the input with the charge gain that the noise bench measures, because ngspice has no periodic noise analysis. The longest decks are the model bench (17 codes on the transistors, about 5.5 minutes a corner) and the settle bench (about 5 minutes), and the whole macro simulates at about 5 s of CPU per simulated microsecond.
+The figures come from the `.ci/run` of commit 3ce17d1 on a fresh clone, which makes the same two `signoff run`s as `make signoff`; the commits after it change only documents. The gibbous_cap spec check met 36 of 36 rows in 2873 s on 8 cores. The integrator core is simulated as its Magic extraction and every other block as its schematic; signoff labels such figures "on the schematic" because the other blocks are schematic. The noise figures are estimates from .noise analyses of each frozen state (doc/design_notes.rst), referred to the input with the charge gain that the noise bench measures, because ngspice has no periodic noise analysis. On this machine the whole macro simulates at about 11.5 s of CPU per simulated microsecond (the sweep, 39 us, took 7.5 minutes at tt beside other runs), and the longest decks are the model bench (two macro decks beside four block decks, 9 to 12 minutes a corner) and the settle bench.
 
 | row | figure | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|---|
 | code_step | sweep.step_error_pct | -2.10 % | -2.04 % | -2.58 % | within 3 % |
-| read_typ | sweep.dnl_lsb | 0.0012 LSB | | | 0.5 LSB at tt |
+| read_typ | sweep.dnl_lsb | 0.0010 LSB | | | 0.5 LSB at tt |
 | read_corners | sweep.min_step_lsb | 0.978 LSB | 0.974 LSB | 0.964 LSB | at least 0.5 LSB |
 | inl (stretch) | sweep.inl_pct | 0.016 % | | | 0.5 % at tt |
-| offset | offset.offset_mv | 7.08 mV, mean magnitude plus 3 sigma of 30 samples | | | 70 mV at tt |
-| settling | settle.error_uv | 10.6 uV | 12.1 uV | 23.3 uV | 1000 uV |
+| offset | offset.offset_mv | 5.73 mV, mean magnitude plus 3 sigma of 30 samples | | | 70 mV at tt |
+| settling | settle.error_uv | 10.6 uV | 12.1 uV | 23.4 uV | 1000 uV |
 | startup | startup.time_us | 7.97 us | 7.97 us | 7.97 us | 10 us |
-| noise | noise.input_ff | 0.902 fF | 0.858 fF | 0.951 fF | 1 fF |
+| noise | noise.input_ff | 0.901 fF | 0.854 fF | 0.951 fF | 1 fF |
 | active_current | supply.active_ua | 511 uA | | | 1000 uA at tt |
-| sleep_current | supply.sleep_na | 92 nA | | | 1000 nA at tt |
-| sleep_current_hot (stretch) | supply.sleep_na | | | 1364 nA | 10000 nA |
-| ota_stability | loop.ota_pm_deg | 76.1 deg | 92.9 deg | 67.4 deg | 60 deg |
+| sleep_current | supply.sleep_na | 113 nA | | | 1000 nA at tt |
+| sleep_current_hot (stretch) | supply.sleep_na | | | 1960 nA | 10000 nA |
+| ota_stability | loop.ota_pm_deg | 76.3 deg | 92.9 deg | 67.5 deg | 60 deg |
 | agnd_stability | loop.agnd_pm_deg | 63.7 deg | 63.5 deg | 65.2 deg | 60 deg |
 | buffer_stability | loop.buffer_pm_deg | 86.7 deg | 89.4 deg | 81.2 deg | 60 deg |
-| model_gain | model.gain_error_pct | +0.020 % | -0.005 % | -0.006 % | within 2 % |
+| model_gain | model.gain_error_pct | +0.023 % | -0.005 % | -0.007 % | within 2 % |
 | sequencer_bench | seq_bench.failures | 0 | | | 0 |
 | sequencer_reset | seq_reset.unknown_outputs | 0 | | | 0 |
 | sequencer_route | seq_flow.route_violations | 0 | | | 0 |
-| sequencer_slack | seq_flow.worst_slack_ns | 0.123 ns | | | at least 0 |
+| sequencer_slack | seq_flow.worst_slack_ns | 0.128 ns | | | at least 0 |
 | leak_inm (own) | settle.leak_inm_na | 0.0002 nA | 0.0016 nA | 0.130 nA | 0.25 nA |
-| overrange_recovery (own) | history.recovery_error_uv | 15.5 uV | 56.5 uV | 42.1 uV | 1000 uV |
-| hold_settling (own) | settle.hold_error_uv | 0.08 uV | 0.05 uV | 0.43 uV | 1000 uV |
-| code_step_mismatch (own) | gain_mc.step_error_pct | -2.27 % worst of 30 samples | | | within 3 % at tt |
-| code_change_hold (own) | code_timing.change_error_uv | 0.5 uV | 0.3 uV | 0.2 uV | 100 uV |
+| overrange_recovery (own) | history.recovery_error_uv | 15.2 uV | 56.6 uV | 42.3 uV | 1000 uV |
+| hold_settling (own) | settle.hold_error_uv | 0.08 uV | 0.06 uV | 0.44 uV | 1000 uV |
+| code_step_mismatch (own) | gain_mc.step_error_pct | -2.25 % worst of 30 samples | | | within 3 % at tt |
+| code_change_hold (own) | code_timing.change_error_uv | 0.3 uV | 0.2 uV | 0.1 uV | 100 uV |
 | noise_method (own) | ktc.error_pct | 1.9 % | 1.6 % | 1.7 % | within 10 % |
 | model_code_step (own) | model.model_step_error_pct | -2.08 % | -2.05 % | -2.59 % | within 3 % |
-| model_code8 (own) | model.code8_error_mv | 0.58 mV | 0.13 mV | 0.89 mV | 2 mV |
+| model_code8 (own) | model.code8_error_mv | 0.59 mV | 0.07 mV | 0.91 mV | 2 mV |
+| model_bridge_gain (own) | model.bridge_gain_error_pct | +0.165 % | +0.114 % | -0.021 % | within 2 % |
 
-The bridge mode's own rows, from `signoff sim signoff/gibbous_cap.toml BENCH` on each bench at each corner (integrator core extracted, other blocks schematic):
+The bridge mode's own rows, from the same run:
 
 | row | figure | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|---|
@@ -90,9 +91,9 @@ The bridge mode's own rows, from `signoff sim signoff/gibbous_cap.toml BENCH` on
 | bridge_open (own) | bridge_startup.open_vout_v | 1.9 mV | 1.8 mV | 5.0 mV | 0.2 V |
 | bridge_noise (own) | bridge_noise.noise_ohm | 13.7 ohm | 11.9 ohm | 16.0 ohm | 20 ohm |
 | bridge_active_current (own) | bridge.active_ua | 536 uA | | | 1000 uA at tt |
-| bridge_sleep_current (own) | supply.sleep_na at bridge_mode = 1 | 108 nA | | | 1000 nA at tt |
+| bridge_sleep_current (own) | supply.sleep_na at bridge_mode = 1 | 112 nA | | | 1000 nA at tt |
 
-The settle bench reads code 0 after code 0, code 16 after code 0 and code 0 after code 16, each after two whole conversions at 500 kS/s, against the same conversion with its integrate half lengthened to 10 us and the INM leakage ramp removed, and the row takes the worst. The history bench clips VOUT at either end for two conversions with a sensor beyond the code range, then reads the first in-range conversion the same way. model_gain is the least-squares slope of the model's 17-code transfer against the transistors', and model_code8 their difference at code 8. The planted faults were caught in the same run: bit0_extra_unit by read_typ (1.00 LSB), bit4_extra_unit by model_code_step (+3.51 to +4.03 %), bit3_extra_unit by model_code8 (23.2 to 24.7 mV) and seq_ready_early by sequencer_bench (27 failures). The sequencer's flip-flops clock while EN is low: the power-down current at tt is 92 nA with CLK running and 41 nA with CLK stopped. The code step carries about -1.3 % from the extracted core alone: Magic finds 16.1 fF from INM to FB beyond the drawn Cf units, which the schematic reference array does not carry (doc/design_notes.rst splits it). The crossing corners, run outside CI, are recorded in doc/crossings.rst, and doc/datasheet.rst gives the datasheet.
+The settle bench reads code 0 after code 0, code 16 after code 0 and code 0 after code 16, each after two whole conversions at 500 kS/s, against the same conversion with its integrate half lengthened to 10 us and the INM leakage ramp removed, and the row takes the worst. The history bench clips VOUT at either end for two conversions with a sensor beyond the code range, then reads the first in-range conversion the same way. The bridge settle bench does the same at the two window ends (code 16 at Rs = 68 kohm after code 0 at 15 kohm, and back) and also lengthens each read conversion's reset half, so BRG's kick is taken against BRG settled with the plates on it. model_gain is the least-squares slope of the model's 17-code transfer against the transistors', and model_code8 their difference at code 8; model_bridge_gain compares the slopes of the model's and the transistors' bridge reads at Rs = 15, 22 and 34 kohm at code 0. The sequencer's flip-flops clock while EN is low. Of the 1960 nA power-down current at fast_hot, about 413 nA is the off leakage of BTOP's 80 um PMOS (a one-device .op at ff, 100 C). The code step and the bridge gain carry about -1.3 % from the extracted core alone: Magic finds 16.1 fF from INM to FB beyond the drawn Cf units, which the schematic reference array does not carry (doc/design_notes.rst splits it). The crossing corners, run outside CI, are recorded in doc/crossings.rst, and doc/datasheet.rst gives the datasheet.
 
 The OTA keeps its output branch at every corner and crossing: on the one-block schematic bench (`make blocks`, or `python3 -m gibbous.blockbench gc_integrator CORNER`) each cascode carries at least 9.0 uA over the whole output range, the slew current is at least 19.9 uA, the tail current moves at most 5.2 % over its drain voltage, and the reset loop has at least 65.4 deg.
 
@@ -100,7 +101,6 @@ The drawn core (`signoff run signoff/gc_integrator.toml` in the same run, extrac
 
 ![gc_integrator layout](doc/gc_integrator_layout.png)
 
-The whole macro simulates at about 5 s of CPU per simulated microsecond at tt (the sweep, 39 us, about 3 minutes a corner).
 
 ## Sign-off
 
