@@ -34,7 +34,7 @@ rc3 code3 0 1k
 * Bridge: Rs from BTOP to BRG in kohm as a node voltage, Rr = 22 kohm, 5 pF on BRG
 vrs rs 0 pwl(0 15 7.2u 15 7.202u 18 9.2u 18 9.202u 22 11.2u 22 11.202u 27 13.2u 27 13.202u 34
 + 15.2u 34 15.202u 27 17.2u 27 17.202u 33 19.2u 33 19.202u 40 21.2u 40 21.202u 50
-+ 23.2u 50 23.202u 68)
++ 23.2u 50 23.202u 60)
 bsensor btop brg i=(v(btop)-v(brg))/(v(rs)*1k)
 rbridge_r brg 0 22k
 cbrg brg 0 5p

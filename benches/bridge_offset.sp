@@ -11,10 +11,14 @@ viref irefm iref 0
 * IREF floats in power-down, because gc_bias opens its entry switch; the 1 Gohm path holds
 * it at the source's rail.
 rbench vbench irefm 1g
+* A pin's 1 pF on the bench node and 100 fF on CLK: without them single mismatch samples
+* stopped at the HOLD release with 'timestep too small' at these nodes.
+cbench irefm 0 1p
 
 * a 4 us wake, then the conversion that starts at 4 us; its result is held from 6 us
 vclk clks 0 pulse(0 {vdd} 0 2n 2n 998n 2u)
 rclk clks clk 1k
+cclk clk 0 100f
 * EN rises 20 ns in, once VDD is up with the sequencer in reset; the CLK fall at 1 us samples it
 ven ens 0 pulse(0 {vdd} 20n 2n 2n 1 2)
 ren ens en 1k
@@ -41,7 +45,9 @@ cbrg brg 0 5p
 
 xdut vdd 0 iref clk en mode code0 code1 code2 code3 code4 exc sns brg btop vout ready gibbous_cap
 
-.tran 2n 7u
+* A 1 ns step limit: with 2 ns single mismatch samples stopped at a CLK edge with
+* 'timestep too small'.
+.tran 1n 7u 0 1n
 .save v(vout) v(vdd) v(ready)
 
 .control

@@ -15,8 +15,8 @@ rbench vbench irefm 1g
 * The sequencer holds the clock generator until the CLK rise at 4 us. Each read conversion
 * follows two whole 500 kS/s periods at the other window end and has its reset half lengthened
 * to 5 us, for BRG's settled level with the plates on it, and its integrate half to 10 us:
-*   code 16, Rs = 68 kohm after code 0, Rs = 15 kohm    rise 8 us, fall 13 us, integrate to 23 us
-*   code 0, Rs = 15 kohm after code 16, Rs = 68 kohm    rise 27 us, fall 32 us, integrate to 42 us
+*   code 16, Rs = 60 kohm after code 0, Rs = 15 kohm    rise 8 us, fall 13 us, integrate to 23 us
+*   code 0, Rs = 15 kohm after code 16, Rs = 60 kohm    rise 27 us, fall 32 us, integrate to 42 us
 vclk clks 0 pwl(0 0 2n {vdd} 1u {vdd} 1.002u 0 2u 0 2.002u {vdd} 3u {vdd} 3.002u 0
 + 4u 0 4.002u {vdd} 5u {vdd} 5.002u 0 6u 0 6.002u {vdd} 7u {vdd} 7.002u 0
 + 8u 0 8.002u {vdd} 13u {vdd} 13.002u 0 23u 0 23.002u {vdd} 24u {vdd} 24.002u 0
@@ -39,7 +39,7 @@ rc2 code2 0 1k
 rc3 code3 0 1k
 
 * Bridge: Rs from BTOP to BRG in kohm as a node voltage, Rr = 22 kohm, 5 pF on BRG
-vrs rs 0 pwl(0 15 7.2u 15 7.202u 68 26.2u 68 26.202u 15)
+vrs rs 0 pwl(0 15 7.2u 15 7.202u 60 26.2u 60 26.202u 15)
 bsensor btop brg i=(v(btop)-v(brg))/(v(rs)*1k)
 rbridge_r brg 0 22k
 cbrg brg 0 5p

@@ -22,13 +22,21 @@ cpar inm 0 1p
 xfixed inm plate cap_cmim w=5.72u l=5.72u m=56
 xbinary inm agnd cap_cmim w=5.72u l=5.72u m=31
 
-* hold input: the 3 pF hold capacitor through its input switch, closed in integrate only
+* hold input: the 4 pF hold capacitor through its input switch, closed in integrate only
 vint int 0 {(1-rst_level)*vdd}
 vintb intb 0 {rst_level*vdd}
 xholdn hp int out 0 sg13_lv_nmos w=2u l=0.5u
 xholdp hp intb out vdd sg13_lv_pmos w=4u l=0.5u
-xhold hp agndq cap_cmim w=44.7u l=44.7u
+xhold hp agndq cap_cmim w=51.6u l=51.6u
 rhold hp agndq 1g noisy=0
+
+* reset-phase load of gc_sample_hold, closed in reset only
+xloadn ld rst out 0 sg13_lv_nmos w=24u l=0.13u
+xloadp ld rstb out vdd sg13_lv_pmos w=48u l=0.13u
+xload1 ld 0 cap_cmim w=73u l=73u
+xload2 ld 0 cap_cmim w=73u l=73u
+xrestn ld rstb agnd 0 sg13_lv_nmos w=0.5u l=0.13u
+xrestp ld rst agnd vdd sg13_lv_pmos w=1u l=0.13u
 
 * Probe: the 0 V source closes OUT to FB at DC.
 vprobe out fb dc 0 ac {vmode}

@@ -46,12 +46,16 @@ rdcx vout_fb x 1g noisy=0
 .param vint_guess={vdd/2 + end_low*(vint_low-vdd/2) + end_high*(vint_high-vdd/2)}
 .nodeset v(vint)={vint_guess} v(vint_fb)={vint_guess} v(vint_dc)={vint_guess}
 
-* At slow_cold the operating point converges directly only with guesses for analog ground's
-* one-shot and follower, the same that the model's block deck gives gc_agnd.
+* At the ss corners the operating point converges directly only with guesses for analog
+* ground's one-shot and follower, the same that the model's block deck gives gc_agnd, and
+* for the reset-phase load and the hold.
 .nodeset v(xdut.xpath.xagnd.tmr)={vdd} v(xdut.xpath.xagnd.predb)={vdd} v(xdut.xpath.ib_agnd)={vdd-0.6}
 .nodeset v(agnd)={vdd/2} v(xdut.xpath.agndq)={vdd/2}
 .nodeset v(xdut.xpath.xagnd.o1)={vdd-0.62} v(xdut.xpath.xagnd.mir)={vdd-0.62} v(xdut.xpath.xagnd.tail)=0.3
 .nodeset v(xdut.xpath.xagnd.nbias)=0.45 v(xdut.xpath.xagnd.nbf)=0.45
+* the reset-phase load, on VINT in reset and on AGND in integrate, and the hold's nodes
+.nodeset v(xdut.xpath.xhold.ld)={vdd/2} v(sns)={vdd/2}
+.nodeset v(vout)={vdd/2} v(vout_fb)={vdd/2} v(x)={vdd/2} v(xdut.xpath.xhold.p)={vdd/2}
 
 * idle half-bridge on the board, capacitive mode
 rbridge_s btop brg 22k

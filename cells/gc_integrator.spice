@@ -13,8 +13,9 @@ xmpib IB_OTA IB_OTA VDD VDD sg13_lv_pmos w=40u l=1u ng=4
 
 * bias branches
 * 10 uA into the tail reference, 5 uA into each cascode bias diode
-* The tail reference source is cascoded like the fold sources, so both sit at the same
-* VSD, and the tail keeps 9/7 of the fold current at every corner but for the NMOS mirror's error.
+* The tail reference source is cascoded like the fold sources, so both sit at the same VSD.
+* The tail is 9/7 of the fold current by design, and the NMOS mirror's error moves it
+* to 1.23 at slow_cold and 1.43 at fast_hot in the macro.
 xmptail vbt IB_OTA VDD VDD sg13_lv_pmos w=40u l=1u ng=4
 xmptc vbn vbpc vbt VDD sg13_lv_pmos w=80u l=2u ng=8
 * L=2u on the tail and its diode, because the diode's VGS and the tail's drain voltage
@@ -23,15 +24,15 @@ xmnbias vbn vbn VSS VSS sg13_lv_nmos w=16u l=2u ng=2
 xmpbnc vbnc IB_OTA VDD VDD sg13_lv_pmos w=20u l=1u ng=2
 * sized in simulation so n3 and n4 sit near 0.1 V at ss
 xmnbnc vbnc vbnc VSS VSS sg13_lv_nmos w=4u l=1u
-* mirrored from vbnc, not vbn, because the tail reference now hangs on vbpc through its cascode
+* mirrored from vbnc, not vbn, because the tail reference hangs on vbpc through its cascode
 xmnbpc vbpc vbnc VSS VSS sg13_lv_nmos w=4u l=1u
 * weak diode sets about 0.115 V across the fold sources at ss, the most the top of the range allows
 xmpbpc vbpc vbpc VDD VDD sg13_lv_pmos w=4u l=1u
 
 * Tail gate filter, an NMOS in triode (about 40 kohm at every corner) and an NMOS gate
 * capacitor, 1.9 to 2.9 MHz with the tail's own gate, so the reference branch's noise is cut
-* in the upper part of the reset loop's band. Longer resistors reached 0.7 Mohm at fast_hot
-* and made the tail creep for microseconds after the wake.
+* in the upper part of the reset loop's band. A longer device reaches 0.7 Mohm at fast_hot
+* and makes the tail creep for microseconds after the wake.
 xmrtf vbn VDD vbnf VSS sg13_lv_nmos w=0.5u l=4u
 xmctf VSS vbnf VSS VSS sg13_lv_nmos w=10u l=10u ng=2
 
@@ -63,6 +64,9 @@ xmn3 n3 mirror VSS VSS sg13_lv_nmos w=60u l=2u ng=6
 xmn4 n4 mirror VSS VSS sg13_lv_nmos w=60u l=2u ng=6
 
 * power-down clamps
+* vbt, fold1, fold2, tail, n3 and n4 float between off devices in power-down. Nothing
+* depends on their level: started at VDD instead of VSS, the macro wakes at the same
+* edge with its first READY sample within 3 uV, and the sleep current moves by under 1 %.
 xmpdib IB_OTA BIAS_EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmpdbpc vbpc BIAS_EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmpdbn vbn enb VSS VSS sg13_lv_nmos w=1u l=0.13u
@@ -73,15 +77,15 @@ xmpdmir mirror enb VSS VSS sg13_lv_nmos w=1u l=0.13u
 xmpdout OUT enb VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 
 * reset T-switch
-* the NMOS sets Ron at slow_cold (about 1.2 kohm each at mid-rail), the PMOS mainly cancels charge
+* the NMOS sets Ron at slow_cold (2.3 kohm for the whole T-switch at mid-rail), the PMOS mainly cancels charge
 * L=0.35u rather than longer, because the closed dummies' gate leakage into INM grows with W*L
 * and dominates at fast_hot, while the T-switch already keeps channel leakage off INM
 xms1n INM RST mid VSS sg13_lv_nmos w=4u l=0.35u
 xms1p INM RSTB mid VDD sg13_lv_pmos w=4u l=0.35u
 * The FB-side half is three times wider, because its injection and leakage land on
 * the driven output; that lowers the reset loop's switch pole resistance.
-* Its PMOS is 4/3 of the NMOS so their channel charges cancel at mid-rail, which cut the
-* dip of mid at the RST fall from 67 to 24 mV and the step on OUT from -3.8 to -0.8 mV at tt.
+* Its PMOS is 4/3 of the NMOS so their channel charges cancel at mid-rail (a 24 mV dip of
+* mid at the RST fall and -0.8 mV on OUT at tt).
 xms2n mid RST FB VSS sg13_lv_nmos w=12u l=0.35u
 xms2p mid RSTB FB VDD sg13_lv_pmos w=16u l=0.35u
 * Middle node to AGND while open, so the INM-side switch holds no voltage and leaks nothing.

@@ -1,6 +1,7 @@
 * gc_sample_hold: flip-around sample-and-hold with a two-stage Miller buffer
 
-.subckt gc_sample_hold VDD VSS BIAS_EN IB_SH AGNDQ AGND VIN SHE SHEB INT INTB RST RSTB VOUT VOUT_FB X
+.subckt gc_sample_hold VDD VSS BIAS_EN IB_SH AGNDQ AGND VIN SHE SHEB INT INTB RST RSTB RSTD RSTDB
++ VOUT VOUT_FB X
 
 * enable inverter
 xinvp ENB BIAS_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
@@ -77,6 +78,20 @@ xst2p X SHEB MID VDD sg13_lv_pmos w=3.6u l=0.3u
 * AGND, not AGNDQ, takes the channel charge of the VOUT_FB-side half at the SHE fall.
 xst3n MID SHEB AGND VSS sg13_lv_nmos w=0.5u l=0.3u
 xst3p MID SHE AGND VDD sg13_lv_pmos w=1u l=0.3u
+
+* reset-phase load on VIN
+* The integrator's reset loop freezes its own noise on INM at the RST fall, so this load
+* narrows that loop's noise bandwidth. RSTD is high whenever RST is, and it opens td after
+* the RST fall, when INM is already isolated, so its kick lands on the driven VIN only.
+* 16 pF in two 8 pF units: past about 16 pF the INM-side reset switch's noise leads
+xcl1 LD VSS cap_cmim w=73u l=73u
+xcl2 LD VSS cap_cmim w=73u l=73u
+* wide and short, because its thermal noise reaches the held sample through the loop
+xsln LD RSTD VIN VSS sg13_lv_nmos w=24u l=0.13u
+xslp LD RSTDB VIN VDD sg13_lv_pmos w=48u l=0.13u
+* plate on AGND while open, so each reset starts from the same level
+xsan LD RSTDB AGND VSS sg13_lv_nmos w=0.5u l=0.13u
+xsap LD RSTD AGND VDD sg13_lv_pmos w=1u l=0.13u
 
 * power-down clamps
 xpdpb IB_SH BIAS_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u

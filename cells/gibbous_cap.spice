@@ -22,7 +22,8 @@ xagnd VDD VSS AGND_EN IB_AGND AGND AGND_FB AGNDQ gc_agnd
 xref VDD VSS AGND CODE0 CODE1 CODE2 CODE3 CODE4 RSTD RSTDB INT INTB BRIDGE_EN BRG_HOLD
 + SNS EXC BRG BTOP gc_refarray
 xint VDD VSS BIAS_EN IB_OTA AGNDQ AGND SNS RST RSTB VINT VINT_FB gc_integrator
-xhold VDD VSS BIAS_EN IB_SH AGNDQ AGND VINT SHE SHEB INT INTB RST RSTB VOUT VOUT_FB X gc_sample_hold
+xhold VDD VSS BIAS_EN IB_SH AGNDQ AGND VINT SHE SHEB INT INTB RST RSTB RSTD RSTDB VOUT VOUT_FB X
++ gc_sample_hold
 
 * wires between blocks
 xwvint VINT VSS cparasitic c=25f

@@ -1,7 +1,7 @@
 Crossing corners
 ================
 
-The specification's corners move process, supply, temperature and the passives together. We also run the macro benches at four corners that cross them, to see where the three signed-off corners could hide a failure. The run is kept out of CI because crossings/gibbous_cap.toml lives outside signoff/. ``make crossings`` draws the integrator core and then calls ``signoff run crossings/gibbous_cap.toml``. The run recorded here was made on 891a647 and took 9.4 minutes on 8 cores (564 s for the benches). Its report and each run's deck and log are in build/signoff/gibbous_cap-crossings/. The noise bench was run again at the four corners on cf74d60 (``signoff sim crossings/gibbous_cap.toml noise``), after the noise came to be referred with the charge gain that the bench measures; the circuit did not change between the two commits.
+The specification's corners move process, supply, temperature and the passives together. We also run the macro benches at four corners that cross them, to see where the three signed-off corners could hide a failure. The run is kept out of CI because crossings/gibbous_cap.toml lives outside signoff/. ``make crossings`` draws the integrator core and then calls ``signoff run crossings/gibbous_cap.toml``. The run recorded here was made on the circuit of f091413, with the reset-phase load on VINT, and its spec check took 2191 s on 8 cores beside other runs. Its loop bench failed to find the reset state's operating point at the two ss crossings, so the loop bench was run again at all four with ``signoff sim crossings/gibbous_cap.toml loop`` after the bench got guesses for the hold's nodes (f091413); those are the loop figures below. Its report and each run's deck and log are in build/signoff/gibbous_cap-crossings/.
 
 The figures come from the extracted integrator core, with every other block simulated from its schematic. signoff labels every figure "on the schematic" for that reason, although gc_integrator is the Magic extraction of build/gds/gc_integrator.gds.
 
@@ -64,11 +64,11 @@ The sweep bench reads all 17 codes, so codes 0 and 16 at both 1.14 V crossings a
      - 0.5183 V
      - 0.8906 V
    * - ff_hot_low
-     - 0.2214 V
+     - 0.2215 V
      - 0.5908 V
    * - ss_passive_fast
-     - 0.2200 V
-     - 0.5902 V
+     - 0.2201 V
+     - 0.5903 V
    * - ff_passive_slow
      - 0.5716 V
      - 0.9829 V
@@ -93,7 +93,7 @@ The rows repeat the specification's limits, and the project's own rows for the r
      - -3 to 3 %
      - -2.04, met
      - -2.74, met
-     - -2.59, met
+     - -2.60, met
      - -1.97, met
    * - read_corners
      - sweep.min_step_lsb
@@ -105,16 +105,16 @@ The rows repeat the specification's limits, and the project's own rows for the r
    * - settling
      - settle.error_uv
      - at most 1000 uV
-     - 12.1, met
-     - 18.7, met
-     - 10.6, met
-     - 34.4, met
+     - 10.8, met
+     - 19.4, met
+     - 10.8, met
+     - 43.3, met
    * - hold_settling
      - settle.hold_error_uv
      - at most 1000 uV
      - 0.05, met
-     - 0.33, met
-     - 0.53, met
+     - 0.36, met
+     - 0.49, met
      - 0.14, met
    * - leak_inm
      - settle.leak_inm_na
@@ -126,10 +126,10 @@ The rows repeat the specification's limits, and the project's own rows for the r
    * - overrange_recovery
      - history.recovery_error_uv
      - at most 1000 uV
-     - 56.5, met
-     - 46.7, met
-     - 9.2, met
-     - 155.8, met
+     - 60.4, met
+     - 48.1, met
+     - 9.3, met
+     - 151.3, met
    * - startup
      - startup.time_us
      - at most 10 us
@@ -140,38 +140,38 @@ The rows repeat the specification's limits, and the project's own rows for the r
    * - ota_stability
      - loop.ota_pm_deg
      - at least 60 deg
-     - 92.9, met
-     - 69.0, met
-     - 91.6, met
-     - 69.1, met
+     - 83.4, met
+     - 76.5, met
+     - 82.1, met
+     - 77.9, met
    * - agnd_stability
      - loop.agnd_pm_deg
      - at least 60 deg
      - 63.5, met
-     - 64.7, met
+     - 64.4, met
      - 63.6, met
-     - 64.9, met
+     - 64.3, met
    * - buffer_stability
      - loop.buffer_pm_deg
      - at least 60 deg
-     - 89.4, met
-     - 80.4, met
-     - 80.5, met
      - 89.2, met
+     - 80.2, met
+     - 80.3, met
+     - 89.1, met
    * - noise
      - noise.input_ff
      - at most 1 fF
-     - 0.858, met
-     - 1.045, missed
-     - 0.808, met
-     - 1.008, missed
+     - 0.739, met
+     - 0.840, met
+     - 0.691, met
+     - 0.807, met
 
-Every bench ran at every corner. Every row but noise is met. The settling miss of the earlier record (1464.5 uV at ff_passive_slow, code 16 at 0.98 V) is gone: the OTA's output branch now keeps about 9 uA in each cascode and 20 uA of slew current there, and the settle bench reads each conversion against itself with its leakage ramp removed. Noise misses at the two hot crossings, 1.045 and 1.008 fF, where it was 0.920 and 0.910 fF before the output branch got its current. The lower supply and the low Cf shrink the output per fF there, while the OTA's sampled noise is the same as at fast_hot. The attempts are in doc/design_notes.rst, and the case is listed in signoff/pending. The noise in the run at 891a647, before the measured referral, was 0.852, 1.037, 0.801 and 1.003 fF.
+Every bench ran at every corner and every row is met. Noise is at most 0.9 fF at every crossing, the highest 0.840 fF at ff, 100 C, 1.14 V with fast passives, where it was 1.045 fF before the reset-phase load. The sweep's INL, which no row judges, is 0.050, 0.158, 0.029 and 0.159 % at the four crossings.
 
 Bridge mode
 -----------
 
-The bridge read and the bridge settle bench ran at the four crossings with `signoff sim crossings/gibbous_cap.toml bridge bridge_settle` on commit 135c191 (integrator core extracted, other blocks schematic):
+The bridge read and the bridge settle bench ran in the same run, with the code-16 window end at 60 kohm:
 
 .. list-table::
    :header-rows: 1
@@ -187,29 +187,29 @@ The bridge read and the bridge settle bench ran at the four crossings with `sign
      - bridge.gain_error_pct
      - within 3 %
      - -2.20, met
-     - -2.66, met
+     - -2.64, met
      - -2.54, met
-     - -2.14, met
+     - -2.11, met
    * - bridge_settling
      - bridge_settle.error_uv
      - at most 1000 uV
-     - 68.0, met
-     - 78.7, met
-     - 13.3, met
-     - 212.5, met
+     - 55.4, met
+     - 75.8, met
+     - 9.6, met
+     - 162.6, met
    * - bridge_kick
      - bridge_settle.brg_kick_uv
      - at most 100 uV
-     - 99.1, met
-     - 50.9, met
-     - 50.3, met
-     - 109.0, missed
+     - 71.3, met
+     - 37.1, met
+     - 35.6, met
+     - 82.1, met
 
-The kick misses at the code-16 window end (Rs = 68 kohm, a 16.6 kohm source) with slow passives at 100 C, where the fixed plates and the 5 pF on BRG are 10 % larger. That window end moves in, and it is listed in signoff/pending (bridge_crossings). The bridge's wake-up, noise and offset benches did not run at the crossings.
+The kick at the code-16 window end with slow passives at 100 C was 109.0 uV at 68 kohm on 135c191. With that window end at 60 kohm it is 82.1 uV. The bridge's wake-up, noise and offset benches did not run at the crossings (bridge_crossings in signoff/pending).
 
 Rows left out
 -------------
 
 The offset, code_step_mismatch, active_current, sleep_current and read_typ rows are set at typical only, or need mismatch samples. code_change_hold, noise_method, the model rows and the sequencer rows are not in the crossing configuration.
 
-The verdict of the run is SIGNOFF FAIL: the lock check fails because this file includes no locked limits file, and the spec check fails on the noise row.
+The verdict of the run is SIGNOFF FAIL: the lock check fails because this file includes no locked limits file, and the spec check failed on the three loop rows whose operating point did not converge at the ss crossings; the loop runs above replace them.

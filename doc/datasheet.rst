@@ -19,7 +19,7 @@ Block diagram
      CLK  -> gc_clockgen -> RST, RSTD, INT, SHE and complements
      CODE -> gc_refarray (28 + 28 + 31 units of 50 fF on SNS, EXC driver, BRG switches, BTOP driver)
      SNS  -> gc_integrator (folded-cascode OTA, Cf, reset T-switch) -> VINT
-     VINT -> gc_sample_hold (flip-around on 4 pF, two-stage buffer) -> VOUT -> ADC 2 pF
+     VINT -> gc_sample_hold (flip-around on 4 pF, two-stage buffer, 16 pF reset-phase load) -> VOUT -> ADC 2 pF
      EN, CLK, MODE -> gc_sequencer -> BIAS_EN, AGND_EN, HOLD, READY, BRIDGE_EN, BRG_HOLD
 
 The wake-up sequencer gc_sequencer (rtl/gc_sequencer.sv) is synthesised onto the kit's standard cells and runs at transistor level in the macro.
@@ -94,7 +94,7 @@ Operating conditions
 Results
 -------
 
-The figures below come from the `.ci/run` of commit 3ce17d1 on a fresh clone, the two `signoff run`s that `make signoff` makes, with the sequencer at transistor level in the macro. It ended SIGNOFF PASS for both configurations. The integrator core is simulated as its Magic extraction and every other block as its schematic. The noise is an estimate from .noise analyses of each frozen state, referred to the input with the charge gain that the bench measures, because ngspice has no periodic noise analysis. Rows marked tt are set at typical by the specification.
+The figures below come from the `.ci/run` of commit 0fecd0b on a fresh clone, the two `signoff run`s that `make signoff` makes, with the sequencer at transistor level in the macro. It ended SIGNOFF PASS for both configurations. The integrator core is simulated as its Magic extraction and every other block as its schematic. The noise is an estimate from .noise analyses of each frozen state, referred to the input with the charge gain that the bench measures, because ngspice has no periodic noise analysis. Rows marked tt are set at typical by the specification.
 
 .. list-table::
    :header-rows: 1
@@ -105,9 +105,9 @@ The figures below come from the `.ci/run` of commit 3ce17d1 on a fresh clone, th
      - fast_hot
      - limit
    * - code step error
-     - -2.10 %
+     - -2.11 %
      - -2.04 %
-     - -2.58 %
+     - -2.59 %
      - within 3 %
    * - smallest code step
      - 0.978 LSB
@@ -115,29 +115,29 @@ The figures below come from the `.ci/run` of commit 3ce17d1 on a fresh clone, th
      - 0.964 LSB
      - at least 0.5 LSB
    * - largest step deviation
-     - 0.0010 LSB
+     - 0.0013 LSB
      -
      -
      - 0.5 LSB at tt
    * - integral nonlinearity
-     - 0.016 %
+     - 0.017 %
      -
      -
      - 0.5 % at tt (stretch)
    * - offset at balance, mean magnitude plus 3 sigma (30 samples)
-     - 5.73 mV
+     - 5.70 mV
      -
      -
      - 70 mV at tt
    * - settling at the end of integrate
-     - 10.6 uV
-     - 12.1 uV
-     - 23.4 uV
+     - 9.9 uV
+     - 10.8 uV
+     - 23.0 uV
      - 1000 uV
    * - first in-range conversion after an over-range one
-     - 15.2 uV
-     - 56.6 uV
-     - 42.3 uV
+     - 19.2 uV
+     - 60.4 uV
+     - 39.4 uV
      - 1000 uV
    * - leakage into INM
      - 0.0002 nA
@@ -145,9 +145,9 @@ The figures below come from the `.ci/run` of commit 3ce17d1 on a fresh clone, th
      - 0.130 nA
      - 0.25 nA
    * - held output settling into 2 pF
-     - 0.08 uV
      - 0.06 uV
-     - 0.44 uV
+     - 0.05 uV
+     - 0.47 uV
      - 1000 uV
    * - wake-up to the first sample within 2 mV
      - 7.97 us
@@ -155,9 +155,9 @@ The figures below come from the `.ci/run` of commit 3ce17d1 on a fresh clone, th
      - 7.97 us
      - 10 us
    * - input-referred noise per sample
-     - 0.901 fF
-     - 0.854 fF
-     - 0.951 fF
+     - 0.727 fF
+     - 0.739 fF
+     - 0.762 fF
      - 1 fF
    * - active supply current
      - 511 uA
@@ -165,34 +165,34 @@ The figures below come from the `.ci/run` of commit 3ce17d1 on a fresh clone, th
      - 560 uA
      - 1000 uA at tt
    * - power-down current, VDD plus IREF
-     - 113 nA
+     - 114 nA
      -
-     - 1960 nA
+     - 1969 nA
      - 1000 nA at tt, 10000 nA at fast_hot (stretch)
    * - OTA loop phase margin
-     - 76.3 deg
-     - 92.9 deg
-     - 67.5 deg
+     - 79.3 deg
+     - 83.4 deg
+     - 76.4 deg
      - 60 deg
    * - analog-ground loop phase margin
      - 63.7 deg
      - 63.5 deg
-     - 65.2 deg
+     - 64.7 deg
      - 60 deg
    * - hold buffer loop phase margin
-     - 86.7 deg
-     - 89.4 deg
-     - 81.2 deg
+     - 86.6 deg
+     - 89.2 deg
+     - 81.0 deg
      - 60 deg
    * - drawn core loop phase margin (core alone)
-     - 69.7 deg
-     - 71.7 deg
-     - 65.0 deg
+     - 77.5 deg
+     - 77.5 deg
+     - 75.3 deg
      - 60 deg
 
-The wake-up time is from EN to the first sample that READY marks, at the worse of two EN phases against CLK. The power-down current is the worse of CLK running and CLK stopped. At tt it is 113 nA with CLK running, most of the difference from clocking the sequencer's flip-flops, and 45 nA with CLK stopped. At fast_hot about 413 nA of it is the off leakage of BTOP's 80 um PMOS. The settling figure is the worst of three conversions, code 0 after code 0, code 16 after code 0 and code 0 after code 16, each after two whole conversions at 500 kS/s and each against the same conversion with its integrate half lengthened and the INM leakage ramp removed. The over-range figure is the first in-range conversion after two conversions in which a sensor beyond the code range clipped VOUT at either end. The real-number model's 17-code slope differs from the transistors' by +0.023 % at tt, -0.005 % at slow_cold and -0.007 % at fast_hot, its code-8 level by 0.59, 0.07 and 0.91 mV, and its bridge-mode slope by +0.165, +0.114 and -0.021 % (model against extracted core).
+The wake-up time is from EN to the first sample that READY marks, at the worse of two EN phases against CLK. The power-down current is the worse of CLK running and CLK stopped. At tt it is 114 nA with CLK running, most of the difference from clocking the sequencer's flip-flops, and 45 nA with CLK stopped. At fast_hot about 413 nA of it is the off leakage of BTOP's 80 um PMOS. The settling figure is the worst of three conversions, code 0 after code 0, code 16 after code 0 and code 0 after code 16, each after two whole conversions at 500 kS/s and each against the same conversion with its integrate half lengthened and the INM leakage ramp removed. The over-range figure is the first in-range conversion after two conversions in which a sensor beyond the code range clipped VOUT at either end. The real-number model's 17-code slope differs from the transistors' by +0.023 % at tt, -0.006 % at slow_cold and -0.002 % at fast_hot, its code-8 level by 0.56, 0.07 and 0.81 mV, and its bridge-mode slope by +0.165, +0.114 and -0.019 % (model against extracted core).
 
-At the crossing corners (doc/crossings.rst) every row holds but noise, which reaches 1.045 fF at ff, 100 C, 1.14 V with fast passives and 1.008 fF at ff, 100 C, 1.26 V with slow passives.
+At the crossing corners (doc/crossings.rst) every row holds, and the noise reaches 0.840 fF at ff, 100 C, 1.14 V with fast passives and 0.807 fF at ff, 100 C, 1.26 V with slow passives.
 
 .. image:: held_output.png
 
@@ -225,7 +225,7 @@ The output moves by (VDD - AGND)/Cf for each farad of sensor change. Cf is a MIM
      - 0.573 mV/fF
      - 25.9 mV
 
-The host can therefore remove the Cf spread with two codes. It reads VOUT at two codes a and b on either side of balance, takes the step s = (V_b - V_a)/(b - a), and finds the balance code c = a + (VDD/2 - V_a)/s. The sensor is then (56 + c) reference units, whatever Cf is. For example, the sweep at tt in the same run holds V_a = 0.5501 V at code 6 and V_b = 0.6480 V at code 10, so s is 24.48 mV, c is 8.04 and the sensor is 64.04 units, 3.202 pF. What remains is the spread of the unit itself (the MIM corner, about 10 %) and the offset, whose 5.73 mV (mean magnitude plus 3 sigma) is about 0.23 of a unit.
+The host can therefore remove the Cf spread with two codes. It reads VOUT at two codes a and b on either side of balance, takes the step s = (V_b - V_a)/(b - a), and finds the balance code c = a + (VDD/2 - V_a)/s. The sensor is then (56 + c) reference units, whatever Cf is. For example, the sweep at tt in the same run holds V_a = 0.5501 V at code 6 and V_b = 0.6480 V at code 10, so s is 24.48 mV, c is 8.04 and the sensor is 64.04 units, 3.202 pF. What remains is the spread of the unit itself (the MIM corner, about 10 %) and the offset, whose 5.70 mV (mean magnitude plus 3 sigma) is about 0.23 of a unit.
 
 Resistive half-bridge mode
 --------------------------
@@ -263,11 +263,13 @@ Both the bridge and the midpoint of the step are taken from the rails, so the re
      - 22.0 to 58.0 kohm
      - 21.6 to 59.4 kohm
    * - 16
-     - 26.0 to 68.0 kohm
-     - 25.4 to 69.9 kohm
-     - 24.9 to 71.7 kohm
+     - 26.0 to 60.0 kohm
+     - 25.4 to 60.0 kohm
+     - 24.9 to 60.0 kohm
 
-The bridge benches read Rs of 15, 18, 22, 27 and 34 kohm at code 0 and 27, 33, 40, 50 and 68 kohm at code 16, with 5 pF on BRG. The figures below come from the same `.ci/run` of 3ce17d1, with the integrator core extracted and the other blocks on the schematic:
+The code-16 window ends at 60 kohm at every supply, inside the output range, because above it the kick that BRG keeps at the end of reset passes 0.1 mV with slow passives at 100 C (82.1 uV at 60 kohm and 109.0 uV at 68 kohm, doc/crossings.rst).
+
+The bridge benches read Rs of 15, 18, 22, 27 and 34 kohm at code 0 and 27, 33, 40, 50 and 60 kohm at code 16, with 5 pF on BRG. The figures below come from the same `.ci/run` of 0fecd0b, with the integrator core extracted and the other blocks on the schematic:
 
 .. list-table::
    :header-rows: 1
@@ -278,29 +280,29 @@ The bridge benches read Rs of 15, 18, 22, 27 and 34 kohm at code 0 and 27, 33, 4
      - fast_hot
      - limit
    * - gain against Cfix/Cf, worse window
-     - -2.21 %
      - -2.20 %
-     - -2.47 %
+     - -2.20 %
+     - -2.44 %
      - within 3 %
    * - linearity, share of the window's span
-     - 0.019 %
-     - 0.022 %
-     - 0.022 %
+     - 0.014 %
+     - 0.015 %
+     - 0.018 %
      - 0.5 % at tt
    * - settling at 500 kS/s, window ends
-     - 42.6 uV
-     - 68.0 uV
-     - 79.3 uV
+     - 49.2 uV
+     - 55.4 uV
+     - 82.6 uV
      - 1000 uV
    * - BRG kick left at the end of reset
-     - 73.3 uV
-     - 99.1 uV
-     - 55.0 uV
+     - 53.6 uV
+     - 71.3 uV
+     - 40.3 uV
      - 100 uV
    * - noise at Rs = Rr = 22 kohm, rms per sample
-     - 13.7 ohm
-     - 11.9 ohm
-     - 16.0 ohm
+     - 11.0 ohm
+     - 10.2 ohm
+     - 12.8 ohm
      - 20 ohm
    * - wake-up to the first sample within 2 mV
      - 7.97 us
@@ -318,9 +320,9 @@ The bridge benches read Rs of 15, 18, 22, 27 and 34 kohm at code 0 and 27, 33, 4
      - 587 uA
      - 1 mA at tt
 
-In power-down BTOP sits at VSS, so the bridge draws nothing; the power-down current after a bridge read, with the bridge attached and MODE high, is 112 nA at tt (supply bench with bridge_mode = 1). The noise is a .noise estimate of each frozen state, as for the capacitive mode, with the bridge's own resistors counted. Their kT/C on the fixed plates and the 5 pF on BRG gives 47.6 uV at VOUT at tt (1.5 ohm), and the OTA's noise frozen at the auto-zero leads the total (352 of 427 uV at tt).
+In power-down BTOP sits at VSS, so the bridge draws nothing; the power-down current after a bridge read, with the bridge attached and MODE high, is 114 nA at tt (supply bench with bridge_mode = 1). The noise is a .noise estimate of each frozen state, as for the capacitive mode, with the bridge's own resistors counted. Their kT/C on the fixed plates and the 5 pF on BRG gives 45.9 uV at VOUT at tt (1.5 ohm), and the OTA's noise frozen at the auto-zero leads the total (238 of 343 uV at tt).
 
-MODE is taken on the first CLK fall after EN rises and must be steady from EN's rise until that fall. A mode change takes effect only through a power-down. In bridge mode the sequencer holds BRG at VSS from that fall to the next CLK rise, one CLK period before HOLD is released. A connected bridge recovers from it before the first auto-zero, and an open BRG pin makes the first sample that READY marks clip at the bottom of the range, instead of reading as a balanced bridge. The pin may carry at most 5 pF: the fixed plates return to BRG at each reset with the previous conversion's charge, and a larger capacitor on a 17 kohm source leaves more of that kick at the sampling instant (the kick row has about 1 % of margin at slow_cold at the code-16 window end with 5 pF, and misses by 9 % at ff, 100 C, 1.26 V with slow passives, where that window end is to move in).
+MODE is taken on the first CLK fall after EN rises and must be steady from EN's rise until that fall. A mode change takes effect only through a power-down. In bridge mode the sequencer holds BRG at VSS from that fall to the next CLK rise, one CLK period before HOLD is released. A connected bridge recovers from it before the first auto-zero, and an open BRG pin makes the first sample that READY marks clip at the bottom of the range, instead of reading as a balanced bridge. The pin may carry at most 5 pF: the fixed plates return to BRG at each reset with the previous conversion's charge, and a larger capacitor on a 17 kohm source leaves more of that kick at the sampling instant (with 5 pF and the code-16 window ending at 60 kohm the kick left at the sampling instant is 71.3 uV at slow_cold and 82.1 uV at ff, 100 C, 1.26 V with slow passives, against 100 uV).
 
 .. image:: bridge_output.png
 
@@ -345,14 +347,14 @@ For one sample per wake-up, the macro draws its active current and the 10 uA int
      - 247 uA
    * - 1 ms
      - 4.64 uA
-     - 6.87 uA
+     - 6.88 uA
    * - 1 s
-     - 0.117 uA
+     - 0.118 uA
      - 1.97 uA
 
 .. image:: supply_current.png
 
-`make datasheet` draws the three plots from the last `signoff run` in build/signoff/gibbous_cap; the committed plots and this table come from the `.ci/run` of 3ce17d1.
+`make datasheet` draws the three plots from the last `signoff run` in build/signoff/gibbous_cap; the committed plots and this table come from the `.ci/run` of 0fecd0b.
 
 Layout
 ------

@@ -76,9 +76,9 @@ After attempt 4, `signoff sim ... noise --corner tt --schematic` gives 0.772 fF 
 OTA gain over the output range
 ------------------------------
 
-Each attempt was run in a scratch copy on the one-block schematic bench benches/blocks/gc_integrator_tb.sp at tt and on copies of it set to slow_cold and fast_hot, with a block-level stand-in for the macro's reset_ota noise term (the reset state, INM charge over Cf, 100 kHz to 10 GHz), which gives 314 uV at tt and 417 uV at fast_hot on today's cell against 304 and 420 uV in the macro. Neither those benches nor the attempts' cells are kept. Gains below are the worst over 0.17 V to VDD - 0.2 V at tt, slow_cold and fast_hot; today's cell has 37.7, 43.3 and 28.4 dB, reset-loop margins of 70.9, 72.9 and 64.8 deg, and about 80 uA.
+Each attempt was run in a scratch copy on the one-block schematic bench benches/blocks/gc_integrator_tb.sp at tt and on copies of it set to slow_cold and fast_hot, with a block-level stand-in for the macro's reset_ota noise term (the reset state, INM charge over Cf, 100 kHz to 10 GHz), which gave 314 uV at tt and 417 uV at fast_hot on the cell of that time against 304 and 420 uV in the macro. Neither those benches nor the attempts' cells are kept. Gains below are the worst over 0.17 V to VDD - 0.2 V at tt, slow_cold and fast_hot. The cell of that time had 37.7, 43.3 and 28.4 dB, reset-loop margins of 70.9, 72.9 and 64.8 deg, and about 80 uA; the cell as built since the output-branch work below has 36.5, 41.2 and 30.8 dB at the range ends.
 
-1. Resizing and re-biasing: the fold sources biased from a cascoded replica at their own drain voltage, the tail at L = 2 um, the folds at 200/2 um and the NMOS mirror at 40/4 um. It brought the current left in the output stack nearer its 5 uA (today 1.1 uA at fast_hot), but gave 38.9, 42.1 and 31.2 dB, lost 4 dB at mid-rail, and the reset loop fell to 60.6 deg at fast_hot. With about 0.2 V for two weak-inversion devices at 100 C, no sizing of this stack reaches 66 dB. Rejected.
+1. Resizing and re-biasing: the fold sources biased from a cascoded replica at their own drain voltage, the tail at L = 2 um, the folds at 200/2 um and the NMOS mirror at 40/4 um. It brought the current left in the output stack nearer its 5 uA (1.1 uA at fast_hot in the cell of that time, 9.3 uA in the cell as built), but gave 38.9, 42.1 and 31.2 dB, lost 4 dB at mid-rail, and the reset loop fell to 60.6 deg at fast_hot. With about 0.2 V for two weak-inversion devices at 100 C, no sizing of this stack reaches 66 dB. Rejected.
 2. Gain-boosted cascodes: a PMOS-pair booster on the NMOS cascode and a small folded booster on the PMOS cascode, the PMOS cascode at 80/1 um, and the folds biased from a reference that copies half the tail current plus a fixed share. It gave 78.1, 82.0 and 66.3 dB with unchanged conversion errors, but the reset loop had 59.2, 58.8 and 52.7 deg, the reset noise rose by about 70 % (546 and 706 uV at tt and fast_hot, mostly the new fold reference and the NMOS booster), which would take the 1 fF noise row over its limit at fast_hot, and it added 21 transistors and 13 to 20 uA. Rejected.
 3. Two stages: a five-transistor first stage, a 20 uA class-A PMOS output stage and 3 pF of Miller capacitance with a zero resistor. It gave only 50.1, 52.2 and 44.3 dB, and the reset loop had 2 to 10 deg, because the low-impedance output makes the switch resistance into the 8.5 pF on INM a separate pole. Rejected.
 
@@ -239,7 +239,64 @@ With the output branch carrying its designed current, the noise at the two hot c
 1. A 80/10 um PMOS gate capacitor from IB_OTA to VDD, which moves the IB_OTA diode's pole from about 6 MHz towards 1.5 MHz without a resistor's noise: 1.040 fF. The diode's correlated noise in the folds was only part of what the filter removed. Not kept.
 2. As 1, with a 5 pF hold capacitor: 1.024 fF. Not kept, because it still misses and costs another 1 pF of MIM and integrate bandwidth.
 
-The locked corners keep 5 % of margin (0.951 fF at fast_hot), the crossings are listed in signoff/pending, and a quieter fold reference that can still wake within the budget is the route left open.
+Without a load in the reset loop the locked corners kept 5 % of margin (0.951 fF at fast_hot) and the crossings missed. The reset-phase load below closes both.
+
+Reset-phase load
+----------------
+
+The held sample's noise was led by the OTA's own noise frozen on INM at the RST fall. In reset the OTA is a unity-gain follower into the 8.6 pF on INM, so the variance it freezes goes as its excess noise factor over the load on its output. The folds and the mirror carry most of that factor, and their gm can't come down (the folds already sit at their saturation voltage, and the slew budget fixes their current against the tail's). So the reset loop carries a larger load instead.
+
+gc_sample_hold holds 16 pF of cap_cmim (two 8 pF units) on VINT through a 24/48 um CMOS switch driven by RSTD, with its plate on AGND through a small pair while RSTD is low. RSTD is high whenever RST is, so the reset loop always has the load. RST falls first and freezes INM with the load still on, and RSTD opens the switch td later, when INM is already isolated, so its channel charge lands on the driven VINT. The switch is wide and short, because its thermal noise reaches the held sample through the loop (37 uV at VOUT at fast_hot). Past about 16 pF the INM-side reset switch's noise grows faster than the OTA's term falls. With every device counted, the noise bench gives 0.727, 0.739 and 0.762 fF at tt, slow_cold and fast_hot, and 0.840 and 0.807 fF at the two hot crossings (`signoff sim ... noise` on f091413, extracted core), against 0.901, 0.854 and 0.951 fF and 1.045 and 1.008 fF before. The reset loop's margin rose to 76.4 deg at fast_hot with its crossover at 2.5 MHz. A MOS filter on IB_OTA was not added: gc_bias is now 36 uV of the 313 uV reset term at fast_hot.
+
+Failure met: the first `.ci/run` with the load stopped on one of the 30 mismatch samples of the bridge offset bench at tt ('timestep too small' at the bench's IREF node, 1 ns after a CLK edge). A 1 pF pin capacitance there moved the stop to another sample and to the CLK node, and 100 fF on CLK moved it again. Each sample's deck converged with either a 1 ns step limit or a 1 Tohm shunt on every node (`.option rshunt`), and both gave 30 of 30 samples. The bench keeps the pin capacitances and the 1 ns step limit, which adds no element to the circuit, and gives 3.48 mV (`signoff sim ... bridge_offset --corner tt`).
+
+Failure met: with the load in, the loop bench's reset-state operating point failed at slow_cold and at both ss crossings ("Transient op failed, timestep too small" after gmin and source stepping), while the integrate states converged. A guess for the load's node alone did not help. Guesses for SNS, VOUT, VOUT_FB, X and the hold capacitor's plate P at VDD/2, beside those for the load and for analog ground, made it converge at every corner; the solutions at the corners that converged before did not move (76.49 deg at ff, 100 C, 1.14 V in both runs).
+
+OTA output stack
+----------------
+
+The one-block bench prints VDS minus the model's vdss for every device of the output branch at 0.24 V, mid-range and 0.99 V, the read's ends over every corner (`python3 -m gibbous.blockbench gc_integrator tt slow_cold fast_hot`, schematic). Every fold source, cascode and mirror device of the output side is in saturation at mid-range at every corner but xmn4 at fast_hot (0.6 mV under). The devices under vdss at a level that the read reaches are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - device
+     - 0.24 V
+     - mid-range
+     - 0.99 V
+   * - tt
+     - xmnc3, xmn3 (mirror input side)
+     - -11.9, -7.7 mV
+     - -12.3, -7.4 mV
+     - not reached
+   * - tt
+     - xmn4
+     - -6.5 mV
+     - met
+     - not reached
+   * - slow_cold
+     - xmfold1, xmfold2
+     - -1.8, -1.9 mV
+     - -2.7, -1.7 mV
+     - not reached (code 16 ends at 0.90 V)
+   * - slow_cold
+     - xmn3, xmn4
+     - -2.7, -3.7 mV
+     - -2.5 mV, met
+     - not reached
+   * - fast_hot
+     - xmnc3, xmn3 (mirror input side)
+     - -125, -52 mV
+     - -126, -52 mV
+     - not reached (code 16 ends at 0.65 V)
+   * - fast_hot
+     - xmnc4, xmn4
+     - -28.5, -13.1 mV
+     - met, -0.6 mV
+     - not reached
+
+The mirror's input side sits under vdss at every level at tt and fast_hot. Its drain is the mirror's gate, so that costs the mirror's accuracy, not the output resistance, and it moves every level alike: a static offset, and nothing of the code step or the INL. The output-side devices cost gain where the read goes. At fast_hot the gain falls from 61.4 dB at mid-range to 51.2 dB at 0.24 V, where xmnc4 and xmn4 are under vdss at code 0. With a feedback factor of about 0.11 that takes the finite-gain error from about 0.8 % to 2.5 % at the bottom of the range, so by that estimate it accounts for about -0.5 % of the code step at fast_hot (-2.58 % against -2.10 % at tt in the `.ci/run` of 3ce17d1) and is the likely source of the larger INL there (0.094 % against 0.016 % at tt); no run separates the two. At slow_cold the folds are 2 to 3 mV under at every level and the gain is 60.4 dB at mid-range; the INL there is 0.050 %. At ff, 100 C, 1.26 V with slow passives, where code 16 reaches 0.98 V, xmpc1 is 34 mV under at 0.99 V on the fast_hot bench (44.2 dB there), and the crossing's sweep gives INL 0.159 % and a code step of -1.97 %. No change to the drawn core was made for this; integrator_gain_range in signoff/pending carries the figures.
 
 Core layout
 -----------

@@ -153,7 +153,7 @@ The bridge mode was reviewed by reading and hand calculation before it was built
    * - 9
      - the bridge windows ran into the OTA's weak range ends: at fast_hot, code 0 and Rs = 12 kohm, VINT reaches VDD - 0.2 V, where the local slope is 26 % low
      - serious
-     - every window ends 0.1 V inside the output range (0.27 V to VDD - 0.3 V); code 0 reads about 14 to 36 kohm and code 16 about 25 to 70 kohm, and the datasheet gives the windows at each supply
+     - every window ends 0.1 V inside the output range (0.27 V to VDD - 0.3 V); code 0 reads about 14 to 36 kohm and code 16 about 25 to 70 kohm (60 kohm since finding 15), and the datasheet gives the windows at each supply
      - bridge bench, reading Rs of 15 to 34 kohm at code 0 and 27 to 68 kohm at code 16 at every corner: bridge_gain -2.21, -2.20 and -2.47 % and bridge_linearity 0.019, 0.022 and 0.022 % at tt, slow_cold and fast_hot
    * - 10
      - the BRG settling budget was set at balance, the one point where the plates leave no kick on BRG
@@ -175,3 +175,81 @@ The bridge mode was reviewed by reading and hand calculation before it was built
      - serious
      - half of the fixed plates step to VDD and half to VSS, so the bridge's charge comes from the rails and AGND carries only the switched units' charge
      - bridge bench, AGNDQ movement from auto-zero to sampling in bridge mode: 0.4 and 3.5 uV at codes 0 and 16 at tt, 1.6 and 2.8 uV at slow_cold, 0.7 and 5.0 uV at fast_hot (0.4 and 0.1 uV in the capacitive sweep at tt); bridge_settle bench as in 10
+
+Review of the reset-phase load and the noise estimate
+-----------------------------------------------------
+
+The reset-phase load on VINT and the rule that every device counts in the noise estimate were reviewed with short decks of the noise and loop benches before they were built. Each finding below names the run that covers it. Unless another run is named, the figures come from `signoff sim signoff/gibbous_cap.toml BENCH --corner CORNER` on the circuit of f091413, with the integrator core extracted and the other blocks on the schematic. The `.ci/run` of 0fecd0b, whose circuit and these benches are the same, printed the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 14
+     - the load's own switch was left out of the estimate, which counted only gc_integrator in the reset term, so a trial with 12 pF read 0.773 fF at fast_hot where every device gave 0.785 fF
+     - moderate
+     - the reset term counts gc_integrator, gc_bias and gc_sample_hold, the sample term all five analog blocks, the ground term gc_agnd, gc_bias and gc_integrator, and the hold term gc_sample_hold and gc_bias. A block that another term holds is named as held, and any other source above 1 % of a term's counted power stops the estimate. The load is 16 pF behind a 24/48 um switch
+     - noise bench with the breakdown by block in noise_breakdown.txt: 0.727, 0.739 and 0.762 fF at tt, slow_cold and fast_hot (the load's switch 37 uV at VOUT at fast_hot, gc_bias 36 uV), 0.840 and 0.807 fF at the two hot crossings; tests/test_noise.py plants a source in a block outside each term's list (xclock, 1.4 % of the term's power) and expects the failure
+   * - 15
+     - the BRG kick missed 0.1 mV at the code-16 window end with slow passives (109.0 uV at 68 kohm at ff_passive_slow)
+     - low
+     - the code-16 window ends at 60 kohm
+     - bridge_settle bench at 60 kohm: bridge_kick 53.6, 71.3 and 40.3 uV at tt, slow_cold and fast_hot, 71.3, 37.1, 35.6 and 82.1 uV at the four crossings (`make crossings`)
+   * - 16
+     - a reset loop without the load is a state that the macro never has, because RSTD is high whenever RST is
+     - low
+     - the loop is shown with the load only, at every corner and crossing
+     - loop bench: ota_pm_deg 79.3, 83.4 and 76.4 deg at tt, slow_cold and fast_hot (the reset loop's crossover 2.5 MHz at fast_hot, 6.5 MHz before the load), 76.5 to 83.4 deg at the crossings; core_stability 77.5, 77.5 and 75.3 deg on the core's own bench with the load
+
+The load's kick, its leakage and the floating nodes of power-down were checked with runs outside CI:
+
+- Kick. The settle deck of fast_hot was run from 0 to 26 us twice, once as built and once with the load's switch held open and its plate on AGND, and the waveforms were subtracted. At each RSTD rise AGND moves 2.9 mV more with the load and is within 6.5 uV of the run without it at the RST fall, AGNDQ 72 uV and 0.2 uV. At each RSTD fall VINT takes a 6.8 mV kick and AGND 0.06 mV, both gone long before the SHE fall. The held output moves by a static 37 uV, the same at every conversion of the run. The settle bench at fast_hot gives 23.0 uV against 23.7 uV without the load.
+- Leakage. A one-device .op at ff, 100 C puts 1.4 nA through the open switch with VINT at 0.23 V and 0.14 nA at 1.03 V. It flows from the driven VINT to AGND and touches neither INM nor the hold node. leak_inm stays 0.130 nA at fast_hot.
+- Power-down. In gc_integrator vbt, fold1, fold2, tail, n3 and n4 float between off devices. The startup deck of tt was run with those six nodes started at VDD instead of VSS: the wake time stays 7.97 us and the first sample that READY marks moves by 2.6 uV (early EN) and 0.7 uV (late EN). The supply deck of fast_hot run the same way gives 1968.9 nA with EN low from the ramp against 1969.1 nA. The cell's comment says so, and the nodes are not clamped.
+
+Repairs from the review of the landed design
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - fix
+     - test or run
+   * - tests/test_settle.py never exercised the worst-of picks: min for max, the first or last item, and a reordered list of transitions all passed
+     - each transition and hold half gets its own unequal tail and ramp, in three orders, and every named figure and the worst are asserted; the transition names are written out in the test
+     - `python3 -m pytest tests/test_settle.py`; in a scratch copy 18 mutants of gibbous/settle.py (worst picks, reorders, factors of 2, swapped edges, missing inputs) were all caught, of which six survived the old tests
+   * - tests/test_startup.py had the same gap for agnd_settle_us
+     - each EN phase and ground net gets its own time constant, level, drift and auto-zero end, in both orders
+     - `python3 -m pytest tests/test_startup.py`; 11 mutants of gibbous/startup.py caught, three of which survived the old tests
+   * - tests/test_model.py never ran the figure assembly, so the model compared with itself, a lost VDD/1.2 V factor, the model at 1.2 V, swapped arguments, the ramp kept in the settled value, a 3.0 pF sensor and a CODE change in integrate all passed
+     - the assembly is gibbous.model.corner_figures, tested with unequal held samples at 1.14 V; the tests parse the macro decks for the 3.2 pF sensor, for CODE edges inside the CLK-high half and for the ramp removal
+     - `python3 -m pytest tests/test_model.py`; 20 mutants of gibbous/model.py caught in a scratch copy, 19 of which survived the old tests. None of the decks was wrong
+   * - tests/test_blockbench.py covered only the corner header and the log check, and a runner that ignored ngspice's log would print the previous case's figure after a failed measure
+     - the runner fails on a failed measure, an unavailable vector or an unparsed figure, passes only `name = value` lines, and prints each budget with its limit and a verdict
+     - `python3 -m pytest tests/test_blockbench.py` with a stub ngspice first on PATH (a figure and an "out of interval" error must fail) and a recorded tt log; 13 mutants of gibbous/blockbench.py caught
+   * - .ci/run installed into the system Python, which an externally managed Python (Debian 13's 3.13) refuses
+     - .ci/run makes build/venv (installing python3-venv where venv is missing), puts it first on PATH, and checks every tool, the kit and the flow up front, each with its own message
+     - the set-up part run under env -i with an empty HOME on fresh clones, with /usr/bin/python3 and with the pyenv 3.11 first on PATH, and with ngspice, PDK_ROOT, FLOW_HOME or PYTHON_EXE missing; the `.ci/run` of 0fecd0b
+   * - benches/core_loop.sp loaded the core with a 3 pF hold capacitor
+     - 4 pF, as in gc_sample_hold, and the reset-phase load
+     - core_stability, above
+   * - the OTA's output stack was never printed, so devices under vdss went unseen
+     - the one-block bench prints VDS minus vdss of each fold source, cascode and mirror device at 0.24 V, mid-range and 0.99 V, and the gain at each
+     - `python3 -m gibbous.blockbench gc_integrator tt slow_cold fast_hot`; the figures and their cost are in doc/design_notes.rst under "OTA output stack", and integrator_gain_range in signoff/pending carries them
+   * - comments and notes quoted figures that no longer hold (1.2 kohm for the reset switch, 9/7 of the fold current at every corner, 37.7, 43.3 and 28.4 dB and 1.1 uA as today's figures)
+     - 2.3 kohm for the T-switch at slow_cold, the tail ratio of 1.23 to 1.43 in the macro, and the old figures labelled as those of the earlier cell
+     - none needed
+   * - reference_array_drawn did not state its budget or what is not built
+     - the row gives the 2 fF budget, about 8 fF without the extraction's double count, and that the row and the Metal5-plane fault are not built
+     - signoff/pending
+   * - the ss corners' loop operating point failed once the load was in
+     - the loop bench gives guesses for the load's node and the hold's nodes (doc/design_notes.rst)
+     - loop bench at slow_cold and at the four crossings
+   * - one mismatch sample of the bridge offset bench stopped at a CLK edge once the load was in
+     - a 1 ns step limit and pin capacitances on the bench's IREF and CLK nodes (doc/design_notes.rst)
+     - `signoff sim ... bridge_offset --corner tt`, 30 of 30 samples, and the `.ci/run` of 0fecd0b

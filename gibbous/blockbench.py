@@ -1,6 +1,7 @@
 """Run a one-block testbench under benches/blocks at the specification's corners or the crossings."""
 
 import argparse
+import math
 import os
 import re
 import shutil
@@ -14,7 +15,25 @@ ROOT = Path(__file__).resolve().parents[1]
 CORNER_FILES = (ROOT / "signoff" / "gibbous_cap.limits.toml", ROOT / "crossings" / "gibbous_cap.toml")
 KIT = "ihp-sg13g2"
 NGSPICE_SECONDS = 1800
-FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|singular matrix|no convergence", re.IGNORECASE)
+FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|out of interval|^\s*meas\b.*\bfailed!|is not available"
+                     r"|timestep too small|singular matrix|no convergence", re.IGNORECASE)
+
+# A figure is a vector that the deck prints or echoes as "name = value". ngspice's meas
+# results pad the name and put two spaces after "=", so they never match.
+FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S.*)$")
+
+# bench: (figure, relation, limit, unit)
+BUDGETS = {
+    "gc_integrator": (
+        ("cascode_min_ua", ">=", 4, "uA"),
+        ("slew_ua", ">=", 15, "uA"),
+        ("tail_move_pct", "<", 10, "%"),
+        ("reset_pm_deg", ">=", 60, "deg"),
+        ("int_pm_deg", ">=", 60, "deg"),
+        ("ota_gain_min_db", ">=", 66, "dB"),
+    ),
+}
+RELATIONS = {">=": ("at least", lambda value, limit: value >= limit), "<": ("under", lambda value, limit: value < limit)}
 
 # corner keys of the configurations against the kit's library sections
 SECTIONS = {
@@ -52,6 +71,44 @@ def check_log(text):
     return [line for line in text.splitlines() if FAILURE.search(line)]
 
 
+def figures(text):
+    """The figure lines of a log as (name, value, line), and the figure lines whose value is no finite number."""
+    found, unparsed = [], []
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            value = math.nan
+        if math.isfinite(value):
+            found.append((match.group(1), value, line))
+        else:
+            unparsed.append(line)
+    return found, unparsed
+
+
+def verdicts(bench, found):
+    """A (line, verdict) per budget of the bench, the verdict met, missed or unread.
+
+    A budget whose figure is missing or printed more than once is unread.
+    """
+    values = {}
+    for name, value, _ in found:
+        values.setdefault(name, []).append(value)
+    results = []
+    for name, relation, limit, unit in BUDGETS.get(bench, ()):
+        wording, holds = RELATIONS[relation]
+        printed = values.get(name, [])
+        if len(printed) != 1:
+            results.append((f"{name} printed {len(printed)} times, limit {wording} {limit:g} {unit}: unread", "unread"))
+            continue
+        verdict = "met" if holds(printed[0], limit) else "missed"
+        results.append((f"{name} = {printed[0]:.4g} {unit}, limit {wording} {limit:g} {unit}: {verdict}", verdict))
+    return results
+
+
 def run(bench, corner, folder):
     kit = os.environ.get("PDK_ROOT")
     if not kit:
@@ -74,7 +131,7 @@ def run(bench, corner, folder):
                             capture_output=True, text=True, timeout=NGSPICE_SECONDS)
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
-    failures = check_log(log)
+    failures = check_log(log) + [f"unparsed figure: {line}" for line in figures(log)[1]]
     if result.returncode != 0 or failures:
         return corner["name"], False, log, failures
     return corner["name"], True, log, []
@@ -97,15 +154,20 @@ def main(argv=None):
         jobs = [pool.submit(run, args.bench, known[name], Path(args.out) / args.bench / name) for name in args.corners]
         results = [job.result() for job in jobs]
 
+    # A failed run's figures are not printed, because a failed meas leaves the previous value in place.
     failed = False
     for name, clean, log, failures in results:
         print(f"## {args.bench} at {name}")
-        for line in log.splitlines():
-            if " = " in line and not line.lstrip().startswith(("*", "Note", "Warning")):
-                print(line)
         if not clean:
             failed = True
             print(f"FAILED at {name}: " + ("; ".join(failures[:5]) or "ngspice exited non-zero"))
+            continue
+        found = figures(log)[0]
+        for _, _, line in found:
+            print(line)
+        for line, verdict in verdicts(args.bench, found):
+            print(f"budget at {name}: {line}")
+            failed = failed or verdict == "unread"
     return 1 if failed else 0
 
 

@@ -746,6 +746,11 @@ def bridge_points(vdd, rs_kohm=BRIDGE_RS_KOHM):
     return [(vdd, 0, SENSOR_PF, float(midpoint)) for midpoint in bridge.bridge_voltage(vdd, rs_kohm)]
 
 
+def model_points(vdd):
+    """Codes 0 to 16 with the 3.2 pF sensor, then the code-0 bridge reads, all at the corner's VDD."""
+    return [(vdd, code, SENSOR_PF) for code in range(CODES)] + bridge_points(vdd)
+
+
 def block_parameters(header, netlist, vdd, folder):
     names = (["agnd_code0", "agnd_code16", "agnd_reset", "top", "bridge_fixed", "half_a"]
              + [f"agnd_bit{bit}" for bit in range(LOWER_BITS)])
@@ -776,41 +781,26 @@ def block_parameters(header, netlist, vdd, folder):
     return model_parameters(integrator, refarray, agnd, settle, vdd), integrator, bit_units(refarray)
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def macro_reads(folder):
+    """Held samples of the macro deck at codes 0 to 16 and of the bridge deck at its points."""
+    folder = Path(folder)
+    macro = read_figures(folder / "macro.log", [f"held{code}" for code in range(CODES)])
+    names = [f"bridge_held{index}" for index in range(len(BRIDGE_RS_KOHM))]
+    bridge_read = read_figures(folder / "bridge.log", names)
+    return [macro[f"held{code}"] for code in range(CODES)], [bridge_read[name] for name in names]
 
-    # both macro decks run alongside the block decks
-    decks = {"macro": macro_deck(header, netlist, vdd), "bridge": bridge_deck(header, netlist, vdd)}
-    macros = {}
-    try:
-        for name, text in decks.items():
-            (folder / f"{name}.sp").write_text(text)
-            with open(folder / f"{name}.log", "w") as output:
-                macros[name] = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output,
-                                                stderr=subprocess.STDOUT)
-        parameters, integrator, units = block_parameters(header, netlist, vdd, folder)
-        points = [(vdd, code, SENSOR_PF) for code in range(CODES)]
-        points += bridge_points(vdd)
-        held = run_model(parameters, points, folder)
-        returned = {name: process.wait(timeout=NGSPICE_SECONDS) for name, process in macros.items()}
-    finally:
-        for process in macros.values():
-            if process.poll() is None:
-                process.kill()
-                process.wait()
-    for name, code_returned in returned.items():
-        check_log(folder / f"{name}.log", code_returned)
 
+def corner_figures(vdd, parameters, integrator, units, held, transistor_held, transistor_bridge):
+    """Printed figures of a corner. held is the model's output at model_points(vdd), and the
+    transistor lists are the macro decks' reads in the same order."""
+    if len(held) != CODES + len(BRIDGE_RS_KOHM):
+        raise ValueError(f"{len(held)} held samples from the model, expected {CODES + len(BRIDGE_RS_KOHM)}")
+    if len(transistor_held) != CODES:
+        raise ValueError(f"{len(transistor_held)} held samples from the macro deck, expected {CODES}")
+    if len(units) != LOWER_BITS:
+        raise ValueError(f"{len(units)} lower bits, expected {LOWER_BITS}")
     model_held = held[:CODES]
-    transistor = read_figures(folder / "macro.log", [f"held{code}" for code in range(CODES)])
-    transistor_held = [transistor[f"held{code}"] for code in range(CODES)]
-    bridge_names = [f"bridge_held{index}" for index in range(len(BRIDGE_RS_KOHM))]
-    bridge_read = read_figures(folder / "bridge.log", bridge_names)
-    bridge_figures = bridge_gain_figures(vdd, BRIDGE_RS_KOHM, held[CODES:],
-                                         [bridge_read[name] for name in bridge_names])
+    bridge_figures = bridge_gain_figures(vdd, BRIDGE_RS_KOHM, held[CODES:], transistor_bridge)
 
     model_slope = transfer_slope(model_held)
     transistor_slope = transfer_slope(transistor_held)
@@ -841,6 +831,37 @@ def main():
     }
     for bit, count in enumerate(units):
         figures[f"bit{bit}_units"] = count
+    return figures
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # both macro decks run alongside the block decks
+    decks = {"macro": macro_deck(header, netlist, vdd), "bridge": bridge_deck(header, netlist, vdd)}
+    macros = {}
+    try:
+        for name, text in decks.items():
+            (folder / f"{name}.sp").write_text(text)
+            with open(folder / f"{name}.log", "w") as output:
+                macros[name] = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output,
+                                                stderr=subprocess.STDOUT)
+        parameters, integrator, units = block_parameters(header, netlist, vdd, folder)
+        held = run_model(parameters, model_points(vdd), folder)
+        returned = {name: process.wait(timeout=NGSPICE_SECONDS) for name, process in macros.items()}
+    finally:
+        for process in macros.values():
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+    for name, code_returned in returned.items():
+        check_log(folder / f"{name}.log", code_returned)
+
+    transistor_held, transistor_bridge = macro_reads(folder)
+    figures = corner_figures(vdd, parameters, integrator, units, held, transistor_held, transistor_bridge)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -9,14 +9,17 @@ DRAWN_CF = 1.2e-12
 BOLTZMANN = 1.380649e-23
 COMPLETENESS = 0.01
 
-# Each term: the integrated-noise file of the bench, already in volts at the output,
-# and the blocks whose devices count in it.
+# Each term: the integrated-noise file of the bench, already in volts at the output, the
+# blocks whose devices count in it, and the blocks that another term holds. The reset-switch
+# run starts at 1 Hz, so it also carries the OTA's slow noise that the auto-zero differences,
+# and the OTA's frozen part above 100 kHz is the reset_ota term's. Analog ground's noise
+# reaches every node, and the ground term holds it.
 TERMS = {
-    "reset_ota": ("noise_reset_ota.raw", ("xint",)),
-    "reset_switches": ("noise_reset_switches.raw", ("xref",)),
-    "ground": ("noise_ground.raw", ("xagnd", "xbias")),
-    "sample": ("noise_sample_ch.raw", ("xint", "xref", "xhold")),
-    "hold": ("noise_hold_vout.raw", ("xhold",)),
+    "reset_ota": ("noise_reset_ota.raw", ("xint", "xbias", "xhold"), ("xref", "xagnd")),
+    "reset_switches": ("noise_reset_switches.raw", ("xref",), ("xint", "xbias", "xhold", "xagnd")),
+    "ground": ("noise_ground.raw", ("xagnd", "xbias", "xint"), ()),
+    "sample": ("noise_sample_ch.raw", ("xint", "xref", "xhold", "xbias", "xagnd"), ()),
+    "hold": ("noise_hold_vout.raw", ("xhold", "xbias"), ("xagnd",)),
 }
 BENCH_INSTANCE = "xdut"
 
@@ -81,15 +84,34 @@ def noise_parts(entries):
     return total, parts
 
 
-def block_noise(parts, blocks, instance=BENCH_INSTANCE, bench_parts=()):
-    """rms of the parts whose device sits in one of the named blocks, or is one of the bench parts."""
-    prefixes = tuple(f"{instance}.{block}." for block in blocks)
-    chosen = [value for name, value in parts
-              if name.startswith(prefixes) or any(name == part or name.startswith(part + "_")
-                                                   for part in bench_parts)]
-    if not chosen:
-        raise ValueError(f"no noise source in {', '.join(prefixes)}")
-    return math.sqrt(sum(value ** 2 for value in chosen))
+def source_groups(parts, instance=BENCH_INSTANCE):
+    """Noise power by block of the bench instance, and by device for the bench's own parts."""
+    groups = {}
+    for name, value in parts:
+        if name.startswith(instance + "."):
+            group = name.split(".")[1]
+        else:
+            group = re.sub(r"_(thermal|1overf)$", "", name)
+        groups[group] = groups.get(group, 0.0) + value ** 2
+    return groups
+
+
+def block_noise(parts, blocks, held=(), instance=BENCH_INSTANCE, bench_parts=()):
+    """rms of the named blocks and bench parts. Every one of them must carry noise, and any
+    other source that no other term holds must stay under COMPLETENESS of their power."""
+    groups = source_groups(parts, instance)
+    counted = tuple(blocks) + tuple(bench_parts)
+    missing = [group for group in counted if group not in groups]
+    if missing:
+        raise ValueError(f"no noise source in {', '.join(missing)}")
+    power = sum(groups[group] for group in counted)
+    if power <= 0:
+        raise ValueError(f"no noise in {', '.join(counted)}")
+    for group, group_power in groups.items():
+        if group not in counted and group not in held and group_power > COMPLETENESS * power:
+            raise ValueError(f"{group} carries {100 * group_power / power:.2f} % of the power of "
+                             f"{', '.join(counted)} and is in no term's list")
+    return math.sqrt(power)
 
 
 def device_noise(parts, instance=BENCH_INSTANCE):
@@ -161,10 +183,21 @@ def macro(folder, environment, bridge=False):
     charge_gain = read_printed(os.path.join(folder, "noise_charge_gain.txt"), "charge_gain_f")
     terms = {}
     devices = {}
-    for term, (filename, blocks) in TERMS.items():
+    groups = {}
+    for term, (filename, blocks, held) in TERMS.items():
         _, parts = noise_parts(read_integrated(os.path.join(folder, filename)))
-        bench_parts = BRIDGE_RESISTORS if bridge and term == "reset_switches" else ()
-        terms[term] = block_noise(parts, blocks, bench_parts=bench_parts)
+        bench_parts = ()
+        if bridge:
+            if term == "reset_switches":
+                bench_parts = BRIDGE_RESISTORS
+            else:
+                held = held + BRIDGE_RESISTORS
+        try:
+            terms[term] = block_noise(parts, blocks, held, bench_parts=bench_parts)
+        except ValueError as error:
+            raise ValueError(f"{filename}: {error}") from error
+        for group, power in source_groups(parts).items():
+            groups[f"{term} {group}"] = math.sqrt(power)
         for device, value in device_noise(parts).items():
             if device.split(".")[0] in blocks:
                 devices[f"{term} {device}"] = value
@@ -173,6 +206,10 @@ def macro(folder, environment, bridge=False):
                 devices[f"{term} {name}"] = value
     total, input_ff = combine(terms, vdd, charge_gain)
     with open(os.path.join(folder, "noise_breakdown.txt"), "w") as handle:
+        handle.write("by block, counted or not\n")
+        for name, value in groups.items():
+            handle.write(f"{name} {value * 1e6:.2f} uV at VOUT\n")
+        handle.write("leading devices of the counted blocks\n")
         for name, value in sorted(devices.items(), key=lambda item: -item[1])[:20]:
             handle.write(f"{name} {value * 1e6:.2f} uV at VOUT\n")
     for term, value in terms.items():

@@ -1,5 +1,7 @@
 import math
+import re
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -585,3 +587,323 @@ def test_unconnected_bridge_ports_keep_the_capacitive_model(tmp_path):
     run = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], capture_output=True, text=True, timeout=60)
     assert run.returncode == 0, run.stderr
     assert model.parse_held(run.stdout, 3) == pytest.approx([0.4, 0.6, 0.8], abs=1e-9)
+
+
+# corner figures at 1.14 V
+
+CASES = Path(__file__).parent / "cases" / "model"
+LOW_VDD = 1.14
+CODE_INDEX = np.arange(17)
+PLANTED_PARAMETERS = {"CF_FF": 1187.5, "UNIT_FF": 49.6, "FIXED_FF": 2791.0, "FIXED_A_FF": 1401.0,
+                      "FIXED_B_FF": 1390.0, "ARRAY_FF": 4402.0, "OTA_INPUT_FF": 93.0, "SNS_PARASITIC_FF": 1000.0,
+                      "OTA_GAIN": 10 ** (68.5 / 20), "AGNDQ_RATIO": 0.4985, "FOLLOWER_OFFSET_V": 1.2e-3,
+                      "OFFSET_V": 1.7e-3, "TAU_NS": 61.0}
+PLANTED_INTEGRATOR = {"diff_autozero": 0.37e-3}
+PLANTED_UNITS = [1.0, 2.02, 3.97, 8.05]
+
+# The macro logs in tests/cases/model hold these. Code 0 sits 0.3 mV high, which moves the
+# least-squares slope by 0.3 mV * (0 - 8) / 408.
+TRANSISTOR_HELD = list(0.3791 + 0.02371 * CODE_INDEX + 0.3e-3 * (CODE_INDEX == 0))
+TRANSISTOR_SLOPE = 0.02371 - 0.3e-3 * 8 / 408
+TRANSISTOR_BRIDGE = bridge_held(2.29, vdd=LOW_VDD, offset=2e-3)
+
+# model samples with code 16 0.8 mV high, so its two-code step and its slope differ
+MODEL_HELD = list(0.3802 + 0.02368 * CODE_INDEX + 0.8e-3 * (CODE_INDEX == 16))
+MODEL_SLOPE = 0.02368 + 0.8e-3 * 8 / 408
+MODEL_STEP = 0.02368 + 0.8e-3 / 16
+MODEL_BRIDGE = bridge_held(2.31, vdd=LOW_VDD, offset=-0.5e-3)
+
+PRINTED = ["gain_error_pct", "code8_error_mv", "model_step_error_pct", "model_slope_mv", "transistor_slope_mv",
+           "model_code8_offset_mv", "transistor_code8_offset_mv", "cf_ff", "unit_ff", "fixed_ff", "array_ff",
+           "ota_input_ff", "ota_gain_db", "ota_offset_mv", "agnd_v", "agndq_v", "offset_mv", "tau_ns",
+           "bridge_gain_error_pct", "model_bridge_gain", "transistor_bridge_gain", "model_bridge_balance_mv",
+           "transistor_bridge_balance_mv", "fixed_a_ff", "fixed_b_ff", "bit0_units", "bit1_units", "bit2_units",
+           "bit3_units"]
+
+
+def corner(held=None, transistor_held=None, transistor_bridge=None, units=None, vdd=LOW_VDD):
+    return model.corner_figures(vdd, PLANTED_PARAMETERS, PLANTED_INTEGRATOR,
+                                PLANTED_UNITS if units is None else units,
+                                MODEL_HELD + MODEL_BRIDGE if held is None else held,
+                                TRANSISTOR_HELD if transistor_held is None else transistor_held,
+                                TRANSISTOR_BRIDGE if transistor_bridge is None else transistor_bridge)
+
+
+def test_corner_figures_of_unequal_samples_at_1v14():
+    figures = corner()
+    assert list(figures) == PRINTED
+    assert figures["gain_error_pct"] == pytest.approx(100 * (MODEL_SLOPE / TRANSISTOR_SLOPE - 1), rel=REL)
+    assert figures["code8_error_mv"] == pytest.approx(0.86, rel=REL)
+    # the ideal step at 1.14 V is 25 mV * 1.14 / 1.2 = 23.75 mV
+    assert figures["model_step_error_pct"] == pytest.approx(100 * (MODEL_STEP / 0.02375 - 1), rel=REL)
+    assert figures["model_slope_mv"] == pytest.approx(1e3 * MODEL_SLOPE, rel=REL)
+    assert figures["transistor_slope_mv"] == pytest.approx(1e3 * TRANSISTOR_SLOPE, rel=REL)
+    assert figures["model_code8_offset_mv"] == pytest.approx(-0.36, rel=REL)
+    assert figures["transistor_code8_offset_mv"] == pytest.approx(-1.22, rel=REL)
+    assert figures["cf_ff"] == pytest.approx(1187.5, rel=REL)
+    assert figures["unit_ff"] == pytest.approx(49.6, rel=REL)
+    assert figures["fixed_ff"] == pytest.approx(2791.0, rel=REL)
+    assert figures["array_ff"] == pytest.approx(4402.0, rel=REL)
+    assert figures["ota_input_ff"] == pytest.approx(93.0, rel=REL)
+    assert figures["ota_gain_db"] == pytest.approx(68.5, rel=REL)
+    assert figures["ota_offset_mv"] == pytest.approx(0.37, rel=REL)
+    assert figures["agnd_v"] == pytest.approx(1.14 * 0.4985 + 1.2e-3, rel=REL)
+    assert figures["agndq_v"] == pytest.approx(1.14 * 0.4985, rel=REL)
+    assert figures["offset_mv"] == pytest.approx(1.7, rel=REL)
+    assert figures["tau_ns"] == pytest.approx(61.0, rel=REL)
+    assert figures["bridge_gain_error_pct"] == pytest.approx(100 * (2.31 / 2.29 - 1), rel=REL)
+    assert figures["model_bridge_gain"] == pytest.approx(2.31, rel=REL)
+    assert figures["transistor_bridge_gain"] == pytest.approx(2.29, rel=REL)
+    assert figures["model_bridge_balance_mv"] == pytest.approx(-0.5, rel=REL)
+    assert figures["transistor_bridge_balance_mv"] == pytest.approx(2.0, rel=REL)
+    assert figures["fixed_a_ff"] == pytest.approx(1401.0, rel=REL)
+    assert figures["fixed_b_ff"] == pytest.approx(1390.0, rel=REL)
+    assert [figures[f"bit{bit}_units"] for bit in range(4)] == pytest.approx(PLANTED_UNITS, rel=REL)
+
+
+def test_corner_figures_with_the_sides_swapped():
+    figures = corner(held=TRANSISTOR_HELD + TRANSISTOR_BRIDGE, transistor_held=MODEL_HELD,
+                     transistor_bridge=MODEL_BRIDGE)
+    assert figures["gain_error_pct"] == pytest.approx(100 * (TRANSISTOR_SLOPE / MODEL_SLOPE - 1), rel=REL)
+    assert figures["code8_error_mv"] == pytest.approx(0.86, rel=REL)
+    # code 0 high takes 0.3 mV off the two-code step
+    step = 0.02371 - 0.3e-3 / 16
+    assert figures["model_step_error_pct"] == pytest.approx(100 * (step / 0.02375 - 1), rel=REL)
+    assert figures["bridge_gain_error_pct"] == pytest.approx(100 * (2.29 / 2.31 - 1), rel=REL)
+    assert figures["model_code8_offset_mv"] == pytest.approx(-1.22, rel=REL)
+
+
+def test_corner_figures_need_every_input():
+    with pytest.raises(ValueError):
+        corner(held=MODEL_HELD + MODEL_BRIDGE[:2])
+    with pytest.raises(ValueError):
+        corner(held=MODEL_HELD)
+    with pytest.raises(ValueError):
+        corner(transistor_held=TRANSISTOR_HELD[:16])
+    with pytest.raises(ValueError):
+        corner(transistor_bridge=TRANSISTOR_BRIDGE[:2])
+    with pytest.raises(ValueError):
+        corner(units=PLANTED_UNITS[:3])
+    broken = list(TRANSISTOR_HELD)
+    broken[8] = float("nan")
+    with pytest.raises(ValueError):
+        corner(transistor_held=broken)
+    parameters = dict(PLANTED_PARAMETERS)
+    del parameters["FOLLOWER_OFFSET_V"]
+    with pytest.raises(KeyError):
+        model.corner_figures(LOW_VDD, parameters, PLANTED_INTEGRATOR, PLANTED_UNITS, MODEL_HELD + MODEL_BRIDGE,
+                             TRANSISTOR_HELD, TRANSISTOR_BRIDGE)
+
+
+def test_model_points_are_at_the_corner_supply():
+    points = model.model_points(LOW_VDD)
+    assert points[:17] == [(1.14, code, 3.2) for code in range(17)]
+    assert [point[:3] for point in points[17:]] == [(1.14, 0, 3.2)] * 3
+    assert [point[3] for point in points[17:]] == pytest.approx([1.14 * 22 / 37, 0.57, 1.14 * 22 / 56], rel=REL)
+
+
+def test_macro_reads_from_the_logs():
+    transistor_held, transistor_bridge = model.macro_reads(CASES)
+    assert transistor_held == pytest.approx(TRANSISTOR_HELD, rel=1e-9)
+    assert transistor_bridge == pytest.approx(TRANSISTOR_BRIDGE, rel=1e-9)
+
+
+def test_macro_reads_need_every_sample(tmp_path):
+    for name in ("macro.log", "bridge.log"):
+        (tmp_path / name).write_text((CASES / name).read_text())
+    text = (tmp_path / "bridge.log").read_text()
+    (tmp_path / "bridge.log").write_text("".join(line for line in text.splitlines(keepends=True)
+                                                 if not line.startswith("bridge_held2")))
+    with pytest.raises(ValueError, match="bridge_held2"):
+        model.macro_reads(tmp_path)
+    (tmp_path / "bridge.log").unlink()
+    with pytest.raises(OSError):
+        model.macro_reads(tmp_path)
+
+
+# the corner run with its simulators replaced
+
+def planted_model(point):
+    """Held sample of a point, with a 1.5 % gain loss and a 1.7 mV offset, scaled by the point's VDD."""
+    vdd, code, sensor_pf, *midpoint = point
+    if midpoint:
+        return vdd / 2 + 0.985 * (2.8 / 1.2) * (midpoint[0] - vdd / 2)
+    return vdd / 2 + 1.7e-3 - 0.985 * (sensor_pf - 2.8 - 0.05 * code) * (vdd / 2) / 1.2
+
+
+class FakeNgspice:
+    """A macro deck's run, which writes the planted log of tests/cases/model."""
+
+    returncode = 0
+
+    def __init__(self, command, cwd, stdout, stderr):
+        stdout.write((CASES / command[-1].replace(".sp", ".log")).read_text())
+
+    def wait(self, timeout=None):
+        return self.returncode
+
+    def poll(self):
+        return self.returncode
+
+
+def fake_corner(monkeypatch, tmp_path, returncode=0):
+    calls = {}
+
+    def block_parameters(header, netlist, vdd, folder):
+        calls["blocks"] = (header, netlist, vdd, folder)
+        return PLANTED_PARAMETERS, PLANTED_INTEGRATOR, PLANTED_UNITS
+
+    def run_model(parameters, points, folder):
+        calls["points"] = list(points)
+        return [planted_model(point) for point in points]
+
+    monkeypatch.setattr(FakeNgspice, "returncode", returncode)
+    monkeypatch.setattr(model.subprocess, "Popen", FakeNgspice)
+    monkeypatch.setattr(model, "block_parameters", block_parameters)
+    monkeypatch.setattr(model, "run_model", run_model)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.14")
+    return calls
+
+
+def test_corner_run_prints_the_figures_of_its_own_supply(monkeypatch, tmp_path, capsys):
+    calls = fake_corner(monkeypatch, tmp_path)
+    model.main()
+    printed = capsys.readouterr().out
+
+    points = ([(1.14, code, 3.2) for code in range(17)]
+              + [(1.14, 0, 3.2, 1.14 * 22 / (rs + 22)) for rs in (15.0, 22.0, 34.0)])
+    assert calls["blocks"] == ("header.spice", "cells.spice", 1.14, tmp_path)
+    assert [point[:3] for point in calls["points"]] == [point[:3] for point in points]
+    assert [point[3] for point in calls["points"][17:]] == pytest.approx([point[3] for point in points[17:]],
+                                                                         rel=REL)
+    assert (tmp_path / "macro.sp").read_text() == model.macro_deck("header.spice", "cells.spice", 1.14)
+    assert (tmp_path / "bridge.sp").read_text() == model.bridge_deck("header.spice", "cells.spice", 1.14)
+
+    expected = model.corner_figures(1.14, PLANTED_PARAMETERS, PLANTED_INTEGRATOR, PLANTED_UNITS,
+                                    [planted_model(point) for point in points], TRANSISTOR_HELD, TRANSISTOR_BRIDGE)
+    lines = printed.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == PRINTED
+    for line in lines:
+        name, value = line.split(" = ")
+        assert float(value) == pytest.approx(expected[name], rel=1e-5, abs=1e-9)
+    # the planted model's step is 1.5 % short of 23.75 mV at 1.14 V
+    assert float(lines[PRINTED.index("model_step_error_pct")].split(" = ")[1]) == pytest.approx(-1.5, rel=1e-5)
+
+
+def test_corner_run_with_a_failed_macro_deck_fails(monkeypatch, tmp_path):
+    fake_corner(monkeypatch, tmp_path, returncode=1)
+    with pytest.raises(RuntimeError, match="exited with 1"):
+        model.main()
+
+
+# deck text
+
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def spice_value(text):
+    """A number with its scale suffix, or a braced sum of them such as {2u-2n}."""
+    terms = re.findall(r"([+-]?)([0-9.]+(?:e[+-]?[0-9]+)?)(meg|[fpnumk])?", text.strip("{}").lower())
+    assert terms, text
+    return sum((-1 if sign == "-" else 1) * float(number) * SCALES.get(scale, 1.0) for sign, number, scale in terms)
+
+
+def pulse(deck, name):
+    """Low, high, delay, rise, fall, width and period of a pulse source of the deck."""
+    for line in deck.splitlines():
+        fields = line.split(None, 3)
+        if fields and fields[0] == name:
+            match = re.fullmatch(r"pulse\((.*)\)", fields[3])
+            assert match, line
+            return [spice_value(value) for value in match.group(1).split()]
+    raise AssertionError(f"no source {name}")
+
+
+def pulse_edges(values, stop):
+    """(start, end) of each edge of a pulse source up to stop."""
+    _, _, delay, rise, fall, width, period = values
+    edges = []
+    start = delay
+    while start < stop:
+        edges += [(start, start + rise), (start + rise + width, start + rise + width + fall)]
+        start += period
+    return edges
+
+
+def pulse_high(values, time):
+    low, high, delay, rise, fall, width, period = values
+    assert low == 0 and high > 0
+    if time < delay:
+        return False
+    into = (time - delay) % period
+    return rise / 2 <= into < rise + width + fall / 2
+
+
+def test_macro_deck_changes_code_only_in_reset_and_reads_each_code_once():
+    deck = model.macro_deck("header.spice", "cells.spice", LOW_VDD)
+    lines = deck.splitlines()
+    stop = spice_value(next(line for line in lines if line.startswith(".tran")).split()[2])
+    clock = pulse(deck, "vclk")
+    _, _, clock_delay, clock_rise, _, clock_width, clock_period = clock
+    bits = [pulse(deck, f"vcode{bit}") for bit in range(5)]
+
+    # every CODE edge lies in a CLK-high half, at least 100 ns after its rise
+    for bit, values in enumerate(bits):
+        edges = pulse_edges(values, stop)
+        assert edges, bit
+        for start, end in edges:
+            cycle = math.floor((start - clock_delay) / clock_period)
+            rise = clock_delay + cycle * clock_period
+            assert rise + 100e-9 <= start and end <= rise + clock_rise + clock_width, (bit, start)
+
+    # the integrate half before each read holds that read's code
+    reads = {}
+    for line in lines:
+        match = re.fullmatch(r"meas tran held(\d+) find v\(vout\) at=(\S+)", line)
+        if match:
+            reads[int(match.group(1))] = spice_value(match.group(2))
+    assert sorted(reads) == list(range(17))
+    for code, at in reads.items():
+        assert pulse_high(clock, at) and not pulse_high(clock, at + 30e-9), code
+        rise = clock_delay + math.floor((at - clock_delay) / clock_period) * clock_period
+        integrate = rise - clock_period / 4
+        assert not pulse_high(clock, integrate)
+        assert sum(pulse_high(values, integrate) << bit for bit, values in enumerate(bits)) == code
+
+
+def test_macro_decks_carry_the_3p2_pf_sensor():
+    for deck in (model.macro_deck("header.spice", "cells.spice", 1.2),
+                 model.bridge_deck("header.spice", "cells.spice", 1.2)):
+        lines = deck.splitlines()
+        assert [line for line in lines if line.startswith("csensor")] == ["csensor exc sns 3.2p"]
+        assert "cpar sns 0 1.0p" in lines
+    deck = model.settle_deck("header.spice", "cells.spice", 1.2, 0.6, 0.6, 50.0, 2800.0, 4380.0, 0.425, 0.775)
+    assert "csensor inm exc 3.2p" in deck.splitlines()
+
+
+def test_settle_deck_takes_the_settled_value_back_along_the_ramp():
+    deck = model.settle_deck("header.spice", "cells.spice", 1.2, 0.6, 0.6, 50.0, 2800.0, 4380.0, 0.425, 0.775)
+    lines = [line.strip() for line in deck.splitlines()]
+    assert "vrst rst 0 pwl(0 1.2 1u 1.2 1.002u 0)" in lines
+    measures = {}
+    for line in lines:
+        match = re.fullmatch(r"meas tran (\w+) find v\(vint\) at=(\S+)", line)
+        if match:
+            measures[match.group(1)] = spice_value(match.group(2))
+    assert measures["sample"] == pytest.approx(2e-6, rel=REL)
+    settled = [line for line in lines if line.startswith("let settled$c =")]
+    assert len(settled) == 1
+    expression = settled[0].split("=", 1)[1]
+
+    # VINT settles to 0.41 V at the sample on a 0.5 mV/us leakage ramp, with a 0.2 us tail from
+    # the plate step that still leaves 7 uV at the sample
+    def vint(time):
+        return 0.41 + 500.0 * (time - 2e-6) + 1e-3 * math.exp(-(time - 1.015e-6) / 0.2e-6)
+
+    values = {name: vint(at) for name, at in measures.items()}
+    value = eval(expression, {"__builtins__": {}}, values)
+    assert value == pytest.approx(0.41, abs=0.2e-6)
+    assert abs(values["sample"] - 0.41) > 5e-6

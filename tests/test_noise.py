@@ -38,11 +38,11 @@ def test_parts_skip_device_totals_and_add_in_power(tmp_path):
     write_raw(tmp_path / "n.raw", sample_entries())
     total, parts = noise.noise_parts(noise.read_integrated(tmp_path / "n.raw"))
     assert total == pytest.approx(13e-6)
-    assert noise.block_noise(parts, ("xint",)) == pytest.approx(5e-6)
-    assert noise.block_noise(parts, ("xref",)) == pytest.approx(12e-6)
+    assert noise.block_noise(parts, ("xint",), held=("xref",)) == pytest.approx(5e-6)
+    assert noise.block_noise(parts, ("xref",), held=("xint",)) == pytest.approx(12e-6)
     assert noise.block_noise(parts, ("xint", "xref")) == pytest.approx(13e-6)
     with pytest.raises(ValueError):
-        noise.block_noise(parts, ("xagnd",))
+        noise.block_noise(parts, ("xagnd",), held=("xint", "xref"))
     assert noise.device_noise(parts) == pytest.approx({"xint.xmin1": 5e-6, "xref.xspf_an": 12e-6})
 
 
@@ -130,19 +130,68 @@ def test_ktc_of_one_picofarad():
         noise.ktc_error_pct(0.0, 1e-12, 27.0)
 
 
+def write_terms(folder, per_block=1e-4, extra=None):
+    # one device of every counted block in each term, each carrying per_block
+    for filename, blocks, _ in noise.TERMS.values():
+        entries = [(f"onoise_total_n.xdut.{block}.xm1.nsg13_lv_nmos_idid", per_block) for block in blocks]
+        entries += (extra or {}).get(filename, [])
+        total = math.sqrt(sum(value ** 2 for _, value in entries))
+        write_raw(folder / filename, [("onoise_total", total)] + entries)
+
+
 def test_macro_figures_from_the_bench_files(tmp_path, capsys):
-    for filename, blocks in noise.TERMS.values():
-        block = blocks[0]
-        write_raw(tmp_path / filename, [("onoise_total", 1e-4), (f"onoise_total_n.xdut.{block}.xm1.nsg13_lv_nmos_idid", 1e-4)])
+    write_terms(tmp_path)
     (tmp_path / "noise_charge_gain.txt").write_text("charge_gain_f = 1.224e-12\n")
     noise.macro(str(tmp_path), {"SIGNOFF_VDD": "1.2"})
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    # five terms of 100 uV add to 224 uV, which is 0.448 fF at 0.5 mV/fF and 0.457 fF at 1.224 pF
-    assert float(printed["total_uv"]) == pytest.approx(100 * math.sqrt(5), rel=1e-3)
-    assert float(printed["input_ff"]) == pytest.approx(1e-4 * math.sqrt(5) / 0.5e-3 * 1.02, rel=1e-3)
+    counts = {term: len(blocks) for term, (_, blocks, _) in noise.TERMS.items()}
+    assert counts == {"reset_ota": 3, "reset_switches": 1, "ground": 3, "sample": 5, "hold": 2}
+    for term, count in counts.items():
+        assert float(printed[f"{term}_uv"]) == pytest.approx(100 * math.sqrt(count), rel=1e-3)
+    # 14 sources of 100 uV add to 374 uV, 0.748 fF at 0.5 mV/fF and 0.763 fF at 1.224 pF
+    assert float(printed["total_uv"]) == pytest.approx(100 * math.sqrt(14), rel=1e-3)
+    assert float(printed["input_ff"]) == pytest.approx(1e-4 * math.sqrt(14) / 0.5e-3 * 1.02, rel=1e-3)
     assert float(printed["charge_gain_ff"]) == pytest.approx(1224.0, rel=1e-4)
+    breakdown = (tmp_path / "noise_breakdown.txt").read_text()
+    assert "sample xagnd 100.00 uV at VOUT" in breakdown
     (tmp_path / "noise_charge_gain.txt").unlink()
     with pytest.raises(OSError):
+        noise.macro(str(tmp_path), {"SIGNOFF_VDD": "1.2"})
+
+
+@pytest.mark.parametrize("term", sorted(noise.TERMS))
+def test_a_source_outside_the_listed_blocks_fails(tmp_path, term):
+    filename, blocks, _ = noise.TERMS[term]
+    # 12 uV against 100 uV a counted block is 1.44 % of the power, or less with more blocks
+    outside = 12e-6 * math.sqrt(len(blocks))
+    write_terms(tmp_path, extra={filename: [("onoise_total_n.xdut.xclock.xm9.nsg13_lv_nmos_idid", outside)]})
+    (tmp_path / "noise_charge_gain.txt").write_text("charge_gain_f = 1.2e-12\n")
+    with pytest.raises(ValueError, match="xclock"):
+        noise.macro(str(tmp_path), {"SIGNOFF_VDD": "1.2"})
+
+
+def test_completeness_bound_is_one_percent_of_the_counted_power(tmp_path):
+    parts = [("xdut.xint.xm1_idid", 100e-6), ("xdut.xbias.xm1_idid", 100e-6), ("xdut.xseq.xm1_idid", 14e-6)]
+    assert noise.block_noise(parts, ("xint", "xbias")) == pytest.approx(math.sqrt(2) * 100e-6)
+    parts[2] = ("xdut.xseq.xm1_idid", 15e-6)
+    with pytest.raises(ValueError, match="xseq"):
+        noise.block_noise(parts, ("xint", "xbias"))
+    assert noise.block_noise(parts, ("xint", "xbias"), held=("xseq",)) == pytest.approx(math.sqrt(2) * 100e-6)
+    # a bench part outside the macro counts against the bound as a block does
+    parts[2] = ("rsource_thermal", 15e-6)
+    with pytest.raises(ValueError, match="rsource"):
+        noise.block_noise(parts, ("xint", "xbias"))
+    assert noise.block_noise(parts, ("xint", "xbias"), bench_parts=("rsource",)) == pytest.approx(
+        math.sqrt(2 * 100e-6 ** 2 + 15e-6 ** 2))
+
+
+def test_a_counted_block_without_noise_fails(tmp_path):
+    write_terms(tmp_path)
+    filename = noise.TERMS["reset_ota"][0]
+    entries = [("onoise_total", 1e-4), ("onoise_total_n.xdut.xint.xm1.nsg13_lv_nmos_idid", 1e-4)]
+    write_raw(tmp_path / filename, entries)
+    (tmp_path / "noise_charge_gain.txt").write_text("charge_gain_f = 1.2e-12\n")
+    with pytest.raises(ValueError, match="xbias"):
         noise.macro(str(tmp_path), {"SIGNOFF_VDD": "1.2"})
 
 
@@ -165,27 +214,33 @@ def test_bench_parts_count_only_where_named(tmp_path):
                 ("onoise_total_rsource", 1.0), ("onoise_total_rsource_thermal", 12e-6)]
     write_raw(tmp_path / "n.raw", entries)
     _, parts = noise.noise_parts(noise.read_integrated(tmp_path / "n.raw"))
-    assert noise.block_noise(parts, ("xref",)) == pytest.approx(3e-6)
-    assert noise.block_noise(parts, ("xref",), bench_parts=noise.BRIDGE_RESISTORS) == pytest.approx(5e-6)
+    held = ("rsource",)
+    assert noise.block_noise(parts, ("xref",), held=held + ("rbridge_r",)) == pytest.approx(3e-6)
+    with pytest.raises(ValueError, match="rbridge_s"):
+        noise.block_noise(parts, ("xref",), held=held, bench_parts=noise.BRIDGE_RESISTORS)
+    entries += [("onoise_total_rbridge_s_thermal", 1e-9)]
+    entries[0] = ("onoise_total", math.sqrt(3e-6 ** 2 + 4e-6 ** 2 + 12e-6 ** 2 + 1e-18))
+    write_raw(tmp_path / "n.raw", entries)
+    _, parts = noise.noise_parts(noise.read_integrated(tmp_path / "n.raw"))
+    assert noise.block_noise(parts, ("xref",), held=held, bench_parts=noise.BRIDGE_RESISTORS) == pytest.approx(5e-6)
 
 
 def test_bridge_figures_from_the_bench_files(tmp_path, capsys):
-    for filename, blocks in noise.TERMS.values():
-        block = blocks[0]
-        entries = [("onoise_total", 1e-4), (f"onoise_total_n.xdut.{block}.xm1.nsg13_lv_nmos_idid", 1e-4)]
-        if filename == "noise_reset_switches.raw":
-            entries = [("onoise_total", math.sqrt(2) * 1e-4),
-                       (f"onoise_total_n.xdut.{block}.xm1.nsg13_lv_nmos_idid", 1e-4),
-                       ("onoise_total_rbridge_s_thermal", 1e-4)]
-        write_raw(tmp_path / filename, entries)
+    # the bridge's resistors count in the reset-switch term and are held there for the others
+    bridge = [("onoise_total_rbridge_s_thermal", 1e-4), ("onoise_total_rbridge_r_thermal", 1e-4)]
+    write_terms(tmp_path, extra={filename: bridge for filename, _, _ in noise.TERMS.values()})
     (tmp_path / "noise_charge_gain.txt").write_text("charge_gain_f = 1.2e-12\n")
     (tmp_path / "noise_fixed_cap.txt").write_text("cfix_f = 2.8e-12\n")
     noise.macro(str(tmp_path), {"SIGNOFF_VDD": "1.2"}, bridge=True)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    # six parts of 100 uV, the bridge's resistor among them
-    assert float(printed["total_uv"]) == pytest.approx(100 * math.sqrt(6), rel=1e-3)
-    assert float(printed["noise_ohm"]) == pytest.approx(1e-4 * math.sqrt(6) / 31.818e-6, rel=1e-3)
+    # 14 block sources and the bridge's two resistors, all 100 uV
+    assert float(printed["reset_switches_uv"]) == pytest.approx(100 * math.sqrt(3), rel=1e-3)
+    assert float(printed["total_uv"]) == pytest.approx(100 * math.sqrt(16), rel=1e-3)
+    assert float(printed["noise_ohm"]) == pytest.approx(1e-4 * math.sqrt(16) / 31.818e-6, rel=1e-3)
     assert "input_ff" not in printed
+    # in the capacitive mode the same resistor is outside every list
+    with pytest.raises(ValueError, match="rbridge_s"):
+        noise.macro(str(tmp_path), {"SIGNOFF_VDD": "1.2"})
     (tmp_path / "noise_fixed_cap.txt").unlink()
     with pytest.raises(OSError):
         noise.macro(str(tmp_path), {"SIGNOFF_VDD": "1.2"}, bridge=True)

@@ -26,10 +26,15 @@ def clock(time, rises, falls):
     return VDD * level
 
 
+def each(value, index):
+    return value[index] if isinstance(value, (list, tuple)) else value
+
+
 def wave(rises, falls, end, tail=-0.01, tau=0.2e-6, drift=-100.0, hold_tail=0.002, hold_drift=-15.0,
-         cf=CF, levels=None, held=None):
+         hold_tau=0.2e-6, cf=CF, levels=None, held=None):
     """VINT settling from tail towards its level with a drift ramp in each lengthened integrate half,
-    and VOUT the same way in each lengthened hold half."""
+    and VOUT the same way in each lengthened hold half. Tails, time constants and drifts are one
+    for every half, or a list with one for each half in time order."""
     time = np.arange(0, end, STEP)
     vint = np.full_like(time, 0.6)
     vout = np.full_like(time, 0.6)
@@ -43,14 +48,16 @@ def wave(rises, falls, end, tail=-0.01, tau=0.2e-6, drift=-100.0, hold_tail=0.00
         inside = (time >= start) & (time < stop)
         since = time[inside] - start
         level = levels[index] if levels else 0.4
-        vint[inside] = level + drift * (since - 1e-6) + tail * np.exp(-since / tau)
+        vint[inside] = (level + each(drift, index) * (since - 1e-6)
+                        + each(tail, index) * np.exp(-since / each(tau, index)))
         if held:
             before = (time >= start - 0.5e-6) & (time < start)
             vout[before] = held[index]
-    for start, stop in holds:
+    for index, (start, stop) in enumerate(holds):
         inside = (time >= start) & (time < stop)
         since = time[inside] - start
-        vout[inside] = 0.5 + hold_drift * (since - 0.98e-6) + hold_tail * np.exp(-since / 0.2e-6)
+        vout[inside] = (0.5 + each(hold_drift, index) * (since - 0.98e-6)
+                        + each(hold_tail, index) * np.exp(-since / each(hold_tau, index)))
     ramp = np.clip((time - 0.2e-6) / 1e-6, 0, 1)
     current = np.where((time > 0.2e-6) & (time < 1.2e-6), -cf * 1e6, 0.0)
     return {"time": time, "clock": clock(time, rises, falls), "vint": vint, "vout": vout,
@@ -88,6 +95,67 @@ def test_known_answer():
     assert result["leak_inm_na"] == pytest.approx(0.12, rel=1e-3)
     assert result["cf_pf"] == pytest.approx(1.2, rel=1e-3)
     assert result["fit_spread_uv"] < 0.1
+
+
+# lengthened halves of each deck in time order, as the decks run them
+SETTLE_INTEGRATES = ("0_after_0", "16_after_0", "0_after_16")
+SETTLE_HOLDS = ("16_after_0", "0_after_16")
+HISTORY_INTEGRATES = ("after_low", "after_high")
+BRIDGE_HALVES = ("16_after_0", "0_after_16")
+# share of a 0.2 us tail left at the nominal read, 1 us into integrate or 0.98 us into hold
+INTEGRATE_SHARE = np.exp(-5)
+HOLD_SHARE = np.exp(-4.9)
+
+
+@pytest.mark.parametrize("tails, drifts, hold_tails, hold_drifts", [
+    ((3e-3, -9e-3, 6e-3), (250.0, -40.0, -100.0), (2e-3, -5e-3), (40.0, -15.0)),
+    ((-9e-3, 6e-3, 3e-3), (-40.0, -100.0, 250.0), (-5e-3, 2e-3), (-15.0, 40.0)),
+    ((6e-3, 3e-3, -9e-3), (-100.0, 250.0, -40.0), (2e-3, -5e-3), (-15.0, 40.0)),
+])
+def test_each_transition_keeps_its_own_figures_and_the_worst_is_the_largest(tails, drifts, hold_tails,
+                                                                             hold_drifts):
+    levels = [0.4, 0.8, 0.45]
+    result = settle.figures(settle_wave(tail=list(tails), drift=list(drifts), levels=levels,
+                                        hold_tail=list(hold_tails), hold_drift=list(hold_drifts)), VDD, "settle")
+    for name, tail, drift, level in zip(SETTLE_INTEGRATES, tails, drifts, levels):
+        assert result[f"error_{name}_uv"] == pytest.approx(tail * INTEGRATE_SHARE * 1e6, rel=1e-3)
+        assert result[f"leak_inm_{name}_na"] == pytest.approx(-CF * drift * 1e9, rel=1e-3)
+        assert result[f"vint_{name}_v"] == pytest.approx(level + tail * INTEGRATE_SHARE, abs=1e-7)
+    for name, tail, drift in zip(SETTLE_HOLDS, hold_tails, hold_drifts):
+        assert result[f"hold_error_{name}_uv"] == pytest.approx(tail * HOLD_SHARE * 1e6, rel=1e-3)
+        assert result[f"hold_drift_{name}_uv_per_us"] == pytest.approx(drift, rel=1e-4)
+    assert result["error_uv"] == pytest.approx(9e-3 * INTEGRATE_SHARE * 1e6, rel=1e-3)
+    assert result["leak_inm_na"] == pytest.approx(0.3, rel=1e-3)
+    assert result["hold_error_uv"] == pytest.approx(5e-3 * HOLD_SHARE * 1e6, rel=1e-3)
+    assert result["fit_spread_uv"] < 0.1
+
+
+@pytest.mark.parametrize("slow", range(3))
+def test_an_unsettled_integrate_half_shows_in_the_spread_wherever_it_is(slow):
+    taus = [0.2e-6] * 3
+    taus[slow] = 2e-6
+    assert settle.figures(settle_wave(tau=taus), VDD, "settle")["fit_spread_uv"] > 10
+
+
+@pytest.mark.parametrize("slow", range(2))
+def test_an_unsettled_hold_half_shows_in_the_spread_wherever_it_is(slow):
+    taus = [0.2e-6] * 2
+    taus[slow] = 1e-6
+    assert settle.figures(settle_wave(hold_tau=taus), VDD, "settle")["fit_spread_uv"] > 10
+
+
+@pytest.mark.parametrize("tails, drifts", [((3e-3, -7e-3), (-60.0, 150.0)), ((-7e-3, 3e-3), (150.0, -60.0))])
+def test_history_keeps_each_end_and_the_worst_is_the_larger(tails, drifts):
+    result = settle.figures(history_wave(tail=list(tails), drift=list(drifts)), VDD, "history")
+    for name, tail, drift, level in zip(HISTORY_INTEGRATES, tails, drifts, (0.4, 0.8)):
+        assert result[f"error_{name}_uv"] == pytest.approx(tail * INTEGRATE_SHARE * 1e6, rel=1e-3)
+        assert result[f"leak_inm_{name}_na"] == pytest.approx(-CF * drift * 1e9, rel=1e-3)
+        assert result[f"vint_{name}_v"] == pytest.approx(level + tail * INTEGRATE_SHARE, abs=1e-7)
+    assert result["recovery_error_uv"] == pytest.approx(7e-3 * INTEGRATE_SHARE * 1e6, rel=1e-3)
+    assert result["leak_inm_na"] == pytest.approx(CF * 150.0 * 1e9, rel=1e-3)
+    assert result["vout_clipped_low_v"] == pytest.approx(0.05)
+    assert result["vout_clipped_high_v"] == pytest.approx(1.15)
+    assert "error_uv" not in result
 
 
 def test_double_tail_doubles_the_error():
@@ -247,6 +315,16 @@ def test_bridge_worst_kick_and_error_in_either_order():
     assert swapped["brg_kick_16_after_0_uv"] == pytest.approx(-40.0, rel=1e-6)
     assert swapped["error_uv"] == pytest.approx(0.02 * np.exp(-5) * 1e6, rel=1e-3)
     assert swapped["error_16_after_0_uv"] > 0
+
+
+@pytest.mark.parametrize("hold_tails, hold_drifts", [((-3e-3, 8e-3), (25.0, -10.0)), ((8e-3, -3e-3), (-10.0, 25.0))])
+def test_bridge_hold_halves_keep_their_own_figures_in_either_order(hold_tails, hold_drifts):
+    result = settle.figures(bridge_wave(hold_tail=list(hold_tails), hold_drift=list(hold_drifts)), VDD,
+                            "bridge_settle")
+    for name, tail, drift in zip(BRIDGE_HALVES, hold_tails, hold_drifts):
+        assert result[f"hold_error_{name}_uv"] == pytest.approx(tail * HOLD_SHARE * 1e6, rel=1e-3)
+        assert result[f"hold_drift_{name}_uv_per_us"] == pytest.approx(drift, rel=1e-4)
+    assert result["hold_error_uv"] == pytest.approx(8e-3 * HOLD_SHARE * 1e6, rel=1e-3)
 
 
 def test_bridge_wave_needs_its_brg_column(tmp_path):

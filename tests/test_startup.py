@@ -145,10 +145,11 @@ def reset_wave(first_fall=FIRST_FALL):
     return np.where(high, VDD, 0.0)
 
 
-def ground_wave(tau=TAU, start=0.0):
+def ground_wave(tau=TAU, start=0.0, final=FINAL, slope=0.0):
     values = np.full(GRID.size, start)
     on = GRID > EN
-    values[on] = FINAL + (start - FINAL) * np.exp(-(GRID[on] - EN) / tau)
+    since = GRID[on] - EN
+    values[on] = final + (start - final) * np.exp(-since / tau) + slope * since
     return values
 
 
@@ -255,6 +256,58 @@ def test_ground_figures_take_the_worse_phase(tmp_path):
     assert figures["agnd_settle_us"] == pytest.approx(2 * expected, rel=2e-3)
     assert figures["agndq_settle_us"] == pytest.approx(expected / 2, rel=2e-3)
     assert figures["agnd_final_late_v"] == pytest.approx(FINAL, abs=1e-9)
+
+
+def settle_time_us(tau, final):
+    """Settling from 0 V to within 0.3 mV of final, which these waves reach before the first auto-zero ends."""
+    return tau * np.log(final / 0.3e-3) * 1e6
+
+
+@pytest.mark.parametrize("agnd_taus, agndq_taus, firsts", [
+    ((2 * TAU, TAU), (TAU / 2, 1.5 * TAU), (2, 3)),
+    ((TAU, 2 * TAU), (1.5 * TAU, TAU / 2), (3, 2)),
+])
+def test_each_phase_and_net_keeps_its_figures_and_the_worst_is_the_slower(tmp_path, agnd_taus, agndq_taus,
+                                                                          firsts):
+    finals = {"agnd": (0.6012, 0.6016), "agndq": (0.5996, 0.5991)}
+    first_falls = (6e-6, 7e-6)
+    for index, phase in enumerate(startup.PHASES):
+        samples = np.full(8, 0.4)
+        # the first marked sample is off settled by +1.5 mV early and -1.0 mV late
+        samples[firsts[index]] += (1.5e-3, -1.0e-3)[index]
+        write_phase(tmp_path, phase, EN, samples, ready_from(firsts[index]))
+        write_ground(tmp_path, phase, ground_wave(agnd_taus[index], final=finals["agnd"][index]),
+                     ground_wave(agndq_taus[index], final=finals["agndq"][index]), reset_wave(first_falls[index]))
+    figures = startup.startup_figures(tmp_path)
+
+    for index, phase in enumerate(startup.PHASES):
+        for net, taus in (("agnd", agnd_taus), ("agndq", agndq_taus)):
+            final = finals[net][index]
+            assert figures[f"{net}_settle_{phase}_us"] == pytest.approx(settle_time_us(taus[index], final), rel=2e-3)
+            assert figures[f"{net}_final_{phase}_v"] == pytest.approx(final, abs=1e-9)
+            assert figures[f"{net}_drift_{phase}_uv"] == pytest.approx(0, abs=1e-3)
+        assert figures[f"autozero_{phase}_us"] == pytest.approx((first_falls[index] - 20e-9 - EN) * 1e6, rel=1e-3)
+        assert figures[f"time_{phase}_us"] == pytest.approx((TIMES[firsts[index]] - EN) * 1e6, rel=1e-9)
+        assert figures[f"error_{phase}_mv"] == pytest.approx((1.5, -1.0)[index], rel=1e-6)
+
+    slow = agnd_taus.index(2 * TAU)
+    assert figures["agnd_settle_us"] == pytest.approx(settle_time_us(2 * TAU, finals["agnd"][slow]), rel=2e-3)
+    slow = agndq_taus.index(1.5 * TAU)
+    assert figures["agndq_settle_us"] == pytest.approx(settle_time_us(1.5 * TAU, finals["agndq"][slow]), rel=2e-3)
+    assert figures["time_us"] == pytest.approx((TIMES[3] - EN) * 1e6, rel=1e-9)
+    assert figures["time_best_us"] == pytest.approx((TIMES[2] - EN) * 1e6, rel=1e-9)
+
+
+def test_each_phase_and_net_keeps_its_own_drift(tmp_path):
+    # a ramp drifts by its slope times the 2 us between the two pairs of half ends
+    slopes = {("agnd", "early"): 5.0, ("agndq", "early"): -12.0, ("agnd", "late"): -8.0, ("agndq", "late"): 20.0}
+    for phase in startup.PHASES:
+        write_phase(tmp_path, phase, EN, np.full(8, 0.4), ready_from(2))
+        write_ground(tmp_path, phase, ground_wave(slope=slopes["agnd", phase]),
+                     ground_wave(slope=slopes["agndq", phase]), reset_wave())
+    figures = startup.startup_figures(tmp_path)
+    for (net, phase), slope in slopes.items():
+        assert figures[f"{net}_drift_{phase}_uv"] == pytest.approx(slope * 2e-6 * 1e6, rel=1e-6)
 
 
 def test_missing_ground_file_fails(tmp_path):

@@ -27,10 +27,14 @@ vent ent 0 {vdd}
 iibt ibt 0 10u
 vrst rst 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 2u 0 2.001u {vdd} 3u {vdd} 3.001u 0)
 vrstb rstb 0 pwl(0 0 1u 0 1.001u {vdd} 2u {vdd} 2.001u 0 3u 0 3.001u {vdd})
+* RSTD rises with RST and falls 2 ns after it, ahead of the plates
+vrstd rstd 0 pwl(0 {vdd} 1.002u {vdd} 1.003u 0 2u 0 2.001u {vdd} 3.002u {vdd} 3.003u 0)
+vrstdb rstdb 0 pwl(0 0 1.002u 0 1.003u {vdd} 2u {vdd} 2.001u 0 3.002u 0 3.003u {vdd})
 vint_ph intph 0 pwl(0 0 1.010u 0 1.011u {vdd} 1.99u {vdd} 1.991u 0 3.010u 0 3.011u {vdd} 7.99u {vdd} 7.991u 0)
 vexc exc 0 pwl(0 {vdd/2} 1.006u {vdd/2} 1.007u {vdd} 1.99u {vdd} 1.991u {vdd/2} 3.006u {vdd/2} 3.007u {vdd} 7.99u {vdd} 7.991u {vdd/2})
 vplate plate 0 pwl(0 {vdd/2} 1.006u {vdd/2} 1.007u 0 1.99u 0 1.991u {vdd/2} 3.006u {vdd/2} 3.007u 0 7.99u 0 7.991u {vdd/2})
 xdut vddt 0 ent ibt agndq agnd inm rst rstb vint vint gc_integrator
+xdutload vint rstd rstdb agnd vddt 0 reset_load
 csens inm exc 3.2p
 cpar inm 0 1p
 cref inm plate {cref}
@@ -67,6 +71,19 @@ csensr inmr half 3.2p
 cparr inmr 0 1p
 crefr inmr half {87*unit}
 cloadr outr 0 1p
+xrsload outr vddr 0 agnd vddr 0 reset_load
+
+* reset-phase load on VINT
+* Closed while RSTD is high and held on AGND while open. Every instance whose reset
+* phase is on carries one: the conversion, this loop and power-down.
+.param load_side=103.3u load_switch_wn=24u load_switch_wp=48u
+.subckt reset_load vint rstd rstdb agnd vdd vss
+xcap top vss cap_cmim w={load_side} l={load_side}
+xswitchn vint rstd top vss sg13_lv_nmos w={load_switch_wn} l=0.13u
+xswitchp vint rstdb top vdd sg13_lv_pmos w={load_switch_wp} l=0.13u
+xrestn top rstdb agnd vss sg13_lv_nmos w=0.5u l=0.13u
+xrestp top rstd agnd vdd sg13_lv_pmos w=1u l=0.13u
+.ends reset_load
 
 * integrate loop, 20 Mohm across Cf sets the DC point only, small enough that INM leakage cannot move it
 vddi vddi 0 {vdd}
@@ -91,6 +108,7 @@ cloadl outl 0 1p
 * power-down: enable low, reset closed, AGNDQ and AGND at VSS, bias sink open
 vddp vddp 0 {vdd}
 xpd vddp 0 0 ibp 0 0 inmp vddp 0 outp outp gc_integrator
+xpdload outp vddp 0 0 vddp 0 reset_load
 ibp ibp 0 0
 cparp inmp 0 8.6p
 cloadp outp 0 1p
@@ -133,6 +151,14 @@ let half_supply = v(vddo)/2
 set half_supply = "$&half_supply"
 save outr fbr outi fbi i(vprobr) i(vprobi) outo vddo @n.xol.xmpc1.nsg13_lv_pmos[ids] @n.xol.xmpc2.nsg13_lv_pmos[ids]
 + @n.xol.xmnc3.nsg13_lv_nmos[ids] @n.xol.xmnc4.nsg13_lv_nmos[ids]
++ @n.xol.xmfold1.nsg13_lv_pmos[vds] @n.xol.xmfold1.nsg13_lv_pmos[vdss]
++ @n.xol.xmfold2.nsg13_lv_pmos[vds] @n.xol.xmfold2.nsg13_lv_pmos[vdss]
++ @n.xol.xmpc1.nsg13_lv_pmos[vds] @n.xol.xmpc1.nsg13_lv_pmos[vdss]
++ @n.xol.xmpc2.nsg13_lv_pmos[vds] @n.xol.xmpc2.nsg13_lv_pmos[vdss]
++ @n.xol.xmnc3.nsg13_lv_nmos[vds] @n.xol.xmnc3.nsg13_lv_nmos[vdss]
++ @n.xol.xmnc4.nsg13_lv_nmos[vds] @n.xol.xmnc4.nsg13_lv_nmos[vdss]
++ @n.xol.xmn3.nsg13_lv_nmos[vds] @n.xol.xmn3.nsg13_lv_nmos[vdss]
++ @n.xol.xmn4.nsg13_lv_nmos[vds] @n.xol.xmn4.nsg13_lv_nmos[vdss]
 dc vdiff -4m 4m 5u
 let gain = abs(deriv(v(outo)))
 let pc1 = @n.xol.xmpc1.nsg13_lv_pmos[ids]
@@ -143,7 +169,6 @@ let lo = 0.17
 let hi = v(vddo)[0] - 0.20
 let gmin = 1e9
 let gsig = 1e9
-let gmid = 0
 let imin = 1
 let k = 1
 let n = length(gain)
@@ -170,18 +195,56 @@ while k < n
       end
     end
   end
-  if v(outo)[k-1] gt v(vddo)[0]/2
-    if v(outo)[k] le v(vddo)[0]/2
-      let gmid = gain[k]
-    end
-  end
   let k = k + 1
 end
 let ota_gain_min_db = db(gmin)
-let ota_gain_mid_db = db(gmid)
 let ota_gain_signal_db = db(gsig)
 let cascode_min_ua = 1e6*imin
-print ota_gain_min_db ota_gain_signal_db ota_gain_mid_db cascode_min_ua
+print ota_gain_min_db ota_gain_signal_db cascode_min_ua
+
+* Gain and output stack at the ends of the 17-code read over all corners (code 0 at
+* fast_hot, code 16 at ff, 100 C, 1.26 V with slow passives) and at mid-range.
+* The open-loop sweep passes each level with the inputs balanced, as the closed loop holds them.
+* PSP gives VDS and vdss of a PMOS as magnitudes, so one difference serves both types.
+let margin_fold1 = @n.xol.xmfold1.nsg13_lv_pmos[vds] - @n.xol.xmfold1.nsg13_lv_pmos[vdss]
+let margin_fold2 = @n.xol.xmfold2.nsg13_lv_pmos[vds] - @n.xol.xmfold2.nsg13_lv_pmos[vdss]
+let margin_pc1 = @n.xol.xmpc1.nsg13_lv_pmos[vds] - @n.xol.xmpc1.nsg13_lv_pmos[vdss]
+let margin_pc2 = @n.xol.xmpc2.nsg13_lv_pmos[vds] - @n.xol.xmpc2.nsg13_lv_pmos[vdss]
+let margin_nc3 = @n.xol.xmnc3.nsg13_lv_nmos[vds] - @n.xol.xmnc3.nsg13_lv_nmos[vdss]
+let margin_nc4 = @n.xol.xmnc4.nsg13_lv_nmos[vds] - @n.xol.xmnc4.nsg13_lv_nmos[vdss]
+let margin_n3 = @n.xol.xmn3.nsg13_lv_nmos[vds] - @n.xol.xmn3.nsg13_lv_nmos[vdss]
+let margin_n4 = @n.xol.xmn4.nsg13_lv_nmos[vds] - @n.xol.xmn4.nsg13_lv_nmos[vdss]
+let level_v_low = 0.24
+let level_v_mid = v(vddo)[0]/2
+let level_v_high = 0.99
+foreach tag low mid high
+  let level = level_v_$tag
+  let found = 0
+
+  * interpolated between the two sweep points either side of the level
+  let k = 1
+  while k < n
+    if v(outo)[k-1] gt level
+      if v(outo)[k] le level
+        let found = 1
+        let index = k
+        let weight = (v(outo)[k-1] - level)/(v(outo)[k-1] - v(outo)[k])
+      end
+    end
+    let k = k + 1
+  end
+  if found eq 0
+    echo "Error: the open-loop output never falls through level_v_$tag"
+  else
+    let ota_gain_{$tag}_db = db(gain[index-1] + weight*(gain[index] - gain[index-1]))
+    print level_v_$tag ota_gain_{$tag}_db
+    foreach device fold1 fold2 pc1 pc2 nc3 nc4 n3 n4
+      let margin = margin_$device
+      let margin_mv_{$device}_$tag = 1000*(margin[index-1] + weight*(margin[index] - margin[index-1]))
+      print margin_mv_{$device}_$tag
+    end
+  end
+end
 
 * Slew current: the output current with the inputs 0.1 V apart, either way, at each
 * output level of the range. It is the least current that the OTA can move Cf and the

@@ -28,8 +28,12 @@ vint INT 0 PULSE({vdd*kint} {vdd*kint*(1-clocked)} 1005n 1n 1n 999n 2u)
 vintb INTB 0 PULSE({vdd*(1-kint)} {vdd*(1-kint*(1-clocked))} 1005n 1n 1n 999n 2u)
 vrst RST 0 PULSE({vdd*krst} {vdd*(krst+clocked*(1-krst))} 1010n 1n 1n 989n 2u)
 vrstb RSTB 0 PULSE({vdd*(1-krst)} {vdd*(1-krst-clocked*(1-krst))} 1010n 1n 1n 989n 2u)
+* RSTD rises with RST and falls 5 ns after it
+vrstd RSTD 0 PULSE({vdd*krst} {vdd*(krst+clocked*(1-krst))} 1010n 1n 1n 994n 2u)
+vrstdb RSTDB 0 PULSE({vdd*(1-krst)} {vdd*(1-krst-clocked*(1-krst))} 1010n 1n 1n 994n 2u)
 
-xdut VDD VSS BIAS_EN IB_SH AGNDQ AGNDQ VIN SHE SHEB INT INTB RST RSTB VOUT VOUT_FB X gc_sample_hold
+xdut VDD VSS BIAS_EN IB_SH AGNDQ AGNDQ VIN SHE SHEB INT INTB RST RSTB RSTD RSTDB VOUT VOUT_FB X
++ gc_sample_hold
 
 * ADC load and the Tian probe that joins VOUT to VOUT_FB
 cload VOUT 0 2p

@@ -10,7 +10,7 @@ A second mode reads an external resistive half-bridge through the same charge pa
 
     VINT = AGNDQ + (Cfix / Cf) * (VBRG - VDD/2) + CODE * 50 fF * AGND / Cf,   VBRG = VDD * Rr / (Rs + Rr),   Cfix / Cf = 56/24
 
-With Rr = 22 kohm, code 0 reads Rs from about 14 to 36 kohm and code 16 from about 25 to 70 kohm. BTOP is VDD through an 80 um PMOS only while the macro is awake in bridge mode, so the bridge draws nothing in power-down.
+With Rr = 22 kohm, code 0 reads Rs from about 14 to 36 kohm and code 16 from about 25 to 60 kohm. BTOP is VDD through an 80 um PMOS only while the macro is awake in bridge mode, so the bridge draws nothing in power-down.
 
 ## Blocks
 
@@ -20,7 +20,7 @@ With Rr = 22 kohm, code 0 reads Rs from about 14 to 36 kohm and code 16 from abo
  CLK  -> gc_clockgen -> RST, RSTD, INT, SHE and complements
  CODE -> gc_refarray (28 + 28 + 31 units of 50 fF on SNS, EXC driver, BRG switches, BTOP driver)
  SNS  -> gc_integrator (folded-cascode OTA, Cf, reset T-switch) -> VINT
- VINT -> gc_sample_hold (flip-around on 4 pF, two-stage buffer) -> VOUT -> ADC 2 pF
+ VINT -> gc_sample_hold (flip-around on 4 pF, two-stage buffer, 16 pF reset-phase load) -> VOUT -> ADC 2 pF
  EN, CLK, MODE -> gc_sequencer -> BIAS_EN, AGND_EN, HOLD, READY, BRIDGE_EN, BRG_HOLD
 ```
 
@@ -45,59 +45,59 @@ The integrator core (gc_integrator: OTA, Cf and reset switch) is drawn by layout
 
 ## Results
 
-The figures come from the `.ci/run` of commit 3ce17d1 on a fresh clone, which makes the same two `signoff run`s as `make signoff`; the commits after it change only documents. The gibbous_cap spec check met 36 of 36 rows in 2873 s on 8 cores and its five planted faults were caught in 1756 s, both configurations ended SIGNOFF PASS, and the whole run took 4655 s. The integrator core is simulated as its Magic extraction and every other block as its schematic; signoff labels such figures "on the schematic" because the other blocks are schematic. The noise figures are estimates from .noise analyses of each frozen state (doc/design_notes.rst), referred to the input with the charge gain that the noise bench measures, because ngspice has no periodic noise analysis. On this machine the whole macro simulates at about 11.5 s of CPU per simulated microsecond (the sweep, 39 us, took 7.5 minutes at tt beside other runs), and the longest decks are the model bench (two macro decks beside four block decks, 9 to 12 minutes a corner) and the settle bench.
+The figures come from the `.ci/run` of commit 0fecd0b on a fresh clone, which makes the same two `signoff run`s as `make signoff`; the commits after it change only documents, plots and the text of rows. The gibbous_cap spec check met 36 of 36 rows in 2738 s on 8 cores and its five planted faults were caught in 1884 s, both configurations ended SIGNOFF PASS, and the whole run took 4665 s. The integrator core is simulated as its Magic extraction and every other block as its schematic; signoff labels such figures "on the schematic" because the other blocks are schematic. The noise figures are estimates from .noise analyses of each frozen state (doc/design_notes.rst), referred to the input with the charge gain that the noise bench measures, because ngspice has no periodic noise analysis. On this machine the whole macro simulates at about 11.5 s of CPU per simulated microsecond (the sweep, 39 us, took 7.5 minutes at tt beside other runs), and the longest decks are the model bench (two macro decks beside four block decks, 9 to 12 minutes a corner) and the settle bench.
 
 | row | figure | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|---|
-| code_step | sweep.step_error_pct | -2.10 % | -2.04 % | -2.58 % | within 3 % |
-| read_typ | sweep.dnl_lsb | 0.0010 LSB | | | 0.5 LSB at tt |
+| code_step | sweep.step_error_pct | -2.11 % | -2.04 % | -2.59 % | within 3 % |
+| read_typ | sweep.dnl_lsb | 0.0013 LSB | | | 0.5 LSB at tt |
 | read_corners | sweep.min_step_lsb | 0.978 LSB | 0.974 LSB | 0.964 LSB | at least 0.5 LSB |
-| inl (stretch) | sweep.inl_pct | 0.016 % | | | 0.5 % at tt |
-| offset | offset.offset_mv | 5.73 mV, mean magnitude plus 3 sigma of 30 samples | | | 70 mV at tt |
-| settling | settle.error_uv | 10.6 uV | 12.1 uV | 23.4 uV | 1000 uV |
+| inl (stretch) | sweep.inl_pct | 0.017 % | | | 0.5 % at tt |
+| offset | offset.offset_mv | 5.70 mV, mean magnitude plus 3 sigma of 30 samples | | | 70 mV at tt |
+| settling | settle.error_uv | 9.9 uV | 10.8 uV | 23.0 uV | 1000 uV |
 | startup | startup.time_us | 7.97 us | 7.97 us | 7.97 us | 10 us |
-| noise | noise.input_ff | 0.901 fF | 0.854 fF | 0.951 fF | 1 fF |
+| noise | noise.input_ff | 0.727 fF | 0.739 fF | 0.762 fF | 1 fF |
 | active_current | supply.active_ua | 511 uA | | | 1000 uA at tt |
-| sleep_current | supply.sleep_na | 113 nA | | | 1000 nA at tt |
-| sleep_current_hot (stretch) | supply.sleep_na | | | 1960 nA | 10000 nA |
-| ota_stability | loop.ota_pm_deg | 76.3 deg | 92.9 deg | 67.5 deg | 60 deg |
-| agnd_stability | loop.agnd_pm_deg | 63.7 deg | 63.5 deg | 65.2 deg | 60 deg |
-| buffer_stability | loop.buffer_pm_deg | 86.7 deg | 89.4 deg | 81.2 deg | 60 deg |
-| model_gain | model.gain_error_pct | +0.023 % | -0.005 % | -0.007 % | within 2 % |
+| sleep_current | supply.sleep_na | 114 nA | | | 1000 nA at tt |
+| sleep_current_hot (stretch) | supply.sleep_na | | | 1969 nA | 10000 nA |
+| ota_stability | loop.ota_pm_deg | 79.3 deg | 83.4 deg | 76.4 deg | 60 deg |
+| agnd_stability | loop.agnd_pm_deg | 63.7 deg | 63.5 deg | 64.7 deg | 60 deg |
+| buffer_stability | loop.buffer_pm_deg | 86.6 deg | 89.2 deg | 81.0 deg | 60 deg |
+| model_gain | model.gain_error_pct | +0.023 % | -0.006 % | -0.002 % | within 2 % |
 | sequencer_bench | seq_bench.failures | 0 | | | 0 |
 | sequencer_reset | seq_reset.unknown_outputs | 0 | | | 0 |
 | sequencer_route | seq_flow.route_violations | 0 | | | 0 |
 | sequencer_slack | seq_flow.worst_slack_ns | 0.128 ns | | | at least 0 |
 | leak_inm (own) | settle.leak_inm_na | 0.0002 nA | 0.0016 nA | 0.130 nA | 0.25 nA |
-| overrange_recovery (own) | history.recovery_error_uv | 15.2 uV | 56.6 uV | 42.3 uV | 1000 uV |
-| hold_settling (own) | settle.hold_error_uv | 0.08 uV | 0.06 uV | 0.44 uV | 1000 uV |
+| overrange_recovery (own) | history.recovery_error_uv | 19.2 uV | 60.4 uV | 39.4 uV | 1000 uV |
+| hold_settling (own) | settle.hold_error_uv | 0.06 uV | 0.05 uV | 0.47 uV | 1000 uV |
 | code_step_mismatch (own) | gain_mc.step_error_pct | -2.25 % worst of 30 samples | | | within 3 % at tt |
-| code_change_hold (own) | code_timing.change_error_uv | 0.3 uV | 0.2 uV | 0.1 uV | 100 uV |
+| code_change_hold (own) | code_timing.change_error_uv | 0.1 uV | 0.2 uV | 0.3 uV | 100 uV |
 | noise_method (own) | ktc.error_pct | 1.9 % | 1.6 % | 1.7 % | within 10 % |
 | model_code_step (own) | model.model_step_error_pct | -2.08 % | -2.05 % | -2.59 % | within 3 % |
-| model_code8 (own) | model.code8_error_mv | 0.59 mV | 0.07 mV | 0.91 mV | 2 mV |
-| model_bridge_gain (own) | model.bridge_gain_error_pct | +0.165 % | +0.114 % | -0.021 % | within 2 % |
+| model_code8 (own) | model.code8_error_mv | 0.56 mV | 0.07 mV | 0.81 mV | 2 mV |
+| model_bridge_gain (own) | model.bridge_gain_error_pct | +0.165 % | +0.114 % | -0.019 % | within 2 % |
 
 The bridge mode's own rows, from the same run:
 
 | row | figure | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|---|
-| bridge_gain (own) | bridge.gain_error_pct | -2.21 % | -2.20 % | -2.47 % | within 3 % |
-| bridge_linearity (own) | bridge.inl_pct | 0.019 % | | | 0.5 % at tt |
-| bridge_offset (own) | bridge_offset.offset_mv | 3.51 mV, mean magnitude plus 3 sigma of 30 samples | | | 20 mV at tt |
-| bridge_settling (own) | bridge_settle.error_uv | 42.6 uV | 68.0 uV | 79.3 uV | 1000 uV |
-| bridge_kick (own) | bridge_settle.brg_kick_uv | 73.3 uV | 99.1 uV | 55.0 uV | 100 uV |
+| bridge_gain (own) | bridge.gain_error_pct | -2.20 % | -2.20 % | -2.44 % | within 3 % |
+| bridge_linearity (own) | bridge.inl_pct | 0.014 % | | | 0.5 % at tt |
+| bridge_offset (own) | bridge_offset.offset_mv | 3.48 mV, mean magnitude plus 3 sigma of 30 samples | | | 20 mV at tt |
+| bridge_settling (own) | bridge_settle.error_uv | 49.2 uV | 55.4 uV | 82.6 uV | 1000 uV |
+| bridge_kick (own) | bridge_settle.brg_kick_uv | 53.6 uV | 71.3 uV | 40.3 uV | 100 uV |
 | bridge_wakeup (own) | bridge_startup.time_us | 7.97 us | 7.97 us | 7.97 us | 10 us |
 | bridge_open (own) | bridge_startup.open_vout_v | 1.9 mV | 1.8 mV | 5.0 mV | 0.2 V |
-| bridge_noise (own) | bridge_noise.noise_ohm | 13.7 ohm | 11.9 ohm | 16.0 ohm | 20 ohm |
+| bridge_noise (own) | bridge_noise.noise_ohm | 11.0 ohm | 10.2 ohm | 12.8 ohm | 20 ohm |
 | bridge_active_current (own) | bridge.active_ua | 536 uA | | | 1000 uA at tt |
-| bridge_sleep_current (own) | supply.sleep_na at bridge_mode = 1 | 112 nA | | | 1000 nA at tt |
+| bridge_sleep_current (own) | supply.sleep_na at bridge_mode = 1 | 114 nA | | | 1000 nA at tt |
 
-The settle bench reads code 0 after code 0, code 16 after code 0 and code 0 after code 16, each after two whole conversions at 500 kS/s, against the same conversion with its integrate half lengthened to 10 us and the INM leakage ramp removed, and the row takes the worst. The history bench clips VOUT at either end for two conversions with a sensor beyond the code range, then reads the first in-range conversion the same way. The bridge settle bench does the same at the two window ends (code 16 at Rs = 68 kohm after code 0 at 15 kohm, and back) and also lengthens each read conversion's reset half, so BRG's kick is taken against BRG settled with the plates on it. model_gain is the least-squares slope of the model's 17-code transfer against the transistors', and model_code8 their difference at code 8; model_bridge_gain compares the slopes of the model's and the transistors' bridge reads at Rs = 15, 22 and 34 kohm at code 0. The sequencer's flip-flops clock while EN is low. Of the 1960 nA power-down current at fast_hot, about 413 nA is the off leakage of BTOP's 80 um PMOS (a one-device .op at ff, 100 C). The code step and the bridge gain carry about -1.3 % from the extracted core alone: Magic finds 16.1 fF from INM to FB beyond the drawn Cf units, which the schematic reference array does not carry (doc/design_notes.rst splits it). The crossing corners, run outside CI, are recorded in doc/crossings.rst, and doc/datasheet.rst gives the datasheet.
+The settle bench reads code 0 after code 0, code 16 after code 0 and code 0 after code 16, each after two whole conversions at 500 kS/s, against the same conversion with its integrate half lengthened to 10 us and the INM leakage ramp removed, and the row takes the worst. The history bench clips VOUT at either end for two conversions with a sensor beyond the code range, then reads the first in-range conversion the same way. The bridge settle bench does the same at the two window ends (code 16 at Rs = 60 kohm after code 0 at 15 kohm, and back) and also lengthens each read conversion's reset half, so BRG's kick is taken against BRG settled with the plates on it. model_gain is the least-squares slope of the model's 17-code transfer against the transistors', and model_code8 their difference at code 8; model_bridge_gain compares the slopes of the model's and the transistors' bridge reads at Rs = 15, 22 and 34 kohm at code 0. The sequencer's flip-flops clock while EN is low. Of the 1969 nA power-down current at fast_hot, about 413 nA is the off leakage of BTOP's 80 um PMOS (a one-device .op at ff, 100 C). The code step and the bridge gain carry about -1.3 % from the extracted core alone: Magic finds 16.1 fF from INM to FB beyond the drawn Cf units, which the schematic reference array does not carry (doc/design_notes.rst splits it). The crossing corners, run outside CI, are recorded in doc/crossings.rst, and doc/datasheet.rst gives the datasheet.
 
-The OTA keeps its output branch at every corner and crossing: on the one-block schematic bench (`make blocks`, or `python3 -m gibbous.blockbench gc_integrator CORNER`) each cascode carries at least 9.0 uA over the whole output range, the slew current is at least 19.9 uA, the tail current moves at most 5.2 % over its drain voltage, and the reset loop has at least 65.4 deg.
+The OTA keeps its output branch at every corner and crossing: on the one-block schematic bench (`make blocks`, or `python3 -m gibbous.blockbench gc_integrator CORNER`) each cascode carries at least 9.0 uA over the whole output range, the slew current is at least 19.9 uA, the tail current moves at most 5.2 % over its drain voltage, and the reset loop, with the reset-phase load, has at least 75.9 deg.
 
-The drawn core (`signoff run signoff/gc_integrator.toml` in the same run, extracted): 0 DRC errors, LVS match, and a loop phase margin of 69.7 deg at tt, 71.7 deg at slow_cold and 65.0 deg at fast_hot in its own bench (core_stability), the worst of the reset loop and the integrate loop at the reset level and at both ends of the output range. It is 210.0 x 114.2 um. The input pair, the NMOS mirror and the fold sources are interdigitated with a dummy finger at each end, the VSS column runs between the INM and FB columns, and the 24 Cf units sit in a ring of 24 dummy units with both plates on VSS. The planted layout fault (tests/faults/cf_unit_open.patch, four Cf units left off INM) is caught by LVS. `python3 layout/picture.py` draws doc/gc_integrator_layout.png.
+The drawn core (`signoff run signoff/gc_integrator.toml` in the same run, extracted): 0 DRC errors, LVS match, and a loop phase margin of 77.5 deg at tt, 77.5 deg at slow_cold and 75.3 deg at fast_hot in its own bench (core_stability), with the 4 pF hold input and the reset-phase load, the worst of the reset loop and the integrate loop at the reset level and at both ends of the output range. It is 210.0 x 114.2 um. The input pair, the NMOS mirror and the fold sources are interdigitated with a dummy finger at each end, the VSS column runs between the INM and FB columns, and the 24 Cf units sit in a ring of 24 dummy units with both plates on VSS. The planted layout fault (tests/faults/cf_unit_open.patch, four Cf units left off INM) is caught by LVS. `python3 layout/picture.py` draws doc/gc_integrator_layout.png.
 
 ![gc_integrator layout](doc/gc_integrator_layout.png)
 
@@ -119,11 +119,27 @@ Each configuration also applies its planted faults, patches under tests/faults/ 
 
 ## Set-up and use
 
-On a fresh machine with the kit, ngspice, KLayout, Magic, netgen and signoff installed:
+The runs need these tools on PATH and these variables. `.ci/run` checks every one of them before anything else and names each one that is missing.
 
-    make signoff    # the main job: the core's layout, then signoff run on each configuration
-    make test       # the tests: pytest, then the whole signoff run
+| tool or variable | used for |
+|---|---|
+| ngspice | every bench, the model's block decks, `make blocks` and `make gmid` |
+| KLayout (klayout) | the core's layout from the kit's PCells, and its DRC |
+| Magic (magic), netgen | the core's extraction and LVS |
+| Icarus Verilog (iverilog, vvp) | the sequencer's benches and the real-number model |
+| Yosys (yosys) | the sequencer's netlist and reset test |
+| OpenROAD (openroad) | the sequencer's slack report |
+| signoff | sign-off |
+| git, patch, make | the planted faults and the Makefile (`.ci/run` installs patch and make with apt-get where they are missing) |
+| PDK_ROOT | the folder that holds ihp-sg13g2 |
+| FLOW_HOME | the OpenROAD flow's Makefile, which takes the sequencer to detailed routing with its own openroad and yosys (OPENROAD_EXE and YOSYS_EXE can name others) |
+| PYTHON_EXE | the flow's Python, which must import yaml. When it is unset, signoff sets it to its own Python. |
 
-Other targets: `make gmid` (gm/ID tables), `make blocks` (the one-block benches), `make crossings` (the crossing corners), `make model-records` (the model's 17-code transfer and supply ratio at each corner, into build/model/) and `make datasheet` (the datasheet's plots from the last signoff run; it needs matplotlib).
+The Python code needs Python 3.11 or newer (for tomllib) with numpy, gdstk and pytest. `.ci/run` makes a virtual environment in build/venv from the python3 it finds on PATH and installs the three packages into it, because Debian's own Python (3.13 on Debian 13) refuses pip outside a virtual environment. Where that Python lacks venv, python3-venv is installed with apt-get first. build/venv/bin then goes first on PATH, so the bare `python3` of the Makefile and of the signoff configurations runs in the virtual environment. The script also works with an empty HOME, with no standard input and under `env -i` with only PATH, PDK_ROOT, FLOW_HOME, PYTHON_EXE and CI set.
 
-.ci/run installs numpy, scipy, pytest and gdstk and runs `make test`.
+On a fresh machine, run these from the project's root as root (apt-get needs it):
+
+    bash .ci/run                                   # the tests: the tool checks, build/venv, signoff/pending, then make test
+    PATH=$PWD/build/venv/bin:$PATH make signoff    # the main job: the core's layout, then signoff run on each configuration
+
+With build/venv/bin first on PATH, `make test` (pytest, then the whole signoff run) and `make signoff` work on their own. Other targets are `make gmid` (gm/ID tables), `make blocks` (the one-block benches), `make crossings` (the crossing corners), `make model-records` (the model's 17-code transfer and supply ratio at each corner, into build/model/) and `make datasheet` (the datasheet's plots from the last signoff run). The datasheet needs matplotlib, which the virtual environment does not carry because CI does not draw plots.
