@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := signoff/gibbous_cap.toml signoff/gc_integrator.toml
 BLOCK_CORNERS ?= tt slow_cold fast_hot
 
-.PHONY: signoff test layout gmid crossings blocks model-records datasheet sequencer-netlist
+.PHONY: signoff test layout gmid crossings blocks model-records characterize datasheet area sequencer-netlist
 
 layout:
 	$(PYTHON) layout/gc_integrator.py
@@ -27,8 +27,14 @@ model-records: layout
 	signoff sim signoff/gibbous_cap.toml model --corner tt,slow_cold,fast_hot -j 1 --out build/model/signoff
 	$(PYTHON) -m gibbous.model_records build/model/signoff
 
-datasheet:
+characterize: layout
+	signoff sim signoff/gibbous_cap.toml startup psrr timing inputs --corner tt,slow_cold,fast_hot -j 3 --out build/characterize
+
+datasheet: layout
 	$(PYTHON) -m gibbous.datasheet
+
+area: layout
+	$(PYTHON) -m gibbous.area
 
 sequencer-netlist:
 	$(PYTHON) rtl/seq/netlist.py

@@ -1,69 +1,191 @@
-"""Datasheet plots from the last signoff run: held output against code and against the bridge's Rs, and average current against sample interval."""
+"""Datasheet tables and plots from a signoff run of the macro and a characterisation run."""
 
+import argparse
+import glob
+import math
 import os
 import re
 import sys
+import tomllib
+from pathlib import Path
 
 import numpy as np
 
-RUN = os.path.join("build", "signoff", "gibbous_cap", "spec")
+ROOT = Path(__file__).resolve().parents[1]
+SPEC_RUN = ROOT / "build" / "signoff" / "gibbous_cap" / "spec"
+CHARACTERIZE_RUN = ROOT / "build" / "characterize" / "spec"
+LIMITS = ROOT / "signoff" / "gibbous_cap.limits.toml"
+DOC = ROOT / "doc"
 CORNERS = ("tt", "slow_cold", "fast_hot")
-CURRENT_CORNERS = ("tt", "fast_hot")
+CODES = 17
+STEP_CODES = 16
+UNIT_FF = 50.0
+SENSOR_PF = 3.2
 
-# From EN to the first sample that READY marks, at the worst phase of EN against CLK
-WAKE_SECONDS = 8e-6
+# linear range of the integrator and the hold buffer
+OUTPUT_LOW_V = 0.17
+OUTPUT_TOP_MARGIN_V = 0.20
 
-# The AGND precharge divider draws about 240 uA for 1.5 us at each wake-up
-# (gc_agnd one-block bench, schematic), on top of the converting current.
-PRECHARGE_COULOMBS = 240e-6 * 1.5e-6
+# The ADC takes the sample that READY marks 20 ns before the CLK fall that follows READY.
+SAMPLE_LEAD_S = 20e-9
+HALF_PERIOD_S = 1e-6
+IREF_A = 10e-6
 
-# The supply bench's active figure is VDD alone, so the reference current into IREF
-# is added for the time awake. In power-down the sleep figure already holds IREF.
-REFERENCE_AMPS = 10e-6
-
-INTERVALS = np.logspace(np.log10(20e-6), 0, 61)
+DUTY = np.logspace(-6, 0, 61)
 
 
-def average_current(active, sleep, interval, wake=WAKE_SECONDS, precharge=PRECHARGE_COULOMBS,
-                    reference=REFERENCE_AMPS):
-    """Average current in A from VDD and IREF when the macro wakes, takes one sample and sleeps again every interval."""
-    interval = np.asarray(interval, dtype=float)
-    if active <= 0 or sleep < 0 or reference < 0 or np.any(interval < wake):
-        raise ValueError(f"bad current inputs: active {active}, sleep {sleep}, reference {reference}, "
-                         f"shortest interval {interval.min()}")
-    on_charge = (active + reference) * wake + precharge
-    return sleep + (on_charge - sleep * wake) / interval
+# reading runs
+
+def read_corners(path=LIMITS):
+    """Process, supply and temperature of each corner, from the configuration's limits."""
+    with open(path, "rb") as handle:
+        corners = {corner["name"]: corner for corner in tomllib.load(handle).get("corner", [])}
+    missing = [name for name in CORNERS if name not in corners]
+    if missing:
+        raise ValueError(f"{path}: no corner {', '.join(missing)}")
+    return corners
+
+
+def corner_label(corner):
+    return f"{corner['name']} ({corner['process']}, {corner['vdd']:.2f} V, {corner['temp']:g} C)"
 
 
 def read_figure(log, name):
     with open(log) as handle:
-        found = re.findall(rf"^{re.escape(name)} = ([-+0-9.eE]+)\s*$", handle.read(), re.MULTILINE)
+        found = re.findall(rf"^{re.escape(name)} = ([-+0-9.eE]+|nan|inf)\s*$", handle.read(), re.MULTILINE)
     if not found:
         raise ValueError(f"{log}: no {name}")
-    return float(found[-1])
+    value = float(found[-1])
+    if not math.isfinite(value):
+        raise ValueError(f"{log}: {name} is {found[-1]}")
+    return value
+
+
+def figure(run, bench, corner, name):
+    return read_figure(Path(run) / bench / corner / "run.log", name)
+
+
+def sample_figures(run, bench, corner, name):
+    """One figure from every mismatch sample of a bench, in sample order."""
+    folders = glob.glob(str(Path(run) / bench / f"{corner}_sample_*"))
+    if not folders:
+        raise ValueError(f"{run}: no mismatch samples of {bench} at {corner}")
+    folders.sort(key=lambda folder: int(folder.rsplit("_", 1)[1]))
+    return np.array([read_figure(Path(folder) / "run.log", name) for folder in folders])
 
 
 def read_samples(path):
     values = np.loadtxt(path, ndmin=2)[:, -1]
-    if values.shape != (17,) or not np.all(np.isfinite(values)):
-        raise ValueError(f"{path}: expected 17 held samples")
+    if values.shape != (CODES,) or not np.all(np.isfinite(values)):
+        raise ValueError(f"{path}: expected {CODES} held samples")
     return values
 
 
-def plot_held_output(run, target):
-    import matplotlib
+def sweep_held(run, corner):
+    return read_samples(Path(run) / "sweep" / corner / "sweep_samples.txt")
+
+
+# figures a customer designs with
+
+def linearity(held):
+    """Code step in V, and INL and DNL of each code in LSB of the best-fit step."""
+    held = np.asarray(held, dtype=float)
+    if held.shape != (CODES,) or not np.all(np.isfinite(held)):
+        raise ValueError(f"expected {CODES} finite held samples")
+    codes = np.arange(CODES)
+    step, intercept = np.polyfit(codes, held, 1)
+    if step <= 0:
+        raise ValueError("the held output does not rise with the code")
+    inl = (held - (step * codes + intercept)) / step
+    dnl = np.diff(held) / step - 1.0
+    return step, inl, dnl
+
+
+def sensor_range_pf(held, step, vdd, code):
+    """Sensor capacitances that keep the held output inside the linear range at one code."""
+    per_pf = step / (UNIT_FF * 1e-3)
+    top = vdd - OUTPUT_TOP_MARGIN_V
+    return SENSOR_PF + (held[code] - top) / per_pf, SENSOR_PF + (held[code] - OUTPUT_LOW_V) / per_pf
+
+
+def offset_statistic(samples_mv):
+    samples_mv = np.asarray(samples_mv, dtype=float)
+    if samples_mv.size < 2:
+        raise ValueError("an offset statistic needs at least two samples")
+    return abs(samples_mv.mean()), samples_mv.std(ddof=1)
+
+
+def awake(wake_charge, ready_delay, active, sleep):
+    """Time awake and charge of one wake-up that ends once the ADC has taken the sample READY marks."""
+    if wake_charge <= 0 or ready_delay <= 0 or active <= 0 or sleep < 0:
+        raise ValueError(f"bad wake-up inputs: charge {wake_charge}, READY {ready_delay}, active {active}, "
+                         f"sleep {sleep}")
+    tail = HALF_PERIOD_S - SAMPLE_LEAD_S
+    return ready_delay + tail, wake_charge + (active + IREF_A) * tail
+
+
+def average_current(duty, on_time, on_charge, sleep):
+    """Average current from VDD and IREF at each duty cycle, awake time over sample interval."""
+    duty = np.asarray(duty, dtype=float)
+    if np.any(duty <= 0) or np.any(duty > 1):
+        raise ValueError("a duty cycle lies outside (0, 1]")
+    interval = on_time / duty
+    return on_charge / interval + sleep * (1.0 - duty)
+
+
+# plots
+
+def pyplot():
+    try:
+        import matplotlib
+    except ImportError:
+        raise SystemExit("datasheet: matplotlib is missing, and make datasheet draws its plots with it; "
+                         "install it in the Python that make uses (python3 -m pip install matplotlib)")
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
-    for corner in CORNERS:
-        held = read_samples(os.path.join(run, "sweep", corner, "sweep_samples.txt"))
-        axes.plot(np.arange(17), held, marker="o", markersize=3, label=corner)
+    return plt
+
+
+def plot_held_output(run, corners, target):
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=(5.5, 3.8), dpi=100)
+    codes = np.arange(CODES)
+    for index, name in enumerate(CORNERS):
+        colour = f"C{index}"
+        vdd = corners[name]["vdd"]
+        axes.plot(codes, sweep_held(run, name), marker="o", markersize=3, color=colour, label=corner_label(corners[name]))
+        axes.axhline(vdd / 2, color=colour, linestyle=":", linewidth=0.8)
+        axes.axhline(vdd - OUTPUT_TOP_MARGIN_V, color=colour, linestyle="--", linewidth=0.8)
+    axes.axhline(OUTPUT_LOW_V, color="black", linestyle="--", linewidth=0.8)
+    axes.text(0.2, OUTPUT_LOW_V + 0.012, "linear range, bottom", fontsize=7)
+    axes.text(0.2, corners["tt"]["vdd"] - OUTPUT_TOP_MARGIN_V + 0.012, "linear range, top (VDD - 0.2 V)", fontsize=7)
+    axes.text(10.5, corners["tt"]["vdd"] / 2 - 0.04, "AGND = VDD/2 (dotted)", fontsize=7)
     axes.set_xlabel("CODE (reference 2.8 pF + CODE x 50 fF)")
     axes.set_ylabel("held VOUT (V)")
-    axes.set_title("3.2 pF sensor, extracted core")
+    axes.set_title("3.2 pF sensor, extracted core", fontsize=9)
+    axes.set_ylim(0.0, max(corner["vdd"] for corner in corners.values()))
     axes.grid(True, alpha=0.3)
-    axes.legend()
+    axes.legend(fontsize=7, loc="upper left")
+    figure.tight_layout()
+    figure.savefig(target)
+    plt.close(figure)
+
+
+def plot_linearity(run, corners, target):
+    plt = pyplot()
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 4.2), dpi=100, sharex=True)
+    for name in CORNERS:
+        _, inl, dnl = linearity(sweep_held(run, name))
+        upper.plot(np.arange(CODES), inl, marker="o", markersize=3, label=corner_label(corners[name]))
+        lower.plot(np.arange(1, CODES), dnl, marker="o", markersize=3)
+    upper.set_ylabel("INL (LSB)")
+    lower.set_ylabel("DNL (LSB)")
+    lower.set_xlabel("CODE")
+    upper.set_title("against the best-fit line of each corner, 3.2 pF sensor, extracted core", fontsize=9)
+    for axes in (upper, lower):
+        axes.grid(True, alpha=0.3)
+    upper.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(target)
     plt.close(figure)
@@ -76,63 +198,300 @@ def read_bridge(path):
     return bridge.read_samples(path)
 
 
-def plot_bridge_output(run, target):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
+def plot_bridge_output(run, corners, target):
+    plt = pyplot()
     figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
-    for corner, colour in zip(CORNERS, ("C0", "C1", "C2")):
-        codes, rs_kohm, held = read_bridge(os.path.join(run, "bridge", corner, "bridge_samples.txt"))
+    for index, name in enumerate(CORNERS):
+        codes, rs_kohm, held = read_bridge(Path(run) / "bridge" / name / "bridge_samples.txt")
         for code, marker in ((0, "o"), (16, "s")):
             chosen = codes == code
             if not np.any(chosen):
-                raise ValueError(f"{corner}: no bridge read at code {code}")
-            axes.plot(rs_kohm[chosen], held[chosen], marker=marker, markersize=3, color=colour,
-                      label=f"{corner}, code {code}")
+                raise ValueError(f"{name}: no bridge read at code {code}")
+            label = f"{corner_label(corners[name])}, code {code}" if code == 0 else f"{name}, code {code}"
+            axes.plot(rs_kohm[chosen], held[chosen], marker=marker, markersize=3, color=f"C{index}", label=label)
     axes.set_xlabel("Rs (kohm), Rr = 22 kohm")
     axes.set_ylabel("held VOUT (V)")
-    axes.set_title("bridge mode, 5 pF on BRG, extracted core")
+    axes.set_title("bridge mode, 5 pF on BRG, extracted core", fontsize=9)
     axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
+    axes.legend(fontsize=6)
     figure.tight_layout()
     figure.savefig(target)
     plt.close(figure)
 
 
-def plot_supply_current(run, target):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+def wake_inputs(spec_run, characterize_run, name):
+    """Wake charge, READY delay of the same EN phase, and active and power-down current at one corner."""
+    charge = figure(characterize_run, "startup", name, "wake_charge_nc") * 1e-9
+    phases = {phase: figure(characterize_run, "startup", name, f"wake_charge_{phase}_nc") for phase in ("early", "late")}
+    worse = max(phases, key=phases.get)
+    ready = figure(characterize_run, "startup", name, f"ready_{worse}_us") * 1e-6
+    active = figure(spec_run, "supply", name, "active_ua") * 1e-6
+    sleep = figure(spec_run, "supply", name, "sleep_na") * 1e-9
+    return charge, ready, active, sleep
 
-    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+
+def plot_average_current(spec_run, characterize_run, corners, target):
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=(5.5, 3.8), dpi=100)
     rows = []
-    for corner in CURRENT_CORNERS:
-        log = os.path.join(run, "supply", corner, "run.log")
-        active = read_figure(log, "active_ua") * 1e-6
-        sleep = read_figure(log, "sleep_na") * 1e-9
-        current = average_current(active, sleep, INTERVALS)
-        axes.loglog(INTERVALS, current * 1e6, label=corner)
-        rows.append((corner, active, sleep, average_current(active, sleep, [20e-6, 1e-3, 1.0])))
-    axes.set_xlabel("sample interval (s)")
+    on_times = []
+    for name in CORNERS:
+        charge, ready, active, sleep = wake_inputs(spec_run, characterize_run, name)
+        on_time, on_charge = awake(charge, ready, active, sleep)
+        on_times.append(on_time)
+        axes.loglog(DUTY, average_current(DUTY, on_time, on_charge, sleep) * 1e6, label=corner_label(corners[name]))
+        rows.append((name, charge, ready, on_time, on_charge, active, sleep))
+    axes.set_xlabel("duty cycle (time awake / sample interval)")
     axes.set_ylabel("average current, VDD and IREF (uA)")
-    axes.set_title("one sample per wake-up")
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend()
+    axes.legend(fontsize=7)
+
+    # second axis: the sample interval at the typical corner's awake time
+    on_time = on_times[0]
+    top = axes.secondary_xaxis("top", functions=(lambda duty: on_time / np.maximum(duty, 1e-12),
+                                                  lambda interval: on_time / np.maximum(interval, 1e-12)))
+    top.set_xlabel(f"sample interval (s), one sample per wake-up, {on_time * 1e6:.2f} us awake (tt)", fontsize=8)
     figure.tight_layout()
     figure.savefig(target)
     plt.close(figure)
     return rows
 
 
-def main():
-    run = sys.argv[1] if len(sys.argv) > 1 else RUN
-    plot_held_output(run, os.path.join("doc", "held_output.png"))
-    plot_bridge_output(run, os.path.join("doc", "bridge_output.png"))
-    for corner, active, sleep, points in plot_supply_current(run, os.path.join("doc", "supply_current.png")):
-        print(f"{corner}: active {active * 1e6:.1f} uA plus {REFERENCE_AMPS * 1e6:.0f} uA into IREF, "
-              f"sleep {sleep * 1e9:.1f} nA, average at 20 us, 1 ms, 1 s: "
-              + ", ".join(f"{value * 1e6:.4g} uA" for value in points))
+def read_timing(path):
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 100 or data.shape[1] < 2:
+        raise ValueError(f"{path}: too few points for a timing diagram")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: a point is not a number")
+    return data
+
+
+TIMING_TRACES = ("en", "clk", "rst", "int", "she", "ready", "vout")
+
+
+def plot_timing(characterize_run, corners, target, corner="tt"):
+    plt = pyplot()
+    data = read_timing(Path(characterize_run) / "timing" / corner / "timing_waveform.txt")
+    time_us = data[:, 0] * 1e6
+    if data.shape[1] != 1 + len(TIMING_TRACES):
+        raise ValueError(f"timing waveform: expected {1 + len(TIMING_TRACES)} columns, found {data.shape[1]}")
+    vdd = corners[corner]["vdd"]
+    figure, axes = plt.subplots(len(TIMING_TRACES), 1, figsize=(6.5, 5.2), dpi=100, sharex=True)
+    for index, (trace, ax) in enumerate(zip(TIMING_TRACES, axes)):
+        values = data[:, 1 + index]
+        ax.plot(time_us, values, linewidth=0.9, color="C3" if trace == "vout" else "C0")
+        ax.set_ylabel(trace.upper(), rotation=0, ha="right", va="center", fontsize=8)
+        ax.set_yticks([] if trace != "vout" else [0.3, 0.6, 0.9])
+        ax.set_ylim((-0.1 * vdd, 1.1 * vdd) if trace != "vout" else (0.1, vdd - 0.1))
+        ax.grid(True, axis="x", alpha=0.3)
+        ax.tick_params(labelsize=7)
+    axes[-1].set_xlabel(f"time (us), {corner_label(corners[corner])}, codes 0 and 16 alternating", fontsize=8)
+    figure.tight_layout(h_pad=0.1)
+    figure.savefig(target)
+    plt.close(figure)
+
+
+# tables
+
+def spread(values):
+    values = [value for value in values if value is not None]
+    return min(values), max(values)
+
+
+def number(value, digits=3):
+    if value is None:
+        return ""
+    return f"{value:.{digits}g}" if abs(value) >= 1e-3 or value == 0 else f"{value:.2e}"
+
+
+def list_table(title, header, rows, widths=None):
+    lines = [f".. list-table:: {title}".rstrip(), "   :header-rows: 1"]
+    if widths:
+        lines.append(f"   :widths: {' '.join(str(width) for width in widths)}")
+    lines.append("")
+    for row in [header, *rows]:
+        for position, cell in enumerate(row):
+            lines.append(f"   {'*' if position == 0 else ' '} - {cell}")
+    return "\n".join(lines) + "\n"
+
+
+def characteristic(name, conditions, values, unit, source, digits=3, typical=None):
+    """One row: minimum, typical and maximum over the corners."""
+    low, high = spread(values.values())
+    typical = values.get("tt") if typical is None else typical
+    return [name, conditions, number(low, digits), number(typical, digits), number(high, digits), unit, source]
+
+
+def electrical_rows(spec_run, characterize_run, corners, names):
+    spec, characterize = names
+    rows = []
+    vdd = {name: corners[name]["vdd"] for name in CORNERS}
+
+    held = {name: sweep_held(spec_run, name) for name in CORNERS}
+    fits = {name: linearity(held[name]) for name in CORNERS}
+    cf = {name: figure(spec_run, "model", name, "cf_ff") for name in CORNERS}
+    agnd = {name: figure(spec_run, "model", name, "agnd_v") for name in CORNERS}
+    gain = {name: 1e3 * (vdd[name] - agnd[name]) / cf[name] for name in CORNERS}
+    rows.append(characteristic("conversion gain, sensor to VOUT", "(VDD - AGND)/Cf, Cf from the block run",
+                               gain, "mV/fF", f"model bench block runs, {spec}"))
+    rows.append(characteristic("code step", "3.2 pF sensor, best-fit slope over 17 codes",
+                               {name: 1e3 * fits[name][0] for name in CORNERS}, "mV", f"sweep, {spec}"))
+    rows.append(characteristic("code step error against 25 mV x VDD/1.2 V", "",
+                               {name: figure(spec_run, "sweep", name, "step_error_pct") for name in CORNERS},
+                               "%", f"sweep, {spec}"))
+    rows.append(characteristic("held output at code 0", "3.2 pF sensor",
+                               {name: held[name][0] for name in CORNERS}, "V", f"sweep, {spec}"))
+    rows.append(characteristic("held output at code 16", "3.2 pF sensor",
+                               {name: held[name][-1] for name in CORNERS}, "V", f"sweep, {spec}"))
+    for code in (0, 8, 16):
+        ranges = {name: sensor_range_pf(held[name], fits[name][0], vdd[name], code) for name in CORNERS}
+        rows.append([f"readable sensor at code {code}", "VOUT inside 0.17 V to VDD - 0.2 V, every corner",
+                     number(max(low for low, _ in ranges.values())), "",
+                     number(min(high for _, high in ranges.values())), "pF", f"sweep, {spec}"])
+    rows.append(characteristic("INL", "17 codes, largest, share of span",
+                               {name: figure(spec_run, "sweep", name, "inl_pct") for name in CORNERS},
+                               "%", f"sweep, {spec}", digits=2))
+    rows.append(characteristic("INL", "17 codes, largest magnitude",
+                               {name: float(np.max(np.abs(fits[name][1]))) for name in CORNERS},
+                               "LSB", f"sweep, {spec}", digits=2))
+    rows.append(characteristic("DNL", "16 steps, largest magnitude",
+                               {name: float(np.max(np.abs(fits[name][2]))) for name in CORNERS},
+                               "LSB", f"sweep, {spec}", digits=2))
+
+    mean, sigma = offset_statistic(sample_figures(spec_run, "offset", "tt", "offset_mv"))
+    rows.append(["offset at balance, mean magnitude", "code 8, 3.2 pF sensor, 30 mismatch samples, tt",
+                 "", number(mean), "", "mV", f"offset, {spec}"])
+    rows.append(["offset at balance, sigma", "as above", "", number(sigma), "", "mV", f"offset, {spec}"])
+    rows.append(characteristic("noise, input-referred", "per sample, .noise estimate of each frozen state",
+                               {name: figure(spec_run, "noise", name, "input_ff") for name in CORNERS},
+                               "fF rms", f"noise, {spec}"))
+    rows.append(characteristic("noise at VOUT", "per sample, as above",
+                               {name: 1e-3 * figure(spec_run, "noise", name, "total_uv") for name in CORNERS},
+                               "mV rms", f"noise, {spec}"))
+    rows.append(characteristic("settling at the end of integrate", "500 kS/s, worst of three code transitions",
+                               {name: figure(spec_run, "settle", name, "error_uv") for name in CORNERS},
+                               "uV", f"settle, {spec}"))
+    rows.append(characteristic("wake-up to the first sample within 2 mV", "EN to READY's sample, worse EN phase",
+                               {name: figure(spec_run, "startup", name, "time_us") for name in CORNERS},
+                               "us", f"startup, {spec}"))
+    rows.append(characteristic("active current, VDD", "converting at 500 kS/s",
+                               {name: figure(spec_run, "supply", name, "active_ua") for name in CORNERS},
+                               "uA", f"supply, {spec}"))
+    rows.append(characteristic("power-down current, VDD and IREF", "EN low, worse of CLK running and stopped",
+                               {name: figure(spec_run, "supply", name, "sleep_na") for name in CORNERS},
+                               "nA", f"supply, {spec}"))
+    rows.append(characteristic("wake-up charge, VDD and IREF", "EN to READY, worse EN phase",
+                               {name: figure(characterize_run, "startup", name, "wake_charge_nc") for name in CORNERS},
+                               "nC", f"startup, {characterize}"))
+    rows.append(characteristic("supply rejection at balance", "code 8, VDD stepped, held VOUT - VDD/2",
+                               {name: figure(characterize_run, "psrr", name, "psrr_db") for name in CORNERS},
+                               "dB", f"psrr, {characterize}"))
+    rows.append(characteristic("IREF pin voltage", "10 uA into IREF, awake",
+                               {name: figure(characterize_run, "inputs", name, "iref_v") for name in CORNERS},
+                               "V", f"inputs, {characterize}"))
+    for pin in ("clk", "code"):
+        rows.append(characteristic(f"{pin.upper()} input threshold", "slow ramp, first gate switches",
+                                   {name: figure(characterize_run, "inputs", name, f"{pin}_vth_v") for name in CORNERS},
+                                   "V", f"inputs, {characterize}"))
+    return rows
+
+
+def timing_rows(spec_run, characterize_run, names):
+    spec, characterize = names
+    rows = []
+
+    def over_corners(bench, run, figure_name, scale=1.0):
+        return {name: scale * figure(run, bench, name, figure_name) for name in CORNERS}
+
+    ready = {}
+    for name in CORNERS:
+        delays = [figure(characterize_run, "startup", name, f"ready_{phase}_us") for phase in ("early", "late")]
+        ready[name] = delays
+    rows.append(["READY after EN rises", "either EN phase against CLK",
+                 number(min(min(pair) for pair in ready.values())), "",
+                 number(max(max(pair) for pair in ready.values())), "us", f"startup, {characterize}"])
+    for label, figure_name, conditions in (
+            ("VOUT valid after the CLK rise", "vout_valid_ns", "within 0.5 mV of the sampled value"),
+            ("VOUT held after the CLK fall", "vout_hold_ns", "still within 0.5 mV"),
+            ("RST rise after the CLK rise", "rst_delay_ns", ""),
+            ("INT rise after the CLK fall", "int_delay_ns", ""),
+            ("power-down after EN falls", "power_down_us", "supply current under 1 uA")):
+        values = over_corners("timing", characterize_run, figure_name)
+        low, high = spread(values.values())
+        unit = "us" if figure_name.endswith("_us") else "ns"
+        rows.append([label, conditions, number(low), number(values["tt"]), number(high), unit,
+                     f"timing, {characterize}"])
+    return rows
+
+
+def area_rows():
+    from gibbous import area
+
+    circuits = area.read_subcircuits(sorted(area.CELLS.glob("*.spice")))
+    if not os.environ.get("PDK_ROOT"):
+        raise ValueError("PDK_ROOT is not set, so the standard cells' sizes cannot be read")
+    standard_cells = area.read_standard_cells(Path(os.environ["PDK_ROOT"]) / area.LEF)
+    factor, rows = area.block_areas(circuits, standard_cells, area.read_drawn(area.GDS))
+    table = [[block, f"{mim / 1e6:.4f}", f"{block_area / 1e6:.4f}", "drawn" if drawn else "estimate"]
+             for block, _, mim, block_area, drawn in rows]
+    table.append(["total", "", f"{sum(row[3] for row in rows) / 1e6:.3f}", ""])
+    return factor, table
+
+
+def write_tables(spec_run, characterize_run, corners, names, current_rows, target):
+    spec, characterize = names
+    header = ["quantity", "conditions", "min", "typ (tt)", "max", "unit", "run"]
+    text = [".. Generated by python3 -m gibbous.datasheet; edit the generator, not this file.", ""]
+    text.append("Electrical characteristics\n--------------------------\n")
+    text.append("Minimum and maximum are taken over tt, slow_cold and fast_hot "
+                "(the Corners table above), typical is tt.\n")
+    text.append(list_table("", header, electrical_rows(spec_run, characterize_run, corners, names),
+                           widths=[22, 26, 8, 8, 8, 7, 21]))
+    text.append("\nTiming\n------\n")
+    text.append(list_table("", header, timing_rows(spec_run, characterize_run, names),
+                           widths=[22, 26, 8, 8, 8, 7, 21]))
+    text.append("\nAverage current\n---------------\n")
+    rows = []
+    for name, charge, ready, on_time, on_charge, active, sleep in current_rows:
+        points = [average_current(on_time / interval, on_time, on_charge, sleep) for interval in (1e-3, 1.0)]
+        rows.append([name, f"{charge * 1e9:.3g}", f"{on_time * 1e6:.3g}", f"{on_charge * 1e9:.3g}",
+                     f"{sleep * 1e9:.3g}", f"{points[0] * 1e6:.3g}", f"{points[1] * 1e6:.3g}"])
+    text.append(list_table("", ["corner", "wake charge EN to READY (nC)", "time awake (us)",
+                                "charge per wake-up (nC)", "power-down (nA)", "average at 1 ms (uA)",
+                                "average at 1 s (uA)"], rows))
+    text.append(f"\nWake charge from startup ({characterize}), active and power-down currents from supply ({spec}).\n")
+    factor, table = area_rows()
+    text.append("\nArea\n----\n")
+    text.append(list_table("", ["block", "MIM plates (mm2)", "area (mm2)", "source"], table))
+    text.append(f"\nThe drawn core's transistors take {factor:.1f} times their footprint once routed, "
+                "and the estimate applies that factor to the other blocks' transistors "
+                "(python3 -m gibbous.area).\n")
+    Path(target).write_text("\n".join(text))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--spec", type=Path, default=SPEC_RUN, help="spec folder of a signoff run")
+    parser.add_argument("--spec-name", default="the last signoff run")
+    parser.add_argument("--characterize", type=Path, default=CHARACTERIZE_RUN, help="make characterize's folder")
+    parser.add_argument("--characterize-name", default="the last make characterize")
+    parser.add_argument("--doc", type=Path, default=DOC)
+    arguments = parser.parse_args(argv)
+    pyplot()
+    for folder in (arguments.spec, arguments.characterize):
+        if not folder.is_dir():
+            raise ValueError(f"{folder}: no such run folder")
+
+    corners = read_corners()
+    names = (arguments.spec_name, arguments.characterize_name)
+    plot_held_output(arguments.spec, corners, arguments.doc / "held_output.png")
+    plot_linearity(arguments.spec, corners, arguments.doc / "linearity.png")
+    plot_bridge_output(arguments.spec, corners, arguments.doc / "bridge_output.png")
+    plot_timing(arguments.characterize, corners, arguments.doc / "timing.png")
+    current_rows = plot_average_current(arguments.spec, arguments.characterize, corners,
+                                        arguments.doc / "supply_current.png")
+    write_tables(arguments.spec, arguments.characterize, corners, names, current_rows,
+                 arguments.doc / "characteristics.rst")
 
 
 if __name__ == "__main__":

@@ -19,6 +19,7 @@ PORT_LABEL = (50, 25)
 NOTE = db.LayerInfo(1000, 0)
 TEXT_SIZE = 1.6
 LINE_PITCH = 2.4
+SCALE_BAR_UM = 20.0
 
 
 def note(cell, layer, text, x, y, rotated=False):
@@ -28,6 +29,7 @@ def note(cell, layer, text, x, y, rotated=False):
 
 def annotate(layout, top):
     """Names for the devices, the Cf array and the ports, on a layer of their own."""
+    outline = top.dbbox()
     port_layer = layout.find_layer(*PORT_LABEL)
     ports = [(shape.dtext.string, shape.dtext.x, shape.dtext.y) for shape in top.shapes(port_layer).each(db.Shapes.STexts)]
     for cell in layout.each_cell():
@@ -71,6 +73,15 @@ def annotate(layout, top):
         y_text = ceiling + level * LINE_PITCH
         top.shapes(layer).insert(db.DBox(x - 0.06, y, x + 0.06, y_text + 0.6))
         note(top, layer, name, x + 0.3, y_text)
+
+    # scale bar and outline size below the layout
+    y_bar = outline.bottom - 3.0
+    top.shapes(layer).insert(db.DBox(outline.left, y_bar, outline.left + SCALE_BAR_UM, y_bar + 0.4))
+    for x in (outline.left, outline.left + SCALE_BAR_UM):
+        top.shapes(layer).insert(db.DBox(x - 0.1, y_bar - 0.6, x + 0.1, y_bar + 1.0))
+    note(top, layer, f"{SCALE_BAR_UM:g} um", outline.left + SCALE_BAR_UM + 1.0, y_bar - 0.6)
+    note(top, layer, f"gc_integrator, {outline.width():.1f} x {outline.height():.1f} um", outline.left + SCALE_BAR_UM + 14.0,
+         y_bar - 0.6)
 
 
 def main():
