@@ -142,4 +142,23 @@ On a fresh machine, run these from the project's root as root (apt-get needs it)
     bash .ci/run                                   # the tests: the tool checks, build/venv, signoff/pending, then make test
     PATH=$PWD/build/venv/bin:$PATH make signoff    # the main job: the core's layout, then signoff run on each configuration
 
-With build/venv/bin first on PATH, `make test` (pytest, then the whole signoff run) and `make signoff` work on their own. Other targets are `make gmid` (gm/ID tables), `make blocks` (the one-block benches), `make crossings` (the crossing corners), `make model-records` (the model's 17-code transfer and supply ratio at each corner, into build/model/) and `make datasheet` (the datasheet's plots from the last signoff run). The datasheet needs matplotlib, which the virtual environment does not carry because CI does not draw plots.
+With build/venv/bin first on PATH, `make test` (pytest, then the whole signoff run) and `make signoff` work on their own. While working on one bench, run it at one corner once the layout exists, because the macro benches simulate the extracted core:
+
+    make layout
+    signoff sim signoff/gibbous_cap.toml settle --corner tt --out build/sim/settle
+
+This prints every figure that the bench prints and leaves its deck and log in build/sim/settle/. `--corner` takes several corners with commas, and the crossing corners through crossings/gibbous_cap.toml.
+
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make gmid` | gm/ID, gm/gds, fT and Vdsat tables of sg13_lv_nmos and sg13_lv_pmos into build/gmid/ |
+| `make blocks` | the one-block benches at tt, slow_cold and fast_hot |
+| `make crossings` | the macro benches at the crossing corners (doc/crossings.rst) |
+| `make model-records` | the model's 17-code transfer and supply ratio at each corner, into build/model/ |
+| `make characterize` | the datasheet's own benches (startup, psrr, timing, inputs) at tt, slow_cold and fast_hot, into build/characterize/ |
+| `make datasheet` | doc/characteristics.rst and the datasheet's plots, from build/signoff/gibbous_cap/spec and build/characterize/spec |
+| `make area` | the macro's area by block, estimated from the schematics and the drawn core |
+
+`make datasheet` needs matplotlib, which the virtual environment does not carry because CI draws no plots, and it stops with a message naming it where it is missing.
