@@ -123,3 +123,14 @@ def test_wake_inputs_take_the_phase_with_more_charge(tmp_path):
         assert charge == pytest.approx(4e-9)
         assert delay == pytest.approx(ready * 1e-6)
         assert (active, sleep) == pytest.approx((500e-6, 100e-9))
+
+
+def test_characteristic_takes_the_spread_over_corners_in_either_order():
+    for values in ({"tt": 2.0, "slow_cold": 1.0, "fast_hot": 3.0}, {"tt": 2.0, "slow_cold": 3.0, "fast_hot": 1.0}):
+        row = datasheet.characteristic("gain", "", values, "mV/fF", "sweep")
+        assert row[2:5] == ["1", "2", "3"]
+
+
+def test_list_table_marks_each_row():
+    text = datasheet.list_table("", ["a", "b"], [["1", "2"]])
+    assert "   * - a\n     - b\n   * - 1\n     - 2\n" in text

@@ -158,7 +158,7 @@ Other targets:
 | `make crossings` | the macro benches at the crossing corners (doc/crossings.rst) |
 | `make model-records` | the model's 17-code transfer and supply ratio at each corner, into build/model/ |
 | `make characterize` | the datasheet's own benches (startup, psrr, timing, inputs) at tt, slow_cold and fast_hot, into build/characterize/ |
-| `make datasheet` | doc/characteristics.rst and the datasheet's plots, from build/signoff/gibbous_cap/spec and build/characterize/spec |
+| `make datasheet` | the tables under doc/tables/ and the datasheet's plots, from build/signoff/gibbous_cap/spec and build/characterize/spec |
 | `make area` | the macro's area by block, estimated from the schematics and the drawn core |
 
 `make datasheet` needs matplotlib, which the virtual environment does not carry because CI draws no plots, and it stops with a message naming it where it is missing.
