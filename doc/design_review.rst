@@ -24,28 +24,28 @@ The design was reviewed before circuit work, by reading only. The table keeps ea
    * - 3
      - mid-rail switches have no drive at slow_cold and leak at fast_hot
      - serious
-     - T-switches with long channels for the reset and hold-loop switches
-     - sweep and loop benches at every corner, and the sweep at ff, 100 C, 1.14 V in the crossing run (doc/crossings.rst)
+     - T-switches for the reset and hold-loop switches, each with its middle node on AGND while open, so the half next to INM or X holds off almost no voltage. The reset switch is 0.35 um long (2.3 kohm at mid-rail at slow_cold on the one-block bench), because the closed dummies' gate leakage into INM grows with W times L, and the hold loop's is 0.3 um long
+     - sweep and loop benches at every corner, the leak_inm row (0.130 nA at fast_hot, `.ci/run` of 554df1c), and the sweep at ff, 100 C, 1.14 V in the crossing run (doc/crossings.rst)
    * - 4
      - plate kicks on AGND reach the OTA reference
      - serious
-     - AGNDQ is the only reference of the OTA and S/H, AGND drives only plates and EXC (in gibbous_cap_core)
+     - AGNDQ is the only reference of the OTA and the S/H buffer. AGND drives the plates and EXC and takes the rest nodes of both T-switches and the plate of the reset-phase load (in gibbous_cap_core)
      - sweep prints the AGNDQ movement from auto-zero to sampling at codes 0 and 16 (0.4 and 0.1 uV at tt, `make signoff` on 3fff70e), code_step row
    * - 5
      - no output range at the 1.14 V corners
      - serious
-     - OTA and S/H linear from 0.17 V to VDD - 0.20 V
-     - read_corners and code_step at every corner, and both 1.14 V crossings in the crossing run on 891a647 (doc/crossings.rst), where code 0 ends integrate at 0.221 V at ff_hot_low with a 0.954 LSB smallest step
+     - OTA and S/H output range from 0.17 V to VDD - 0.20 V. On the one-block benches the S/H buffer keeps 67.4 dB or more over it at fast_hot, while the OTA's gain falls to 36.5, 41.2 and 30.8 dB at the range ends at tt, slow_cold and fast_hot (integrator_gain_range in signoff/pending)
+     - read_corners and code_step at every corner, and both 1.14 V crossings in the crossing run on 554df1c (doc/crossings.rst), where code 0 ends integrate at 0.2215 V at ff_hot_low with a 0.954 LSB smallest step
    * - 6
      - CI time not budgeted from simulated time
      - serious
-     - benches begin awake, short offset and settle runs
+     - every transient macro bench starts unpowered, with VDD and the bench's IREF supply ramping from 0 V in 1 ns and EN rising 20 ns later, so its operating point is all zeros. The offset decks read the one conversion after a 4 us wake, and the configuration triples every time-out (patience = 3)
      - the measured rate and CI wall time in the README
    * - 7
      - analog-ground noise share too small for a filter that settles in time
      - moderate
-     - 25 pF filter with precharge, noise booked at 0.15 mV
-     - noise bench at every corner, its kT/C method check (noise_method row), and the rppd contributions on gc_agnd's one-block bench
+     - 80 pF on AGNDQ behind the divider's 12.5 kohm and a 1.25 kohm filter resistor (about 1.1 us), a self-timed precharge through a 2 x 5 kohm divider for the first 1.5 us after AGND_EN, and a follower with 120 pF of compensation and 101 pF of decoupling
+     - noise bench at every corner (ground term 88 uV at VOUT at tt, `signoff sim ... noise --corner tt --schematic` on the blocks of noise trial 4 in doc/design_notes.rst), its kT/C method check (noise_method row), the rppd contributions on gc_agnd's one-block bench, and analog ground's settling in the startup bench
    * - 8
      - feedback factor leaves out unselected reference units
      - moderate
@@ -106,7 +106,7 @@ A review of the landed netlists, benches and documents, made after the first sig
      - loop bench, `make signoff` on 3fff70e: the integrate loop at VINT = 0.21 V and VDD - 0.25 V has 90.6 and 93.7 deg at tt, 92.9 and 96.8 deg at slow_cold and 90.1 and 93.6 deg at fast_hot, so the reset loop (67.4 deg at fast_hot) still sets ota_pm_deg; the core's own bench probes the same levels (core_stability 65.0 deg at fast_hot)
    * - the one-block integrator bench loaded VINT with a fixed 1 pF and the model's settling deck with 3 pF to ground, while in the macro the 3 pF hold capacitor joins VINT at the INT rise still holding the previous sample
      - moderate
-     - both benches switch the hold capacitor in from the previous level; the one-block bench reads code 0 after 0, 16 after 0 and 0 after 16 that way
+     - both benches switch the hold capacitor (4 pF in the cell) in from the previous level, and the one-block bench reads code 0 after 0, 16 after 0 and 0 after 16 that way
      - `python3 -m gibbous.blockbench gc_integrator CORNER` and the model bench
    * - model_gain could pass with a wrong model, because codes 0 and 16 differ only in bit 4 and the model took its unit from bit 4 alone
      - serious
@@ -154,12 +154,12 @@ The bridge mode was reviewed by reading and hand calculation before it was built
      - the bridge windows ran into the OTA's weak range ends: at fast_hot, code 0 and Rs = 12 kohm, VINT reaches VDD - 0.2 V, where the local slope is 26 % low
      - serious
      - every window ends 0.1 V inside the output range (0.27 V to VDD - 0.3 V); code 0 reads about 14 to 36 kohm and code 16 about 25 to 70 kohm (60 kohm since finding 15), and the datasheet gives the windows at each supply
-     - bridge bench, reading Rs of 15 to 34 kohm at code 0 and 27 to 68 kohm at code 16 at every corner: bridge_gain -2.21, -2.20 and -2.47 % and bridge_linearity 0.019, 0.022 and 0.022 % at tt, slow_cold and fast_hot
+     - bridge bench, reading Rs of 15 to 34 kohm at code 0 and 27 to 60 kohm at code 16 at every corner: bridge_gain -2.20, -2.20 and -2.44 % and bridge_linearity 0.014, 0.015 and 0.018 % at tt, slow_cold and fast_hot (`.ci/run` of 554df1c)
    * - 10
      - the BRG settling budget was set at balance, the one point where the plates leave no kick on BRG
      - moderate
      - the budget is taken at the window ends with Rs in parallel with Rr as the source, and BRG may carry at most 5 pF
-     - bridge_settle bench at the window ends with 5 pF on BRG, each read conversion's reset half lengthened for BRG's settled level: bridge_kick 73.3, 99.1 and 55.0 uV against 100 uV, and bridge_settling 42.6, 68.0 and 79.3 uV against 1 mV, at tt, slow_cold and fast_hot
+     - bridge_settle bench at the window ends with 5 pF on BRG, each read conversion's reset half lengthened for BRG's settled level: bridge_kick 53.6, 71.3 and 40.3 uV against 100 uV, and bridge_settling 49.2, 55.4 and 82.6 uV against 1 mV, at tt, slow_cold and fast_hot with the code-16 window end at 60 kohm (`.ci/run` of 554df1c). With that end at 68 kohm the kick was 73.3, 99.1 and 55.0 uV
    * - 11
      - an open BRG pin read as a balanced bridge, because the plates' charge sharing pulls it to mid-supply
      - moderate
@@ -169,7 +169,7 @@ The bridge mode was reviewed by reading and hand calculation before it was built
      - a 0.5 % bridge-gain target for the drawn capacitor family cannot be met, since the OTA's finite gain alone takes about 0.4 %
      - moderate
      - the row holds 3 % while the array is schematic, and 1 % is the target once the family is drawn (reference_array_drawn in signoff/pending)
-     - bridge_gain row at every corner on the extracted core; today's -2.2 to -2.5 % carries the extracted Cf's 16.1 fF from INM to FB that the schematic array lacks, as the code step does
+     - bridge_gain row at every corner on the extracted core. Its -2.20 to -2.44 % (`.ci/run` of 554df1c) carries the extracted Cf's 16.1 fF from INM to FB that the schematic array lacks, as the code step does
    * - 13
      - stepping the fixed plates from BRG to AGND in integrate drew up to 0.95 pC from analog ground on an edge where the capacitive mode draws nothing
      - serious
@@ -179,7 +179,7 @@ The bridge mode was reviewed by reading and hand calculation before it was built
 Review of the reset-phase load and the noise estimate
 -----------------------------------------------------
 
-The reset-phase load on VINT and the rule that every device counts in the noise estimate were reviewed with short decks of the noise and loop benches before they were built. Each finding below names the run that covers it. Unless another run is named, the figures come from `signoff sim signoff/gibbous_cap.toml BENCH --corner CORNER` on the circuit of f091413, with the integrator core extracted and the other blocks on the schematic. The `.ci/run` of 0fecd0b, whose circuit and these benches are the same, printed the same figures.
+The reset-phase load on VINT and the rule that every device counts in the noise estimate were reviewed with short decks of the noise and loop benches before they were built. Each finding below names the run that covers it. Unless another run is named, the figures come from `signoff sim signoff/gibbous_cap.toml BENCH --corner CORNER` on the circuit of 554df1c, with the integrator core extracted and the other blocks on the schematic. A `.ci/run` of the same circuit and benches printed the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -234,7 +234,7 @@ Repairs from the review of the landed design
      - `python3 -m pytest tests/test_blockbench.py` with a stub ngspice first on PATH (a figure and an "out of interval" error must fail) and a recorded tt log; 13 mutants of gibbous/blockbench.py caught
    * - .ci/run installed into the system Python, which an externally managed Python (Debian 13's 3.13) refuses
      - .ci/run makes build/venv (installing python3-venv where venv is missing), puts it first on PATH, and checks every tool, the kit and the flow up front, each with its own message
-     - the set-up part run under env -i with an empty HOME on fresh clones, with /usr/bin/python3 and with the pyenv 3.11 first on PATH, and with ngspice, PDK_ROOT, FLOW_HOME or PYTHON_EXE missing; the `.ci/run` of 0fecd0b
+     - the set-up part run under env -i with an empty HOME on fresh clones, with /usr/bin/python3 and with the pyenv 3.11 first on PATH, and with ngspice, PDK_ROOT, FLOW_HOME or PYTHON_EXE missing, and the `.ci/run` of 554df1c
    * - benches/core_loop.sp loaded the core with a 3 pF hold capacitor
      - 4 pF, as in gc_sample_hold, and the reset-phase load
      - core_stability, above
@@ -252,4 +252,4 @@ Repairs from the review of the landed design
      - loop bench at slow_cold and at the four crossings
    * - one mismatch sample of the bridge offset bench stopped at a CLK edge once the load was in
      - a 1 ns step limit and pin capacitances on the bench's IREF and CLK nodes (doc/design_notes.rst)
-     - `signoff sim ... bridge_offset --corner tt`, 30 of 30 samples, and the `.ci/run` of 0fecd0b
+     - `signoff sim ... bridge_offset --corner tt`, 30 of 30 samples, and the `.ci/run` of 554df1c
