@@ -35,8 +35,9 @@ xna Y A mid VSS sg13_lv_nmos w=0.84u l=0.13u
 xnb mid B VSS VSS sg13_lv_nmos w=0.84u l=0.13u
 .ends gc_clockgen_nand2
 
-* delay cell: two long-channel inverters, each into a MOS gate load
-* L = 2 um sets about 5 ns at typical, still over 2 ns at ff and well under 30 ns at ss
+* delay cell: two long-channel inverters, each into a MOS gate load, then two fast ones
+* L = 2 um sets about 5 ns at typical, still over 2 ns at ff and well under 30 ns at ss.
+* The stage count must stay even, or the delayed copy of a phase comes out inverted.
 .subckt gc_clockgen_delay A Y VDD VSS
 xp1 n1 A VDD VDD sg13_lv_pmos w=0.6u l=2u
 xn1 n1 A VSS VSS sg13_lv_nmos w=0.3u l=2u
@@ -74,7 +75,7 @@ xintd INT0 INTD VDD VSS gc_clockgen_delay
 * hold switch: rises with INT, falls at once on IREQ
 xshe IREQ INT0 SHE0_B VDD VSS gc_clockgen_nand2
 
-* phase drivers, complement one stage ahead of the true phase
+* phase drivers and complements
 xrb1 RST0 RSTB_I VDD VSS gc_clockgen_inv
 xrb2 RSTB_I RST VDD VSS gc_clockgen_drv
 xrb3 RST0 RSTB VDD VSS gc_clockgen_drv

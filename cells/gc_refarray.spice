@@ -13,8 +13,8 @@ xm3_p BHB BRG_HOLD VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xm3_n BHB BRG_HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * fixed part, 56 units in two halves of 28
-* The capacitive mode switches both halves together: AGND in reset, VSS in integrate.
-* The bridge mode puts both on BRG in reset and steps half A to VDD and half B to VSS.
+* capacitive mode, both halves from AGND to VSS
+* bridge mode, both from BRG, then half A to VDD and half B to VSS
 xc0 TOP PFA cap_cmim w=5.72u l=5.72u
 xc1 TOP PFA cap_cmim w=5.72u l=5.72u
 xc2 TOP PFA cap_cmim w=5.72u l=5.72u
@@ -116,8 +116,9 @@ xsPFA_bn PFA FBR BRG VSS sg13_lv_nmos w=4.0u l=0.13u
 xsPFA_bp PFA FBRB BRG VDD sg13_lv_pmos w=8.0u l=0.13u
 xsPFB_bn PFB FBR BRG VSS sg13_lv_nmos w=4.0u l=0.13u
 xsPFB_bp PFB FBRB BRG VDD sg13_lv_pmos w=8.0u l=0.13u
-* rail steps, each a few ns on a half's 1.4 pF; half B's NMOS also sinks the bridge's current
-* (up to 86 uA at 14 kohm) while BRG_HOLD holds BRG at VSS
+* rail steps, each a few ns on a half's 1.4 pF
+* Half B's NMOS also sinks the bridge's current (up to 86 uA at 14 kohm) while BRG_HOLD
+* holds BRG at VSS.
 xsPFA_v PFA FAV VSS VSS sg13_lv_nmos w=1.25u l=0.13u
 xsPFA_d PFA FADB VDD VDD sg13_lv_pmos w=2.5u l=0.13u
 xsPFB_v PFB FBV VSS VSS sg13_lv_nmos w=1.25u l=0.13u
@@ -250,7 +251,7 @@ xsPB4_an PB4 AON4 AGND VSS sg13_lv_nmos w=1.2u l=0.13u
 xsPB4_ap PB4 AOFF4 AGND VDD sg13_lv_pmos w=2.4u l=0.13u
 xsPB4_v PB4 VON4 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 
-* sensor excitation: AGND in reset, VDD in integrate; AGND throughout in bridge mode
+* sensor excitation, AGND in reset and VDD in integrate, AGND only in bridge mode
 * 3.2 pF settles in a few ns through about 1 kohm
 xexc_p EXC FAVB VDD VDD sg13_lv_pmos w=4u l=0.13u
 xeag_p1 EAG RSTDB VDD VDD sg13_lv_pmos w=0.6u l=0.13u

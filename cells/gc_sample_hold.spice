@@ -41,8 +41,8 @@ xm5b N1 DIODE VDD VDD sg13_lv_pmos w=12u l=3u
 
 * second stage
 * 20 uA at gm/ID about 18, short for a high output pole into 2 pF
-* Drawn as 8 um fingers. The kit's model gives a single 32 um finger at
-* L=0.5u about 0.14 V more VSG, which pushed N1 down onto the cascodes.
+* Keep it in 8 um fingers. The kit's model gives a single 32 um finger at L=0.5u
+* about 0.14 V more VSG, which would push N1 down onto the cascodes.
 xm6 VOUT N1 VDD VDD sg13_lv_pmos w=32u l=0.5u ng=4
 * sink at gm/ID about 17, each half 3x the NS diode, so it keeps some
 * output resistance at VOUT = 0.17 V at fast_hot
