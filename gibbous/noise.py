@@ -9,11 +9,10 @@ DRAWN_CF = 1.2e-12
 BOLTZMANN = 1.380649e-23
 COMPLETENESS = 0.01
 
-# Each term: the integrated-noise file of the bench, already in volts at the output, the
-# blocks whose devices count in it, and the blocks that another term holds. The reset-switch
-# run starts at 1 Hz, so it also carries the OTA's slow noise that the auto-zero differences,
-# and the OTA's frozen part above 100 kHz is the reset_ota term's. Analog ground's noise
-# reaches every node, and the ground term holds it.
+# term: (integrated-noise file in volts at VOUT, counted blocks, blocks that another term holds)
+# The reset-switch run starts at 1 Hz, so it also carries the OTA's slow noise, which the
+# auto-zero differences. The OTA's frozen part above 100 kHz is the reset_ota term's, and
+# analog ground's noise, which reaches every node, is the ground term's.
 TERMS = {
     "reset_ota": ("noise_reset_ota.raw", ("xint", "xbias", "xhold"), ("xref", "xagnd")),
     "reset_switches": ("noise_reset_switches.raw", ("xref",), ("xint", "xbias", "xhold", "xagnd")),

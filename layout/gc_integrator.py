@@ -462,7 +462,7 @@ def main():
 
     # Bottom plates joined by narrow Metal5 straps along each row's lower edge and one
     # column on the left, not by a full plane, so the TopMetal1 straps of INM cross no
-    # FB metal between the units (a plane added about 2% of Cf from INM to FB).
+    # FB metal between the units (a plane would add about 2 % of Cf from INM to FB).
     for r, count in enumerate(in_row):
         y_row = array_y + r * pitch_y
         drawing.box("m5", array_x - 0.6, y_row - 0.6, array_x + (count - 1) * pitch_x + unit_w + 0.6, y_row + 0.4)

@@ -1,14 +1,13 @@
 // gibbous_cap_model: real-number model of the capacitive humidity and resistive half-bridge readout
 //
-// Each conversion auto-zeroes the integrator while CLK is high and integrates while CLK is low.
-// In the capacitive mode the sensor is driven from analog ground up to VDD and the reference
-// plates from analog ground down to VSS. In the bridge mode (BRIDGE high) both halves of the
-// fixed part sample VBRG in reset, then half A steps to VDD and half B to VSS, while the selected
-// units keep their capacitive drive and the sensor is left on analog ground. Either way the
-// output moves from its auto-zero level by -charge / CF, less the OTA's finite-gain loss and a
-// first-order settling, and is held on VOUT from the CLK rise. Analog ground settles after EN
-// with the time constant WAKE_TAU_NS (zero for a settled start), and its error at the auto-zero
-// reaches VOUT times one plus the capacitance that samples it over CF.
+// Each conversion auto-zeroes the integrator while CLK is high and integrates while CLK is low,
+// with the sensor driven from analog ground up to VDD and the reference plates down to VSS. In
+// the bridge mode (BRIDGE high) both halves of the fixed part sample VBRG in reset, then half A
+// steps to VDD and half B to VSS, while the selected units keep their capacitive drive and the
+// sensor rests on analog ground. The output moves from its auto-zero level by -charge / CF, less the OTA's
+// finite-gain loss and a first-order settling, and is held on VOUT from the CLK rise. Analog
+// ground settles after EN with the time constant WAKE_TAU_NS (zero for a settled start), and its
+// error at the auto-zero reaches VOUT times one plus the capacitance that samples it over CF.
 
 `timescale 1ns / 1ps
 

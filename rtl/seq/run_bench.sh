@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Self-checking testbench of gc_sequencer around the real-number model; prints failures
+# Self-checking testbench of gc_sequencer around the real-number model, printing failures
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 
@@ -8,8 +8,8 @@ cells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 work=build/seq/bench
 mkdir -p "$work"
 
-# -gspecify lets the testbench annotate the delay cells; the kit models' unsupported
-# edge paths only draw warnings
+# -gspecify lets the testbench annotate the delay cells. The kit models' unsupported
+# edge paths only draw warnings.
 iverilog -g2012 -gspecify -o "$work/seq_bench.vvp" \
     rtl/seq/seq_bench_tb.sv "$rtl" rtl/gibbous_cap_model.sv "$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v" \
     > "$work/compile.log" 2>&1 || { cat "$work/compile.log" >&2; exit 1; }

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# gc_sequencer through the stock flow to detailed routing; prints route_violations and worst_slack_ns
+# gc_sequencer through the stock flow to detailed routing, printing route_violations and worst_slack_ns
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 root=$(pwd)

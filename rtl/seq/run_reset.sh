@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Reset test of gc_sequencer on the RTL and on its synthesised netlist; prints unknown_outputs
+# Reset test of gc_sequencer on the RTL and on its synthesised netlist, printing unknown_outputs
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 

@@ -18,7 +18,7 @@ module seq_bench_tb;
     gc_sequencer dut (.CLK, .EN, .MODE, .BIAS_EN, .AGND_EN, .HOLD, .READY, .BRIDGE_EN, .BRG_HOLD);
 
     // The macro behind the sequencer: HOLD forces the reset half, as the clock generator does,
-    // and analog ground settles after its enable. The reference model was awake from the start.
+    // and analog ground settles after its enable. The reference copy is awake throughout.
     localparam real Supply = 1.2;
     localparam real Sensor = 3.2e-12;
     localparam real Tolerance_V = 2.0e-3;
@@ -290,7 +290,7 @@ module seq_bench_tb;
     int falls_before, rises_before;
 
     initial begin
-        // reset with CLK running; the nonblocking EN low at time 0 reaches every waiting flop
+        // reset with CLK running, EN low by a nonblocking assignment at time 0 so every waiting flop sees it
         EN <= 1'b0;
         MODE <= 1'b0;
         #5000.0;
