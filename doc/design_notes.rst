@@ -21,7 +21,7 @@ gc_agnd
 
 gc_agnd makes both analog grounds from VDD/2. AGNDQ is an rppd divider behind an RC filter, and AGND is a two-stage Miller follower of AGNDQ onto a large decoupling capacitor. AGND_EN turns the block on, and a self-timed precharge brings AGNDQ and the follower near their final levels during the first 1.5 us.
 
-**Divider and filter.** The main divider is 2 x 25 kohm of rppd and draws 24 uA. Each resistor is 4/73 um, about 1500 um2, which keeps the divider's noise at DMID near 0.2 mV rms. It is switched at both ends, by a 65/0.5 um PMOS in 13 fingers and a 6 um NMOS, about 0.13 kohm each. The PMOS is 0.5 um long to cut its leakage at 100 C. A 1.25 kohm rppd after the divider's 12.5 kohm feeds AGNDQ, which carries 80 pF of cap_cmim in ten 8 pF units. Half of them go to VDD and half to VSS, so AGNDQ follows VDD/2 on a supply step. The 80 pF sets AGNDQ's kT/C noise (7.3 uV rms at tt, 8.6 uV at fast_hot), and with the low divider resistance the filter's time constant is about 1.1 us.
+**Divider and filter.** The main divider is 2 x 25 kohm of rppd and draws 24 uA. Each resistor is 4/73 um, about 1500 um2, which keeps the divider's noise at DMID near 0.2 mV rms. It is switched at both ends, by a 65/0.5 um PMOS in 13 fingers and a 6 um NMOS, about 0.13 kohm each. The PMOS is 0.5 um long to cut its leakage at 100 C. A 1.25 kohm rppd after the divider's 12.5 kohm feeds AGNDQ, which carries 80 pF of cap_cmim in ten 8 pF units. Half of them go to VDD and half to VSS, so AGNDQ follows VDD/2 on a supply step. The 80 pF sets AGNDQ's kT/C noise (7.3 uV rms at tt on the one-block bench, 8.6 uV at fast_hot), and with the low divider resistance the filter's time constant is about 1.1 us.
 
 **Precharge.** A one-shot times the precharge. A starved 0.15/36 um PMOS charges 0.49 pF with about 0.2 uA and crosses the next inverter 1.5 us after AGND_EN (2.1 us at slow_cold). That inverter is 0.3/1 um, so its crowbar current stays low on the slow ramp. While PRE is high, a 2 x 5 kohm divider drives AGNDQ through one transmission gate at its mid node, which gives a time constant near 0.2 us. The divider's end switches are a 130/0.5 um PMOS of about 60 ohm (1 % of a half) and a 12 um NMOS. The mid-node gate (16 um NMOS, 32 um PMOS) is wide enough to drive 80 pF at mid-rail at slow_cold. It opens about 1 ns before the end switches, which follow PRE through a slow 0.5 um-long stage, so a skew between the end switches cannot kick AGNDQ at release. Once AGNDQ has settled the gate carries no current. While it is open its far side PMID rests on AGND through a small NMOS, so the open gate holds off almost no voltage and does not leak into AGNDQ at fast_hot. AGND takes the end switches' leakage instead.
 
@@ -52,11 +52,6 @@ The output stage is a 144/2 um PMOS at 240 uA (gm near 1.6 mS). Its W/L is six t
      - 16.0 uV
      - 14.6 uV
      - 18.7 uV
-     - one-block bench
-   * - AGNDQ noise
-     - 7.3 uV
-     -
-     -
      - one-block bench
    * - AGND within 0.3 mV after EN
      - 1.86 us
@@ -90,7 +85,7 @@ gc_integrator is the drawn core. It holds a single-stage folded-cascode OTA with
 
 * 10 uA into the tail reference, a 16/2 um NMOS diode, through a PMOS source that is cascoded from vbpc like the fold sources, so both sit at the same VSD.
 * 5 uA into the NMOS cascodes' bias diode (4/1 um), sized in simulation so that n3 and n4 sit near 0.1 V at ss.
-* 5 uA mirrored from that diode into a weak 4/1 um PMOS diode, which sets the PMOS cascodes' gate vbpc. It leaves about 0.115 V across the fold sources at ss, the most that the top of the output range allows.
+* 5 uA mirrored from that diode into a weak 4/1 um PMOS diode, which sets the PMOS cascodes' gate vbpc. It leaves about 0.115 V across the fold sources at ss, the most that the top of the output range allows, so the fold sources cannot move to strong inversion.
 
 vbpc is mirrored from vbnc and not from the tail reference, because the tail reference hangs on vbpc through its cascode.
 
@@ -98,7 +93,7 @@ vbpc is mirrored from vbnc and not from the tail reference, because the tail ref
 
 **Folds, cascodes and mirror.** The fold sources are 140/1 um at 35 uA each, 3.5 times the bias diode. That leaves 12.5 uA in each cascode at balance and 25 uA of slew current, which is twice the fold current less the tail current. The tail is 9/7 of the fold current by design, and the NMOS mirror's error moves the ratio to 1.23 at slow_cold and 1.43 at fast_hot in the macro. The tail rises by about 9 % from tt to fast_hot against the folds, and more than 15 uA of slew current remains. The PMOS cascodes are 120/2 um, deep in weak inversion at 12.5 uA for a small Vdsat, with gm/gds near 300. The NMOS side is a low-voltage cascode mirror at 12.5 uA with 120/2 um cascodes over 60/2 um mirror devices. Both are 2 um long because the NMOS intrinsic gain is only about 35 at this bias.
 
-The sampled reset noise follows the gm of the folds and the mirror against the pair's, so the tail is set from the fold current by the slew budget and is not raised for gm alone. The fold sources cannot move to strong inversion, because the output range leaves them about 0.115 V at slow_cold.
+The sampled reset noise follows the gm of the folds and the mirror against the pair's, so the tail is set from the fold current by the slew budget and is not raised for gm alone.
 
 **Reset T-switch.** The reset switch is two CMOS switches in series, all devices 0.35 um long, with their middle node on AGND while open. The INM-side half is 4 um NMOS and PMOS. Its NMOS sets the on-resistance at slow_cold (2.3 kohm for the whole T-switch at mid-rail) and its PMOS mainly cancels charge. Half-size dummies (2/0.35 um) on the opposite phase take back the INM share of the channel charge. The FB-side half is three times wider (12 um NMOS, 16 um PMOS), because its injection and leakage land on the driven output, and its lower resistance moves the switch pole of the reset loop out. Its PMOS is 4/3 of the NMOS, so their channel charges cancel at mid-rail. The middle node rests on AGND through a 1/0.5 um pair while the switch is open. The INM-side half then holds off no voltage and leaks nothing, and AGND, not AGNDQ, takes the FB-side half's channel charge at the RST fall. The length is a compromise against leakage. The closed dummies' gate leakage into INM grows with W times L and dominates at fast_hot, while the T-switch already keeps channel leakage off INM.
 
@@ -252,7 +247,7 @@ gc_refarray holds the reference capacitors on SNS and drives their bottom plates
 
 **EXC.** EXC sits on AGND through a 4/8 um CMOS pair in reset and goes to VDD through a 4 um PMOS in integrate, so the 3.2 pF sensor settles in a few ns through about 1 kohm. In bridge mode EXC stays on AGND.
 
-**Figures.** The 17-code sweep gives a code step of -2.11, -2.04 and -2.59 % at tt, slow_cold and fast_hot, a smallest step of 0.978, 0.974 and 0.964 LSB, and an INL of 0.017 % at tt (`.ci/run` of 554df1c, extracted core). The sweep also prints how far AGNDQ moves from auto-zero to sampling, 0.4 and 0.1 uV at codes 0 and 16 at tt (`make signoff` on 3fff70e). CODE may change only while CLK is high, at least 100 ns after its rise. A change 100 ns after the rise moves the held sample by 0.5 uV at tt (code_change_hold, `make signoff` on 3fff70e).
+**Figures.** The 17-code sweep gives a code step of -2.11, -2.04 and -2.59 % at tt, slow_cold and fast_hot, a smallest step of 0.978, 0.974 and 0.964 LSB, and an INL of 0.017 % at tt (`.ci/run` of 554df1c, extracted core). CODE may change only while CLK is high, at least 100 ns after its rise. A change 100 ns after the rise moves the held sample by 0.5 uV at tt (code_change_hold, `make signoff` on 3fff70e).
 
 gc_sample_hold
 --------------
@@ -271,9 +266,9 @@ gc_sample_hold is a flip-around (bottom-plate) sample-and-hold on a 4 pF cap_cmi
 
 **Reset-phase load.** The held sample's noise is led by the OTA's own noise frozen on INM at the RST fall. In reset the OTA is a unity-gain follower into the 8.6 pF on INM, so the variance it freezes goes as its excess noise factor over the load on its output. The folds and the mirror carry most of that factor, and their gm can't come down, because the folds already sit at their saturation voltage and the slew budget fixes their current against the tail's. The reset loop therefore carries a larger load.
 
-16 pF of cap_cmim (two 8 pF units) hangs on VINT through a 24/48 um CMOS switch driven by RSTD. Its plate rests on AGND through a small pair while RSTD is low, so each reset starts it from the same level. RSTD is high whenever RST is, so the reset loop always has the load. RST falls first and freezes INM with the load still on, and RSTD opens the switch td later, when INM is already isolated, so the switch's channel charge lands on the driven VINT. The switch is wide and short, because its thermal noise reaches the held sample through the loop (37 uV at VOUT at fast_hot). Past about 16 pF the INM-side reset switch's noise grows faster than the OTA's term falls.
+16 pF of cap_cmim (two 8 pF units) hangs on VINT through a 24/48 um CMOS switch driven by RSTD. Its plate rests on AGND through a small pair while RSTD is low, so each reset starts it from the same level. RSTD is high whenever RST is, so the reset loop always has the load. RST falls first and freezes INM with the load still on, and RSTD opens the switch td later, when INM is already isolated, so the switch's channel charge lands on the driven VINT. The switch is wide and short, because its thermal noise reaches the held sample through the loop (37 uV at VOUT at fast_hot, `signoff sim ... noise` on 554df1c). Past about 16 pF the INM-side reset switch's noise grows faster than the OTA's term falls.
 
-With the load the noise bench gives 0.727, 0.739 and 0.762 fF at tt, slow_cold and fast_hot and 0.840 and 0.807 fF at the two hot crossings (`signoff sim ... noise` on 554df1c, extracted core, every device counted). Before the load the same benches gave 0.901, 0.854 and 0.951 fF and 1.045 and 1.008 fF. The reset loop's phase margin at fast_hot rose to 76.4 deg, with its crossover moving from 6.5 to 2.5 MHz. The load's kick, its leakage and its effect on settling were measured with runs outside CI (doc/design_review.rst). The settle bench at fast_hot gives 23.0 uV against 23.7 uV without the load, and the held output moves by a static 37 uV.
+With the load the noise bench gives 0.727, 0.739 and 0.762 fF at tt, slow_cold and fast_hot and 0.840 and 0.807 fF at the two hot crossings (`signoff sim ... noise` on 554df1c, extracted core, every device counted). Before the load the same benches gave 0.901, 0.854 and 0.951 fF and 1.045 and 1.008 fF. The reset loop's phase margin at fast_hot rose to 76.4 deg, with its crossover moving from 6.5 to 2.5 MHz. The load's kick and leakage were measured with runs outside CI (doc/design_review.rst). Its kick moves the held output by a static 37 uV, the same at every conversion, and the settle bench at fast_hot gives 23.0 uV (`.ci/run` of 554df1c) against 23.7 uV in a run without the load.
 
 **Figures.** On the one-block bench the buffer has 67.4 dB at VOUT = 0.17 V and 68.9 dB at VDD - 0.2 V at fast_hot, at least 73 dB at tt and slow_cold, and 72 deg or more in its loops. In the macro the buffer's worse loop has 86.6, 89.2 and 81.0 deg at tt, slow_cold and fast_hot (`.ci/run` of 554df1c), and the hold loop 94.1 deg at tt and 86.1 deg at fast_hot (`make signoff` on 3fff70e). The held output settles into the ADC's 2 pF within 0.06, 0.05 and 0.47 uV (`.ci/run` of 554df1c).
 
@@ -287,7 +282,7 @@ At the CLK fall RST falls at once, RSTD falls td later, and INT rises tn after R
 gc_sequencer
 ------------
 
-gc_sequencer is rtl/gc_sequencer.sv, synthesised onto the kit's standard cells by `make sequencer-netlist` into 14 logic cells and eight delay cells, and it runs at transistor level in every macro bench. EN rising turns BIAS_EN and AGND_EN on at once through OR gates, with no clock edge. The sequencer synchronises EN on a CLK fall and releases HOLD on the third CLK edge after it, which is always a rise, 3 to 5 us after EN. The first auto-zero then ends at the next fall, 4 to 6 us after EN, and READY rises at the CLK rise that ends that first integrate half, so the sample that READY marks holds a whole conversion. The startup bench times the first marked sample within 2 mV of settled at 7.97 us after EN at every corner (`.ci/run` of 554df1c), with that sample within 0.04 mV of settled (`make signoff` on 3fff70e).
+gc_sequencer is rtl/gc_sequencer.sv, synthesised onto the kit's standard cells by `make sequencer-netlist` into 14 logic cells and eight delay cells, and it runs at transistor level in every macro bench. EN rising turns BIAS_EN and AGND_EN on at once through OR gates, with no clock edge. The sequencer synchronises EN on a CLK fall and releases HOLD on the third CLK edge after it, which is always a rise, 3 to 5 us after EN. The first auto-zero then ends at the next fall, 4 to 6 us after EN, and READY rises at the CLK rise that ends that first integrate half, so the sample that READY marks holds a whole conversion. The first sample that READY marks is within 2 mV of settled 7.97 us after EN at every corner (startup bench, `.ci/run` of 554df1c), and in fact within 0.04 mV (`make signoff` on 3fff70e).
 
 EN low is an asynchronous reset. It drops READY and BRIDGE_EN and raises HOLD at once, then AGND_EN falls after four kit delay cells and BIAS_EN after four more, so the order holds with CLK stopped.
 
@@ -300,7 +295,7 @@ Resistive half-bridge mode
 
 The bridge mode reuses the fixed part of the reference array as the bridge's input capacitor. The sensor resistor Rs goes from BTOP to BRG and a reference resistor Rr from BRG to VSS. In bridge mode both halves of the fixed part sit on BRG in reset through CMOS pairs of 4 and 8 um. In integrate half A steps to VDD through a 2.5 um PMOS while half B steps to VSS. The bridge's charge therefore comes from the rails, and analog ground carries only the switched units' charge, as in the capacitive mode.
 
-The BRG pairs are four times a 1/2 um pair, which a short .op deck of the kit's devices put at 22 kohm at 0.6 V at slow_cold. At 5.5 kohm on a half's 1.4 pF they settle in 8 ns, far below the bridge's 130 ns. Half B's 1.25 um VSS switch also sinks the bridge's current (up to 86 uA at 14 kohm) while BRG_HOLD holds BRG at VSS.
+A short .op deck of the kit's devices gave 22 kohm for a 1/2 um CMOS pair at 0.6 V at slow_cold, so the BRG pairs are four times that size. At 5.5 kohm on a half's 1.4 pF they settle in 8 ns, far below the bridge's 130 ns. Half B's 1.25 um VSS switch also sinks the bridge's current (up to 86 uA at 14 kohm) while BRG_HOLD holds BRG at VSS.
 
 BTOP is driven by an inverter whose 80 um PMOS in eight fingers has 31 ohm at slow_cold with the bridge's 27 uA, measured with the same .op deck. That is under the 44 ohm that keeps the bridge within 0.1 % of ratiometric. The 1 um NMOS pull-down only holds BTOP at VSS and carries no current.
 
@@ -479,7 +474,7 @@ The wide divider switches leaked 820 nA at fast_hot in power-down. Lengthening t
 Hold buffer gain
 ~~~~~~~~~~~~~~~~
 
-Without cascodes on the input pair the buffer reached only 63 to 70 dB, because the NMOS gm/gds is about 30 even at 4 um. NMOS cascodes biased from the tail node fixed it, but at fast_hot the buffer still had 61 dB at VOUT = 0.17 V. Two attempts followed on the one-block schematic bench at the three corners. Doubling the width of the NB diode, the tail and the sink at the same current gave 65.3 dB, short of 66 dB. The second found that the kit's model gives the 32 um output PMOS as one finger at L = 0.5 um about 0.14 V more VSG than the same device in 8 um fingers, which pushed N1 down onto the cascodes. With that device in four fingers, the sink mirrored from its own diode at three times the width (gm/ID about 17), the mirror at 12/3 um and the zero resistor at about 8.9 kohm, the buffer has 67.4 dB at 0.17 V and 68.9 dB at VDD - 0.2 V at fast_hot, at least 73 dB at tt and slow_cold, and 72 deg or more in the block bench's loops, for 3 uA more.
+Without cascodes on the input pair the buffer reached only 63 to 70 dB, because the NMOS gm/gds is about 30 even at 4 um. NMOS cascodes biased from the tail node fixed it, but at fast_hot the buffer still had 61 dB at VOUT = 0.17 V. Two attempts followed on the one-block schematic bench at the three corners. Doubling the width of the NB diode, the tail and the sink at the same current gave 65.3 dB, short of 66 dB. The second found that the kit's model gives the 32 um output PMOS as one finger at L = 0.5 um about 0.14 V more VSG than the same device in 8 um fingers, which pushed N1 down onto the cascodes. With that device in four fingers, the sink mirrored from its own diode at three times the width (gm/ID about 17), the mirror at 12/3 um and the zero resistor at about 8.9 kohm, the buffer reached the figures given under gc_sample_hold for 3 uA more.
 
 In the macro at fast_hot (`signoff sim`, extracted core) the buffer loop then had 82.3 deg. The noise rose from 0.862 to 0.867 fF (hold term 133 to 142 uV, mostly from the larger zero resistor), settling from 842 to 862 uV and the power-down current from 1315 to 1329 nA. At slow_cold the buffer loop had 90.1 deg, and at tt the active current was 494 uA and the power-down current 84 nA.
 

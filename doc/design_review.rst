@@ -124,7 +124,7 @@ A review of the landed netlists, benches and documents, made after the first sig
      - minor
      - an extraction of copies of the 3f386f5 core with one layer removed at a time (run outside the project) split it: about 8.0 fF is Magic's sidewall rule for TopMetal1 over each unit's own Metal5 margin (0.33 fF a unit), which the kit's cap_cmim model already holds in its perimeter term, 5.5 fF the TopMetal1 straps crossing the units' own Metal5 enclosure, 4.8 fF the INM and FB Metal4 columns side by side at 0.5 um for 49 um, and 1.7 fF fringe to neighbouring units; the note and the row now say so, and a VSS column now runs between the INM and FB columns
      - `signoff extract signoff/gc_integrator.toml gc_integrator`: 16.1 fF from INM to FB beyond the Cf devices, from 21.3 fF with the columns side by side
-   * - benches/blocks/*.sp named the kit's installed path in their .lib lines
+   * - ``benches/blocks/*.sp`` named the kit's installed path in their .lib lines
      - minor
      - they include a corner file that gibbous/blockbench.py writes from the configurations' corners, and the kit's .spiceinit finds the libraries under $PDK_ROOT
      - `python3 -m gibbous.blockbench BLOCK CORNER ...` for each of the three blocks
