@@ -421,7 +421,7 @@ benches/blocks/gc_integrator_tb.sp was extended to print each budget. It sweeps 
 
 1. Folds at 30 uA, cascodes and mirror at 10 uA at the same current density, and the 40 uA tail biased behind a replica of one pair half (gate on AGNDQ), so that its reference would see the tail's own drain voltage. Slew current 14.6 uA at tt and 11.9 uA at fast_hot, tail 43.0 and 47.4 uA. The PMOS source feeding the tail reference sat at about 0.75 V of VSD against 0.15 V for the fold sources. At fast_hot the replica ran in triode (7.6 mV of VDS), because the reference's VGS (0.22 V) is below the tail node (0.44 V). Rejected.
 2. As 1, with that PMOS source cascoded from the fold cascodes' bias, so that it sees the folds' VSD. The tail fell to 38.8 uA at tt but stayed at 1.52 times the fold current at fast_hot (slew 14.5 uA), because the replica still ran in triode. Rejected.
-3. A plain diode again, with the tail and its diode at L = 2 um. The bias then starved itself at slow_cold (fold sources at 43 mV of VSD, 19.4 uA), because the fold cascodes' bias was mirrored from the tail reference, which now hung on that bias through its cascode. Mirroring it from the NMOS cascode's bias diode instead broke the loop. The slew current was 15.2 uA at fast_hot, too close to 15. Rejected.
+3. A plain diode again, with the tail and its diode at L = 2 um. The bias then starved itself at slow_cold (fold sources at 43 mV of VSD, 19.4 uA), because the fold cascodes' bias was mirrored from the tail reference, which then hung on that bias through its cascode. Mirroring it from the NMOS cascode's bias diode instead broke the loop. The slew current was 15.2 uA at fast_hot, too close to 15. Rejected.
 4. Folds at 35 uA and cascodes and mirror at 15 uA. Every corner and crossing met the budgets (at least 11.4 uA per cascode, 23.7 uA of slew, tail moving at most 5.4 %, reset loop 68.4 deg or more). In the macro at fast_hot settling was 24 uV and the over-range recovery 17 uV (`signoff sim ... settle history`, extracted core). But the noise was 1.002 fF at fast_hot (`signoff sim ... noise`, extracted core), with the OTA's reset term up from 420 to 488 uV. Rejected.
 5. Tail at 50 uA and folds at 40 uA, so that the fold-to-tail ratio falls from 0.875 to 0.8. This gave 1.005 fF (schematic). The sampled reset noise goes as kT times the capacitance on INM times an excess factor of the OTA, so a larger pair gm alone does not lower it. Only the ratio of the folds' and mirror's gm to the pair's does. A filter on the tail's gate (0.8 MHz), which keeps the reference branch's noise out of the reset loop's band, gave 0.977 fF. MOS filters, an NMOS in triode with an NMOS gate capacitor on the tail gate and a PMOS in triode ahead of the fold gates closed by their own gate capacitance, gave 0.952 fF (`signoff sim ... noise --corner fast_hot --schematic`). In the macro at the three corners (`signoff sim ... sweep settle history noise loop`, extracted core) the noise was 0.919, 0.874 and 0.943 fF, but two faults showed. The code step fell to -2.56 % at tt and -3.11 % at fast_hot, because with 15 uA in the cascodes the OTA's mid-range gain fell from 65 to 60 dB (the OTA alone gave -0.84 and -1.35 % on the one-block bench). And at slow_cold the settling figure rose to 472 uV and the INL to 0.57 %, because the filters' resistors were far larger than intended. A .op of each device at its bias gave 186 kohm at ss and 734 kohm at ff for the 0.5/20 um NMOS and 1.09 Mohm at ss for the 0.5/10 um PMOS, so the tail and fold currents crept for microseconds after the wake. Rejected.
 6. As 5, with the cascodes at L = 4 um and twice the width. The OTA's step error at fast_hot only went from -1.35 to -1.07 %, because the fold sources and the mirror at about 0.1 V of VDS set the output resistance, and the reset loop fell to 36 deg. Rejected.
@@ -549,7 +549,7 @@ Bench start and settling reference
 
 * Benches that started with EN high at t = 0 made ngspice find an operating point with every block awake, which failed at slow_cold. Those benches were changed to raise EN over 2 ns from a power-down operating point.
 * The CI run of 6b8afcf failed after the buffer gained its sink diode, because the power-down operating point of the sweep and startup benches failed at slow_cold ('timestep too small'), as the model deck's had under the bit-4 fault. Every transient macro bench starts unpowered instead, as the supply bench already did. VDD and the bench's IREF supply rise from 0 V in 1 ns, so the operating point is all zeros, and EN rises 20 ns later with the sequencer in reset. The CLK fall at 1 us still samples EN, so the wake timing is unchanged. `signoff sim` of sweep, startup, settle and code_timing at slow_cold then converged without stepping, and the startup time stayed at 7.97 us.
-* Starting unpowered moved the settling figure at fast_hot from 862 to 431 uV, because the bench's first code-0 conversion follows the wake and its hold capacitor's starting charge had changed. The figure depended on a start-up state, so the settle bench also reads code 0 at 500 kHz right after code 16, where the hold capacitor starts from the code-16 level, and the row takes the worst of the three. That case gave 956 uV at fast_hot against 1000 uV (169 uV at tt and 147 uV at slow_cold). About 0.3 mV of it was the INM leakage ramp in the 5 us reference integrate, and the rest the integrate loop's settling at 0.24 V, where the OTA's gain is low.
+* Starting unpowered moved the settling figure at fast_hot from 862 to 431 uV, because the bench's first code-0 conversion follows the wake and its hold capacitor's starting charge had changed. The figure depended on a start-up state, so the settle bench also reads code 0 at 500 kHz right after code 16, where the hold capacitor starts from the code-16 level, and the row takes the worst of the three. That case gave 956 uV at fast_hot against 1000 uV, 44 uV to spare (169 uV at tt and 147 uV at slow_cold). About 0.3 mV of it was the INM leakage ramp in the 5 us reference integrate, and the rest the integrate loop's settling at 0.24 V, where the OTA's gain is low.
 * That settle bench compared a conversion with a different one 18 us earlier, after a 5 us hold, so its figure mixed two histories, and about 303 uV of its 956 uV at fast_hot was INM leakage in the 5 us reference integrate. The bench lengthens the read conversion's own integrate half to 10 us instead. VINT at the nominal CLK rise is the 500 kS/s value, because the run is the same up to that instant. The settled value is the line fitted to VINT from 6 us into the half, taken back to that instant, and its slope times Cf is printed as the INM leakage. A fit from 3 us still caught a 0.9 us tail of analog ground and read the leakage at tt 20 times too high.
 
 Other bench failures

@@ -56,7 +56,7 @@ Cases from the second review
 ----------------------------
 
 * READY can mark a VOUT that holds no conversion. The rule is that READY rises at the CLK rise that starts the first valid hold, and the ADC samples VOUT just before the next CLK fall. rtl/gc_sequencer.sv follows it, and its bench around the real-number model (seq_bench, row sequencer_bench) fails when READY rises away from that rise or when VOUT is more than 2 mV from a settled conversion at any ADC sample with READY high; the planted fault seq_ready_early (READY one edge early) gives 27 failures there.
-* The startup row can pass while the first sample that READY marks is wrong. The startup bench must time the first sample that READY marks, at both EN phases. The sequencer now runs at transistor level in the macro, and the startup bench times the first sample that READY marks at both phases and fails if it is more than 2 mV from settled or if READY never rises: 7.97 us at every corner (`make signoff` on 3fff70e), with that sample within 0.04 mV.
+* The startup row can pass while the first sample that READY marks is wrong. The startup bench must time the first sample that READY marks, at both EN phases. The sequencer runs at transistor level in the macro, and the startup bench times the first sample that READY marks at both phases and fails if it is more than 2 mV from settled or if READY never rises: 7.97 us at every corner (`make signoff` on 3fff70e), with that sample within 0.04 mV.
 * A CODE change at the CLK rise can corrupt the held sample. CODE may change only while CLK is high, at least 100 ns after its rise. In gc_refarray a bit's plate switches follow CODE only through gates that RSTD and INT hold, so a change in reset moves no charge. benches/code_timing.sp showed the case on the first whole-macro schematic, before the hold capacitor grew: a change at the rise moved the held sample by 3.1 mV at tt. The row code_change_hold keeps the allowed case, a change 100 ns after the rise, which moves it by 0.5 uV at tt (`make signoff` on 3fff70e).
 
 Review of the first whole-macro netlists
@@ -78,7 +78,7 @@ Review of the first whole-macro netlists
      - none needed in the circuit
      - settle bench, hold_error_uv against the same hold lengthened to 5 us less its droop, row hold_settling at 1 mV (0.08 uV at tt, 0.05 uV at slow_cold and 0.43 uV at fast_hot, `make signoff` on 3fff70e)
    * - gc_refarray.spice was written by a generator
-     - the cell is now the hand-written source, and the generator is gone
+     - the cell is the hand-written source, and the generator is gone
      - code sweep and the planted bit-0 fault
    * - the noise estimate froze SNS against AGND at the RST fall with the OTA's gain for every device, and cut analog ground at 100 kHz
      - the estimate follows the circuit, term by term (doc/design_notes.rst)
@@ -87,7 +87,7 @@ Review of the first whole-macro netlists
 Review of the landed design
 ---------------------------
 
-A review of the landed netlists, benches and documents, made after the first sign-off, found the cases below. Each names the run that now covers it.
+A review of the landed netlists, benches and documents, made after the first sign-off, found the cases below. Each names the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -122,7 +122,7 @@ A review of the landed netlists, benches and documents, made after the first sig
      - noise bench, `make signoff` on 3fff70e: charge gain 1225, 1345 and 1109 fF at tt, slow_cold and fast_hot
    * - the layout note and the pending row called the 21 fF between INM and FB "unit fringe"
      - minor
-     - an extraction of copies of the 3f386f5 core with one layer removed at a time (run outside the project) split it: about 8.0 fF is Magic's sidewall rule for TopMetal1 over each unit's own Metal5 margin (0.33 fF a unit), which the kit's cap_cmim model already holds in its perimeter term, 5.5 fF the TopMetal1 straps crossing the units' own Metal5 enclosure, 4.8 fF the INM and FB Metal4 columns side by side at 0.5 um for 49 um, and 1.7 fF fringe to neighbouring units; the note and the row now say so, and a VSS column now runs between the INM and FB columns
+     - an extraction of copies of the 3f386f5 core with one layer removed at a time (run outside the project) split it: about 8.0 fF is Magic's sidewall rule for TopMetal1 over each unit's own Metal5 margin (0.33 fF a unit), which the kit's cap_cmim model already holds in its perimeter term, 5.5 fF the TopMetal1 straps crossing the units' own Metal5 enclosure, 4.8 fF the INM and FB Metal4 columns side by side at 0.5 um for 49 um, and 1.7 fF fringe to neighbouring units; the note and the row say so, and a VSS column runs between the INM and FB columns
      - `signoff extract signoff/gc_integrator.toml gc_integrator`: 16.1 fF from INM to FB beyond the Cf devices, from 21.3 fF with the columns side by side
    * - ``benches/blocks/*.sp`` named the kit's installed path in their .lib lines
      - minor
