@@ -188,8 +188,8 @@ These figures were taken before the bench gained the reset-phase load, so the re
 
 In the macro the reset loop, with the reset-phase load, sets ota_pm_deg at 79.3, 83.4 and 76.4 deg at tt, slow_cold and fast_hot, with its crossover at 2.5 MHz at fast_hot, and the core's own bench gives 77.5, 77.5 and 75.3 deg (`.ci/run` of 554df1c). The integrate loop, probed with VINT held at 0.21 V and VDD - 0.25 V, has 90.6 and 93.7 deg at tt, 92.9 and 96.8 deg at slow_cold and 90.1 and 93.6 deg at fast_hot (`make signoff` on 3fff70e). Leakage into INM is 0.0002, 0.0016 and 0.130 nA at tt, slow_cold and fast_hot (`.ci/run` of 554df1c).
 
-Output stack
-~~~~~~~~~~~~
+OTA output stack
+~~~~~~~~~~~~~~~~
 
 The one-block bench also prints VDS minus the model's vdss for every device of the output branch at 0.24 V, mid-range and 0.99 V, the ends of the read over every corner (`python3 -m gibbous.blockbench gc_integrator tt slow_cold fast_hot`, schematic). At mid-range every fold source, cascode and mirror device of the output side is in saturation at every corner except xmn4 at fast_hot, which is 0.6 mV under. The devices under vdss at a level that the read reaches are:
 
@@ -399,8 +399,8 @@ Reset switch leakage
 
 With 8/0.5 um reset switches the gate leakage of the closed dummies put 0.32 nA into INM at fast_hot. Shorter 0.35 um switches brought it to 0.13 nA, at 3.7 kohm at slow_cold for the switch of that time. The FB-side half was made three times wider in the noise trials below, and the whole T-switch has 2.3 kohm at slow_cold.
 
-OTA gain at the range ends
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+OTA gain over the output range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The single-stage folded cascode of the first cut gave 66.5 dB at mid-rail at slow_cold. At the ends of the 0.17 V to VDD - 0.20 V range it fell to 43 dB at slow_cold and 28 dB at fast_hot, because the stacked output devices have about 0.1 V each there (benches/blocks/gc_integrator_tb.sp).
 
@@ -510,11 +510,15 @@ With the output branch carrying its designed current, the noise at the two hot c
 
 Without a load in the reset loop the locked corners kept 5 % of margin (0.951 fF at fast_hot) and the crossings missed. The reset-phase load in gc_sample_hold closes both. A MOS filter on IB_OTA was not added, because with the load gc_bias is only 36 uV of the 313 uV reset term at fast_hot.
 
-Reset-phase load
-~~~~~~~~~~~~~~~~
+Bridge offset sample stopping at a CLK edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-* The first `.ci/run` with the load stopped on one of the 30 mismatch samples of the bridge offset bench at tt, with 'timestep too small' at the bench's IREF node 1 ns after a CLK edge. A 1 pF pin capacitance there moved the stop to another sample and to the CLK node, and 100 fF on CLK moved it again. Each sample's deck converged with either a 1 ns step limit or a 1 Tohm shunt on every node (`.option rshunt`), and both gave 30 of 30 samples. The bench keeps the pin capacitances and the 1 ns step limit, which adds no element to the circuit, and gives 3.48 mV (`signoff sim ... bridge_offset --corner tt`).
-* With the load in, the loop bench's reset-state operating point failed at slow_cold and at both ss crossings ("Transient op failed, timestep too small" after gmin and source stepping), while the integrate states converged. A guess for the load's node alone did not help. Guesses at VDD/2 for SNS, VOUT, VOUT_FB, X and the hold capacitor's plate P, beside those for the load and for analog ground, made it converge at every corner. The solutions at the corners that converged before did not move (76.49 deg at ff, 100 C, 1.14 V in both runs).
+The first `.ci/run` with the load stopped on one of the 30 mismatch samples of the bridge offset bench at tt, with 'timestep too small' at the bench's IREF node 1 ns after a CLK edge. A 1 pF pin capacitance there moved the stop to another sample and to the CLK node, and 100 fF on CLK moved it again. Each sample's deck converged with either a 1 ns step limit or a 1 Tohm shunt on every node (`.option rshunt`), and both gave 30 of 30 samples. The bench keeps the pin capacitances and the 1 ns step limit, which adds no element to the circuit, and gives 3.48 mV (`signoff sim ... bridge_offset --corner tt`).
+
+Loop operating point with the reset-phase load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the load in, the loop bench's reset-state operating point failed at slow_cold and at both ss crossings ("Transient op failed, timestep too small" after gmin and source stepping), while the integrate states converged. A guess for the load's node alone did not help. Guesses at VDD/2 for SNS, VOUT, VOUT_FB, X and the hold capacitor's plate P, beside those for the load and for analog ground, made it converge at every corner. The solutions at the corners that converged before did not move (76.49 deg at ff, 100 C, 1.14 V in both runs).
 
 Code change at the CLK rise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -537,44 +541,112 @@ Sequencer mode capture
 
 The first mode flop was reset by EN low and took MODE only while enable_seen was low. An EN rise inside the flops' recovery time could release enable_seen one fall ahead of the mode flop, which then never took MODE, so that wake-up ran in the capacitive mode without any sign. The mode flop has no reset and takes MODE on every fall until enable_seen is set, the setting fall included, and BRIDGE_EN is its output gated by enable_seen, so EN low still clears it at once. seq_bench gives 0 failures, the reset test 0 unknown outputs (the gated output is known although the flop is not), and the flow 0 violations with 0.128 ns of slack.
 
-Sequencer in the macro
+Floating IREF node in power-down
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The startup bench's operating point failed at slow_cold ('timestep too small', trouble with node irefm). In power-down gc_bias opens the IREF path, which left the bench's tanh-limited current source almost floating. The benches put a 1 Gohm bench resistor beside that source.
+
+Power-down current of the sequencer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The power-down current at tt with CLK running rose from 28 to 84 nA, 52 nA of it from the sequencer's flip-flops, which keep clocking while EN is low. It is far under the 1000 nA row, so CLK is not gated ahead of the sequencer.
+
+Settling after the HOLD release
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The settling row at fast_hot rose from 247 to 842 uV (CI run of 3f390d8), still under 1000 uV. The cause was read from that run's fast_hot settle deck, run again with more nodes saved. The bench's first short code-0 conversion had followed two wake conversions at code 0 and became the first after HOLD is released. Its 3 pF hold capacitor, which joins VINT in integrate, still held the analog-ground level, so the OTA slewed it from 0.63 V down to 0.24 V, where its gain falls (integrator_gain_range), instead of starting from the last sample. One microsecond into integrate the first conversion was 0.61 mV short of the second at the same code, and the 5 us reference integrate added about 0.29 mV of INM leakage ramp (about 80 uV/us at 100 C). A code change from 16 to 0 between conversions starts from a similar state, so the figure stood as the row's worst case. The bench was changed later, as described under "Settling figure that depended on the start".
+
+Benches starting awake
 ~~~~~~~~~~~~~~~~~~~~~~
 
-* The startup bench's operating point failed at slow_cold ('timestep too small', trouble with node irefm). In power-down gc_bias opens the IREF path, which left the bench's tanh-limited current source almost floating. The benches put a 1 Gohm bench resistor beside that source.
-* The power-down current at tt with CLK running rose from 28 to 84 nA, 52 nA of it from the sequencer's flip-flops, which keep clocking while EN is low. It is far under the 1000 nA row, so CLK is not gated ahead of the sequencer.
-* The settling row at fast_hot rose from 247 to 842 uV (CI run of 3f390d8), still under 1000 uV. The cause was read from that run's fast_hot settle deck, run again with more nodes saved. The bench's first short code-0 conversion had followed two wake conversions at code 0 and became the first after HOLD is released. Its 3 pF hold capacitor, which joins VINT in integrate, still held the analog-ground level, so the OTA slewed it from 0.63 V down to 0.24 V, where its gain falls (integrator_gain_range), instead of starting from the last sample. One microsecond into integrate the first conversion was 0.61 mV short of the second at the same code, and the 5 us reference integrate added about 0.29 mV of INM leakage ramp (about 80 uV/us at 100 C). A code change from 16 to 0 between conversions starts from a similar state, so the figure stood as the row's worst case. The bench was changed later, as described under "Bench start and settling reference".
+Benches that started with EN high at t = 0 made ngspice find an operating point with every block awake, which failed at slow_cold. Those benches were changed to raise EN over 2 ns from a power-down operating point.
 
-Bench start and settling reference
+Power-down operating point at slow_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI run of 6b8afcf failed after the buffer gained its sink diode, because the power-down operating point of the sweep and startup benches failed at slow_cold ('timestep too small'), as the model deck's had under the bit-4 fault. Every transient macro bench starts unpowered instead, as the supply bench already did. VDD and the bench's IREF supply rise from 0 V in 1 ns, so the operating point is all zeros, and EN rises 20 ns later with the sequencer in reset. The CLK fall at 1 us still samples EN, so the wake timing is unchanged. `signoff sim` of sweep, startup, settle and code_timing at slow_cold then converged without stepping, and the startup time stayed at 7.97 us.
+
+Settling figure that depended on the start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Starting unpowered moved the settling figure at fast_hot from 862 to 431 uV, because the bench's first code-0 conversion follows the wake and its hold capacitor's starting charge had changed. The figure depended on a start-up state, so the settle bench also reads code 0 at 500 kHz right after code 16, where the hold capacitor starts from the code-16 level, and the row takes the worst of the three. That case gave 956 uV at fast_hot against 1000 uV, 44 uV to spare (169 uV at tt and 147 uV at slow_cold). About 0.3 mV of it was the INM leakage ramp in the 5 us reference integrate, and the rest the integrate loop's settling at 0.24 V, where the OTA's gain is low.
+
+Settle bench mixing two histories
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+That settle bench compared a conversion with a different one 18 us earlier, after a 5 us hold, so its figure mixed two histories, and about 303 uV of its 956 uV at fast_hot was INM leakage in the 5 us reference integrate. The bench lengthens the read conversion's own integrate half to 10 us instead. VINT at the nominal CLK rise is the 500 kS/s value, because the run is the same up to that instant. The settled value is the line fitted to VINT from 6 us into the half, taken back to that instant, and its slope times Cf is printed as the INM leakage. A fit from 3 us still caught a 0.9 us tail of analog ground and read the leakage at tt 20 times too high.
+
+Kink in the bench's IREF source
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first bench current source into IREF limited its compliance with max(), whose kink stopped one of the 30 offset mismatch samples with 'timestep too small' at the source node. A plain tanh of the headroom is smooth, and the 30 samples then ran.
+
+Hard B source in the over-range bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The over-range bench first gated its extra sensor capacitance with a hard B source, and the transient stopped with 'timestep too small'. A 1 kohm in series with the source fixed it.
+
+Loop bench operating points at the range ends
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench's range-end operating points failed at slow_cold ('timestep too small') until a .nodeset that follows each configuration's target level was added. The 1 Gohm DC path across Cf became 20 Mohm with a bench DC source, because 0.13 nA of INM leakage at fast_hot would have moved a 1 Gohm operating point by 0.13 V. The one-block integrator bench's integrate loop uses 20 Mohm for the same reason.
+
+Model settling fit and INM leakage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-* Benches that started with EN high at t = 0 made ngspice find an operating point with every block awake, which failed at slow_cold. Those benches were changed to raise EN over 2 ns from a power-down operating point.
-* The CI run of 6b8afcf failed after the buffer gained its sink diode, because the power-down operating point of the sweep and startup benches failed at slow_cold ('timestep too small'), as the model deck's had under the bit-4 fault. Every transient macro bench starts unpowered instead, as the supply bench already did. VDD and the bench's IREF supply rise from 0 V in 1 ns, so the operating point is all zeros, and EN rises 20 ns later with the sequencer in reset. The CLK fall at 1 us still samples EN, so the wake timing is unchanged. `signoff sim` of sweep, startup, settle and code_timing at slow_cold then converged without stepping, and the startup time stayed at 7.97 us.
-* Starting unpowered moved the settling figure at fast_hot from 862 to 431 uV, because the bench's first code-0 conversion follows the wake and its hold capacitor's starting charge had changed. The figure depended on a start-up state, so the settle bench also reads code 0 at 500 kHz right after code 16, where the hold capacitor starts from the code-16 level, and the row takes the worst of the three. That case gave 956 uV at fast_hot against 1000 uV, 44 uV to spare (169 uV at tt and 147 uV at slow_cold). About 0.3 mV of it was the INM leakage ramp in the 5 us reference integrate, and the rest the integrate loop's settling at 0.24 V, where the OTA's gain is low.
-* That settle bench compared a conversion with a different one 18 us earlier, after a 5 us hold, so its figure mixed two histories, and about 303 uV of its 956 uV at fast_hot was INM leakage in the 5 us reference integrate. The bench lengthens the read conversion's own integrate half to 10 us instead. VINT at the nominal CLK rise is the 500 kS/s value, because the run is the same up to that instant. The settled value is the line fitted to VINT from 6 us into the half, taken back to that instant, and its slope times Cf is printed as the INM leakage. A fit from 3 us still caught a 0.9 us tail of analog ground and read the leakage at tt 20 times too high.
+The model's first settling fit at fast_hot compared the sample with the value 4 us later, which includes INM leakage, and found no exponential. The settled value is taken back along the leakage ramp.
 
-Other bench failures
+ngspice exit status
+~~~~~~~~~~~~~~~~~~~
+
+ngspice exits 0 after an error in a control block, so the model bench fails on any `Error` line in a log.
+
+Bit-4 fault at the power-down operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The planted fault bit4_extra_unit crashed the model bench's macro deck at slow_cold, because the power-down operating point failed at the IREF node although the clean circuit converged. A .nodeset at VDD on that node let the faulted run finish (model code step +4.05 %, caught by model_code_step), but the clean run then failed at slow_cold in the same way, and the .nodeset was taken out again. The extra unit is a capacitor and changes nothing at DC, but it reorders the matrix, and the power-down operating point, where most nodes are held only by off devices, converged or failed on such small changes (the clean run needed dynamic gmin stepping). The macro deck was changed to start unpowered, with VDD and the bench's IREF supply ramping from 0 V in the first microsecond, EN low, and CLK, EN and CODE starting one CLK period later. Its operating point is all zeros. `signoff sim signoff/gibbous_cap.toml model` then converged without gmin or source stepping at all three corners, with and without the fault. The clean model code step was -1.99 % at tt, -2.00 % at slow_cold and -2.44 % at fast_hot. With the fault patch applied to a copy it was +4.14 %, +4.05 % and +3.66 %, so model_code_step catches the fault. The macro deck later took the benches' simpler start (VDD up in 1 ns, EN 20 ns later), and the same six runs gave the same code steps, again without stepping. model_gain at fast_hot moved from -0.04 to -0.14 %, because the code-0 conversion that the deck compares is the first after the wake, whose settling follows the hold capacitor's starting charge.
+
+Bit-4 fault crash with 17 codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the macro deck reading all 17 codes, the bit-4 fault stopped the faulted run at fast_hot with 'timestep too small' at the bench's IREF node, so the row failed by a crash, which is no catch. The deck holds the time step to 1 ns. The clean readings moved by under 8 uV, and the deck costs about 40 % more CPU.
+
+Settling deck's starting level
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The settling deck first started the hold capacitor at the other code's level (code 16 before code 0), the settle bench's worst case. At fast_hot that fitted a 227 ns settling constant and took model_gain to -1.19 % and the code-8 error to 3.2 mV, because the model's one settling parameter scales with the step while that kick does not. The deck starts it at the neighbouring code's level, as in the sweep that the model is compared with (91 to 125 ns).
+
+Model offset read too early
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's offset was read 14 ns after the RST fall, where VINT still moves with the reset switch's charge (-3.36 mV against +0.63 mV settled). It is taken from the settled outputs.
+
+Model bench time-out
 ~~~~~~~~~~~~~~~~~~~~
 
-* The first bench current source into IREF limited its compliance with max(), whose kink stopped one of the 30 offset mismatch samples with 'timestep too small' at the source node. A plain tanh of the headroom is smooth, and the 30 samples then ran.
-* The over-range bench first gated its extra sensor capacitance with a hard B source, and the transient stopped with 'timestep too small'. A 1 kohm in series with the source fixed it.
-* The loop bench's range-end operating points failed at slow_cold ('timestep too small') until a .nodeset that follows each configuration's target level was added. The 1 Gohm DC path across Cf became 20 Mohm with a bench DC source, because 0.13 nA of INM leakage at fast_hot would have moved a 1 Gohm operating point by 0.13 V. The one-block integrator bench's integrate loop uses 20 Mohm for the same reason.
+The model bench took up to 9 minutes a corner with other runs beside it, close to its 10 minute time-out and the script's own 600 s wait for each macro deck. The configuration triples every time-out (patience = 3), and the script waits 1500 s.
 
-Model bench
-~~~~~~~~~~~
+Bridge deck reading Rs late
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-* The model's first settling fit at fast_hot compared the sample with the value 4 us later, which includes INM leakage, and found no exponential. The settled value is taken back along the leakage ramp.
-* ngspice exits 0 after an error in a control block, so the model bench fails on any `Error` line in a log.
-* The planted fault bit4_extra_unit crashed the model bench's macro deck at slow_cold, because the power-down operating point failed at the IREF node although the clean circuit converged. A .nodeset at VDD on that node let the faulted run finish (model code step +4.05 %, caught by model_code_step), but the clean run then failed at slow_cold in the same way, and the .nodeset was taken out again. The extra unit is a capacitor and changes nothing at DC, but it reorders the matrix, and the power-down operating point, where most nodes are held only by off devices, converged or failed on such small changes (the clean run needed dynamic gmin stepping). The macro deck was changed to start unpowered, with VDD and the bench's IREF supply ramping from 0 V in the first microsecond, EN low, and CLK, EN and CODE starting one CLK period later. Its operating point is all zeros. `signoff sim signoff/gibbous_cap.toml model` then converged without gmin or source stepping at all three corners, with and without the fault. The clean model code step was -1.99 % at tt, -2.00 % at slow_cold and -2.44 % at fast_hot. With the fault patch applied to a copy it was +4.14 %, +4.05 % and +3.66 %, so model_code_step catches the fault. The macro deck later took the benches' simpler start (VDD up in 1 ns, EN 20 ns later), and the same six runs gave the same code steps, again without stepping. model_gain at fast_hot moved from -0.04 to -0.14 %, because the code-0 conversion that the deck compares is the first after the wake, whose settling follows the hold capacitor's starting charge.
-* With the macro deck reading all 17 codes, the bit-4 fault stopped the faulted run at fast_hot with 'timestep too small' at the bench's IREF node, so the row failed by a crash, which is no catch. The deck holds the time step to 1 ns. The clean readings moved by under 8 uV, and the deck costs about 40 % more CPU.
-* The settling deck first started the hold capacitor at the other code's level (code 16 before code 0), the settle bench's worst case. At fast_hot that fitted a 227 ns settling constant and took model_gain to -1.19 % and the code-8 error to 3.2 mV, because the model's one settling parameter scales with the step while that kick does not. The deck starts it at the neighbouring code's level, as in the sweep that the model is compared with (91 to 125 ns).
-* The model's offset was read 14 ns after the RST fall, where VINT still moves with the reset switch's charge (-3.36 mV against +0.63 mV settled). It is taken from the settled outputs.
-* The model bench took up to 9 minutes a corner with other runs beside it, close to its 10 minute time-out and the script's own 600 s wait for each macro deck. The configuration triples every time-out (patience = 3), and the script waits 1500 s.
+The first bridge deck read each conversion's Rs at its held-sample instant, by which time the next conversion's Rs was already set. This was found by reading the deck before its first run. It reads Rs at the conversion's integrate start.
 
-Bridge mode
-~~~~~~~~~~~
+Reference level of the BRG kick
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-* The first bridge deck read each conversion's Rs at its held-sample instant, by which time the next conversion's Rs was already set. This was found by reading the deck before its first run. It reads Rs at the conversion's integrate start.
-* The BRG kick was first measured against BRG at the end of the lengthened integrate half. At fast_hot that gave -226 uV at the code-16 window end and -79 uV at the code-0 end (`signoff sim ... bridge_settle --corner fast_hot`), both of the same sign, which a decaying kick cannot give. With the plates off BRG the off BRG switches' leakage at 100 C moves BRG by about 13 nA times the bridge's 16.7 kohm, a level that the reset half never sees. The deck lengthens each read conversion's reset half to 5 us and takes BRG's settled level at its end, with the plates on it. That gave 73, 99 and 55 uV at tt, slow_cold and fast_hot with the code-16 window end at 68 kohm.
-* The bridge noise deck first printed Cfix with `$&`, which reads a vector, not a parameter. A DC source carrying the value is read after the last operating point instead.
-* With the bridge mode's gating in gc_refarray and the larger sequencer, the model bench's 17-code macro deck stopped at slow_cold at the HOLD release (4.0009 us) with 'timestep too small' at the bench's IREF node, while the sweep bench, the same circuit without the 1 ns step limit, ran through. The node held only the bench source, a 1 Gohm path and the pin, so it was stiff. The model's macro decks put 1 pF on it, as a pin would have, and a copy of the failing deck then ran past that instant.
-* The first whole run after the bridge mode (`.ci/run` on 08eb263) failed two benches that had not been re-run by hand. The startup bench stopped at tt at the HOLD release (4.0007 us) with 'timestep too small' at the bench's IREF node, as the model deck had, and takes the same 1 pF there. The loop bench's operating point at slow_cold failed outright. Dynamic and true gmin stepping, source stepping and the transient fallback all failed, while tt and fast_hot converged directly. Removing the idle bridge or shrinking the BTOP PMOS did not help, and a .nodeset on IREF did not either. The guesses for analog ground's one-shot and follower that the model's block deck already gives gc_agnd made it converge directly, so the loop bench carries them.
+The BRG kick was first measured against BRG at the end of the lengthened integrate half. At fast_hot that gave -226 uV at the code-16 window end and -79 uV at the code-0 end (`signoff sim ... bridge_settle --corner fast_hot`), both of the same sign, which a decaying kick cannot give. With the plates off BRG the off BRG switches' leakage at 100 C moves BRG by about 13 nA times the bridge's 16.7 kohm, a level that the reset half never sees. The deck lengthens each read conversion's reset half to 5 us and takes BRG's settled level at its end, with the plates on it. That gave 73, 99 and 55 uV at tt, slow_cold and fast_hot with the code-16 window end at 68 kohm.
+
+Cfix read as a vector
+~~~~~~~~~~~~~~~~~~~~~
+
+The bridge noise deck first printed Cfix with `$&`, which reads a vector, not a parameter. A DC source carrying the value is read after the last operating point instead.
+
+Model deck stop at the HOLD release
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the bridge mode's gating in gc_refarray and the larger sequencer, the model bench's 17-code macro deck stopped at slow_cold at the HOLD release (4.0009 us) with 'timestep too small' at the bench's IREF node, while the sweep bench, the same circuit without the 1 ns step limit, ran through. The node held only the bench source, a 1 Gohm path and the pin, so it was stiff. The model's macro decks put 1 pF on it, as a pin would have, and a copy of the failing deck then ran past that instant.
+
+First whole run after the bridge mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first whole run after the bridge mode (`.ci/run` on 08eb263) failed two benches that had not been re-run by hand. The startup bench stopped at tt at the HOLD release (4.0007 us) with 'timestep too small' at the bench's IREF node, as the model deck had, and takes the same 1 pF there. The loop bench's operating point at slow_cold failed outright. Dynamic and true gmin stepping, source stepping and the transient fallback all failed, while tt and fast_hot converged directly. Removing the idle bridge or shrinking the BTOP PMOS did not help, and a .nodeset on IREF did not either. The guesses for analog ground's one-shot and follower that the model's block deck already gives gc_agnd made it converge directly, so the loop bench carries them.
