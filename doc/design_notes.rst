@@ -574,7 +574,7 @@ Starting unpowered moved the settling figure at fast_hot from 862 to 431 uV, bec
 Settle bench mixing two histories
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-That settle bench compared a conversion with a different one 18 us earlier, after a 5 us hold, so its figure mixed two histories, and about 303 uV of its 956 uV at fast_hot was INM leakage in the 5 us reference integrate. The bench lengthens the read conversion's own integrate half to 10 us instead. VINT at the nominal CLK rise is the 500 kS/s value, because the run is the same up to that instant. The settled value is the line fitted to VINT from 6 us into the half, taken back to that instant, and its slope times Cf is printed as the INM leakage. A fit from 3 us still caught a 0.9 us tail of analog ground and read the leakage at tt 20 times too high.
+The settle bench of that time compared a conversion with a different one 18 us earlier, after a 5 us hold, so its figure mixed two histories, and about 303 uV of its 956 uV at fast_hot was INM leakage in the 5 us reference integrate. The bench lengthens the read conversion's own integrate half to 10 us instead. VINT at the nominal CLK rise is the 500 kS/s value, because the run is the same up to that instant. The settled value is the line fitted to VINT from 6 us into the half, taken back to that instant, and its slope times Cf is printed as the INM leakage. A fit from 3 us still caught a 0.9 us tail of analog ground and read the leakage at tt 20 times too high.
 
 Kink in the bench's IREF source
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -629,7 +629,7 @@ The model bench took up to 9 minutes a corner with other runs beside it, close t
 Bridge deck reading Rs late
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first bridge deck read each conversion's Rs at its held-sample instant, by which time the next conversion's Rs was already set. This was found by reading the deck before its first run. It reads Rs at the conversion's integrate start.
+The first bridge deck read each conversion's Rs at its held-sample instant, by which time the next conversion's Rs was already set. This was found by reading the deck before its first run. The deck reads Rs at the conversion's integrate start.
 
 Reference level of the BRG kick
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
