@@ -5,7 +5,7 @@ gibbous-cap turns the charge of a capacitive sensor, taken against an on-chip re
 
 Analog ground exists twice. AGNDQ is the filtered divider node and the only reference of the OTA and the hold buffer. AGND is a follower of it that drives EXC and the plates and takes the rest nodes of the analog switches, so no switch or plate kick lands on AGNDQ.
 
-Figures name the run that made them. "Extracted core" means a macro run with the Magic extraction of the drawn gc_integrator and every other block on the schematic, which is how `signoff` runs the macro. The one-block benches under benches/blocks/ are schematic runs of `python3 -m gibbous.blockbench BLOCK CORNER`. A sizing figure given without a run (a bias voltage, an on-resistance, a time constant) is the one that the cell's own comments give, from schematic simulation of the block.
+Figures name the run that made them. "Extracted core" means a macro run with the Magic extraction of the drawn gc_integrator and every other block on the schematic, which is how `signoff` runs the macro. The one-block benches under benches/blocks/ are schematic runs of `python3 -m gibbous.blockbench BLOCK CORNER`. A sizing figure given without a run (a bias voltage, an on-resistance, a time constant) is the one that the cell's own comments give.
 
 gc_bias
 -------
