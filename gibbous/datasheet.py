@@ -61,8 +61,25 @@ def read_figure(log, name):
     return value
 
 
+# A deck's own figures are in run.log, a post script's in post.log and a command bench's in command.log.
+LOGS = ("run.log", "post.log", "command.log")
+
+
+def read_any_figure(folder, name):
+    logs = [Path(folder) / log for log in LOGS if (Path(folder) / log).is_file()]
+    if not logs:
+        raise ValueError(f"{folder}: no log")
+    for log in logs:
+        try:
+            return read_figure(log, name)
+        except ValueError as error:
+            if "no " + name not in str(error):
+                raise
+    raise ValueError(f"{folder}: no {name} in {', '.join(log.name for log in logs)}")
+
+
 def figure(run, bench, corner, name):
-    return read_figure(Path(run) / bench / corner / "run.log", name)
+    return read_any_figure(Path(run) / bench / corner, name)
 
 
 def sample_figures(run, bench, corner, name):
@@ -71,7 +88,7 @@ def sample_figures(run, bench, corner, name):
     if not folders:
         raise ValueError(f"{run}: no mismatch samples of {bench} at {corner}")
     folders.sort(key=lambda folder: int(folder.rsplit("_", 1)[1]))
-    return np.array([read_figure(Path(folder) / "run.log", name) for folder in folders])
+    return np.array([read_any_figure(folder, name) for folder in folders])
 
 
 def read_samples(path):

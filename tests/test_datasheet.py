@@ -134,3 +134,16 @@ def test_characteristic_takes_the_spread_over_corners_in_either_order():
 def test_list_table_marks_each_row():
     text = datasheet.list_table("", ["a", "b"], [["1", "2"]])
     assert "   * - a\n     - b\n   * - 1\n     - 2\n" in text
+
+
+def test_figures_are_found_in_the_post_and_command_logs(tmp_path):
+    folder = tmp_path / "sweep" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("supply = 1.2\n")
+    (folder / "post.log").write_text("inl_pct = 0.0165\n")
+    assert datasheet.figure(tmp_path, "sweep", "tt", "inl_pct") == pytest.approx(0.0165)
+    assert datasheet.figure(tmp_path, "sweep", "tt", "supply") == pytest.approx(1.2)
+    with pytest.raises(ValueError, match="no step_error_pct"):
+        datasheet.figure(tmp_path, "sweep", "tt", "step_error_pct")
+    with pytest.raises(ValueError, match="no log"):
+        datasheet.figure(tmp_path, "sweep", "fast_hot", "inl_pct")
