@@ -19,7 +19,6 @@ DOC = ROOT / "doc"
 CORNERS = ("tt", "slow_cold", "fast_hot")
 CODES = 17
 STEP_CODES = 16
-UNIT_FF = 50.0
 SENSOR_PF = 3.2
 
 # linear range of the integrator and the hold buffer
@@ -118,11 +117,15 @@ def linearity(held):
     return step, inl, dnl
 
 
-def sensor_range_pf(held, step, vdd, code):
-    """Sensor capacitances that keep the held output inside the linear range at one code."""
-    per_pf = step / (UNIT_FF * 1e-3)
+def sensor_range_pf(held, gain, vdd, code):
+    """Sensor capacitances that keep the held output inside the linear range at one code.
+
+    gain is the sensor's conversion gain in V/pF (the same number as mV/fF), which follows Cf and
+    not the nominal 50 fF unit."""
+    if gain <= 0:
+        raise ValueError(f"conversion gain {gain} is not positive")
     top = vdd - OUTPUT_TOP_MARGIN_V
-    return SENSOR_PF + (held[code] - top) / per_pf, SENSOR_PF + (held[code] - OUTPUT_LOW_V) / per_pf
+    return SENSOR_PF + (held[code] - top) / gain, SENSOR_PF + (held[code] - OUTPUT_LOW_V) / gain
 
 
 def offset_statistic(samples_mv):
@@ -361,8 +364,8 @@ def electrical_rows(spec_run, characterize_run, corners, names):
     rows.append(characteristic("held output at code 16", "3.2 pF sensor",
                                {name: held[name][-1] for name in CORNERS}, "V", f"sweep, {spec}"))
     for code in (0, 8, 16):
-        ranges = {name: sensor_range_pf(held[name], fits[name][0], vdd[name], code) for name in CORNERS}
-        rows.append([f"readable sensor at code {code}", "VOUT inside 0.17 V to VDD - 0.2 V, every corner",
+        ranges = {name: sensor_range_pf(held[name], gain[name], vdd[name], code) for name in CORNERS}
+        rows.append([f"readable sensor at code {code}", "VOUT inside 0.17 V to VDD - 0.2 V at every corner",
                      number(max(low for low, _ in ranges.values())), "",
                      number(min(high for _, high in ranges.values())), "pF", f"sweep, {spec}"])
     rows.append(characteristic("INL", "17 codes, largest, share of span",

@@ -58,10 +58,14 @@ def test_linearity_needs_seventeen_rising_codes():
 
 def test_sensor_range_at_balance():
     held = 0.6 + 0.025 * (np.arange(17) - 8)
-    low, high = datasheet.sensor_range_pf(held, 0.025, 1.2, 8)
-    # 0.5 mV/fF: 0.4 V up to the top limit and 0.43 V down to the bottom one
+    low, high = datasheet.sensor_range_pf(held, 0.5, 1.2, 8)
+    # 0.5 V/pF: 0.4 V up to the top limit and 0.43 V down to the bottom one
     assert low == pytest.approx(3.2 - 0.4 / 0.5)
     assert high == pytest.approx(3.2 + 0.43 / 0.5)
+    low16, _ = datasheet.sensor_range_pf(held, 0.4, 1.2, 16)
+    assert low16 == pytest.approx(3.2 + 0.2 / 0.4 - 0.4 / 0.4)
+    with pytest.raises(ValueError):
+        datasheet.sensor_range_pf(held, 0.0, 1.2, 8)
 
 
 def test_offset_statistic_of_planted_samples():
