@@ -1,0 +1,72 @@
+* gibbous_cap supply rejection at balance: held samples at code 8 across a +20 mV VDD step and back
+.include ../cells/gibbous_cap.spice
+.param step=20m
+
+* Supplies and bias. VDD comes up from 0 V in 1 ns, so the operating point is the unpowered
+* macro. The macro's VDD pin steps up by {step} at the conversion boundary at 10 us and back
+* at 14 us, each a 100 ns ramp. The bench's own rail (IREF source, CLK, EN and CODE levels)
+* stays put, so only the macro's supply moves.
+vdd vdd 0 pwl(0 0 1n {vdd} 10u {vdd} 10.1u {vdd+step} 14u {vdd+step} 14.1u {vdd})
+vbench vbench 0 pwl(0 0 1n {vdd})
+biref vbench irefm i=10u*tanh((v(vbench)-v(irefm))/0.05)
+viref irefm iref 0
+* IREF floats in power-down, because gc_bias opens its entry switch; the 1 Gohm path holds
+* it at the source's rail.
+rbench vbench irefm 1g
+cbench irefm 0 1p
+
+vclk clks 0 pulse(0 {vdd} 0 2n 2n 998n 2u)
+rclk clks clk 1k
+* EN rises 20 ns in, once VDD is up with the sequencer in reset
+ven ens 0 pulse(0 {vdd} 20n 2n 2n 1 2)
+ren ens en 1k
+
+* code 8, balance for the 3.2 pF sensor
+vhigh high 0 pwl(0 0 1n {vdd})
+rc3 high code3 1k
+rc0 code0 0 1k
+rc1 code1 0 1k
+rc2 code2 0 1k
+rc4 code4 0 1k
+
+csensor exc sns 3.2p
+cpar sns 0 1p
+cadc vout 0 2p
+cready ready 0 50f
+
+* idle half-bridge on the board, MODE low
+rmode mode 0 1k
+rbridge_s btop brg 22k
+rbridge_r brg 0 22k
+cbrg brg 0 5p
+
+xdut vdd 0 iref clk en mode code0 code1 code2 code3 code4 exc sns brg btop vout ready gibbous_cap
+
+.tran 5n 17u
+.save v(vout) v(ready) v(vdd) v(xdut.agnd)
+
+.control
+* Three held samples, each read 20 ns before the CLK fall that ends its hold: the conversion
+* from 6 us (VDD nominal), from 10 us (VDD stepped up) and from 14 us (VDD back). The holds
+* at 10 us and 14 us straddle a ramp and are skipped. A file holds the time, VOUT, VDD, READY
+* and analog ground of each sample.
+run
+let record = vector(15)
+let k = 0
+foreach t 8.98e-6 12.98e-6 16.98e-6
+  meas tran sample find v(vout) at=$t
+  meas tran supply find v(vdd) at=$t
+  meas tran level find v(ready) at=$t
+  meas tran ground find v(xdut.agnd) at=$t
+  let record[5 * k] = $t
+  let record[5 * k + 1] = sample
+  let record[5 * k + 2] = supply
+  let record[5 * k + 3] = level
+  let record[5 * k + 4] = ground
+  let k = k + 1
+end
+setplot new
+let data = tran1.record
+wrdata psrr_samples.txt data
+.endc
+.end
