@@ -1,9 +1,10 @@
 """Supply rejection at balance from three held samples across a VDD step up and back."""
 
 import os
-import sys
 
 import numpy as np
+
+from gibbous import post
 
 HIGH = 0.9
 # smallest VDD step that the figures can be taken from
@@ -82,16 +83,5 @@ def psrr_figures(folder):
     return figures
 
 
-def main(arguments):
-    if arguments:
-        raise ValueError(f"unknown arguments {arguments}")
-    for name, value in psrr_figures(os.environ.get("SIGNOFF_DIR", ".")).items():
-        print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except (OSError, ValueError) as error:
-        print(f"psrr: {error}", file=sys.stderr)
-        sys.exit(1)
+    post.run("psrr", psrr_figures)
