@@ -50,6 +50,9 @@ xdut vdd 0 iref clk en mode code0 code1 code2 code3 code4 exc sns brg btop vout 
 * from 6 us (VDD nominal), from 10 us (VDD stepped up) and from 14 us (VDD back). The holds
 * at 10 us and 14 us straddle a ramp and are skipped. A file holds the time, VOUT, VDD, READY
 * and analog ground of each sample.
+* At balance the held output sits at AGND, which should follow VDD/2, so gibbous.psrr takes
+* the held output's change per volt of VDD (ideally 0.5) and quotes its error from 0.5 as a
+* rejection in dB (40 dB is an error of 0.01 V/V).
 run
 let record = vector(15)
 let k = 0
