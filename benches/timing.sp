@@ -53,7 +53,9 @@ xdut vdd 0 iref clk en mode code0 code1 code2 code3 code4 exc sns brg btop vout 
 * current is written as drawn from the supply, positive.
 run
 meas tran iref_awake_v avg v(iref) from=11u to=12u
-meas tran iref_awake_ua avg i(viref) from=11u to=12u
+meas tran iref_current avg i(viref) from=11u to=12u
+let iref_awake_ua = iref_current * 1e6
+print iref_awake_ua
 let supply_ua = -i(vdd) * 1e6
 set wr_singlescale
 set wr_vecnames
