@@ -22,11 +22,11 @@ def read_samples(folder):
     return tuple(values[column::5] for column in range(5))
 
 
-def rejection_db(gain):
-    """Rejection of the error from VDD/2 tracking, for a held-output change per volt of VDD."""
-    error = abs(gain - 0.5)
+def rejection_db(gain, ideal=0.5):
+    """Rejection of the error from an ideal change per volt of VDD, VDD/2 tracking by default."""
+    error = abs(gain - ideal)
     if error == 0:
-        raise ValueError("the held output tracks VDD/2 exactly, which leaves no rejection to quote")
+        raise ValueError("the held output tracks its ideal exactly, which leaves no rejection to quote")
     return float(20 * np.log10(1 / error))
 
 
@@ -80,6 +80,15 @@ def psrr_figures(folder):
     }
     figures["rejection_worst_db"] = min(rejection_db(gain_up), rejection_db(gain_down))
     figures["agnd_dvdd"] = step_gains(grounds, supplies)[0]
+
+    # Away from balance the ideal held output is AGND - (Cs - Cref) * AGND / Cf, in proportion
+    # to VDD, so its ideal change per volt is VOUT / VDD. The bench's 3.2 pF is ideal, while
+    # the reference units and Cf are MIM capacitors at the corner's cap setting, so code 8
+    # balances only at tt.
+    ratiometric = outputs[0] / supplies[0]
+    figures["balance_offset_mv"] = (outputs[0] - grounds[0]) * 1e3
+    figures["ratiometric_dvdd"] = ratiometric
+    figures["ratiometric_rejection_db"] = rejection_db(gain, ratiometric)
     return figures
 
 

@@ -28,6 +28,17 @@ def test_known_answer(tmp_path):
     assert figures["agnd_dvdd"] == pytest.approx(0.5, rel=1e-9)
 
 
+def test_ratiometric_ideal_away_from_balance(tmp_path):
+    # held output at 0.45 V on 1.2 V, 150 mV below analog ground: ideal 0.375 V/V
+    gain = 0.375 - 0.01
+    write_samples(tmp_path, [0.45, 0.45 + gain * STEP, 0.45])
+    figures = psrr.psrr_figures(tmp_path)
+    assert figures["balance_offset_mv"] == pytest.approx(-150.0, rel=1e-9)
+    assert figures["ratiometric_dvdd"] == pytest.approx(0.375, rel=1e-9)
+    assert figures["ratiometric_rejection_db"] == pytest.approx(40.0, rel=1e-6)
+    assert figures["rejection_db"] == pytest.approx(20 * np.log10(1 / (0.5 - gain)), rel=1e-9)
+
+
 def test_linear_drift_cancels_in_the_mean():
     drift = np.array([0.0, 1e-3, 2e-3])
     outputs = np.array([0.6, 0.6 + 0.49 * STEP, 0.6]) + drift
