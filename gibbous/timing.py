@@ -8,6 +8,8 @@ from gibbous import post
 from gibbous.startup import edges
 
 COLUMNS = ("time", "clk", "en", "rst", "int", "she", "vout", "ready", "supply_ua", "vdd")
+VECTORS = ("time", "v(clk)", "v(en)", "v(xdut.xcore.rst)", "v(xdut.xcore.int)", "v(xdut.xcore.she)",
+           "v(vout)", "v(ready)", "supply_ua", "v(vdd)")
 EDGES_FILE = "timing_edges.txt"
 DIAGRAM_FILE = "timing_diagram.txt"
 
@@ -42,6 +44,8 @@ def read_waves(folder, name=EDGES_FILE):
     data = np.loadtxt(path, skiprows=1, ndmin=2)
     if len(header) != len(COLUMNS) or data.shape[1] != len(COLUMNS):
         raise ValueError(f"{name}: {data.shape[1]} columns, expected {len(COLUMNS)}")
+    if tuple(header) != VECTORS:
+        raise ValueError(f"{name}: columns {' '.join(header)}, expected {' '.join(VECTORS)}")
     if data.shape[0] < 2:
         raise ValueError(f"{name}: fewer than two time points")
     waves = dict(zip(COLUMNS, data.T))
@@ -57,8 +61,8 @@ def edge_times(times, signal, threshold, direction):
     return found[directions == direction]
 
 
-def first_after(edges, time, window=np.inf):
-    later = edges[(edges > time) & (edges <= time + window)]
+def first_after(candidates, time, window=np.inf):
+    later = candidates[(candidates > time) & (candidates <= time + window)]
     if later.size == 0:
         return None
     return float(later[0])

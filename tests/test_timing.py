@@ -162,9 +162,7 @@ def test_vout_that_never_leaves_fails():
 
 def write_waves(path, waves):
     columns = np.column_stack([waves[name] for name in timing.COLUMNS])
-    names = " ".join(["time", "v(clk)", "v(en)", "v(xdut.xcore.rst)", "v(xdut.xcore.int)", "v(xdut.xcore.she)",
-                      "v(vout)", "v(ready)", "supply_ua", "v(vdd)"])
-    np.savetxt(path, columns, header=names, comments="")
+    np.savetxt(path, columns, header=" ".join(timing.VECTORS), comments="")
 
 
 def test_files_round_trip(tmp_path):
@@ -181,6 +179,16 @@ def test_missing_diagram_fails(tmp_path):
     write_waves(tmp_path / timing.EDGES_FILE, build_waves())
     with pytest.raises(OSError):
         timing.folder_figures(tmp_path)
+
+
+def test_columns_out_of_order_fail(tmp_path):
+    waves = build_waves()
+    columns = np.column_stack([waves[name] for name in timing.COLUMNS])
+    names = list(timing.VECTORS)
+    names[1], names[2] = names[2], names[1]
+    np.savetxt(tmp_path / timing.EDGES_FILE, columns, header=" ".join(names), comments="")
+    with pytest.raises(ValueError, match="expected time"):
+        timing.read_waves(tmp_path)
 
 
 def test_missing_column_fails(tmp_path):
