@@ -49,15 +49,14 @@ xdut vdd 0 iref clk en mode code0 code1 code2 code3 code4 exc sns brg btop vout 
 * Two samples, each read 20 ns before a CLK fall: the code 0 sample held while CODE changes
 * (6.98 us) and the code 16 conversion that follows (8.98 us). Each late change is compared
 * with the change 100 ns after the rise, which the timing rule allows. READY at 6.98 us is
-* printed because both samples must be marked.
+* printed because both samples must be marked. The reference samples are read back from the
+* first run's plot (tran1), because a copy through a string variable keeps only 7 digits.
 
 * change 100 ns after the rise
 run
 meas tran ready_level find v(ready) at=6.98u
 meas tran held_early find v(vout) at=6.98u
 meas tran next_early find v(vout) at=8.98u
-set held_early = "$&held_early"
-set next_early = "$&next_early"
 
 * 100 ns before the fall
 alterparam code_at=6.9u
@@ -65,8 +64,8 @@ reset
 run
 meas tran held_late find v(vout) at=6.98u
 meas tran next_late find v(vout) at=8.98u
-let held_100ns_uv = abs(held_late - $held_early) * 1e6
-let next_100ns_uv = abs(next_late - $next_early) * 1e6
+let held_100ns_uv = abs(held_late - tran1.held_early) * 1e6
+let next_100ns_uv = abs(next_late - tran1.next_early) * 1e6
 print held_100ns_uv next_100ns_uv
 
 * 50 ns before the fall
@@ -75,8 +74,8 @@ reset
 run
 meas tran held_later find v(vout) at=6.98u
 meas tran next_later find v(vout) at=8.98u
-let held_50ns_uv = abs(held_later - $held_early) * 1e6
-let next_50ns_uv = abs(next_later - $next_early) * 1e6
+let held_50ns_uv = abs(held_later - tran1.held_early) * 1e6
+let next_50ns_uv = abs(next_later - tran1.next_early) * 1e6
 print held_50ns_uv next_50ns_uv
 .endc
 .end
