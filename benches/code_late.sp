@@ -50,7 +50,8 @@ xdut vdd 0 iref clk en mode code0 code1 code2 code3 code4 exc sns brg btop vout 
 * (6.98 us) and the code 16 conversion that follows (8.98 us). Each late change is compared
 * with the change 100 ns after the rise, which the timing rule allows. READY at 6.98 us is
 * printed because both samples must be marked. The reference samples are read back from the
-* first run's plot (tran1), because a copy through a string variable keeps only 7 digits.
+* first run's plot (tran1). Each measure keeps 7 digits, so the figures step by 0.1 uV, and a
+* zero means a change below that.
 
 * change 100 ns after the rise
 run
