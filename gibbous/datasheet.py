@@ -278,35 +278,43 @@ def plot_average_current(spec_run, characterize_run, corners, target):
     return rows
 
 
+TIMING_TRACES = (("v(en)", "EN"), ("v(clk)", "CLK"), ("v(xdut.xcore.rst)", "RST"), ("v(xdut.xcore.int)", "INT"),
+                 ("v(xdut.xcore.she)", "SHE"), ("v(ready)", "READY"), ("v(vout)", "VOUT"))
+
+
 def read_timing(path):
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[0] < 100 or data.shape[1] < 2:
-        raise ValueError(f"{path}: too few points for a timing diagram")
+    """Time and the named columns of the timing bench's diagram file."""
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 100 or data.shape[1] != len(names):
+        raise ValueError(f"{path}: expected a header and at least 100 rows of {len(names)} columns")
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: a point is not a number")
-    return data
-
-
-TIMING_TRACES = ("en", "clk", "rst", "int", "she", "ready", "vout")
+    columns = dict(zip(names, data.T))
+    missing = [name for name, _ in TIMING_TRACES if name not in columns] + [name for name in ("time",)
+                                                                           if name not in columns]
+    if missing:
+        raise ValueError(f"{path}: no column {', '.join(missing)}")
+    return columns
 
 
 def plot_timing(characterize_run, corners, target, corner="tt"):
     plt = pyplot()
-    data = read_timing(Path(characterize_run) / "timing" / corner / "timing_waveform.txt")
-    time_us = data[:, 0] * 1e6
-    if data.shape[1] != 1 + len(TIMING_TRACES):
-        raise ValueError(f"timing waveform: expected {1 + len(TIMING_TRACES)} columns, found {data.shape[1]}")
+    columns = read_timing(Path(characterize_run) / "timing" / corner / "timing_diagram.txt")
+    time_us = columns["time"] * 1e6
     vdd = corners[corner]["vdd"]
     figure, axes = plt.subplots(len(TIMING_TRACES), 1, figsize=(6.5, 5.2), dpi=100, sharex=True)
-    for index, (trace, ax) in enumerate(zip(TIMING_TRACES, axes)):
-        values = data[:, 1 + index]
-        ax.plot(time_us, values, linewidth=0.9, color="C3" if trace == "vout" else "C0")
-        ax.set_ylabel(trace.upper(), rotation=0, ha="right", va="center", fontsize=8)
-        ax.set_yticks([] if trace != "vout" else [0.3, 0.6, 0.9])
-        ax.set_ylim((-0.1 * vdd, 1.1 * vdd) if trace != "vout" else (0.1, vdd - 0.1))
+    for (column, label), ax in zip(TIMING_TRACES, axes):
+        analog = label == "VOUT"
+        ax.plot(time_us, columns[column], linewidth=0.9, color="C3" if analog else "C0")
+        ax.set_ylabel(label, rotation=0, ha="right", va="center", fontsize=8)
+        ax.set_yticks([0.2, 0.6, 1.0] if analog else [])
+        ax.set_ylim((0.0, vdd) if analog else (-0.1 * vdd, 1.1 * vdd))
         ax.grid(True, axis="x", alpha=0.3)
         ax.tick_params(labelsize=7)
-    axes[-1].set_xlabel(f"time (us), {corner_label(corners[corner])}, codes 0 and 16 alternating", fontsize=8)
+    axes[-1].set_xlabel(f"time (us), timing bench at {corner_label(corners[corner])}, held codes 0, 16 and 0",
+                        fontsize=8)
     figure.tight_layout(h_pad=0.1)
     figure.savefig(target)
     plt.close(figure)
@@ -410,38 +418,45 @@ def electrical_rows(spec_run, characterize_run, corners, names):
     rows.append(characteristic("IREF pin voltage", "10 uA into IREF, awake",
                                {name: figure(characterize_run, "inputs", name, "iref_v") for name in CORNERS},
                                "V", f"inputs, {characterize}"))
-    for pin in ("clk", "code"):
-        rows.append(characteristic(f"{pin.upper()} input threshold", "slow ramp, first gate switches",
-                                   {name: figure(characterize_run, "inputs", name, f"{pin}_vth_v") for name in CORNERS},
-                                   "V", f"inputs, {characterize}"))
+    rows.append(characteristic("IREF headroom left to the current source", "VDD minus the IREF pin voltage",
+                               {name: figure(characterize_run, "inputs", name, "iref_headroom_v") for name in CORNERS},
+                               "V", f"inputs, {characterize}"))
+    for pin in ("clk", "code", "en", "mode"):
+        for level, conditions in (("vil", "lowest input where a gate it drives has a gain of -1"),
+                                  ("vth", "the first gate's output crosses VDD/2"),
+                                  ("vih", "highest input where a gate it drives has a gain of -1")):
+            rows.append(characteristic(f"{pin.upper()} input, {level.upper()}", conditions,
+                                       {name: figure(characterize_run, "inputs", name, f"{pin}_{level}_v")
+                                        for name in CORNERS},
+                                       "V", f"inputs, {characterize}"))
     return rows
+
+
+TIMING = (
+    ("VOUT valid after the CLK rise", "vout_valid_ns", "within 0.5 mV of the value 20 ns before the CLK fall, worst hold"),
+    ("VOUT held after the CLK fall", "vout_held_ns", "still within 0.5 mV, so VOUT must be taken before the fall"),
+    ("RST rise after the CLK rise", "clk_rise_to_rst_rise_ns", "reset starts once INT and SHE have fallen"),
+    ("SHE fall after the CLK rise", "clk_rise_to_she_fall_ns", ""),
+    ("INT fall after the CLK rise", "clk_rise_to_int_fall_ns", ""),
+    ("RST fall after the CLK fall", "clk_fall_to_rst_fall_ns", ""),
+    ("INT rise after the CLK fall", "clk_fall_to_int_rise_ns", "integrate starts"),
+    ("READY after the CLK rise", "ready_after_clk_ns", ""),
+    ("READY fall after EN falls", "ready_fall_ns", ""),
+    ("supply current settled after EN falls", "powerdown_ns", "within 1 uA of its power-down level"),
+)
 
 
 def timing_rows(spec_run, characterize_run, names):
     spec, characterize = names
     rows = []
-
-    def over_corners(bench, run, figure_name, scale=1.0):
-        return {name: scale * figure(run, bench, name, figure_name) for name in CORNERS}
-
-    ready = {}
-    for name in CORNERS:
-        delays = [figure(characterize_run, "startup", name, f"ready_{phase}_us") for phase in ("early", "late")]
-        ready[name] = delays
+    ready = {name: [figure(characterize_run, "startup", name, f"ready_{phase}_us") for phase in ("early", "late")]
+             for name in CORNERS}
     rows.append(["READY after EN rises", "either EN phase against CLK",
-                 number(min(min(pair) for pair in ready.values())), "",
+                 number(min(min(pair) for pair in ready.values())), number(max(ready["tt"])),
                  number(max(max(pair) for pair in ready.values())), "us", f"startup, {characterize}"])
-    for label, figure_name, conditions in (
-            ("VOUT valid after the CLK rise", "vout_valid_ns", "within 0.5 mV of the sampled value"),
-            ("VOUT held after the CLK fall", "vout_hold_ns", "still within 0.5 mV"),
-            ("RST rise after the CLK rise", "rst_delay_ns", ""),
-            ("INT rise after the CLK fall", "int_delay_ns", ""),
-            ("power-down after EN falls", "power_down_us", "supply current under 1 uA")):
-        values = over_corners("timing", characterize_run, figure_name)
-        low, high = spread(values.values())
-        unit = "us" if figure_name.endswith("_us") else "ns"
-        rows.append([label, conditions, number(low), number(values["tt"]), number(high), unit,
-                     f"timing, {characterize}"])
+    for label, figure_name, conditions in TIMING:
+        values = {name: figure(characterize_run, "timing", name, figure_name) for name in CORNERS}
+        rows.append(characteristic(label, conditions, values, "ns", f"timing, {characterize}"))
     return rows
 
 
