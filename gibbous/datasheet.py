@@ -412,8 +412,13 @@ def electrical_rows(spec_run, characterize_run, corners, names):
     rows.append(characteristic("wake-up charge, VDD and IREF", "EN to READY, worse EN phase",
                                {name: figure(characterize_run, "startup", name, "wake_charge_nc") for name in CORNERS},
                                "nC", f"startup, {characterize}"))
-    rows.append(characteristic("supply rejection at balance", "code 8, VDD stepped, held VOUT - VDD/2",
-                               {name: figure(characterize_run, "psrr", name, "psrr_db") for name in CORNERS},
+    rows.append(characteristic("held output per volt of a VDD step", "code 8, 20 mV step in 100 ns, the "
+                               "conversion after it, against the ratiometric change",
+                               {name: figure(characterize_run, "psrr", name, "dvout_dvdd") for name in CORNERS},
+                               "V/V", f"psrr, {characterize}"))
+    rows.append(characteristic("supply step rejection", "as above, error from the ratiometric change",
+                               {name: figure(characterize_run, "psrr", name, "ratiometric_rejection_db")
+                                for name in CORNERS},
                                "dB", f"psrr, {characterize}"))
     rows.append(characteristic("IREF pin voltage", "10 uA into IREF, awake",
                                {name: figure(characterize_run, "inputs", name, "iref_v") for name in CORNERS},
