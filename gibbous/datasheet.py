@@ -462,6 +462,15 @@ def timing_rows(spec_run, characterize_run, names):
     for label, figure_name, conditions in TIMING:
         values = {name: figure(characterize_run, "timing", name, figure_name) for name in CORNERS}
         rows.append(characteristic(label, conditions, values, "ns", f"timing, {characterize}"))
+
+    rows.append(characteristic("held sample moved by a CODE change 100 ns after the CLK rise", "codes 0 to 16",
+                               {name: figure(spec_run, "code_timing", name, "change_error_uv") for name in CORNERS},
+                               "uV", f"code_timing, {spec}"))
+    late = {name: max(figure(characterize_run, "code_late", name, f"{which}_50ns_uv") for which in ("held", "next"))
+            for name in CORNERS}
+    rows.append(characteristic("held samples moved by a CODE change 50 ns before the CLK fall",
+                               "codes 0 to 16, the sample held and the next", late, "uV",
+                               f"code_late, {characterize}"))
     return rows
 
 
