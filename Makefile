@@ -28,7 +28,7 @@ model-records: layout
 	$(PYTHON) -m gibbous.model_records build/model/signoff
 
 characterize: layout
-	signoff sim signoff/gibbous_cap.toml startup psrr timing code_late inputs --corner tt,slow_cold,fast_hot -j 3 --out build/characterize
+	signoff sim signoff/gibbous_cap.toml startup supply psrr timing code_late inputs --corner tt,slow_cold,fast_hot -j 3 --out build/characterize
 
 datasheet: layout
 	$(PYTHON) -m gibbous.datasheet

@@ -246,8 +246,8 @@ def wake_inputs(spec_run, characterize_run, name):
     phases = {phase: figure(characterize_run, "startup", name, f"wake_charge_{phase}_nc") for phase in ("early", "late")}
     worse = max(phases, key=phases.get)
     ready = figure(characterize_run, "startup", name, f"ready_{worse}_us") * 1e-6
-    active = figure(spec_run, "supply", name, "active_ua") * 1e-6
-    sleep = figure(spec_run, "supply", name, "sleep_na") * 1e-9
+    active = figure(characterize_run, "supply", name, "active_ua") * 1e-6
+    sleep = figure(characterize_run, "supply", name, "sleep_na") * 1e-9
     return charge, ready, active, sleep
 
 
@@ -404,11 +404,11 @@ def electrical_rows(spec_run, characterize_run, corners, names):
                                {name: figure(spec_run, "startup", name, "time_us") for name in CORNERS},
                                "us", f"startup, {spec}"))
     rows.append(characteristic("active current, VDD", "converting at 500 kS/s",
-                               {name: figure(spec_run, "supply", name, "active_ua") for name in CORNERS},
-                               "uA", f"supply, {spec}"))
+                               {name: figure(characterize_run, "supply", name, "active_ua") for name in CORNERS},
+                               "uA", f"supply, {characterize}"))
     rows.append(characteristic("power-down current, VDD and IREF", "EN low, worse of CLK running and stopped",
-                               {name: figure(spec_run, "supply", name, "sleep_na") for name in CORNERS},
-                               "nA", f"supply, {spec}"))
+                               {name: figure(characterize_run, "supply", name, "sleep_na") for name in CORNERS},
+                               "nA", f"supply, {characterize}"))
     rows.append(characteristic("wake-up charge, VDD and IREF", "EN to READY, worse EN phase",
                                {name: figure(characterize_run, "startup", name, "wake_charge_nc") for name in CORNERS},
                                "nC", f"startup, {characterize}"))
@@ -514,8 +514,8 @@ def write_tables(spec_run, characterize_run, corners, names, current_rows, folde
     tables["current"] = (list_table("", ["corner", "wake charge, EN to READY (nC)", "READY after EN (us)",
                                          "time awake (us)", "charge per wake-up (nC)", "power-down (nA)",
                                          "average at 1 ms (uA)", "average at 1 s (uA)"], rows)
-                         + f"\nWake charge and READY delay from startup ({characterize}), active and power-down "
-                           f"currents from supply ({spec}).\n")
+                         + f"\nWake charge and READY delay from startup, active and power-down currents from "
+                           f"supply, both in {characterize}.\n")
 
     factor, table = area_rows()
     tables["area"] = (list_table("", ["block", "MIM plates (mm2)", "area (mm2)", "source"], table)

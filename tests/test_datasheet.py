@@ -123,7 +123,7 @@ def test_wake_inputs_take_the_phase_with_more_charge(tmp_path):
             f"wake_charge_nc = {max(early, late)}\nwake_charge_early_nc = {early}\nwake_charge_late_nc = {late}\n"
             "ready_early_us = 5.5\nready_late_us = 6.5\n")
         (supply / "run.log").write_text("active_ua = 500\nsleep_na = 100\n")
-        charge, delay, active, sleep = datasheet.wake_inputs(run, run, "tt")
+        charge, delay, active, sleep = datasheet.wake_inputs(tmp_path / "unused", run, "tt")
         assert charge == pytest.approx(4e-9)
         assert delay == pytest.approx(ready * 1e-6)
         assert (active, sleep) == pytest.approx((500e-6, 100e-9))

@@ -157,7 +157,7 @@ Other targets:
 | `make blocks` | the one-block benches at tt, slow_cold and fast_hot |
 | `make crossings` | the macro benches at the crossing corners (doc/crossings.rst) |
 | `make model-records` | the model's 17-code transfer and supply ratio at each corner, into build/model/ |
-| `make characterize` | the datasheet's own benches (startup, psrr, timing, code_late, inputs) at tt, slow_cold and fast_hot, into build/characterize/ |
+| `make characterize` | the benches behind the datasheet's characteristics (startup, supply, psrr, timing, code_late, inputs) at tt, slow_cold and fast_hot, into build/characterize/ |
 | `make datasheet` | the tables under doc/tables/ and the datasheet's plots, from build/signoff/gibbous_cap/spec and build/characterize/spec |
 | `make area` | the macro's area by block, estimated from the schematics and the drawn core |
 
