@@ -7,7 +7,7 @@ gibbous-cap is a hard macro for IHP SG13G2 that reads a capacitive humidity sens
 
     VOUT = AGND - (Cs - Cref) * AGND / Cf,   Cref = 2.8 pF + CODE * 50 fF,   AGND = VDD/2
 
-One code step is 25 mV at 1.2 V, and a 3.2 pF sensor balances at code 8. Because the sensor and the reference are both driven from VDD/2, a slow supply change cancels at balance.
+One code step is 25 mV at 1.2 V, and a 3.2 pF sensor balances at code 8. The sensor and the reference are both driven from VDD/2, so the held output is ratiometric to VDD. A fast supply step still moves the next held samples by about 6 % of the step beyond the ratiometric change (the supply step rejection below), because analog ground and the charge balance settle over a few microseconds after it.
 
 Block diagram
 -------------
@@ -125,7 +125,9 @@ doc/crossings.rst gives the sign-off rows at four corners that cross process, su
 Electrical characteristics
 --------------------------
 
-The integrator core is simulated as its Magic extraction and every other block as its schematic. Each row names the bench that made it and the run, either the `.ci/run` of the sign-off configuration or `make characterize`, which runs the datasheet's own benches (startup, psrr, timing and inputs) at the three corners. The noise is an estimate from .noise analyses of each frozen state, because ngspice has no periodic noise analysis. The readable sensor range at a code is the sensor capacitance that keeps the held output inside the linear range of 0.17 V to VDD - 0.2 V at every corner, from the measured code step and level. The supply rejection is the change of the held output, less the VDD/2 that AGND follows, over a VDD step while converting at balance.
+The integrator core is simulated as its Magic extraction and every other block as its schematic. Each row names the bench that made it and its run, either the `.ci/run` of the sign-off configuration or `make characterize`, which runs the benches behind the characteristics (startup, supply, psrr, timing, code_late and inputs) at the three corners. The noise is an estimate from .noise analyses of each frozen state, because ngspice has no periodic noise analysis.
+
+The readable sensor range at a code is the sensor capacitance that keeps the held output inside the linear range of 0.17 V to VDD - 0.2 V at every corner, from the held output at that code and the conversion gain. The other codes lie between, 50 fF apart. The supply step rejection comes from the psrr bench. It converts at code 8, steps the macro's VDD by 20 mV in 100 ns at a conversion boundary and back 4 us later, and compares the held sample between the steps with the mean of the samples before and after. The change is referred to the ratiometric one (VOUT/VDD per volt, which is 0.5 at balance), because the bench's 3.2 pF sensor does not follow the MIM corner while the reference does, so code 8 balances only at tt. The input levels are DC sweeps of the gates that each pin drives, with the other inputs at their awake levels.
 
 .. include:: tables/electrical.rst
 

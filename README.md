@@ -4,7 +4,7 @@ gibbous-cap is a hard macro for IHP SG13G2 that reads a capacitive humidity sens
 
     VINT = AGND - (Cs - Cref) * AGND / Cf,   Cref = 2.8 pF + CODE * 50 fF,   AGND = VDD/2
 
-and one code step moves the output by 25 mV at 1.2 V. Because both excitations are taken from VDD/2, a slow supply change cancels at balance. It runs from 1.14 to 1.26 V on sg13_lv devices over 0 to 100 C at 500 kS/s.
+and one code step moves the output by 25 mV at 1.2 V. Because both excitations are taken from VDD/2, the held output is ratiometric to VDD. It runs from 1.14 to 1.26 V on sg13_lv devices over 0 to 100 C at 500 kS/s.
 
 A second mode reads an external resistive half-bridge through the same charge path. The sensor resistor Rs sits from BTOP to BRG and a reference resistor Rr from BRG to VSS. In bridge mode the 56 fixed units sit on BRG in reset and step half to VDD and half to VSS in integrate, EXC rests on AGND, and the switched units keep their capacitive-mode drive:
 
