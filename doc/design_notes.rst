@@ -653,4 +653,4 @@ The first whole run after the bridge mode (`.ci/run` on 08eb263) failed two benc
 Held output after a fast supply step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The psrr bench steps VDD by 20 mV in 100 ns at a conversion boundary while converting at code 8. The held sample after the step moved by 0.443 V/V at tt instead of the ratiometric 0.499 V/V, about 6 % of the step off (`signoff sim ... psrr --corner tt`). A copy of the deck that also saved AGND, AGNDQ and VINT showed where it comes from. AGND jumps 0.87 mV above its new level in the reset half that holds the step and settles over several microseconds, and AGNDQ creeps 35 uV over the next 3 us behind its filter. The integrated charge of the first conversion after the step (VINT at the end of integrate, against AGNDQ) moved from -1.04 mV to -1.92 mV, and the next conversion's to -1.42 mV, so the balance had not settled two conversions later. A slow supply change leaves the ratiometric behaviour intact. There is no fix yet. The datasheet gives the step figure at each corner, and a bench with longer settling after the step would give the DC rejection.
+The psrr bench steps VDD by 20 mV in 100 ns at a conversion boundary while converting at code 8. The held sample after the step moved by 0.443 V/V at tt instead of the ratiometric 0.499 V/V, about 6 % of the step off (`signoff sim ... psrr --corner tt`). A copy of the deck that also saved AGND, AGNDQ and VINT showed where it comes from. AGND jumps 0.87 mV above its new level in the reset half that holds the step and settles over several microseconds, and AGNDQ creeps 35 uV over the next 3 us behind its filter. The integrated charge of the first conversion after the step (VINT at the end of integrate, against AGNDQ) moved from -1.04 mV to -1.92 mV, and the next conversion's to -1.42 mV, so the balance had not settled two conversions later. A slow supply change was not simulated. There is no fix yet. The datasheet gives the step figure at each corner, and a bench with longer settling after the step would give the DC rejection.
