@@ -1,35 +1,17 @@
 * gibbous_cap bridge: resistive half-bridge read over the windows of codes 0 and 16 at 500 kS/s
 .include ../cells/gibbous_cap.spice
+.include common/supplies.inc
 
-* Supplies and bias. VDD comes up from 0 V in 1 ns, so the operating point is the unpowered
-* macro: the power-down operating point, held mostly by off devices, converged or failed on
-* small changes to the circuit.
-vdd vdd 0 pwl(0 0 1n {vdd})
-vbench vbench 0 pwl(0 0 1n {vdd})
-biref vbench irefm i=10u*tanh((v(vbench)-v(irefm))/0.05)
-viref irefm iref 0
-* IREF floats in power-down, because gc_bias opens its entry switch; the 1 Gohm path holds
-* it at the source's rail.
-rbench vbench irefm 1g
-
-* CLK high is reset and hold, low is integrate; rises every 2 us from 0
-vclk clks 0 pulse(0 {vdd} 0 2n 2n 998n 2u)
-rclk clks clk 1k
-* EN rises 20 ns in with MODE high; HOLD is released at the CLK rise at 4 us
-ven ens 0 pulse(0 {vdd} 20n 2n 2n 1 2)
-ren ens en 1k
-vmode modes 0 pwl(0 0 1n {vdd})
-rmode modes mode 1k
+.include common/clock.inc
+* EN rises 20 ns in with MODE high, and HOLD is released at the CLK rise at 4 us
+.include common/enable.inc
+.include common/bridge_mode.inc
 
 * Conversion n starts at 4 us + 2 us * n. Conversion 0 follows the wake and is not read,
 * 1 to 5 read code 0 and 6 to 10 read code 16. Rs moves 200 ns into the integrate half
 * before its conversion, while the plates are off BRG, and CODE 200 ns into the reset half.
 vcode4 c4s 0 pwl(0 0 16.2u 0 16.202u {vdd})
-rc4 c4s code4 1k
-rc0 code0 0 1k
-rc1 code1 0 1k
-rc2 code2 0 1k
-rc3 code3 0 1k
+.include common/code4_driven.inc
 
 * Bridge: Rs from BTOP to BRG in kohm as a node voltage, Rr = 22 kohm, 5 pF on BRG
 vrs rs 0 pwl(0 15 7.2u 15 7.202u 18 9.2u 18 9.202u 22 11.2u 22 11.202u 27 13.2u 27 13.202u 34
@@ -40,10 +22,7 @@ rbridge_r brg 0 22k
 cbrg brg 0 5p
 
 * a capacitive sensor left on EXC and SNS, and the ADC load
-csensor exc sns 3.2p
-cpar sns 0 1p
-cadc vout 0 2p
-cready ready 0 50f
+.include common/sensor.inc
 
 xdut vdd 0 iref clk en mode code0 code1 code2 code3 code4 exc sns brg btop vout ready gibbous_cap
 
@@ -90,11 +69,7 @@ let active_ua = abs(active_avg) * 1e6
 print active_ua
 
 * READY must rise before the first read
-meas tran vdd_ready find v(vdd) at=1u
-let half = vdd_ready / 2
-meas tran ready_rise when v(ready)=$&half rise=1
-let ready_us = ready_rise * 1e6
-print ready_us
+.include common/ready.inc
 
 * one row for each read: code, Rs in kohm, held sample
 setplot new

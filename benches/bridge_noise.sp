@@ -26,12 +26,7 @@ vintb intb 0 {(1-int_on)*vdd}
 vshe she 0 {she_on*vdd}
 vsheb sheb 0 {(1-she_on)*vdd}
 
-* code 0
-rc0 code0 0 1k
-rc1 code1 0 1k
-rc2 code2 0 1k
-rc3 code3 0 1k
-rc4 code4 0 1k
+.include common/code0.inc
 
 * a capacitive sensor left on EXC and SNS
 csensor exc sns 3.2p
@@ -45,9 +40,7 @@ rdcx vout x 1g noisy=0
 
 * Balanced half-bridge, Rs = Rr = 22 kohm, with 5 pF on BRG. Its resistors make noise, because
 * their kT/C on the fixed plates is part of every bridge sample.
-rbridge_s btop brg 22k
-rbridge_r brg 0 22k
-cbrg brg 0 5p
+.include common/half_bridge.inc
 
 xdut vdd 0 iref en en en 0 code0 code1 code2 code3 code4 rst rstb rstd rstdb int intb she sheb
 + exc sns brg btop vout vout vint vint agnd agnd x gibbous_cap_path

@@ -1,37 +1,18 @@
 * gibbous_cap bridge_startup: bridge mode, EN rises from power-down at two phases against CLK, and once with BRG open
 .include ../cells/gibbous_cap.spice
 .param en_rise=1.01u open=0
+.include common/supplies.inc
 
-* Supplies and bias. VDD comes up from 0 V in 1 ns, so the operating point is the unpowered
-* macro: the power-down operating point, held mostly by off devices, converged or failed on
-* small changes to the circuit.
-vdd vdd 0 pwl(0 0 1n {vdd})
-vbench vbench 0 pwl(0 0 1n {vdd})
-biref vbench irefm i=10u*tanh((v(vbench)-v(irefm))/0.05)
-viref irefm iref 0
-* IREF floats in power-down, because gc_bias opens its entry switch; the 1 Gohm path holds
-* it at the source's rail.
-rbench vbench irefm 1g
-
-* CLK rises every 2 us from 0; EN rises 10 ns after a CLK fall (early) or a CLK rise (late)
+* CLK rises every 2 us from 0, and EN rises 10 ns after a CLK fall (early) or a CLK rise (late)
 vclk clks 0 pulse(0 {vdd} 0 2n 2n 998n 2u)
 rclk clks clk 1k
 ven ens 0 pwl(0 0 {en_rise} 0 {en_rise+2n} {vdd})
 ren ens en 1k
-vmode modes 0 pwl(0 0 1n {vdd})
-rmode modes mode 1k
+.include common/bridge_mode.inc
 
-* code 0
-rc0 code0 0 1k
-rc1 code1 0 1k
-rc2 code2 0 1k
-rc3 code3 0 1k
-rc4 code4 0 1k
+.include common/code0.inc
 
-csensor exc sns 3.2p
-cpar sns 0 1p
-cadc vout 0 2p
-cready ready 0 50f
+.include common/sensor.inc
 
 * Bridge at the top end of the code-0 window (Rs = 15 kohm), or open with 5 pF on BRG. The
 * open pin starts at mid-supply, the level that the plates' charge sharing would leave.

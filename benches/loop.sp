@@ -12,12 +12,7 @@ viref irefm iref 0
 * static phases and enables
 vclk clk 0 {clk_level*vdd}
 ven en 0 {vdd}
-vhigh high 0 {vdd}
-rc3 high code3 1k
-rc0 code0 0 1k
-rc1 code1 0 1k
-rc2 code2 0 1k
-rc4 code4 0 1k
+.include common/code8.inc
 
 csensor exc sns 3.2p
 cpar sns 0 1p
@@ -58,9 +53,7 @@ rdcx vout_fb x 1g noisy=0
 .nodeset v(vout)={vdd/2} v(vout_fb)={vdd/2} v(x)={vdd/2} v(xdut.xpath.xhold.p)={vdd/2}
 
 * idle half-bridge on the board, capacitive mode
-rbridge_s btop brg 22k
-rbridge_r brg 0 22k
-cbrg brg 0 5p
+.include common/half_bridge.inc
 
 xdut vdd 0 iref clk en en 0 0 0 code0 code1 code2 code3 code4 exc sns brg btop vout vout_fb vint vint_fb agnd agnd_fb x
 + gibbous_cap_core

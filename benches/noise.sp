@@ -26,13 +26,7 @@ vintb intb 0 {(1-int_on)*vdd}
 vshe she 0 {she_on*vdd}
 vsheb sheb 0 {(1-she_on)*vdd}
 
-* code 8
-vhigh high 0 {vdd}
-rc3 high code3 1k
-rc0 code0 0 1k
-rc1 code1 0 1k
-rc2 code2 0 1k
-rc4 code4 0 1k
+.include common/code8.inc
 
 csensor exc sns 3.2p
 cpar sns 0 1p
@@ -44,9 +38,7 @@ rdc vint sns 1g noisy=0
 rdcx vout x 1g noisy=0
 
 * idle half-bridge on the board, capacitive mode
-rbridge_s btop brg 22k
-rbridge_r brg 0 22k
-cbrg brg 0 5p
+.include common/half_bridge.inc
 
 xdut vdd 0 iref en en 0 0 code0 code1 code2 code3 code4 rst rstb rstd rstdb int intb she sheb
 + exc sns brg btop vout vout vint vint agnd agnd x gibbous_cap_path

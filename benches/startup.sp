@@ -1,44 +1,22 @@
 * gibbous_cap startup: EN rises from power-down with analog ground discharged, at two phases against CLK
 .include ../cells/gibbous_cap.spice
 .param en_rise=1.01u
-
-* Supplies and bias. VDD comes up from 0 V in 1 ns, so the operating point is the unpowered
-* macro: the power-down operating point, held mostly by off devices, converged or failed on
-* small changes to the circuit.
-vdd vdd 0 pwl(0 0 1n {vdd})
-vbench vbench 0 pwl(0 0 1n {vdd})
-biref vbench irefm i=10u*tanh((v(vbench)-v(irefm))/0.05)
-viref irefm iref 0
-* IREF floats in power-down, because gc_bias opens its entry switch; the 1 Gohm path holds
-* it at the source's rail.
-rbench vbench irefm 1g
-* A pin's 1 pF on the bench node: without it the run at tt stopped at the HOLD release with
+.include common/supplies.inc
+* A pin's 1 pF on the bench node. Without it the run at tt stopped at the HOLD release with
 * 'timestep too small' at this node.
 cbench irefm 0 1p
 
-* CLK rises every 2 us from 0; EN rises 10 ns after a CLK fall (early) or a CLK rise (late)
+* CLK rises every 2 us from 0, and EN rises 10 ns after a CLK fall (early) or a CLK rise (late)
 vclk clks 0 pulse(0 {vdd} 0 2n 2n 998n 2u)
 rclk clks clk 1k
 ven ens 0 pwl(0 0 {en_rise} 0 {en_rise+2n} {vdd})
 ren ens en 1k
 
 * code 0, the largest output swing
-rc0 code0 0 1k
-rc1 code1 0 1k
-rc2 code2 0 1k
-rc3 code3 0 1k
-rc4 code4 0 1k
+.include common/code0.inc
 
-csensor exc sns 3.2p
-cpar sns 0 1p
-cadc vout 0 2p
-cready ready 0 50f
-
-* idle half-bridge on the board, MODE low
-rmode mode 0 1k
-rbridge_s btop brg 22k
-rbridge_r brg 0 22k
-cbrg brg 0 5p
+.include common/sensor.inc
+.include common/idle_bridge.inc
 
 xdut vdd 0 iref clk en mode code0 code1 code2 code3 code4 exc sns brg btop vout ready gibbous_cap
 

@@ -5,39 +5,24 @@
 * supplies and bias
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vbench vbench 0 {vdd}
-biref vbench irefm i=10u*tanh((v(vbench)-v(irefm))/0.05)
-viref irefm iref 0
-* IREF floats in power-down, because gc_bias opens its entry switch; the 1 Gohm path holds
-* it at the source's rail.
-rbench vbench irefm 1g
+.include common/iref.inc
 
-* CLK rises every 2 us; clk_stop holds it low from that time on
+* CLK rises every 2 us until clk_stop, which holds it low from then on
 vclkraw clkraw 0 pulse(0 {vdd} 0 2n 2n 998n 2u)
 bclk clks 0 v=v(clkraw)*(time < clk_stop ? 1 : 0)
 rclk clks clk 1k
 ven ens 0 pwl(0 {vdd} {en_fall} {vdd} {en_fall+2n} 0)
 ren ens en 1k
 
-* code 8
-vhigh high 0 {vdd}
-rc3 high code3 1k
-rc0 code0 0 1k
-rc1 code1 0 1k
-rc2 code2 0 1k
-rc4 code4 0 1k
+.include common/code8.inc
 
-csensor exc sns 3.2p
-cpar sns 0 1p
-cadc vout 0 2p
-cready ready 0 50f
+.include common/sensor.inc
 
 * Half-bridge on the board at balance, idle with MODE low, or read with bridge_mode=1, so the
 * active current counts the bridge's own and the power-down current follows a bridge read.
 vmode modes 0 {bridge_mode*vdd}
 rmode modes mode 1k
-rbridge_s btop brg 22k
-rbridge_r brg 0 22k
-cbrg brg 0 5p
+.include common/half_bridge.inc
 
 xdut vdd 0 iref clk en mode code0 code1 code2 code3 code4 exc sns brg btop vout ready gibbous_cap
 
