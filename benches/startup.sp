@@ -21,12 +21,13 @@ ren ens en 1k
 xdut vdd 0 iref clk en mode code0 code1 code2 code3 code4 exc sns brg btop vout ready gibbous_cap
 
 .tran 5n 19u
-.save v(vout) v(ready) v(vdd) v(xdut.agnd) v(xdut.xcore.xpath.agndq) v(xdut.xcore.rst)
+.save v(vout) v(ready) v(vdd) v(xdut.agnd) v(xdut.xcore.xpath.agndq) v(xdut.xcore.rst) i(vdd) i(viref)
 
 .control
 * Each held sample is read 20 ns before the CLK fall that ends its hold, with READY at that
 * instant. A file holds EN's time and VDD, then the time, value and READY level of each sample.
-* A second file holds AGND, AGNDQ and RST against time over the whole run.
+* Two more files hold AGND, AGNDQ and RST, and the currents of the VDD and IREF sources with
+* READY, against time over the whole run.
 
 * EN 10 ns after a CLK fall
 run
@@ -46,6 +47,7 @@ while k < 8
 end
 set wr_singlescale
 wrdata startup_early_ground.txt v(xdut.agnd) v(xdut.xcore.xpath.agndq) v(xdut.xcore.rst)
+wrdata startup_early_supply.txt i(vdd) i(viref) v(ready)
 unset wr_singlescale
 setplot new
 let data = tran1.record
@@ -71,6 +73,7 @@ while k < 8
 end
 set wr_singlescale
 wrdata startup_late_ground.txt v(xdut.agnd) v(xdut.xcore.xpath.agndq) v(xdut.xcore.rst)
+wrdata startup_late_supply.txt i(vdd) i(viref) v(ready)
 unset wr_singlescale
 setplot new
 let data = tran2.record

@@ -134,6 +134,53 @@ def read_ground(folder, phase):
     return data[:, 0], data[:, 1], data[:, 2], data[:, 3]
 
 
+def read_supply(folder, phase):
+    """Time, the currents of the VDD and IREF sources, and READY of one phase's waveform file."""
+    name = f"startup_{phase}_supply.txt"
+    data = np.loadtxt(os.path.join(folder, name), ndmin=2)
+    if data.shape[1] != 4 or data.shape[0] < 2:
+        raise ValueError(f"{name}: {data.shape[1]} columns, expected time, VDD current, IREF current and READY")
+    return data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+
+
+def wake_charge(enable_time, supply, times, vdd_current, iref_current, ready):
+    """Seconds from EN to READY's rise through VDD/2, and the charge drawn from VDD plus the
+    charge into IREF over that time.
+
+    The currents are signed as ngspice gives those of the bench's sources, so the VDD source's
+    is negative while it supplies the macro and the IREF source's positive while it feeds the pin.
+    """
+    times = np.asarray(times, dtype=float)
+    vdd_current = np.asarray(vdd_current, dtype=float)
+    iref_current = np.asarray(iref_current, dtype=float)
+    ready = np.asarray(ready, dtype=float)
+    if not (times.ndim == 1 and times.shape == vdd_current.shape == iref_current.shape == ready.shape
+            and times.size >= 2):
+        raise ValueError("times, currents and READY must be four equal lists of two or more")
+    if not np.all(np.isfinite(np.concatenate([times, vdd_current, iref_current, ready, [enable_time, supply]]))):
+        raise ValueError("a waveform point is not a number")
+    if supply <= 0:
+        raise ValueError(f"VDD of {supply} V")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("times must rise")
+    if not times[0] <= enable_time < times[-1]:
+        raise ValueError("EN is outside the waveform")
+    if np.interp(enable_time, times, ready) > supply / 2:
+        raise ValueError("READY is already high at EN")
+
+    crossings, directions = edges(times, ready, supply / 2)
+    rises = crossings[(directions > 0) & (crossings > enable_time)]
+    if rises.size == 0:
+        raise ValueError("READY never rises after EN")
+    rise = rises[0]
+
+    inside = (times > enable_time) & (times < rise)
+    grid = np.concatenate([[enable_time], times[inside], [rise]])
+    current = np.interp(grid, times, iref_current - vdd_current)
+    charge = np.sum((current[1:] + current[:-1]) / 2 * np.diff(grid))
+    return float(rise - enable_time), float(charge)
+
+
 def first_marked_sample(sample_times, samples, ready_levels, supply):
     """Time and value of the first sample that READY marks, however far from settled."""
     sample_times = np.asarray(sample_times, dtype=float)
@@ -193,6 +240,16 @@ def startup_figures(folder):
         figures[f"autozero_{phase}_us"] = autozero * 1e6
     for net in GROUND_NETS:
         figures[f"{net}_settle_us"] = max(figures[f"{net}_settle_{phase}_us"] for phase in PHASES)
+
+    for phase in PHASES:
+        enable_time, supply = read_phase(folder, phase)[:2]
+        try:
+            seconds, charge = wake_charge(enable_time, supply, *read_supply(folder, phase))
+        except ValueError as problem:
+            raise ValueError(f"EN {phase}, wake charge: {problem}") from problem
+        figures[f"ready_{phase}_us"] = seconds * 1e6
+        figures[f"wake_charge_{phase}_nc"] = charge * 1e9
+    figures["wake_charge_nc"] = max(figures[f"wake_charge_{phase}_nc"] for phase in PHASES)
     return figures
 
 

@@ -73,6 +73,7 @@ def test_ready_only_at_the_last_sample_fails():
 def test_worst_phase_is_the_larger_in_both_orders(tmp_path):
     for phase in startup.PHASES:
         write_ground(tmp_path, phase, ground_wave(), ground_wave(), reset_wave())
+        write_supply(tmp_path, phase)
     samples = np.full(8, 0.4)
     write_phase(tmp_path, "early", 1.01e-6, samples, ready_from(2))
     write_phase(tmp_path, "late", 2.01e-6, samples, ready_from(3))
@@ -250,6 +251,8 @@ def test_ground_figures_take_the_worse_phase(tmp_path):
         write_phase(tmp_path, phase, EN, np.full(8, 0.4), ready_from(2))
     write_ground(tmp_path, "early", ground_wave(), ground_wave(TAU / 2), reset_wave())
     write_ground(tmp_path, "late", ground_wave(2 * TAU), ground_wave(TAU / 2), reset_wave())
+    for phase in startup.PHASES:
+        write_supply(tmp_path, phase)
     figures = startup.startup_figures(tmp_path)
     expected = TAU * np.log(FINAL / 0.3e-3) * 1e6
     assert figures["agnd_settle_early_us"] == pytest.approx(expected, rel=2e-3)
@@ -278,6 +281,7 @@ def test_each_phase_and_net_keeps_its_figures_and_the_worst_is_the_slower(tmp_pa
         write_phase(tmp_path, phase, EN, samples, ready_from(firsts[index]))
         write_ground(tmp_path, phase, ground_wave(agnd_taus[index], final=finals["agnd"][index]),
                      ground_wave(agndq_taus[index], final=finals["agndq"][index]), reset_wave(first_falls[index]))
+        write_supply(tmp_path, phase)
     figures = startup.startup_figures(tmp_path)
 
     for index, phase in enumerate(startup.PHASES):
@@ -305,6 +309,7 @@ def test_each_phase_and_net_keeps_its_own_drift(tmp_path):
         write_phase(tmp_path, phase, EN, np.full(8, 0.4), ready_from(2))
         write_ground(tmp_path, phase, ground_wave(slope=slopes["agnd", phase]),
                      ground_wave(slope=slopes["agndq", phase]), reset_wave())
+        write_supply(tmp_path, phase)
     figures = startup.startup_figures(tmp_path)
     for (net, phase), slope in slopes.items():
         assert figures[f"{net}_drift_{phase}_uv"] == pytest.approx(slope * 2e-6 * 1e6, rel=1e-6)
@@ -328,6 +333,97 @@ def test_garbled_ground_file_fails(tmp_path):
     (tmp_path / "startup_early_ground.txt").write_text("0 0.6 0.6 1.2\n1e-9 agnd 0.6 1.2\n")
     with pytest.raises(ValueError):
         startup.read_ground(tmp_path, "early")
+
+
+# wake charge: READY rises through VDD/2 at READY_AT, the currents are ramps, which the
+# trapezoid integrates exactly
+READY_AT = 5.0e-6
+
+
+def ready_wave(rise=READY_AT):
+    return np.clip((GRID - rise) / 20e-9 + 0.5, 0, 1) * VDD
+
+
+def vdd_current(start_ua=-150.0, slope_ua_per_us=10.0):
+    return (start_ua + slope_ua_per_us * GRID * 1e6) * 1e-6
+
+
+def iref_current(microamps=10.0):
+    return np.full(GRID.shape, microamps * 1e-6)
+
+
+def ramp_charge_nc(enable_time, rise, start_ua, slope_ua_per_us, iref_ua):
+    """Charge from VDD plus into IREF between EN and READY's rise, for the planted ramps."""
+    start, end = enable_time * 1e6, rise * 1e6
+    vdd_uc = -(start_ua * (end - start) + slope_ua_per_us * (end ** 2 - start ** 2) / 2)
+    return (vdd_uc + iref_ua * (end - start)) * 1e-3
+
+
+def write_supply(folder, phase, current=None, iref=None, ready=None):
+    current = vdd_current() if current is None else current
+    iref = iref_current() if iref is None else iref
+    ready = ready_wave() if ready is None else ready
+    np.savetxt(folder / f"startup_{phase}_supply.txt", np.column_stack([GRID, current, iref, ready]))
+
+
+def test_wake_charge_known_answer():
+    seconds, charge = startup.wake_charge(EN, VDD, GRID, vdd_current(), iref_current(), ready_wave())
+    assert seconds == pytest.approx(READY_AT - EN, rel=1e-9)
+    assert charge * 1e9 == pytest.approx(ramp_charge_nc(EN, READY_AT, -150.0, 10.0, 10.0), rel=1e-9)
+
+
+def test_wake_charge_takes_the_vdd_current_negated_and_the_iref_current_as_it_is():
+    _, plain = startup.wake_charge(EN, VDD, GRID, vdd_current(-150.0, 0.0), iref_current(0.0), ready_wave())
+    _, both = startup.wake_charge(EN, VDD, GRID, vdd_current(-150.0, 0.0), iref_current(10.0), ready_wave())
+    assert plain == pytest.approx(150e-6 * (READY_AT - EN), rel=1e-9)
+    assert both == pytest.approx(160e-6 * (READY_AT - EN), rel=1e-9)
+
+
+@pytest.mark.parametrize("starts, rises", [((-150.0, -100.0), (5.0e-6, 6.0e-6)),
+                                           ((-100.0, -150.0), (6.0e-6, 5.0e-6))])
+def test_wake_charge_figures_take_the_larger_phase_in_both_orders(tmp_path, starts, rises):
+    for index, phase in enumerate(startup.PHASES):
+        write_phase(tmp_path, phase, EN, np.full(8, 0.4), ready_from(2))
+        write_ground(tmp_path, phase, ground_wave(), ground_wave(), reset_wave())
+        write_supply(tmp_path, phase, vdd_current(starts[index], 5.0), iref_current(8.0), ready_wave(rises[index]))
+    figures = startup.startup_figures(tmp_path)
+    charges = [ramp_charge_nc(EN, rises[index], starts[index], 5.0, 8.0) for index in range(2)]
+    for index, phase in enumerate(startup.PHASES):
+        assert figures[f"wake_charge_{phase}_nc"] == pytest.approx(charges[index], rel=1e-9)
+        assert figures[f"ready_{phase}_us"] == pytest.approx((rises[index] - EN) * 1e6, rel=1e-9)
+    assert charges[0] != pytest.approx(charges[1], rel=1e-3)
+    assert figures["wake_charge_nc"] == pytest.approx(max(charges), rel=1e-9)
+
+
+def test_supply_file_without_a_current_fails(tmp_path):
+    np.savetxt(tmp_path / "startup_early_supply.txt", np.column_stack([GRID, vdd_current(), ready_wave()]))
+    with pytest.raises(ValueError, match="columns"):
+        startup.read_supply(tmp_path, "early")
+
+
+def test_missing_supply_file_fails(tmp_path):
+    for phase in startup.PHASES:
+        write_phase(tmp_path, phase, EN, np.full(8, 0.4), ready_from(2))
+        write_ground(tmp_path, phase, ground_wave(), ground_wave(), reset_wave())
+    write_supply(tmp_path, "early")
+    with pytest.raises(OSError):
+        startup.startup_figures(tmp_path)
+
+
+def test_wake_charge_without_a_ready_rise_fails():
+    with pytest.raises(ValueError, match="never rises"):
+        startup.wake_charge(EN, VDD, GRID, vdd_current(), iref_current(), np.zeros(GRID.shape))
+    with pytest.raises(ValueError, match="already high"):
+        startup.wake_charge(EN, VDD, GRID, vdd_current(), iref_current(), np.full(GRID.shape, VDD))
+
+
+def test_wake_charge_garbled_or_unequal_fails():
+    current = vdd_current()
+    current[100] = np.nan
+    with pytest.raises(ValueError, match="not a number"):
+        startup.wake_charge(EN, VDD, GRID, current, iref_current(), ready_wave())
+    with pytest.raises(ValueError, match="equal lists"):
+        startup.wake_charge(EN, VDD, GRID, vdd_current()[:-1], iref_current(), ready_wave())
 
 
 def write_bridge(folder, phase, enable_time, samples, levels):
