@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import string
 import subprocess
 import sys
 from pathlib import Path
@@ -14,6 +15,7 @@ from gibbous import bridge
 ROOT = Path(__file__).resolve().parents[1]
 MODEL_SOURCE = ROOT / "rtl" / "gibbous_cap_model.sv"
 TOP_CELL = ROOT / "cells" / "gibbous_cap.spice"
+MODEL_DECKS = ROOT / "benches" / "model"
 
 SENSOR_PF = 3.2
 SNS_PARASITIC_PF = 1.0
@@ -128,12 +130,18 @@ def fixed_halves(refarray):
     return half_a, refarray["bridge_fixed_ff"] - half_a
 
 
-def model_parameters(integrator, refarray, agnd, settle, vdd):
-    """Model parameters from the figures of the four block runs."""
+def array_units(refarray):
+    """The refarray figures with the unit capacitance, from bit 4, and the fixed part added."""
     unit = (refarray["agnd_code0_ff"] - refarray["agnd_code16_ff"]) / STEP_CODES
     if unit <= 0:
         raise ValueError("bit 4 adds no capacitance")
-    fixed = refarray["agnd_reset_ff"] - refarray["agnd_code0_ff"]
+    return {**refarray, "unit_ff": unit, "fixed_ff": refarray["agnd_reset_ff"] - refarray["agnd_code0_ff"]}
+
+
+def model_parameters(integrator, refarray, agnd, settle, vdd):
+    """Model parameters from the figures of the four block runs, the refarray's with array_units."""
+    unit = refarray["unit_ff"]
+    fixed = refarray["fixed_ff"]
     half_a, half_b = fixed_halves(refarray)
     cf = integrator["cf_ff"]
     ota_input = integrator["inm_ff"] - cf
@@ -222,8 +230,8 @@ def bridge_gain_figures(vdd, rs_kohm, model_held, transistor_held):
 
 def bit_units(refarray):
     """Capacitance of each lower bit in units of bit 4's unit, as the array is drawn."""
-    unit = (refarray["agnd_code0_ff"] - refarray["agnd_code16_ff"]) / STEP_CODES
-    return [(refarray["agnd_code0_ff"] - refarray[f"agnd_bit{bit}_ff"]) / unit for bit in range(LOWER_BITS)]
+    return [(refarray["agnd_code0_ff"] - refarray[f"agnd_bit{bit}_ff"]) / refarray["unit_ff"]
+            for bit in range(LOWER_BITS)]
 
 
 def ideal_levels(agndq, charges, cf_ff):
@@ -260,241 +268,55 @@ def read_parameters(path):
 
 # decks
 
-def deck_head(title, header, netlist):
-    return f"* {title}\n.include {header}\n.include {netlist}\n"
+class DeckTemplate(string.Template):
+    """Fills ${name} alone, because ngspice's control language keeps $name and $&name for its own."""
+    pattern = r"""
+    \$(?:
+      (?P<escaped>(?!))|
+      (?P<named>(?!))|
+      \{(?P<braced>[a-z_][a-z0-9_]*)\}|
+      (?P<invalid>(?!))
+    )
+    """
+
+
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
+
+
+def fill(name, **fields):
+    """A deck or bench of benches/model with its fields filled in. An .include of a file beside it
+    is inlined, because the deck runs in the corner's own folder."""
+    lines = []
+    for line in (MODEL_DECKS / name).read_text().splitlines(keepends=True):
+        match = INCLUDE.match(line)
+        if match and (MODEL_DECKS / match.group(1)).is_file():
+            lines.append((MODEL_DECKS / match.group(1)).read_text())
+        else:
+            lines.append(line)
+    return DeckTemplate("".join(lines)).substitute(fields)
 
 
 def integrator_deck(header, netlist, vdd, agndq, charge0, charge16):
     """Cf, the INM load and the open-loop gain between the outputs that two signal charges give."""
-    return deck_head("gibbous-cap model: gc_integrator Cf, INM load and open-loop gain", header, netlist) + f"""
-vdd vdd 0 {vdd}
-vagndq agndq 0 {agndq}
-
-* The open-loop input is tens of microvolts, far below the benches' reltol=1e-4 of a node.
-.options reltol=1e-7 vntol=1e-10
-
-* Cf from FB into INM, reset switch open
-iibc ibc 0 10u
-vinmc inmc 0 dc {agndq} ac 0
-vfbc fbc 0 dc {agndq} ac 0
-xcf vdd 0 vdd ibc agndq agndq inmc 0 vdd outc fbc gc_integrator
-
-* open loop, OUT led back to INM through a level shift, so OUT sits near the level asked for
-iibo ibo 0 10u
-vshift inmo outo 0
-xol vdd 0 vdd ibo agndq agndq inmo 0 vdd outo outo gc_integrator
-
-.control
-set num_threads=1
-alter vfbc acmag=1
-ac lin 1 {PROBE_HZ} {PROBE_HZ}
-let cf_current = imag(i(vinmc))
-let cf = abs(cf_current) / (2 * pi * {PROBE_HZ})
-print cf_current
-alter vfbc acmag=0
-alter vinmc acmag=1
-ac lin 1 {PROBE_HZ} {PROBE_HZ}
-let inm_current = imag(i(vinmc))
-print inm_current
-
-* auto-zero, then the outputs of codes 0 and 16 with the 3.2 pF sensor
-op
-let diff_autozero = v(inmo) - v(agndq)
-print diff_autozero
-foreach c 0 16
-  if $c eq 0
-    let shift = {charge0} / ac1.cf
-  else
-    let shift = {charge16} / ac1.cf
-  end
-  alter vshift dc=$&shift
-  op
-  let out$c = v(outo)
-  let diff$c = v(inmo) - v(agndq)
-  print out$c diff$c
-end
-.endc
-.end
-"""
+    return fill("integrator.sp", header=header, netlist=netlist, vdd=vdd, agndq=agndq, probe_hz=PROBE_HZ,
+                charge0=charge0, charge16=charge16)
 
 
 def refarray_deck(header, netlist, vdd):
-    return deck_head("gibbous-cap model: gc_refarray plate capacitances", header, netlist) + f"""
-vdd vdd 0 dc {vdd} ac 0
-vagnd agnd 0 dc {vdd / 2} ac 0
-vtop top 0 dc {vdd / 2} ac 0
-
-* capacitive mode, with a balanced bridge from BTOP on BRG
-vbridge bridge_en 0 0
-vbrghold brg_hold 0 0
-vbrg brg 0 dc {vdd / 2} ac 0
-rbtop btop brg {IDLE_BRIDGE_KOHM:g}k
-
-* integrate phase
-vrstd rstd 0 0
-vrstdb rstdb 0 {vdd}
-vint int 0 {vdd}
-vintb intb 0 0
-vcode0 code0 0 0
-vcode1 code1 0 0
-vcode2 code2 0 0
-vcode3 code3 0 0
-vcode4 code4 0 0
-xref vdd 0 agnd code0 code1 code2 code3 code4 rstd rstdb int intb bridge_en brg_hold top exc brg btop
-+ gc_refarray
-
-.control
-set num_threads=1
-
-* plates left on AGND at codes 0 and 16
-alter vagnd acmag=1
-ac lin 1 {PROBE_HZ} {PROBE_HZ}
-let agnd_code0_current = imag(i(vtop))
-print agnd_code0_current
-alter vcode4 dc={vdd}
-ac lin 1 {PROBE_HZ} {PROBE_HZ}
-let agnd_code16_current = imag(i(vtop))
-print agnd_code16_current
-alter vcode4 dc=0
-
-* each lower bit alone
-foreach bit 0 1 2 3
-  alter vcode$bit dc={vdd}
-  ac lin 1 {PROBE_HZ} {PROBE_HZ}
-  let agnd_bit{{$bit}}_current = imag(i(vtop))
-  print agnd_bit{{$bit}}_current
-  alter vcode$bit dc=0
-end
-
-* reset phase, every plate on AGND
-alter vrstd dc={vdd}
-alter vrstdb dc=0
-alter vint dc=0
-alter vintb dc={vdd}
-ac lin 1 {PROBE_HZ} {PROBE_HZ}
-let agnd_reset_current = imag(i(vtop))
-print agnd_reset_current
-
-* whole load on TOP
-alter vagnd acmag=0
-alter vtop acmag=1
-ac lin 1 {PROBE_HZ} {PROBE_HZ}
-let top_current = imag(i(vtop))
-print top_current
-alter vtop acmag=0
-
-* bridge mode, reset: both fixed halves on BRG
-alter vbridge dc={vdd}
-alter vbrg acmag=1
-ac lin 1 {PROBE_HZ} {PROBE_HZ}
-let bridge_fixed_current = imag(i(vtop))
-print bridge_fixed_current
-alter vbrg acmag=0
-
-* bridge mode, integrate: half A alone on VDD
-alter vrstd dc=0
-alter vrstdb dc={vdd}
-alter vint dc={vdd}
-alter vintb dc=0
-alter vdd acmag=1
-ac lin 1 {PROBE_HZ} {PROBE_HZ}
-let half_a_current = imag(i(vtop))
-print half_a_current
-.endc
-.end
-"""
+    return fill("refarray.sp", header=header, netlist=netlist, vdd=vdd, half_vdd=vdd / 2,
+                bridge_kohm=f"{IDLE_BRIDGE_KOHM:g}", probe_hz=PROBE_HZ)
 
 
 def agnd_deck(header, netlist, vdd):
-    return deck_head("gibbous-cap model: gc_agnd and gc_bias operating point", header, netlist) + f"""
-vdd vdd 0 {vdd}
-ven en 0 {vdd}
-vbench vbench 0 {vdd}
-biref vbench irefm i=10u*tanh((v(vbench)-v(irefm))/0.05)
-viref irefm iref 0
-xbias vdd 0 iref en ib_ota ib_agnd ib_sh gc_bias
-xagnd vdd 0 en ib_agnd agnd agnd agndq gc_agnd
-
-* stand-ins for the OTA and buffer bias diodes
-rota vdd ib_ota 60k
-rsh vdd ib_sh 60k
-
-* The starved one-shot and the follower loop need these guesses to converge directly.
-.nodeset v(xagnd.tmr)={vdd} v(xagnd.predb)={vdd} v(ib_agnd)={vdd - 0.6}
-.nodeset v(agnd)={vdd / 2} v(agndq)={vdd / 2}
-.nodeset v(xagnd.o1)={vdd - 0.62} v(xagnd.mir)={vdd - 0.62} v(xagnd.tail)=0.3
-.nodeset v(xagnd.nbias)=0.45 v(xagnd.nbf)=0.45
-
-.control
-set num_threads=1
-op
-let agnd_v = v(agnd)
-let agndq_v = v(agndq)
-print agnd_v agndq_v
-.endc
-.end
-"""
+    return fill("agnd.sp", header=header, netlist=netlist, vdd=vdd, half_vdd=vdd / 2, bias_guess=vdd - 0.6,
+                mirror_guess=vdd - 0.62)
 
 
 def settle_deck(header, netlist, vdd, agnd, agndq, unit_ff, fixed_ff, array_ff, previous0, previous16):
-    # RST falls at 1 us and the plates step 15 ns later, as INT rises in the macro.
-    # The held sample is taken at 2 us, one integrate half after the RST fall.
-    return deck_head("gibbous-cap model: gc_integrator settling with its loads", header, netlist) + f"""
-.param code=0
-.param unit={unit_ff}f fixed={fixed_ff}f array={array_ff}f
-.param selected={{fixed + code*unit}}
-.param previous={{{previous0} + ({previous16} - {previous0}) * code / {STEP_CODES}}}
-
-vdd vdd 0 {vdd}
-vagndq agndq 0 {agndq}
-vagnd agnd 0 {agnd}
-iib ib 0 10u
-vrst rst 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
-vrstb rstb 0 pwl(0 0 1u 0 1.002u {vdd})
-vexc exc 0 pwl(0 {agnd} 1.015u {agnd} 1.017u {vdd})
-vplate plate 0 pwl(0 {agnd} 1.015u {agnd} 1.017u 0)
-xint vdd 0 vdd ib agndq agndq inm rst rstb vint vint gc_integrator
-
-* sensor, pin parasitic, reference array and wire
-csensor inm exc {SENSOR_PF}p
-cpar inm 0 {SNS_PARASITIC_PF}p
-cselected inm plate {{selected}}
-crest inm agnd {{array - selected}}
-cwire vint 0 25f
-
-* Hold capacitor. The macro's flip-around hold brings it back from VOUT still charged, so it
-* holds the previous sample until the RST fall and joins VINT as INT rises. Here that sample
-* is the neighbouring code's (code 1 before code 0, code 15 before code 16), as in a sweep
-* through the codes. Its buffer side stays on AGNDQ. The switches are bench parts, at about
-* the on-resistance of the hold's input switch at mid-rail.
-.model holdswitch sw vt={vdd / 2} vh=0 ron={HOLD_SWITCH_OHM} roff=1e12
-vprevious previous 0 {{previous}}
-vkeep keep 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
-vjoin join 0 pwl(0 0 1.015u 0 1.017u {vdd})
-skeep previous hold keep 0 holdswitch
-sjoin hold vint join 0 holdswitch
-chold hold agndq {{{HOLD_PF}p*cap_cpara}}
-
-.control
-set num_threads=1
-foreach c 0 16
-  alterparam code=$c
-  reset
-  tran 2n 4u
-  meas tran start find v(vint) at=1.014u
-  meas tran sample find v(vint) at=2u
-  meas tran late find v(vint) at=3u
-  meas tran last find v(vint) at=4u
-  * INM leakage ramps VINT by up to 0.5 mV/us when hot, so the settled value at the
-  * sample is taken back along the ramp from 3 and 4 us.
-  let start$c = start
-  let sampled$c = sample
-  let settled$c = 2 * late - last
-  print start$c sampled$c settled$c
-end
-.endc
-.end
-"""
+    return fill("settle.sp", header=header, netlist=netlist, vdd=vdd, half_vdd=vdd / 2, agnd=agnd, agndq=agndq,
+                unit_ff=unit_ff, fixed_ff=fixed_ff, array_ff=array_ff, previous0=previous0,
+                previous16=previous16, step_codes=STEP_CODES, sensor_pf=SENSOR_PF,
+                parasitic_pf=SNS_PARASITIC_PF, switch_ohm=HOLD_SWITCH_OHM, hold_pf=HOLD_PF)
 
 
 def top_cell():
@@ -502,77 +324,18 @@ def top_cell():
                    if not line.lower().startswith(".include"))
 
 
-def macro_supplies(vdd):
-    """Supplies, bias, CLK and EN of a macro deck, with its wake from the unpowered macro."""
-    return f"""
-* Supplies and bias. VDD comes up from 0 V in 1 ns, as in the macro benches, so the operating
-* point is the unpowered macro.
-vdd vdd 0 pwl(0 0 1n {vdd})
-vbench vbench 0 pwl(0 0 1n {vdd})
-biref vbench irefm i=10u*tanh((v(vbench)-v(irefm))/0.05)
-viref irefm iref 0
-* IREF floats in power-down, because gc_bias opens its entry switch; the 1 Gohm path holds
-* it at the source's rail.
-rbench vbench irefm 1g
-* A pin's 1 pF on the bench node: without it the slow_cold deck stopped at the HOLD release with
-* 'timestep too small' at this node.
-cbench irefm 0 1p
-
-* a 4 us wake, then conversion k from the reset half that starts at 4 us + 2 us * k
-vclk clks 0 pulse(0 {vdd} 0 2n 2n 998n 2u)
-rclk clks clk 1k
-ven ens 0 pulse(0 {vdd} 20n 2n 2n 1 2)
-ren ens en 1k
-"""
-
-
-def macro_loads():
-    return f"""
-csensor exc sns {SENSOR_PF}p
-cpar sns 0 {SNS_PARASITIC_PF}p
-cadc vout 0 2p
-cready ready 0 50f
-
-xdut vdd 0 iref clk en mode code0 code1 code2 code3 code4 exc sns brg btop vout ready gibbous_cap
-"""
+def macro_fields(header, netlist, vdd):
+    """Fields that both macro decks fill, the top cell inlined with the kit's and the cells' netlists."""
+    return {"header": header, "netlist": netlist, "top_cell": top_cell().rstrip("\n"), "vdd": vdd,
+            "sensor_pf": SENSOR_PF, "parasitic_pf": SNS_PARASITIC_PF,
+            "reference_kohm": f"{bridge.REFERENCE_KOHM:g}", "bridge_pf": f"{BRIDGE_PF:g}"}
 
 
 def macro_deck(header, netlist, vdd):
     # one measure of its own for each code, so a measure that fails leaves no stale value
-    measures = "".join(f"meas tran held{code} find v(vout) at={held_time_us(code):.2f}u\n"
-                       for code in range(CODES))
-    return (deck_head("gibbous-cap model: macro at codes 0 to 16 after a wake", header, netlist) + top_cell()
-            + macro_supplies(vdd) + f"""
-* CODE moves 200 ns into the reset half, while the previous code's sample is held
-vcode0 c0s 0 pulse(0 {vdd} 6.2u 2n 2n {{2u-2n}} 4u)
-vcode1 c1s 0 pulse(0 {vdd} 8.2u 2n 2n {{4u-2n}} 8u)
-vcode2 c2s 0 pulse(0 {vdd} 12.2u 2n 2n {{8u-2n}} 16u)
-vcode3 c3s 0 pulse(0 {vdd} 20.2u 2n 2n {{16u-2n}} 32u)
-vcode4 c4s 0 pulse(0 {vdd} 36.2u 2n 2n {{32u-2n}} 64u)
-rc0 c0s code0 1k
-rc1 c1s code1 1k
-rc2 c2s code2 1k
-rc3 c3s code3 1k
-rc4 c4s code4 1k
-
-* idle half-bridge on the board, MODE low
-rmode mode 0 1k
-rbridge_s btop brg {IDLE_BRIDGE_KOHM:g}k
-rbridge_r brg 0 {bridge.REFERENCE_KOHM:g}k
-cbrg brg 0 {BRIDGE_PF:g}p
-""" + macro_loads() + f"""
-* The step is held to 1 ns: with the bit-4 fault planted, the fast_hot run stopped at the first
-* CLK rise on a timestep too small at the IREF bench node, and both circuits converge this way.
-.tran 2n {held_time_us(CODES - 1) + 0.02:.2f}u 0 1n
-.save v(vout)
-
-.control
-set num_threads=1
-run
-* held samples 20 ns before the CLK fall that ends each hold
-{measures}.endc
-.end
-""")
+    measures = "\n".join(f"meas tran held{code} find v(vout) at={held_time_us(code):.2f}u" for code in range(CODES))
+    return fill("macro.sp", **macro_fields(header, netlist, vdd), idle_kohm=f"{IDLE_BRIDGE_KOHM:g}",
+                stop_us=f"{held_time_us(CODES - 1) + 0.02:.2f}", measures=measures)
 
 
 def held_time_us(conversion):
@@ -599,37 +362,11 @@ def bridge_schedule(rs_kohm=BRIDGE_RS_KOHM):
 
 
 def bridge_deck(header, netlist, vdd, rs_kohm=BRIDGE_RS_KOHM):
-    measures = "".join(f"meas tran bridge_held{index} find v(vout) at={bridge_held_time_us(index):.2f}u\n"
-                       f"meas tran bridge_brg{index} find v(brg) at={bridge_fall_us(index) - 0.02:.2f}u\n"
-                       for index in range(len(rs_kohm)))
-    return (deck_head("gibbous-cap model: macro in the bridge mode at code 0 after a wake", header, netlist)
-            + top_cell() + macro_supplies(vdd) + f"""
-* bridge mode from the wake, code 0
-vmode modes 0 pwl(0 0 1n {vdd})
-rmode modes mode 1k
-rc0 code0 0 1k
-rc1 code1 0 1k
-rc2 code2 0 1k
-rc3 code3 0 1k
-rc4 code4 0 1k
-
-* Rs from BTOP to BRG, in kohm as a node voltage, so it can move between conversions while
-* the fixed halves are off BRG. Rr is fixed.
-vrs rs 0 pwl({bridge_schedule(rs_kohm)})
-bsensor btop brg i=(v(btop)-v(brg))/(v(rs)*1k)
-rbridge_r brg 0 {bridge.REFERENCE_KOHM:g}k
-cbrg brg 0 {BRIDGE_PF:g}p
-""" + macro_loads() + f"""
-.tran 2n {bridge_held_time_us(len(rs_kohm) - 1) + 0.02:.2f}u 0 1n
-.save v(vout) v(brg)
-
-.control
-set num_threads=1
-run
-* each point's BRG as the fixed halves leave it, and its held sample 20 ns before the CLK fall
-{measures}.endc
-.end
-""")
+    measures = "\n".join(f"meas tran bridge_held{index} find v(vout) at={bridge_held_time_us(index):.2f}u\n"
+                         f"meas tran bridge_brg{index} find v(brg) at={bridge_fall_us(index) - 0.02:.2f}u"
+                         for index in range(len(rs_kohm)))
+    return fill("bridge.sp", **macro_fields(header, netlist, vdd), rs_schedule=bridge_schedule(rs_kohm),
+                stop_us=f"{bridge_held_time_us(len(rs_kohm) - 1) + 0.02:.2f}", measures=measures)
 
 
 # simulators
@@ -657,7 +394,6 @@ def check_log(log, returncode):
 def model_testbench(points):
     """Icarus bench that holds one conversion per (vdd, code, sensor pF) point, or per
     (vdd, code, sensor pF, bridge midpoint) point in the bridge mode."""
-    connections = ", ".join(f".{name}({name})" for name in PARAMETERS)
     steps = []
     for index, point in enumerate(points):
         vdd, code, sensor_pf, *midpoint = point
@@ -674,34 +410,8 @@ def model_testbench(points):
             "    #980;",
             f"    $display(\"held %0d %.9e\", {index}, vout);",
         ]))
-    body = "\n".join(steps)
-    return f"""`timescale 1ns / 1ps
-
-module model_tb;
-  `include "model_parameters.svh"
-
-  logic clk = 1'b1;
-  logic en = 1'b1;
-  logic [4:0] code = 5'd0;
-  real vdd = 1.2;
-  real cs = 3.2e-12;
-  logic bridge = 1'b0;
-  real vbrg = 0.0;
-  real vout;
-
-  gibbous_cap_model #({connections}) dut (
-      .CLK(clk), .EN(en), .BRIDGE(bridge), .CODE(code), .VDD(vdd), .CS(cs), .VBRG(vbrg), .VOUT(vout));
-
-  always #{HALF_PERIOD_NS:g} clk = ~clk;
-
-  // each point is set in the reset half and read 20 ns before the CLK fall that ends its hold
-  initial begin
-    #200;
-{body}
-    $finish;
-  end
-endmodule
-"""
+    return fill("model_tb.sv", parameters=", ".join(f".{name}({name})" for name in PARAMETERS),
+                half_period_ns=f"{HALF_PERIOD_NS:g}", points="\n".join(steps))
 
 
 def parse_held(text, count):
@@ -758,8 +468,8 @@ def block_parameters(header, netlist, vdd, folder):
                            [f"{name}_current" for name in names])
     for name in names:
         refarray[f"{name}_ff"] = capacitance_ff(refarray[f"{name}_current"])
-    unit = (refarray["agnd_code0_ff"] - refarray["agnd_code16_ff"]) / STEP_CODES
-    fixed = refarray["agnd_reset_ff"] - refarray["agnd_code0_ff"]
+    refarray = array_units(refarray)
+    unit, fixed = refarray["unit_ff"], refarray["fixed_ff"]
 
     agnd = run_ngspice("agnd", agnd_deck(header, netlist, vdd), folder, ["agnd_v", "agndq_v"])
 

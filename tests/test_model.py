@@ -48,6 +48,7 @@ def block_figures():
                 "bridge_fixed_ff": HALF_A + HALF_B, "half_a_ff": HALF_A}
     for bit in range(4):
         refarray[f"agnd_bit{bit}_ff"] = (31 - 2 ** bit) * UNIT
+    refarray = model.array_units(refarray)
     agnd = {"agnd_v": AGND, "agndq_v": AGNDQ}
 
     # settled outputs that the model's own transfer gives with OFFSET on top
@@ -106,19 +107,32 @@ def test_offset_follows_the_settled_outputs():
 
 
 def test_missing_block_figure_fails():
-    for index, name in ((1, "agnd_code16_ff"), (3, "settled16"), (0, "out16"), (1, "half_a_ff"),
+    for index, name in ((1, "unit_ff"), (1, "fixed_ff"), (3, "settled16"), (0, "out16"), (1, "half_a_ff"),
                         (1, "bridge_fixed_ff")):
         figures = list(block_figures())
         del figures[index][name]
         with pytest.raises(KeyError):
             model.model_parameters(*figures, VDD)
+    for name in ("agnd_code0_ff", "agnd_code16_ff", "agnd_reset_ff"):
+        refarray = dict(block_figures()[1])
+        del refarray[name]
+        with pytest.raises(KeyError):
+            model.array_units(refarray)
+
+
+def test_array_units_of_unequal_figures():
+    refarray = {"agnd_code0_ff": 1600.0, "agnd_code16_ff": 792.0, "agnd_reset_ff": 4410.0}
+    units = model.array_units(refarray)
+    assert units["unit_ff"] == pytest.approx(50.5, rel=REL)
+    assert units["fixed_ff"] == pytest.approx(2810.0, rel=REL)
+    assert "unit_ff" not in refarray
 
 
 def test_empty_bit_fails():
-    integrator, refarray, agnd, settle = block_figures()
-    refarray["agnd_code16_ff"] = refarray["agnd_code0_ff"]
-    with pytest.raises(ValueError):
-        model.model_parameters(integrator, refarray, agnd, settle, VDD)
+    _, refarray, _, _ = block_figures()
+    for code16 in (refarray["agnd_code0_ff"], refarray["agnd_code0_ff"] + UNIT):
+        with pytest.raises(ValueError, match="bit 4"):
+            model.array_units({**refarray, "agnd_code16_ff": code16})
 
 
 def test_bit_units_show_the_drawn_weights():
@@ -907,3 +921,43 @@ def test_settle_deck_takes_the_settled_value_back_along_the_ramp():
     value = eval(expression, {"__builtins__": {}}, values)
     assert value == pytest.approx(0.41, abs=0.2e-6)
     assert abs(values["sample"] - 0.41) > 5e-6
+
+
+def every_deck():
+    return {
+        "integrator": model.integrator_deck("header.spice", "cells.spice", 1.2, 0.6, 2.4e-13, -1.6e-13),
+        "refarray": model.refarray_deck("header.spice", "cells.spice", 1.2),
+        "agnd": model.agnd_deck("header.spice", "cells.spice", 1.2),
+        "settle": model.settle_deck("header.spice", "cells.spice", 1.2, 0.6, 0.6, 50.0, 2800.0, 4380.0, 0.425, 0.775),
+        "macro": model.macro_deck("header.spice", "cells.spice", 1.2),
+        "bridge": model.bridge_deck("header.spice", "cells.spice", 1.2),
+    }
+
+
+def test_deck_files_are_filled_and_keep_the_control_language():
+    decks = every_deck()
+    for name, deck in decks.items():
+        lines = deck.splitlines()
+        assert "${" not in deck, name
+        assert lines[0].startswith("* gibbous-cap model: "), name
+        assert lines[1:3] == [".include header.spice", ".include cells.spice"], name
+        assert lines[-1] == ".end", name
+    assert "    let shift = 2.4e-13 / ac1.cf" in decks["integrator"].splitlines()
+    assert "  alter vshift dc=$&shift" in decks["integrator"].splitlines()
+    assert "  let agnd_bit{$bit}_current = imag(i(vtop))" in decks["refarray"].splitlines()
+    assert ".nodeset v(xagnd.tmr)=1.2 v(xagnd.predb)=1.2 v(ib_agnd)=0.6" in decks["agnd"].splitlines()
+    assert "  let settled$c = 2 * late - last" in decks["settle"].splitlines()
+
+
+def test_macro_decks_inline_their_shared_parts():
+    for name in ("macro", "bridge"):
+        lines = every_deck()[name].splitlines()
+        assert not any(line.startswith(".include") for line in lines[3:]), name
+        for line in ("cbench irefm 0 1p", "vclk clks 0 pulse(0 1.2 0 2n 2n 998n 2u)", "cpar sns 0 1.0p"):
+            assert lines.count(line) == 1, (name, line)
+        assert lines.index("vclk clks 0 pulse(0 1.2 0 2n 2n 998n 2u)") < lines.index(TOP_INSTANCE), name
+
+
+def test_a_field_left_out_fails():
+    with pytest.raises(KeyError, match="mirror_guess"):
+        model.fill("agnd.sp", header="header.spice", netlist="cells.spice", vdd=1.2, half_vdd=0.6, bias_guess=0.6)
