@@ -65,6 +65,23 @@ def edges(times, signal, threshold):
     return crossings, np.where(above[index + 1], 1, -1)
 
 
+def checked_waves(enable_time, supply, times, *waves):
+    """Time and waveforms as arrays, of equal length, finite, in time order and around EN."""
+    times = np.asarray(times, dtype=float)
+    waves = [np.asarray(wave, dtype=float) for wave in waves]
+    if not (times.ndim == 1 and times.size >= 2 and all(wave.shape == times.shape for wave in waves)):
+        raise ValueError(f"times and {len(waves)} waveforms must be equal lists of two or more")
+    if not np.all(np.isfinite(np.concatenate([times, *waves, [enable_time, supply]]))):
+        raise ValueError("a waveform point is not a number")
+    if supply <= 0:
+        raise ValueError(f"VDD of {supply} V")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("times must rise")
+    if not times[0] <= enable_time < times[-1]:
+        raise ValueError("EN is outside the waveform")
+    return times, *waves
+
+
 def ground_settling(enable_time, supply, times, values, reset, tolerance=GROUND_TOLERANCE, lead=LEAD):
     """Seconds from EN until one analog-ground net stays within tolerance of its final value.
 
@@ -74,20 +91,7 @@ def ground_settling(enable_time, supply, times, values, reset, tolerance=GROUND_
     drift is that less the mean of the two before. Also returns the final value, the drift and
     the seconds from EN to the end of the first auto-zero.
     """
-    times = np.asarray(times, dtype=float)
-    values = np.asarray(values, dtype=float)
-    reset = np.asarray(reset, dtype=float)
-    if not (times.ndim == 1 and times.shape == values.shape == reset.shape and times.size >= 2):
-        raise ValueError("times, values and RST must be three equal lists of two or more")
-    if not np.all(np.isfinite(np.concatenate([times, values, reset, [enable_time, supply]]))):
-        raise ValueError("a waveform point is not a number")
-    if supply <= 0:
-        raise ValueError(f"VDD of {supply} V")
-    if np.any(np.diff(times) <= 0):
-        raise ValueError("times must rise")
-    if not times[0] <= enable_time < times[-1]:
-        raise ValueError("EN is outside the waveform")
-
+    times, values, reset = checked_waves(enable_time, supply, times, values, reset)
     crossings, directions = edges(times, reset, supply / 2)
     after = crossings > enable_time
     crossings, directions = crossings[after], directions[after]
@@ -125,22 +129,23 @@ def ground_settling(enable_time, supply, times, values, reset, tolerance=GROUND_
     return float(settled - enable_time), float(final), float(drift), float(autozero - enable_time)
 
 
-def read_ground(folder, phase):
-    """Time, AGND, AGNDQ and RST of one phase's waveform file."""
-    name = f"startup_{phase}_ground.txt"
+def read_waves(folder, phase, kind, columns):
+    """Time and the named columns of one phase's waveform file, startup_PHASE_KIND.txt."""
+    name = f"startup_{phase}_{kind}.txt"
     data = np.loadtxt(os.path.join(folder, name), ndmin=2)
-    if data.shape[1] != 4 or data.shape[0] < 2:
-        raise ValueError(f"{name}: {data.shape[1]} columns, expected time, AGND, AGNDQ and RST")
-    return data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+    if data.shape[1] != len(columns) + 1 or data.shape[0] < 2:
+        raise ValueError(f"{name}: {data.shape[1]} columns, expected time, {', '.join(columns[:-1])} and "
+                         f"{columns[-1]}")
+    return tuple(data.T)
+
+
+def read_ground(folder, phase):
+    return read_waves(folder, phase, "ground", ("AGND", "AGNDQ", "RST"))
 
 
 def read_supply(folder, phase):
-    """Time, the currents of the VDD and IREF sources, and READY of one phase's waveform file."""
-    name = f"startup_{phase}_supply.txt"
-    data = np.loadtxt(os.path.join(folder, name), ndmin=2)
-    if data.shape[1] != 4 or data.shape[0] < 2:
-        raise ValueError(f"{name}: {data.shape[1]} columns, expected time, VDD current, IREF current and READY")
-    return data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+    """Time, the currents of the VDD and IREF sources, and READY."""
+    return read_waves(folder, phase, "supply", ("VDD current", "IREF current", "READY"))
 
 
 def wake_charge(enable_time, supply, times, vdd_current, iref_current, ready):
@@ -150,21 +155,8 @@ def wake_charge(enable_time, supply, times, vdd_current, iref_current, ready):
     The currents are signed as ngspice gives those of the bench's sources, so the VDD source's
     is negative while it supplies the macro and the IREF source's positive while it feeds the pin.
     """
-    times = np.asarray(times, dtype=float)
-    vdd_current = np.asarray(vdd_current, dtype=float)
-    iref_current = np.asarray(iref_current, dtype=float)
-    ready = np.asarray(ready, dtype=float)
-    if not (times.ndim == 1 and times.shape == vdd_current.shape == iref_current.shape == ready.shape
-            and times.size >= 2):
-        raise ValueError("times, currents and READY must be four equal lists of two or more")
-    if not np.all(np.isfinite(np.concatenate([times, vdd_current, iref_current, ready, [enable_time, supply]]))):
-        raise ValueError("a waveform point is not a number")
-    if supply <= 0:
-        raise ValueError(f"VDD of {supply} V")
-    if np.any(np.diff(times) <= 0):
-        raise ValueError("times must rise")
-    if not times[0] <= enable_time < times[-1]:
-        raise ValueError("EN is outside the waveform")
+    times, vdd_current, iref_current, ready = checked_waves(enable_time, supply, times, vdd_current, iref_current,
+                                                            ready)
     if np.interp(enable_time, times, ready) > supply / 2:
         raise ValueError("READY is already high at EN")
 
