@@ -20,8 +20,8 @@ cclk clk 0 100f
 
 xdut vdd 0 iref clk en mode code0 code1 code2 code3 code4 exc sns brg btop vout ready gibbous_cap
 
-* A 1 ns step limit: with 2 ns single mismatch samples stopped at a CLK edge with
-* 'timestep too small'.
+* The step is held to 1 ns, because with 2 ns single mismatch samples stopped at a CLK edge
+* with 'timestep too small'.
 .tran 1n 7u 0 1n
 .save v(vout) v(vdd) v(ready)
 
