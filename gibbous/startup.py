@@ -65,6 +65,23 @@ def edges(times, signal, threshold):
     return crossings, np.where(above[index + 1], 1, -1)
 
 
+def checked_waves(enable_time, supply, times, *waves):
+    """Time and waveforms as arrays, of equal length, finite, in time order and around EN."""
+    times = np.asarray(times, dtype=float)
+    waves = [np.asarray(wave, dtype=float) for wave in waves]
+    if not (times.ndim == 1 and times.size >= 2 and all(wave.shape == times.shape for wave in waves)):
+        raise ValueError(f"times and {len(waves)} waveforms must be equal lists of two or more")
+    if not np.all(np.isfinite(np.concatenate([times, *waves, [enable_time, supply]]))):
+        raise ValueError("a waveform point is not a number")
+    if supply <= 0:
+        raise ValueError(f"VDD of {supply} V")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("times must rise")
+    if not times[0] <= enable_time < times[-1]:
+        raise ValueError("EN is outside the waveform")
+    return times, *waves
+
+
 def ground_settling(enable_time, supply, times, values, reset, tolerance=GROUND_TOLERANCE, lead=LEAD):
     """Seconds from EN until one analog-ground net stays within tolerance of its final value.
 
@@ -74,20 +91,7 @@ def ground_settling(enable_time, supply, times, values, reset, tolerance=GROUND_
     drift is that less the mean of the two before. Also returns the final value, the drift and
     the seconds from EN to the end of the first auto-zero.
     """
-    times = np.asarray(times, dtype=float)
-    values = np.asarray(values, dtype=float)
-    reset = np.asarray(reset, dtype=float)
-    if not (times.ndim == 1 and times.shape == values.shape == reset.shape and times.size >= 2):
-        raise ValueError("times, values and RST must be three equal lists of two or more")
-    if not np.all(np.isfinite(np.concatenate([times, values, reset, [enable_time, supply]]))):
-        raise ValueError("a waveform point is not a number")
-    if supply <= 0:
-        raise ValueError(f"VDD of {supply} V")
-    if np.any(np.diff(times) <= 0):
-        raise ValueError("times must rise")
-    if not times[0] <= enable_time < times[-1]:
-        raise ValueError("EN is outside the waveform")
-
+    times, values, reset = checked_waves(enable_time, supply, times, values, reset)
     crossings, directions = edges(times, reset, supply / 2)
     after = crossings > enable_time
     crossings, directions = crossings[after], directions[after]
@@ -125,13 +129,48 @@ def ground_settling(enable_time, supply, times, values, reset, tolerance=GROUND_
     return float(settled - enable_time), float(final), float(drift), float(autozero - enable_time)
 
 
-def read_ground(folder, phase):
-    """Time, AGND, AGNDQ and RST of one phase's waveform file."""
-    name = f"startup_{phase}_ground.txt"
+def read_waves(folder, phase, kind, columns):
+    """Time and the named columns of one phase's waveform file, startup_PHASE_KIND.txt."""
+    name = f"startup_{phase}_{kind}.txt"
     data = np.loadtxt(os.path.join(folder, name), ndmin=2)
-    if data.shape[1] != 4 or data.shape[0] < 2:
-        raise ValueError(f"{name}: {data.shape[1]} columns, expected time, AGND, AGNDQ and RST")
-    return data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+    if data.shape[1] != len(columns) + 1 or data.shape[0] < 2:
+        raise ValueError(f"{name}: {data.shape[1]} columns, expected time, {', '.join(columns[:-1])} and "
+                         f"{columns[-1]}")
+    return tuple(data.T)
+
+
+def read_ground(folder, phase):
+    return read_waves(folder, phase, "ground", ("AGND", "AGNDQ", "RST"))
+
+
+def read_supply(folder, phase):
+    """Time, the currents of the VDD and IREF sources, and READY."""
+    return read_waves(folder, phase, "supply", ("VDD current", "IREF current", "READY"))
+
+
+def wake_charge(enable_time, supply, times, vdd_current, iref_current, ready):
+    """Seconds from EN to READY's rise through VDD/2, and the charge drawn from VDD plus the
+    charge into IREF over that time.
+
+    The currents are signed as ngspice gives those of the bench's sources, so the VDD source's
+    is negative while it supplies the macro and the IREF source's positive while it feeds the pin.
+    """
+    times, vdd_current, iref_current, ready = checked_waves(enable_time, supply, times, vdd_current, iref_current,
+                                                            ready)
+    if np.interp(enable_time, times, ready) > supply / 2:
+        raise ValueError("READY is already high at EN")
+
+    crossings, directions = edges(times, ready, supply / 2)
+    rises = crossings[(directions > 0) & (crossings > enable_time)]
+    if rises.size == 0:
+        raise ValueError("READY never rises after EN")
+    rise = rises[0]
+
+    inside = (times > enable_time) & (times < rise)
+    grid = np.concatenate([[enable_time], times[inside], [rise]])
+    current = np.interp(grid, times, iref_current - vdd_current)
+    charge = np.sum((current[1:] + current[:-1]) / 2 * np.diff(grid))
+    return float(rise - enable_time), float(charge)
 
 
 def first_marked_sample(sample_times, samples, ready_levels, supply):
@@ -193,6 +232,16 @@ def startup_figures(folder):
         figures[f"autozero_{phase}_us"] = autozero * 1e6
     for net in GROUND_NETS:
         figures[f"{net}_settle_us"] = max(figures[f"{net}_settle_{phase}_us"] for phase in PHASES)
+
+    for phase in PHASES:
+        enable_time, supply = read_phase(folder, phase)[:2]
+        try:
+            seconds, charge = wake_charge(enable_time, supply, *read_supply(folder, phase))
+        except ValueError as problem:
+            raise ValueError(f"EN {phase}, wake charge: {problem}") from problem
+        figures[f"ready_{phase}_us"] = seconds * 1e6
+        figures[f"wake_charge_{phase}_nc"] = charge * 1e9
+    figures["wake_charge_nc"] = max(figures[f"wake_charge_{phase}_nc"] for phase in PHASES)
     return figures
 
 
