@@ -2,43 +2,21 @@
 .include ../cells/gibbous_cap.spice
 .param code_at=6.1u
 
-* Supplies and bias. VDD comes up from 0 V in 1 ns, so the operating point is the unpowered
-* macro: the power-down operating point, held mostly by off devices, converged or failed on
-* small changes to the circuit.
-vdd vdd 0 pwl(0 0 1n {vdd})
-vbench vbench 0 pwl(0 0 1n {vdd})
-biref vbench irefm i=10u*tanh((v(vbench)-v(irefm))/0.05)
-viref irefm iref 0
-* IREF floats in power-down, because gc_bias opens its entry switch; the 1 Gohm path holds
-* it at the source's rail.
-rbench vbench irefm 1g
+.include common/supplies.inc
+* A pin's 1 pF on the bench's IREF node, as in the startup bench
 cbench irefm 0 1p
 
 * a 4 us wake, a code 0 conversion from 4 us held from 6 us, and the conversion from 6 us
-vclk clks 0 pulse(0 {vdd} 0 2n 2n 998n 2u)
-rclk clks clk 1k
+.include common/clock.inc
 * EN rises 20 ns in, once VDD is up with the sequencer in reset
-ven ens 0 pulse(0 {vdd} 20n 2n 2n 1 2)
-ren ens en 1k
+.include common/enable.inc
 
 * CODE goes from 0 to 16 at code_at, in the CLK-high half from 6 us to 7 us
 vcode4 c4s 0 pwl(0 0 {code_at} 0 {code_at+2n} {vdd})
-rc4 c4s code4 1k
-rc0 code0 0 1k
-rc1 code1 0 1k
-rc2 code2 0 1k
-rc3 code3 0 1k
+.include common/code4_driven.inc
 
-csensor exc sns 3.2p
-cpar sns 0 1p
-cadc vout 0 2p
-cready ready 0 50f
-
-* idle half-bridge on the board, MODE low
-rmode mode 0 1k
-rbridge_s btop brg 22k
-rbridge_r brg 0 22k
-cbrg brg 0 5p
+.include common/sensor.inc
+.include common/idle_bridge.inc
 
 xdut vdd 0 iref clk en mode code0 code1 code2 code3 code4 exc sns brg btop vout ready gibbous_cap
 

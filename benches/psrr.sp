@@ -8,18 +8,12 @@
 * stays put, so only the macro's supply moves.
 vdd vdd 0 pwl(0 0 1n {vdd} 10u {vdd} 10.1u {vdd+step} 14u {vdd+step} 14.1u {vdd})
 vbench vbench 0 pwl(0 0 1n {vdd})
-biref vbench irefm i=10u*tanh((v(vbench)-v(irefm))/0.05)
-viref irefm iref 0
-* IREF floats in power-down, because gc_bias opens its entry switch; the 1 Gohm path holds
-* it at the source's rail.
-rbench vbench irefm 1g
+.include common/iref.inc
 cbench irefm 0 1p
 
-vclk clks 0 pulse(0 {vdd} 0 2n 2n 998n 2u)
-rclk clks clk 1k
+.include common/clock.inc
 * EN rises 20 ns in, once VDD is up with the sequencer in reset
-ven ens 0 pulse(0 {vdd} 20n 2n 2n 1 2)
-ren ens en 1k
+.include common/enable.inc
 
 * code 8, balance for the 3.2 pF sensor
 vhigh high 0 pwl(0 0 1n {vdd})
@@ -29,16 +23,8 @@ rc1 code1 0 1k
 rc2 code2 0 1k
 rc4 code4 0 1k
 
-csensor exc sns 3.2p
-cpar sns 0 1p
-cadc vout 0 2p
-cready ready 0 50f
-
-* idle half-bridge on the board, MODE low
-rmode mode 0 1k
-rbridge_s btop brg 22k
-rbridge_r brg 0 22k
-cbrg brg 0 5p
+.include common/sensor.inc
+.include common/idle_bridge.inc
 
 xdut vdd 0 iref clk en mode code0 code1 code2 code3 code4 exc sns brg btop vout ready gibbous_cap
 
