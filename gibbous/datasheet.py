@@ -351,6 +351,30 @@ def characteristic(name, conditions, values, unit, source, digits=3, typical=Non
     return [name, conditions, number(low, digits), number(typical, digits), number(high, digits), unit, source]
 
 
+# Rows read straight from one figure at each corner: label, conditions, run, bench, figure, scale, unit
+FIGURE_ROWS = (
+    ("noise, input-referred", "per sample, .noise estimate of each frozen state", "spec", "noise", "input_ff", 1.0,
+     "fF rms"),
+    ("noise at VOUT", "per sample, as above", "spec", "noise", "total_uv", 1e-3, "mV rms"),
+    ("settling at the end of integrate", "500 kS/s, worst of three code transitions", "spec", "settle", "error_uv",
+     1.0, "uV"),
+    ("wake-up to the first sample within 2 mV", "EN to READY's sample, worse EN phase", "spec", "startup",
+     "time_us", 1.0, "us"),
+    ("active current, VDD", "converting at 500 kS/s", "characterize", "supply", "active_ua", 1.0, "uA"),
+    ("power-down current, VDD and IREF", "EN low, worse of CLK running and stopped", "characterize", "supply",
+     "sleep_na", 1.0, "nA"),
+    ("wake-up charge, VDD and IREF", "EN to READY, worse EN phase", "characterize", "startup", "wake_charge_nc",
+     1.0, "nC"),
+    ("held output per volt of a VDD step", "code 8, 20 mV step in 100 ns, the conversion after it",
+     "characterize", "psrr", "dvout_dvdd", 1.0, "V/V"),
+    ("supply step rejection", "as above, error from the ratiometric change", "characterize", "psrr",
+     "ratiometric_rejection_db", 1.0, "dB"),
+    ("IREF pin voltage", "10 uA into IREF, awake", "characterize", "inputs", "iref_v", 1.0, "V"),
+    ("IREF headroom left to the current source", "VDD minus the IREF pin voltage", "characterize", "inputs",
+     "iref_headroom_v", 1.0, "V"),
+)
+
+
 def electrical_rows(spec_run, characterize_run, corners, names):
     spec, characterize = names
     rows = []
@@ -391,41 +415,11 @@ def electrical_rows(spec_run, characterize_run, corners, names):
     rows.append(["offset at balance, mean magnitude", "code 8, 3.2 pF sensor, 30 mismatch samples, tt",
                  "", number(mean), "", "mV", f"offset, {spec}"])
     rows.append(["offset at balance, sigma", "as above", "", number(sigma), "", "mV", f"offset, {spec}"])
-    rows.append(characteristic("noise, input-referred", "per sample, .noise estimate of each frozen state",
-                               {name: figure(spec_run, "noise", name, "input_ff") for name in CORNERS},
-                               "fF rms", f"noise, {spec}"))
-    rows.append(characteristic("noise at VOUT", "per sample, as above",
-                               {name: 1e-3 * figure(spec_run, "noise", name, "total_uv") for name in CORNERS},
-                               "mV rms", f"noise, {spec}"))
-    rows.append(characteristic("settling at the end of integrate", "500 kS/s, worst of three code transitions",
-                               {name: figure(spec_run, "settle", name, "error_uv") for name in CORNERS},
-                               "uV", f"settle, {spec}"))
-    rows.append(characteristic("wake-up to the first sample within 2 mV", "EN to READY's sample, worse EN phase",
-                               {name: figure(spec_run, "startup", name, "time_us") for name in CORNERS},
-                               "us", f"startup, {spec}"))
-    rows.append(characteristic("active current, VDD", "converting at 500 kS/s",
-                               {name: figure(characterize_run, "supply", name, "active_ua") for name in CORNERS},
-                               "uA", f"supply, {characterize}"))
-    rows.append(characteristic("power-down current, VDD and IREF", "EN low, worse of CLK running and stopped",
-                               {name: figure(characterize_run, "supply", name, "sleep_na") for name in CORNERS},
-                               "nA", f"supply, {characterize}"))
-    rows.append(characteristic("wake-up charge, VDD and IREF", "EN to READY, worse EN phase",
-                               {name: figure(characterize_run, "startup", name, "wake_charge_nc") for name in CORNERS},
-                               "nC", f"startup, {characterize}"))
-    rows.append(characteristic("held output per volt of a VDD step", "code 8, 20 mV step in 100 ns, the "
-                               "conversion after it, against the ratiometric change",
-                               {name: figure(characterize_run, "psrr", name, "dvout_dvdd") for name in CORNERS},
-                               "V/V", f"psrr, {characterize}"))
-    rows.append(characteristic("supply step rejection", "as above, error from the ratiometric change",
-                               {name: figure(characterize_run, "psrr", name, "ratiometric_rejection_db")
-                                for name in CORNERS},
-                               "dB", f"psrr, {characterize}"))
-    rows.append(characteristic("IREF pin voltage", "10 uA into IREF, awake",
-                               {name: figure(characterize_run, "inputs", name, "iref_v") for name in CORNERS},
-                               "V", f"inputs, {characterize}"))
-    rows.append(characteristic("IREF headroom left to the current source", "VDD minus the IREF pin voltage",
-                               {name: figure(characterize_run, "inputs", name, "iref_headroom_v") for name in CORNERS},
-                               "V", f"inputs, {characterize}"))
+    for label, conditions, run, bench, figure_name, scale, unit in FIGURE_ROWS:
+        folder, run_name = (spec_run, spec) if run == "spec" else (characterize_run, characterize)
+        rows.append(characteristic(label, conditions,
+                                   {name: scale * figure(folder, bench, name, figure_name) for name in CORNERS},
+                                   unit, f"{bench}, {run_name}"))
     for pin in ("clk", "code", "en", "mode"):
         for level, conditions in (("vil", "lowest input where a gate it drives has a gain of -1"),
                                   ("vth", "the first gate's output crosses VDD/2"),
