@@ -29,8 +29,6 @@ xdut vdd 0 iref clk en mode code0 code1 code2 code3 code4 exc sns brg btop vout 
 run
 * held sample of code k: VOUT 20 ns before the CLK fall that ends its hold
 let vheld = vector(17)
-let agq_az = vector(2)
-let agq_sample = vector(2)
 let k = 0
 while k < 17
   let t = 6.98e-6 + 2e-6 * k
