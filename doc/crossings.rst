@@ -1,7 +1,7 @@
 Crossing corners
 ================
 
-The specification's corners move process, supply, temperature and the passives together. We also run the macro benches at four corners that cross them, to see where the three signed-off corners could hide a failure. The run is kept out of CI because crossings/gibbous_cap.toml lives outside signoff/. ``make crossings`` draws the integrator core and then calls ``signoff run crossings/gibbous_cap.toml``. The run recorded here was made on the circuit of f091413, with the reset-phase load on VINT, and its spec check took 2191 s on 8 cores beside other runs. Its loop bench failed to find the reset state's operating point at the two ss crossings, so the loop bench was run again at all four with ``signoff sim crossings/gibbous_cap.toml loop`` after the bench got guesses for the hold's nodes (f091413); those are the loop figures below. Its report and each run's deck and log are in build/signoff/gibbous_cap-crossings/.
+The specification's corners move process, supply, temperature and the passives together. We also run the macro benches at four corners that cross them, to see where the three signed-off corners could hide a failure. The run is kept out of CI because crossings/gibbous_cap.toml lives outside signoff/. ``make crossings`` draws the integrator core and then calls ``signoff run crossings/gibbous_cap.toml``. The run recorded here was made on the circuit of 554df1c, with the reset-phase load on VINT, and its spec check took 2191 s on 8 cores beside other runs. Its loop bench failed to find the reset state's operating point at the two ss crossings, so the loop bench was run again at all four with ``signoff sim crossings/gibbous_cap.toml loop`` after the bench got guesses for the hold's nodes (554df1c); those are the loop figures below. Its report and each run's deck and log are in build/signoff/gibbous_cap-crossings/.
 
 The figures come from the extracted integrator core, with every other block simulated from its schematic. signoff labels every figure "on the schematic" for that reason, although gc_integrator is the Magic extraction of build/gds/gc_integrator.gds.
 

@@ -94,7 +94,7 @@ Operating conditions
 Results
 -------
 
-The figures below come from the `.ci/run` of commit 0fecd0b on a fresh clone, the two `signoff run`s that `make signoff` makes, with the sequencer at transistor level in the macro. It ended SIGNOFF PASS for both configurations. The integrator core is simulated as its Magic extraction and every other block as its schematic. The noise is an estimate from .noise analyses of each frozen state, referred to the input with the charge gain that the bench measures, because ngspice has no periodic noise analysis. Rows marked tt are set at typical by the specification.
+The figures below come from the `.ci/run` of commit 554df1c on a fresh clone, the two `signoff run`s that `make signoff` makes, with the sequencer at transistor level in the macro. It ended SIGNOFF PASS for both configurations. The integrator core is simulated as its Magic extraction and every other block as its schematic. The noise is an estimate from .noise analyses of each frozen state, referred to the input with the charge gain that the bench measures, because ngspice has no periodic noise analysis. Rows marked tt are set at typical by the specification.
 
 .. list-table::
    :header-rows: 1
@@ -269,7 +269,7 @@ Both the bridge and the midpoint of the step are taken from the rails, so the re
 
 The code-16 window ends at 60 kohm at every supply, inside the output range, because above it the kick that BRG keeps at the end of reset passes 0.1 mV with slow passives at 100 C (82.1 uV at 60 kohm and 109.0 uV at 68 kohm, doc/crossings.rst).
 
-The bridge benches read Rs of 15, 18, 22, 27 and 34 kohm at code 0 and 27, 33, 40, 50 and 60 kohm at code 16, with 5 pF on BRG. The figures below come from the same `.ci/run` of 0fecd0b, with the integrator core extracted and the other blocks on the schematic:
+The bridge benches read Rs of 15, 18, 22, 27 and 34 kohm at code 0 and 27, 33, 40, 50 and 60 kohm at code 16, with 5 pF on BRG. The figures below come from the same `.ci/run` of 554df1c, with the integrator core extracted and the other blocks on the schematic:
 
 .. list-table::
    :header-rows: 1
@@ -354,7 +354,7 @@ For one sample per wake-up, the macro draws its active current and the 10 uA int
 
 .. image:: supply_current.png
 
-`make datasheet` draws the three plots from the last `signoff run` in build/signoff/gibbous_cap; the committed plots and this table come from the `.ci/run` of 0fecd0b.
+`make datasheet` draws the three plots from the last `signoff run` in build/signoff/gibbous_cap; the committed plots and this table come from the `.ci/run` of 554df1c.
 
 Layout
 ------

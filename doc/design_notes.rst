@@ -246,7 +246,7 @@ Reset-phase load
 
 The held sample's noise was led by the OTA's own noise frozen on INM at the RST fall. In reset the OTA is a unity-gain follower into the 8.6 pF on INM, so the variance it freezes goes as its excess noise factor over the load on its output. The folds and the mirror carry most of that factor, and their gm can't come down (the folds already sit at their saturation voltage, and the slew budget fixes their current against the tail's). So the reset loop carries a larger load instead.
 
-gc_sample_hold holds 16 pF of cap_cmim (two 8 pF units) on VINT through a 24/48 um CMOS switch driven by RSTD, with its plate on AGND through a small pair while RSTD is low. RSTD is high whenever RST is, so the reset loop always has the load. RST falls first and freezes INM with the load still on, and RSTD opens the switch td later, when INM is already isolated, so its channel charge lands on the driven VINT. The switch is wide and short, because its thermal noise reaches the held sample through the loop (37 uV at VOUT at fast_hot). Past about 16 pF the INM-side reset switch's noise grows faster than the OTA's term falls. With every device counted, the noise bench gives 0.727, 0.739 and 0.762 fF at tt, slow_cold and fast_hot, and 0.840 and 0.807 fF at the two hot crossings (`signoff sim ... noise` on f091413, extracted core), against 0.901, 0.854 and 0.951 fF and 1.045 and 1.008 fF before. The reset loop's margin rose to 76.4 deg at fast_hot with its crossover at 2.5 MHz. A MOS filter on IB_OTA was not added: gc_bias is now 36 uV of the 313 uV reset term at fast_hot.
+gc_sample_hold holds 16 pF of cap_cmim (two 8 pF units) on VINT through a 24/48 um CMOS switch driven by RSTD, with its plate on AGND through a small pair while RSTD is low. RSTD is high whenever RST is, so the reset loop always has the load. RST falls first and freezes INM with the load still on, and RSTD opens the switch td later, when INM is already isolated, so its channel charge lands on the driven VINT. The switch is wide and short, because its thermal noise reaches the held sample through the loop (37 uV at VOUT at fast_hot). Past about 16 pF the INM-side reset switch's noise grows faster than the OTA's term falls. With every device counted, the noise bench gives 0.727, 0.739 and 0.762 fF at tt, slow_cold and fast_hot, and 0.840 and 0.807 fF at the two hot crossings (`signoff sim ... noise` on 554df1c, extracted core), against 0.901, 0.854 and 0.951 fF and 1.045 and 1.008 fF before. The reset loop's margin rose to 76.4 deg at fast_hot with its crossover at 2.5 MHz. A MOS filter on IB_OTA was not added: gc_bias is now 36 uV of the 313 uV reset term at fast_hot.
 
 Failure met: the first `.ci/run` with the load stopped on one of the 30 mismatch samples of the bridge offset bench at tt ('timestep too small' at the bench's IREF node, 1 ns after a CLK edge). A 1 pF pin capacitance there moved the stop to another sample and to the CLK node, and 100 fF on CLK moved it again. Each sample's deck converged with either a 1 ns step limit or a 1 Tohm shunt on every node (`.option rshunt`), and both gave 30 of 30 samples. The bench keeps the pin capacitances and the 1 ns step limit, which adds no element to the circuit, and gives 3.48 mV (`signoff sim ... bridge_offset --corner tt`).
 

@@ -179,7 +179,7 @@ The bridge mode was reviewed by reading and hand calculation before it was built
 Review of the reset-phase load and the noise estimate
 -----------------------------------------------------
 
-The reset-phase load on VINT and the rule that every device counts in the noise estimate were reviewed with short decks of the noise and loop benches before they were built. Each finding below names the run that covers it. Unless another run is named, the figures come from `signoff sim signoff/gibbous_cap.toml BENCH --corner CORNER` on the circuit of f091413, with the integrator core extracted and the other blocks on the schematic. The `.ci/run` of 0fecd0b, whose circuit and these benches are the same, printed the same figures.
+The reset-phase load on VINT and the rule that every device counts in the noise estimate were reviewed with short decks of the noise and loop benches before they were built. Each finding below names the run that covers it. Unless another run is named, the figures come from `signoff sim signoff/gibbous_cap.toml BENCH --corner CORNER` on the circuit of 554df1c, with the integrator core extracted and the other blocks on the schematic. The `.ci/run` of 554df1c printed the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -234,7 +234,7 @@ Repairs from the review of the landed design
      - `python3 -m pytest tests/test_blockbench.py` with a stub ngspice first on PATH (a figure and an "out of interval" error must fail) and a recorded tt log; 13 mutants of gibbous/blockbench.py caught
    * - .ci/run installed into the system Python, which an externally managed Python (Debian 13's 3.13) refuses
      - .ci/run makes build/venv (installing python3-venv where venv is missing), puts it first on PATH, and checks every tool, the kit and the flow up front, each with its own message
-     - the set-up part run under env -i with an empty HOME on fresh clones, with /usr/bin/python3 and with the pyenv 3.11 first on PATH, and with ngspice, PDK_ROOT, FLOW_HOME or PYTHON_EXE missing; the `.ci/run` of 0fecd0b
+     - the set-up part run under env -i with an empty HOME on fresh clones, with /usr/bin/python3 and with the pyenv 3.11 first on PATH, and with ngspice, PDK_ROOT, FLOW_HOME or PYTHON_EXE missing; the `.ci/run` of 554df1c
    * - benches/core_loop.sp loaded the core with a 3 pF hold capacitor
      - 4 pF, as in gc_sample_hold, and the reset-phase load
      - core_stability, above
@@ -252,4 +252,4 @@ Repairs from the review of the landed design
      - loop bench at slow_cold and at the four crossings
    * - one mismatch sample of the bridge offset bench stopped at a CLK edge once the load was in
      - a 1 ns step limit and pin capacitances on the bench's IREF and CLK nodes (doc/design_notes.rst)
-     - `signoff sim ... bridge_offset --corner tt`, 30 of 30 samples, and the `.ci/run` of 0fecd0b
+     - `signoff sim ... bridge_offset --corner tt`, 30 of 30 samples, and the `.ci/run` of 554df1c
