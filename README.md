@@ -45,7 +45,7 @@ The integrator core (gc_integrator: OTA, Cf and reset switch) is drawn by layout
 
 ## Results
 
-The figures come from the `.ci/run` of commit 554df1c on a fresh clone, which makes the same two `signoff run`s as `make signoff`. The commit after it changes only documents. The gibbous_cap spec check met 36 of 36 rows in 5179 s on 8 cores that other simulations shared, and its five planted faults were caught in 2810 s. Both configurations ended SIGNOFF PASS, and the whole run took 8045 s. The integrator core is simulated as its Magic extraction and every other block as its schematic; signoff labels such figures "on the schematic" because the other blocks are schematic. The noise figures are estimates from .noise analyses of each frozen state (doc/design_notes.rst), referred to the input with the charge gain that the noise bench measures, because ngspice has no periodic noise analysis. On this machine the whole macro simulates at about 11.5 s of CPU per simulated microsecond (the sweep, 39 us, took 7.5 minutes at tt beside other runs), and the longest decks are the model bench (two macro decks beside four block decks, 9 to 12 minutes a corner) and the settle bench.
+The figures come from the `.ci/run` of commit 554df1c on a fresh clone, which makes the same two `signoff run`s as `make signoff`. The commits after it change the documents, share the benches' common stimulus through benches/common/ and add the benches behind the datasheet's characteristics. Each changed bench was run at tt afterwards and printed the same figures to the last digit (the mismatch benches over their first 3 of 30 samples). The gibbous_cap spec check met 36 of 36 rows in 5179 s on 8 cores that other simulations shared, and its five planted faults were caught in 2810 s. Both configurations ended SIGNOFF PASS, and the whole run took 8045 s. The integrator core is simulated as its Magic extraction and every other block as its schematic; signoff labels such figures "on the schematic" because the other blocks are schematic. The noise figures are estimates from .noise analyses of each frozen state (doc/design_notes.rst), referred to the input with the charge gain that the noise bench measures, because ngspice has no periodic noise analysis. On this machine the whole macro simulates at about 11.5 s of CPU per simulated microsecond (the sweep, 39 us, took 7.5 minutes at tt beside other runs), and the longest decks are the model bench (two macro decks beside four block decks, 9 to 12 minutes a corner) and the settle bench.
 
 | row | figure | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|---|
