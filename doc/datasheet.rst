@@ -140,7 +140,7 @@ INL and DNL are taken against each corner's own best-fit line through the 17 cod
 Timing
 ------
 
-The clock is 500 kHz with a 50 % duty cycle. CLK high is the reset half of the integrator and the hold half of the sample-and-hold, and CLK low is integrate. VOUT holds the previous conversion while CLK is high, and the ADC should take it 20 ns before the CLK fall. CODE may change only while CLK is high, at least 100 ns after its rise (the code_timing bench moves the held sample by under 1 uV with CODE changed 100 ns after the rise).
+The clock is 500 kHz with a 50 % duty cycle. CLK high is the reset half of the integrator and the hold half of the sample-and-hold, and CLK low is integrate. VOUT holds the previous conversion while CLK is high. It settles a few hundred nanoseconds after the CLK rise and starts to move within about a nanosecond of the CLK fall, so the ADC should take it about 20 ns before the fall. CODE may change only while CLK is high, at least 100 ns after its rise. The benches tried changes 100 ns after the rise and 50 ns before the fall.
 
 .. image:: timing.png
 
@@ -162,7 +162,7 @@ The macro can sleep between samples. For one sample per wake-up it draws the cha
 Conversion gain and calibration
 -------------------------------
 
-The output moves by (VDD - AGND)/Cf for each farad of sensor change. Cf is a MIM capacitor, so this gain follows the kit's absolute MIM capacitance, while the 3.2 pF sensor does not. The reference step is one 50 fF MIM unit times AGND/Cf, so it tracks Cf. The model bench's block runs in the same run (extracted Cf, schematic array) give:
+The output moves by (VDD - AGND)/Cf for each farad of sensor change. Cf is a MIM capacitor, so this gain follows the kit's absolute MIM capacitance, while the 3.2 pF sensor does not. The reference step is one 50 fF MIM unit times AGND/Cf, so it tracks Cf. The model bench's block runs in the `.ci/run` of 554df1c (extracted Cf, schematic array) give:
 
 .. list-table::
    :header-rows: 1
