@@ -401,4 +401,4 @@ The integrator core (OTA, Cf and reset switch) measures 210.0 x 114.2 um. The in
 
 .. image:: gc_integrator_layout.png
 
-`make characterize` and then `make datasheet` regenerate the tables under doc/tables/ and the plots.
+`make characterize` and then `make datasheet` regenerate the tables under doc/tables/ and the plots from the last runs. The committed ones were made from the `.ci/run` of 554df1c and `make characterize` on 4c99945, with `python3 -m gibbous.datasheet --spec SPEC --characterize CHARACTERIZE --spec-name NAME --characterize-name NAME`.

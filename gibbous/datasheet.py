@@ -167,7 +167,7 @@ def pyplot():
     return plt
 
 
-def plot_held_output(run, corners, target):
+def plot_held_output(run, corners, target, run_name):
     plt = pyplot()
     figure, axes = plt.subplots(figsize=(5.5, 3.8), dpi=100)
     codes = np.arange(CODES)
@@ -184,7 +184,7 @@ def plot_held_output(run, corners, target):
     axes.text(10.5, min(corner["vdd"] for corner in corners.values()) / 2 - 0.05, "AGND = VDD/2 (dotted)", fontsize=7)
     axes.set_xlabel("CODE (reference 2.8 pF + CODE x 50 fF)")
     axes.set_ylabel("held VOUT (V)")
-    axes.set_title("3.2 pF sensor, extracted core", fontsize=9)
+    axes.set_title(f"3.2 pF sensor, extracted core, sweep bench, {run_name}", fontsize=8)
     axes.set_ylim(0.0, max(corner["vdd"] for corner in corners.values()) + 0.05)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7, loc="upper left")
@@ -193,7 +193,7 @@ def plot_held_output(run, corners, target):
     plt.close(figure)
 
 
-def plot_linearity(run, corners, target):
+def plot_linearity(run, corners, target, run_name):
     plt = pyplot()
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 4.2), dpi=100, sharex=True)
     for name in CORNERS:
@@ -203,7 +203,7 @@ def plot_linearity(run, corners, target):
     upper.set_ylabel("INL (LSB)")
     lower.set_ylabel("DNL (LSB)")
     lower.set_xlabel("CODE")
-    upper.set_title("against the best-fit line of each corner, 3.2 pF sensor, extracted core", fontsize=9)
+    upper.set_title(f"against each corner's best-fit line, sweep bench, {run_name}", fontsize=8)
     for axes in (upper, lower):
         axes.grid(True, alpha=0.3)
     upper.legend(fontsize=7)
@@ -219,7 +219,7 @@ def read_bridge(path):
     return bridge.read_samples(path)
 
 
-def plot_bridge_output(run, corners, target):
+def plot_bridge_output(run, corners, target, run_name):
     plt = pyplot()
     figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
     for index, name in enumerate(CORNERS):
@@ -232,7 +232,7 @@ def plot_bridge_output(run, corners, target):
             axes.plot(rs_kohm[chosen], held[chosen], marker=marker, markersize=3, color=f"C{index}", label=label)
     axes.set_xlabel("Rs (kohm), Rr = 22 kohm")
     axes.set_ylabel("held VOUT (V)")
-    axes.set_title("bridge mode, 5 pF on BRG, extracted core", fontsize=9)
+    axes.set_title(f"bridge mode, 5 pF on BRG, extracted core, bridge bench, {run_name}", fontsize=8)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=6)
     figure.tight_layout()
@@ -251,7 +251,7 @@ def wake_inputs(spec_run, characterize_run, name):
     return charge, ready, active, sleep
 
 
-def plot_average_current(spec_run, characterize_run, corners, target):
+def plot_average_current(spec_run, characterize_run, corners, target, run_name):
     plt = pyplot()
     figure, axes = plt.subplots(figsize=(5.5, 3.8), dpi=100)
     rows = []
@@ -264,6 +264,7 @@ def plot_average_current(spec_run, characterize_run, corners, target):
         rows.append((name, charge, ready, on_time, on_charge, active, sleep))
     axes.set_xlabel("duty cycle (time awake / sample interval)")
     axes.set_ylabel("average current, VDD and IREF (uA)")
+    axes.set_title(f"startup and supply benches, {run_name}", fontsize=8, y=-0.32)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7)
 
@@ -299,7 +300,7 @@ def read_timing(path):
     return columns
 
 
-def plot_timing(characterize_run, corners, target, corner="tt"):
+def plot_timing(characterize_run, corners, target, run_name, corner="tt"):
     plt = pyplot()
     columns = read_timing(Path(characterize_run) / "timing" / corner / "timing_diagram.txt")
     time_us = columns["time"] * 1e6
@@ -313,8 +314,8 @@ def plot_timing(characterize_run, corners, target, corner="tt"):
         ax.set_ylim((0.0, vdd) if analog else (-0.1 * vdd, 1.1 * vdd))
         ax.grid(True, axis="x", alpha=0.3)
         ax.tick_params(labelsize=7)
-    axes[-1].set_xlabel(f"time (us), timing bench at {corner_label(corners[corner])}, held codes 0, 16 and 0",
-                        fontsize=8)
+    axes[-1].set_xlabel(f"time (us), timing bench at {corner_label(corners[corner])}, held codes 0, 16 and 0, "
+                        f"{run_name}", fontsize=8)
     figure.tight_layout(h_pad=0.1)
     figure.savefig(target)
     plt.close(figure)
@@ -330,6 +331,8 @@ def spread(values):
 def number(value, digits=3):
     if value is None:
         return ""
+    if abs(value) >= 10 ** digits:
+        return f"{value:.0f}"
     return f"{value:.{digits}g}" if abs(value) >= 1e-3 or value == 0 else f"{value:.2e}"
 
 
@@ -502,9 +505,8 @@ def write_tables(spec_run, characterize_run, corners, names, current_rows, folde
     rows = []
     for name, charge, ready, on_time, on_charge, active, sleep in current_rows:
         points = [average_current(on_time / interval, on_time, on_charge, sleep) for interval in (1e-3, 1.0)]
-        rows.append([name, f"{charge * 1e9:.3g}", f"{ready * 1e6:.3g}", f"{on_time * 1e6:.3g}",
-                     f"{on_charge * 1e9:.3g}", f"{sleep * 1e9:.3g}", f"{points[0] * 1e6:.3g}",
-                     f"{points[1] * 1e6:.3g}"])
+        rows.append([name, *(number(value) for value in (charge * 1e9, ready * 1e6, on_time * 1e6, on_charge * 1e9,
+                                                         sleep * 1e9, points[0] * 1e6, points[1] * 1e6))])
     tables["current"] = (list_table("", ["corner", "wake charge, EN to READY (nC)", "READY after EN (us)",
                                          "time awake (us)", "charge per wake-up (nC)", "power-down (nA)",
                                          "average at 1 ms (uA)", "average at 1 s (uA)"], rows)
@@ -512,7 +514,7 @@ def write_tables(spec_run, characterize_run, corners, names, current_rows, folde
                            f"supply, both in {characterize}.\n")
 
     factor, table = area_rows()
-    tables["area"] = (list_table("", ["block", "MIM plates (mm2)", "area (mm2)", "source"], table)
+    tables["area"] = (list_table("", ["block", "MIM at the drawn pitch (mm2)", "area (mm2)", "source"], table)
                       + f"\nThe drawn core's transistors take {factor:.1f} times their own footprint once placed "
                         "and routed, and the estimate applies that factor to the transistors of the blocks not "
                         "yet drawn (make area).\n")
@@ -535,12 +537,12 @@ def main(argv=None):
 
     corners = read_corners()
     names = (arguments.spec_name, arguments.characterize_name)
-    plot_held_output(arguments.spec, corners, arguments.doc / "held_output.png")
-    plot_linearity(arguments.spec, corners, arguments.doc / "linearity.png")
-    plot_bridge_output(arguments.spec, corners, arguments.doc / "bridge_output.png")
-    plot_timing(arguments.characterize, corners, arguments.doc / "timing.png")
+    plot_held_output(arguments.spec, corners, arguments.doc / "held_output.png", arguments.spec_name)
+    plot_linearity(arguments.spec, corners, arguments.doc / "linearity.png", arguments.spec_name)
+    plot_bridge_output(arguments.spec, corners, arguments.doc / "bridge_output.png", arguments.spec_name)
+    plot_timing(arguments.characterize, corners, arguments.doc / "timing.png", arguments.characterize_name)
     current_rows = plot_average_current(arguments.spec, arguments.characterize, corners,
-                                        arguments.doc / "supply_current.png")
+                                        arguments.doc / "supply_current.png", arguments.characterize_name)
     write_tables(arguments.spec, arguments.characterize, corners, names, current_rows, arguments.doc / "tables")
 
 

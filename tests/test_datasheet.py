@@ -151,3 +151,10 @@ def test_figures_are_found_in_the_post_and_command_logs(tmp_path):
         datasheet.figure(tmp_path, "sweep", "tt", "step_error_pct")
     with pytest.raises(ValueError, match="no log"):
         datasheet.figure(tmp_path, "sweep", "fast_hot", "inl_pct")
+
+
+def test_numbers_keep_their_digits_without_exponents():
+    assert datasheet.number(1969.13) == "1969"
+    assert datasheet.number(114.2) == "114"
+    assert datasheet.number(0.0165499, 2) == "0.017"
+    assert datasheet.number(None) == ""
