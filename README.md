@@ -39,7 +39,7 @@ With Rr = 22 kohm, code 0 reads Rs from about 14 to 36 kohm and code 16 from abo
 | VOUT | output | held result, valid while CLK is high; the ADC samples it just before the CLK fall |
 | READY | output | high from the CLK rise that starts the first valid hold after EN, 5 to 7 us after EN; low in power-down |
 
-The cells are hand-written SPICE under cells/, except cells/gc_sequencer.spice, which `make sequencer-netlist` (rtl/seq/netlist.py) writes from rtl/gc_sequencer.sv synthesised onto the kit's standard cells, so the sequencer runs at transistor level in every macro bench. It is 22 kit cells (14 logic cells and 8 delay cells), a small part of the macro's devices, so d_cosim is not needed for CPU time, and the transistor-level cells also show its power-down leakage and its drive into the analog enables. gibbous_cap_path holds every block but the clock generator, with the phases as ports, so that the noise bench can set each phase state statically. One-block testbenches are under benches/blocks/; `python3 -m gibbous.blockbench BLOCK CORNER ...` runs one at any corner of the configurations, crossings included, with the kit taken from $PDK_ROOT, and `make blocks` runs all three at the specification's corners. `make gmid` writes gm/ID, gm/gds, fT and Vdsat tables of sg13_lv_nmos and sg13_lv_pmos at tt 27 C, ss 0 C and ff 100 C into build/gmid/.
+The cells are hand-written SPICE under cells/, except cells/gc_sequencer.spice, which `make sequencer-netlist` (rtl/seq/netlist.py) writes from rtl/gc_sequencer.sv synthesised onto the kit's standard cells, so the sequencer runs at transistor level in every macro bench. It is 22 kit cells (14 logic cells and 8 delay cells), a small part of the macro's devices, so d_cosim is not needed for CPU time, and the transistor-level cells also show its power-down leakage and its drive into the analog enables. gibbous_cap_path holds every block but the clock generator, with the phases as ports, so that the noise bench can set each phase state statically. The macro benches under benches/ are plain ngspice decks that include their common stimulus (supplies and IREF, CLK, EN, CODE, the sensor and loads, the half-bridge) from benches/common/, and the model's decks are under benches/model/, where gibbous/model.py fills in their ${name} fields. One-block testbenches are under benches/blocks/; `python3 -m gibbous.blockbench BLOCK CORNER ...` runs one at any corner of the configurations, crossings included, with the kit taken from $PDK_ROOT, and `make blocks` runs all three at the specification's corners. `make gmid` writes gm/ID, gm/gds, fT and Vdsat tables of sg13_lv_nmos and sg13_lv_pmos at tt 27 C, ss 0 C and ff 100 C into build/gmid/.
 
 The integrator core (gc_integrator: OTA, Cf and reset switch) is drawn by layout/gc_integrator.py with gdstk and the kit's KLayout PCells, sized from cells/gc_integrator.spice. `make layout` writes build/gds/gc_integrator.gds, which is never committed. signoff/gc_integrator.toml checks it with the kit's KLayout DRC, Magic and netgen LVS, and its own loop bench on the extracted netlist, and the macro's benches simulate that extracted netlist.
 
