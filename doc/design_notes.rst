@@ -654,3 +654,8 @@ Held output after a fast supply step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The psrr bench steps VDD by 20 mV in 100 ns at a conversion boundary while converting at code 8. The held sample after the step moved by 0.443 V/V at tt instead of the ratiometric 0.499 V/V, about 6 % of the step off (`signoff sim ... psrr --corner tt`). A copy of the deck that also saved AGND, AGNDQ and VINT showed where it comes from. AGND jumps 0.87 mV above its new level in the reset half that holds the step and settles over several microseconds, and AGNDQ creeps 35 uV over the next 3 us behind its filter. The integrated charge of the first conversion after the step (VINT at the end of integrate, against AGNDQ) moved from -1.04 mV to -1.92 mV, and the next conversion's to -1.42 mV, so the balance had not settled two conversions later. A slow supply change was not simulated. There is no fix yet. The datasheet gives the step figure at each corner, and a bench with longer settling after the step would give the DC rejection.
+
+Planted patch after a comment change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The comments of cells/gc_refarray.spice were rewritten without a change to any device, and tests/faults/bridge_half_on_agnd.patch, which carried the old comment lines as context, no longer applied (`git apply --check`). The patch now carries the new context with the same change. Every planted patch is checked with `git apply --check` after any edit to the file that it patches, comments included.
