@@ -138,14 +138,14 @@ def block_instances(circuits, top=TOP):
     """How many times each block is placed under the top cell."""
     counts = {}
 
-    def walk(name, copies):
+    def walk(name):
         if name in BLOCKS:
-            counts[name] = counts.get(name, 0) + copies
+            counts[name] = counts.get(name, 0) + 1
             return
         for child in circuits.get(name, {"instances": []})["instances"]:
-            walk(child, copies)
+            walk(child)
 
-    walk(top, 1)
+    walk(top)
     missing = [block for block in BLOCKS if block not in counts]
     if missing:
         raise ValueError(f"blocks not placed under {top}: {', '.join(missing)}")
