@@ -20,9 +20,10 @@ cclk clk 0 100f
 
 xdut vdd 0 iref clk en mode code0 code1 code2 code3 code4 exc sns brg btop vout ready gibbous_cap
 
-* The step is held to 1 ns, because with 2 ns single mismatch samples stopped at a CLK edge
-* with 'timestep too small'.
-.tran 1n 7u 0 1n
+* A 1 Tohm shunt on every node, at most 1.3 pA each. Without it single mismatch samples stopped
+* at a CLK edge with 'timestep too small'.
+.option rshunt=1e12
+.tran 2n 7u
 .save v(vout) v(vdd) v(ready)
 
 .control

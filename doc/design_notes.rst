@@ -659,3 +659,13 @@ Planted patch after a comment change
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The comments of cells/gc_refarray.spice were rewritten without a change to any device, and tests/faults/bridge_half_on_agnd.patch, which carried the old comment lines as context, no longer applied (`git apply --check`). The patch now carries the new context with the same change. Every planted patch is checked with `git apply --check` after any edit to the file that it patches, comments included.
+
+CI time
+~~~~~~~
+
+The `.ci/run` of a18a9af did not finish within the 7200 s that CI allows. The spec check took 4872 s on 8 cores, and the planted faults, which run after it, had taken 2810 s on 554df1c. The run folders of that spec check hold about 34,000 CPU seconds of ngspice, and 46 % of it went to the three mismatch benches: offset (30 samples of 7 us), gain_mc (30 of 11 us) and bridge_offset (30 of 7 us under a 1 ns step limit). The model bench's 17-code macro deck also ran under a 1 ns step limit, for about 21 minutes a corner, and the bit-3 and bit-4 faults run the model bench at all three corners each. A deck alone runs about 2.3 times faster than with all 8 cores busy, so running fewer at once gains nothing. The KLU solver (`.options klu`) saved 9 % on the offset deck and moved its figure by 4 uV, and a 100 ns supply ramp in place of 1 ns saved 8 %; neither was taken.
+
+* The offset bench reads code 8 after the wake, as before, then codes 0 and 16, so one run of each sample gives both the offset and code_step_mismatch's code step, and gain_mc is gone. Over 30 samples at tt the offset is 5.70 mV (mean magnitude plus 3 sigma) and the worst code step -2.25 %, the same as the two benches gave (`signoff sim signoff/gibbous_cap.toml offset --corner tt`).
+* The bridge offset bench takes a 1 Tohm shunt on every node (`.option rshunt=1e12`) in place of the 1 ns step limit, which converged all 30 samples in the earlier trial too. Over 30 samples it gives 3.43 mV against 3.48 mV.
+* The model's macro decks take the 2 ns step of the sweep bench. The 1 ns limit dates from before the 1 pF on the bench's IREF node; with the bit-4 fault planted in a copy the 17-code deck now runs at fast_hot and slow_cold, and model_code_step reads +3.51 and +3.98 %, so the fault is still caught. Clean, model_gain (+0.023, -0.007 and -0.002 %) and model_code8 (0.55, 0.07 and 0.81 mV) are as before to the printed digit, and model_bridge_gain moved from +0.165 to +0.163 % at tt. With 11 simulations sharing the 8 cores the 17-code deck took 16 to 17 minutes a corner, against 21 minutes with a 1 ns step and 8 sharing.
+* Reading only codes 0, 8 and 16 in the model's macro deck was tried and dropped: over three symmetric codes the least-squares slope is the chord from code 0 to code 16, so model_gain would again see bit 4 alone, which the design review's finding on model_gain rules out.

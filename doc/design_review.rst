@@ -251,5 +251,5 @@ Repairs from the review of the landed design
      - the loop bench gives guesses for the load's node and the hold's nodes (doc/design_notes.rst)
      - loop bench at slow_cold and at the four crossings
    * - one mismatch sample of the bridge offset bench stopped at a CLK edge once the load was in
-     - a 1 ns step limit and pin capacitances on the bench's IREF and CLK nodes (doc/design_notes.rst)
-     - `signoff sim ... bridge_offset --corner tt`, 30 of 30 samples, and the `.ci/run` of 554df1c
+     - a 1 Tohm shunt on every node (.option rshunt) and pin capacitances on the bench's IREF and CLK nodes (doc/design_notes.rst, "Bridge offset sample stopping at a CLK edge" and "CI time")
+     - `signoff sim ... bridge_offset --corner tt`, 30 of 30 samples, on the commit that replaced the 1 ns step limit with the shunt

@@ -329,7 +329,7 @@ def test_macro_deck_reads_every_code_once():
     for code in range(17):
         assert deck.count(f"meas tran held{code} ") == 1
         assert f"at={6.98 + 2 * code:.2f}u" in deck
-    assert ".tran 2n 39.00u 0 1n" in deck
+    assert ".tran 2n 39.00u" in deck.splitlines()
 
 
 TOP_INSTANCE = "xdut vdd 0 iref clk en mode code0 code1 code2 code3 code4 exc sns brg btop vout ready gibbous_cap"
@@ -360,7 +360,7 @@ def test_bridge_deck_reads_three_ratios_in_the_bridge_mode():
         assert deck.count(f"meas tran bridge_held{index} ") == 1
         assert f"meas tran bridge_held{index} find v(vout) at={at}u" in lines
     assert "meas tran bridge_held3 " not in deck
-    assert ".tran 2n 13.00u 0 1n" in lines
+    assert ".tran 2n 13.00u" in lines
 
 
 def test_bridge_schedule_steps_in_the_integrate_half_before_each_sampling():

@@ -22,7 +22,7 @@ cbrg brg 0 ${bridge_pf}p
 
 .include macro_loads.inc
 
-.tran 2n ${stop_us}u 0 1n
+.tran 2n ${stop_us}u
 .save v(vout) v(brg)
 
 .control

@@ -24,9 +24,7 @@ cbrg brg 0 ${bridge_pf}p
 
 .include macro_loads.inc
 
-* The step is held to 1 ns. With the bit-4 fault planted, the fast_hot run stopped at the first
-* CLK rise on a timestep too small at the IREF bench node, and both circuits converge this way.
-.tran 2n ${stop_us}u 0 1n
+.tran 2n ${stop_us}u
 .save v(vout)
 
 .control

@@ -45,7 +45,7 @@ The integrator core (gc_integrator: OTA, Cf and reset switch) is drawn by layout
 
 ## Results
 
-The figures come from the `.ci/run` of commit 554df1c on a fresh clone, which makes the same two `signoff run`s as `make signoff`. The commits after it change the documents, share the benches' common stimulus through benches/common/ and add the benches behind the datasheet's characteristics. Each changed bench was run at tt afterwards and printed the same figures to the last digit (the mismatch benches over their first 3 of 30 samples). The gibbous_cap spec check met 36 of 36 rows in 5179 s on 8 cores that other simulations shared, and its five planted faults were caught in 2810 s. Both configurations ended SIGNOFF PASS, and the whole run took 8045 s. The integrator core is simulated as its Magic extraction and every other block as its schematic; signoff labels such figures "on the schematic" because the other blocks are schematic. The noise figures are estimates from .noise analyses of each frozen state (doc/design_notes.rst), referred to the input with the charge gain that the noise bench measures, because ngspice has no periodic noise analysis. On this machine the whole macro simulates at about 11.5 s of CPU per simulated microsecond (the sweep, 39 us, took 7.5 minutes at tt beside other runs), and the longest decks are the model bench (two macro decks beside four block decks, 9 to 12 minutes a corner) and the settle bench.
+The figures come from the `.ci/run` of commit 554df1c on a fresh clone, which makes the same two `signoff run`s as `make signoff`. The commits after it change the documents, share the benches' common stimulus through benches/common/, add the benches behind the datasheet's characteristics and cut CI's CPU time (doc/design_notes.rst, "CI time"). Each bench changed by the first two was run at tt afterwards and printed the same figures to the last digit (the mismatch benches over their first 3 of 30 samples). The CPU cut changed four benches, and their rows were run again with `signoff sim` on the commit that made it: the offset bench now also gives code_step_mismatch (30 samples at tt: offset 5.70 mV, code step -2.25 % worst, as before), the bridge offset bench runs with a shunt in place of a 1 ns step limit (3.43 mV against 3.48 mV), and the model's two macro decks run with a 2 ns step in place of 1 ns (model_gain and model_code8 as before to the printed digit, model_bridge_gain +0.163 % against +0.165 % at tt). At 554df1c the gibbous_cap spec check met 36 of 36 rows in 5179 s on 8 cores that other simulations shared, and its five planted faults were caught in 2810 s; both configurations ended SIGNOFF PASS, and the whole run took 8045 s, over the 7200 s that CI allows. The run time after the cut is in signoff/pending under ci_time. The integrator core is simulated as its Magic extraction and every other block as its schematic; signoff labels such figures "on the schematic" because the other blocks are schematic. The noise figures are estimates from .noise analyses of each frozen state (doc/design_notes.rst), referred to the input with the charge gain that the noise bench measures, because ngspice has no periodic noise analysis. On this machine the whole macro simulates at about 11.5 s of CPU per simulated microsecond (the sweep, 39 us, took 7.5 minutes at tt beside other runs), and the longest decks are the model bench (two macro decks beside four block decks, 9 to 12 minutes a corner) and the settle bench.
 
 | row | figure | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|---|
@@ -71,12 +71,12 @@ The figures come from the `.ci/run` of commit 554df1c on a fresh clone, which ma
 | leak_inm (own) | settle.leak_inm_na | 0.0002 nA | 0.0016 nA | 0.130 nA | 0.25 nA |
 | overrange_recovery (own) | history.recovery_error_uv | 19.2 uV | 60.4 uV | 39.4 uV | 1000 uV |
 | hold_settling (own) | settle.hold_error_uv | 0.06 uV | 0.05 uV | 0.47 uV | 1000 uV |
-| code_step_mismatch (own) | gain_mc.step_error_pct | -2.25 % worst of 30 samples | | | within 3 % at tt |
+| code_step_mismatch (own) | offset.step_error_pct | -2.25 % worst of 30 samples | | | within 3 % at tt |
 | code_change_hold (own) | code_timing.change_error_uv | 0.1 uV | 0.2 uV | 0.3 uV | 100 uV |
 | noise_method (own) | ktc.error_pct | 1.9 % | 1.6 % | 1.7 % | within 10 % |
 | model_code_step (own) | model.model_step_error_pct | -2.08 % | -2.05 % | -2.59 % | within 3 % |
 | model_code8 (own) | model.code8_error_mv | 0.56 mV | 0.07 mV | 0.81 mV | 2 mV |
-| model_bridge_gain (own) | model.bridge_gain_error_pct | +0.165 % | +0.114 % | -0.019 % | within 2 % |
+| model_bridge_gain (own) | model.bridge_gain_error_pct | +0.163 % | +0.114 % | -0.019 % | within 2 % |
 
 The bridge mode's own rows, from the same run:
 
@@ -84,7 +84,7 @@ The bridge mode's own rows, from the same run:
 |---|---|---|---|---|---|
 | bridge_gain (own) | bridge.gain_error_pct | -2.20 % | -2.20 % | -2.44 % | within 3 % |
 | bridge_linearity (own) | bridge.inl_pct | 0.014 % | | | 0.5 % at tt |
-| bridge_offset (own) | bridge_offset.offset_mv | 3.48 mV, mean magnitude plus 3 sigma of 30 samples | | | 20 mV at tt |
+| bridge_offset (own) | bridge_offset.offset_mv | 3.43 mV, mean magnitude plus 3 sigma of 30 samples | | | 20 mV at tt |
 | bridge_settling (own) | bridge_settle.error_uv | 49.2 uV | 55.4 uV | 82.6 uV | 1000 uV |
 | bridge_kick (own) | bridge_settle.brg_kick_uv | 53.6 uV | 71.3 uV | 40.3 uV | 100 uV |
 | bridge_wakeup (own) | bridge_startup.time_us | 7.97 us | 7.97 us | 7.97 us | 10 us |
