@@ -44,7 +44,7 @@ Pins
      - 500 kHz, high is reset and hold, low is integrate
    * - EN
      - input
-     - enable, low is power-down and resets the sequencer
+     - enable, low is power-down and resets the sequencer. EN must be low while VDD comes up (see Timing)
    * - MODE
      - input
      - low for the capacitive sensor, high for the resistive half-bridge, taken at the first CLK fall after EN rises and ignored until the next wake-up
@@ -127,7 +127,7 @@ Electrical characteristics
 
 The integrator core is simulated as its Magic extraction and every other block as its schematic. Each row names the bench that made it and its run, either the `.ci/run` of the sign-off configuration or `make characterize`, which runs the benches behind the characteristics (startup, supply, psrr, timing, code_late and inputs) at the three corners. The noise is an estimate from .noise analyses of each frozen state, because ngspice has no periodic noise analysis.
 
-The readable sensor range at a code is the sensor capacitance that keeps the held output inside the linear range of 0.17 V to VDD - 0.2 V at every corner, from the held output at that code and the conversion gain. The other codes lie between, 50 fF apart. The supply step rejection comes from the psrr bench. It converts at code 8, steps the macro's VDD by 20 mV in 100 ns at a conversion boundary and back 4 us later, and compares the held sample between the steps with the mean of the samples before and after. The change is referred to the ratiometric one (VOUT/VDD per volt, which is 0.5 at balance), because the bench's 3.2 pF sensor does not follow the MIM corner while the reference does, so code 8 balances only at tt. The input levels are DC sweeps of the gates that each pin drives, with the other inputs at their awake levels.
+The readable sensor range at a code is the sensor capacitance that keeps the held output inside the output range of 0.17 V to VDD - 0.2 V at every corner, from the held output at that code and the conversion gain. The other codes lie between, 50 fF apart. The code step, INL and DNL below are measured with the 3.2 pF sensor, whose held output stays between the code-0 and code-16 levels in the table. The output range is not linear toward its ends. There the OTA's open-loop gain falls, to 30.8 dB at fast_hot against 61.4 dB at mid-range on the one-block schematic bench (integrator_gain_range in signoff/pending), and the gain per code falls with it. A sensor near either end of its readable range therefore reads with a smaller step than the table gives. The supply step rejection comes from the psrr bench. It converts at code 8, steps the macro's VDD by 20 mV in 100 ns at a conversion boundary and back 4 us later, and compares the held sample between the steps with the mean of the samples before and after. The change is referred to the ratiometric one (VOUT/VDD per volt, which is 0.5 at balance), because the bench's 3.2 pF sensor does not follow the MIM corner while the reference does, so code 8 balances only at tt. The input levels are DC sweeps of the gates that each pin drives, with the other inputs at their awake levels.
 
 .. include:: tables/electrical.rst
 
@@ -135,7 +135,7 @@ The readable sensor range at a code is the sensor capacitance that keeps the hel
 
 .. image:: linearity.png
 
-INL and DNL are taken against each corner's own best-fit line through the 17 codes, in units of its code step.
+INL and DNL are taken against each corner's own best-fit line through the 17 codes, in units of its code step. The held-output plot comes from `signoff sim signoff/gibbous_cap.toml sweep` on 3ef3a4d at the three corners, whose code step errors, held outputs at codes 0 and 16 and INL equal the table's to the printed digit.
 
 Timing
 ------
@@ -148,7 +148,7 @@ The diagram is the timing bench at tt: EN rises, READY marks the first valid hol
 
 .. include:: tables/timing.rst
 
-EN rising enables the bias and analog ground at once. The sequencer holds the clock generator in reset, synchronises EN on a CLK fall and releases the clock generator on the third CLK edge after it. READY rises at the CLK rise that ends the first integrate half after that, so the sample that READY marks holds a whole conversion. EN low drops READY and stops the clock generator at once, then turns analog ground off and after it the bias, through kit delay cells, so the order holds with CLK stopped.
+EN must be low while VDD comes up and rise only once VDD is within 1.14 to 1.26 V. Only EN low resets the sequencer, so READY, the mode and the wake-up time hold only from such a rise. EN rising enables the bias and analog ground at once. The sequencer holds the clock generator in reset, synchronises EN on a CLK fall and releases the clock generator on the third CLK edge after it. READY rises at the CLK rise that ends the first integrate half after that, so the sample that READY marks holds a whole conversion. EN low drops READY and stops the clock generator at once, then turns analog ground off and after it the bias, through kit delay cells, so the order holds with CLK stopped.
 
 Average current against duty cycle
 ----------------------------------

@@ -136,6 +136,10 @@ A review of the landed netlists, benches and documents, made after the first sig
      - minor
      - they speak of the design
      - none needed
+   * - the datasheet called the output range linear, and let EN be high while VDD comes up
+     - minor
+     - the datasheet says where the gain holds, and the EN rows require EN low during the supply ramp
+     - none needed
 
 Review of the resistive half-bridge mode
 ----------------------------------------

@@ -21,7 +21,7 @@ CODES = 17
 STEP_CODES = 16
 SENSOR_PF = 3.2
 
-# linear range of the integrator and the hold buffer
+# output range of the integrator and the hold buffer
 OUTPUT_LOW_V = 0.17
 OUTPUT_TOP_MARGIN_V = 0.20
 
@@ -118,7 +118,7 @@ def linearity(held):
 
 
 def sensor_range_pf(held, gain, vdd, code):
-    """Sensor capacitances that keep the held output inside the linear range at one code.
+    """Sensor capacitances that keep the held output inside the output range at one code.
 
     gain is the sensor's conversion gain in V/pF (the same number as mV/fF), which follows Cf and
     not the nominal 50 fF unit."""
@@ -178,9 +178,9 @@ def plot_held_output(run, corners, target, run_name):
         axes.axhline(vdd / 2, color=colour, linestyle=":", linewidth=0.8)
         axes.axhline(vdd - OUTPUT_TOP_MARGIN_V, color=colour, linestyle="--", linewidth=0.8)
     axes.axhline(OUTPUT_LOW_V, color="black", linestyle="--", linewidth=0.8)
-    axes.text(9.0, OUTPUT_LOW_V - 0.05, "linear range, bottom (0.17 V)", fontsize=7)
+    axes.text(9.0, OUTPUT_LOW_V - 0.05, "output range, bottom (0.17 V)", fontsize=7)
     axes.text(9.0, max(corner["vdd"] for corner in corners.values()) - OUTPUT_TOP_MARGIN_V + 0.02,
-              "linear range, top (VDD - 0.2 V, dashed)", fontsize=7)
+              "output range, top (VDD - 0.2 V, dashed)", fontsize=7)
     axes.text(10.5, min(corner["vdd"] for corner in corners.values()) / 2 - 0.05, "AGND = VDD/2 (dotted)", fontsize=7)
     axes.set_xlabel("CODE (reference 2.8 pF + CODE x 50 fF)")
     axes.set_ylabel("held VOUT (V)")
@@ -401,7 +401,7 @@ def electrical_rows(spec_run, characterize_run, corners, names):
                                {name: held[name][-1] for name in CORNERS}, "V", f"sweep, {spec}"))
     for code in (0, 8, 16):
         ranges = {name: sensor_range_pf(held[name], gain[name], vdd[name], code) for name in CORNERS}
-        rows.append([f"readable sensor at code {code}", "VOUT inside 0.17 V to VDD - 0.2 V at every corner",
+        rows.append([f"readable sensor at code {code}", "VOUT inside the output range, 0.17 V to VDD - 0.2 V, at every corner",
                      number(max(low for low, _ in ranges.values())), "",
                      number(min(high for _, high in ranges.values())), "pF", f"sweep, {spec}"])
     rows.append(characteristic("INL", "17 codes, largest, share of span",

@@ -6,6 +6,7 @@
 // that starts the hold of a whole conversion. EN low is an asynchronous reset, which drops READY
 // and BRIDGE_EN and raises HOLD at once and then turns off analog ground and after it the bias
 // through chains of kit delay cells, so the order holds with CLK stopped.
+// It is the only reset, so EN must be low while VDD comes up.
 module gc_sequencer (
     input  logic CLK,
     input  logic EN,

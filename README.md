@@ -29,7 +29,7 @@ With Rr = 22 kohm, code 0 reads Rs from about 14 to 36 kohm and code 16 from abo
 | VDD, VSS | supply | 1.14 to 1.26 V |
 | IREF | input | 10 uA reference current, opened in power-down |
 | CLK | input | 500 kHz, high is reset and hold, low is integrate |
-| EN | input | enable; low is power-down and resets the wake-up sequencer |
+| EN | input | enable; low is power-down and resets the wake-up sequencer. EN must be low while VDD comes up and rise only once VDD is within 1.14 to 1.26 V. Only EN low resets the sequencer, so READY, the mode and the wake-up time hold only from such a rise |
 | MODE | input | low for the capacitive sensor, high for the half-bridge; taken at the first CLK fall after EN rises and ignored until the next wake-up, so it must be steady from EN's rise until that fall |
 | CODE0..CODE4 | input | reference code 0 to 16; may change only while CLK is high, at least 100 ns after its rise |
 | EXC | output | sensor excitation, to one side of the sensor |
